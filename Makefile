@@ -1,0 +1,57 @@
+BUILD := build
+PINCH := $(BUILD)/cmake/pinch
+WORKERS ?= $(shell nproc)
+TIMED := scripts/timed
+CORNERS := tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95
+MODEL_CELLS := clkbuf_4,buf_8
+
+.PHONY: all setup build kit sample models test signoff check clean
+
+all: kit
+	for library in hd hdll; do \
+	  $(PINCH) drive --library $$library --corner tt_025C_1v80 --cells buf_8 --workers $(WORKERS) \
+	    --out $(BUILD)/drive/pinch_couple_$${library}__tt_025C_1v80.buf_8.lib || exit 1; \
+	done
+
+setup:
+	scripts/setup.sh
+
+build: setup
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(BUILD)/cmake -j $(WORKERS)
+
+kit: build
+	$(PINCH) kit --cells $(MODEL_CELLS) --out $(BUILD)/kit
+
+test: build
+	cd $(BUILD)/cmake && ctest --output-on-failure -j $(WORKERS)
+
+# the fixed sample that CI characterises again; [[rebuilt]] holds it to the committed files
+sample: kit
+	for library in hd hdll; do \
+	  $(PINCH) drive --library $$library --corner tt_025C_1v80 --cells $(MODEL_CELLS) --workers $(WORKERS) \
+	    --out $(BUILD)/drive/pinch_couple_$${library}__tt_025C_1v80.lib || exit 1; \
+	done
+
+models: kit
+	for library in hd hdll; do for corner in $(CORNERS); do \
+	  $(PINCH) drive --library $$library --corner $$corner --cells $(MODEL_CELLS) --workers $(WORKERS) \
+	    --out liberty/pinch_couple_$${library}__$$corner.lib || exit 1; \
+	done; done
+
+# both configurations run whole, and either failing fails the target
+signoff:
+	status=0; \
+	$(TIMED) "signoff hd" signoff run signoff/hd.toml || status=1; \
+	$(TIMED) "signoff hdll" signoff run signoff/hdll.toml || status=1; \
+	exit $$status
+
+check:
+	$(TIMED) build $(MAKE) build
+	$(TIMED) "unit tests" $(MAKE) test
+	$(TIMED) kit $(MAKE) kit
+	$(TIMED) sample $(MAKE) sample
+	$(MAKE) signoff
+
+clean:
+	rm -rf $(BUILD)

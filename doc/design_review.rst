@@ -1,0 +1,74 @@
+Design review
+=============
+
+The first architecture was reviewed against the specification before any design work, and every finding below was fixed in the plan. This table keeps each finding with its failing case, the fix, and the test or run that covers it. A finding whose part is not built yet reads "not covered yet" and stands in ``signoff/pending`` under the part's own row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - DR-1
+     - high
+     - hdll nand2_2 on case 1 at ratio 1.82 in opposite mode sees about 298 fF, past its last kit table point of 203 fF, and every hdll cell is off its kit table on cases 2 and 3 (up to 3.9 pF). The 0 ps slew lies below every first kit index.
+     - The index runs from 0 ps to the kit's largest input slew and from 0.5 fF to 4 pF, and ``max_capacitance`` is the largest characterised load.
+     - Unit tests ``DriveAxes.SlewsRunFromStepToLargest`` and ``DriveAxes.LoadsRunToFourPicofarads``. The arcs check of both signoff runs simulates the committed tables on and between grid points up to 4 pF.
+   * - DR-2
+     - high
+     - The paper's pi expressions keep two of the four natural frequencies, so a 1e-6 match to the exact solution fails at every pi point.
+     - The 1% gate holds the exact L and pi solutions; the paper's pi expressions are checked against the two-pole reduction.
+     - not covered yet
+   * - DR-3
+     - high
+     - OpenSTA with SPEF alone gives one delay per path, within 10% of neither 138 ps nor 405 ps (case 2 best and worst).
+     - SPEF alone is held against the quiet mode, and SPEF with SDF is run with ``-path_delay min_max``.
+     - not covered yet
+   * - DR-4
+     - high
+     - Bench lookups of the coupling tables at new wire lengths fall outside every table.
+     - Table rows use off-grid slews and ratios on the cases' own wires, and new lengths go to the engine rows only.
+     - not covered yet
+   * - DR-5
+     - medium
+     - A cell left out at ss still has its per-cell bench run there, which finds no model and fails for good.
+     - One bench per library, one row per class of arc, each the worst over the arcs present.
+     - not covered yet
+   * - DR-6
+     - high
+     - einvp_2 disabled on a capacitor never crosses a threshold, and an enable run from the operating point starts near its final rail.
+     - Enable runs start Z at the other rail by ``.ic``, and disable is measured on a resistor toward the other rail to a 10% move.
+     - not covered yet
+   * - DR-7
+     - high
+     - nand2_2 held high with A=B=0 has two pull-up legs while the timing group carries one leg's resistance, which gives 0.35 of VDD against 0.24.
+     - Every holding state's curve is kept in a holding table and gated in the glitch row, and the Liberty carries the weakest state.
+     - not covered yet
+   * - DR-8
+     - medium
+     - With buf_8's rise and fall resistances swapped no ramp reproduces the fall slew, and the charge-matching iteration stops with an error.
+     - Where no ramp fits, dt is zero and the engine goes on.
+     - not covered yet
+   * - DR-9
+     - medium
+     - Swapping same and opposite in one mode table only reorders three delays, so worst, best and uncertainty are unchanged.
+     - Transistor decks take aggressor edges from the cell catalogue, and each mode has its own delay row.
+     - not covered yet
+   * - DR-10
+     - high
+     - The first CI budget of 38 minutes came to 100 to 150 minutes of NLDM and study runs.
+     - The full Liberty is made by ``make models`` and committed, and signoff judges it whole. CI rebuilds a fixed sample held by ``[[rebuilt]]``, and every CI step prints its time. Time steps follow the time constant.
+     - ``.ci/run`` prints each step's wall time. The ``[[rebuilt]]`` entries of both signoff configurations hold the CI sample (clkbuf_4 and buf_8 at tt_025C_1v80) to the committed files. Unit test ``DriveSteps.WindowFollowsRampAndTimeConstant`` holds the step and stop time.
+   * - DR-11
+     - high
+     - Errors of 2.5% on each of case 4's worst and best delays put about 20% on its 73 ps uncertainty.
+     - Tables are refined until the value halfway between points is within 1% of a run, and the uncertainty is judged against the sum of its two delays' bounds.
+     - Unit tests ``DriveRefine.*`` (a midpoint just past 1%, the split, and each count limit just past it). ``make models`` prints the worst midpoint error of every table, and a table above 1% leaves its cell out of the written Liberty. The uncertainty bound is not covered yet.
+   * - DR-12
+     - medium
+     - The holding curve ended at half of VDD while case 1's charge-sharing ceiling is 0.645 of VDD.
+     - The curve runs rail to rail, and the engine uses the secant at the predicted peak.
+     - not covered yet

@@ -1,0 +1,87 @@
+pinch-couple reference manual
+=============================
+
+Design
+------
+
+pinch-couple characterises sky130 hd and hdll cells with ngspice and writes the result as Liberty. One program, ``pinch``, holds the stages. Each stage reads files and writes files under ``build/``, so a stage can be rerun alone. The stages built so far are ``pinch kit`` and ``pinch drive``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - reads
+     - writes
+   * - ``pinch kit``
+     - shipped Liberty headers and cells, kit SPICE and CDL, kit layout (hd)
+     - ``corners.csv``, ``catalogue.csv``, ``netlists.csv`` and the prepared netlists
+   * - ``pinch drive``
+     - prepared netlists, the kit header and catalogue of the corner
+     - Liberty of one library and corner, with a ``.summary`` of every table and, where a table missed, a ``.misses`` file
+
+Every header value of a written library (thresholds, slew derate, units, voltage, temperature, process, voltage map and operating conditions) is read from the shipped Liberty of the same library and corner. The hdll headers are gzip files. The two kits differ in their slew derate (hdll 0.75, hd 1.0), and every slew that is applied or measured uses the library's own thresholds and derate.
+
+Netlists
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - flavour
+     - source
+     - used for
+   * - hdll plain
+     - kit CDL, converted to ngspice syntax (``X`` instances of the device subcircuits, W and L in microns, ``m=`` kept)
+     - hdll Liberty
+   * - hd plain
+     - kit SPICE
+     - prepared with ``--hd-plain yes``, not characterised yet
+   * - hd extracted
+     - kit layout, extracted by Magic with the kit's magicrc, capacitance only, ports in the schematic's order
+     - hd Liberty
+
+The extraction is the same capacitance-only style that signoff uses for ``parasitics = "c"``, so the hd netlist that is characterised is the one that signoff simulates.
+
+Simulation runner
+-----------------
+
+Decks are rendered from the templates in ``templates/``. A placeholder is written ``{{name}}``, and rendering fails on a placeholder left unfilled or a value that is not finite. One deck runs up to 40 points in a ``.control`` block, and each point prints one line, ``POINT key name=value ...``. A missing, failed or non-numeric measure is an error that names the deck and the point.
+
+The device models are the kit's ``libs.tech/combined`` continuous files of the corner's process, with the typical resistor and capacitor models. The options are ``method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-12``.
+
+Runs are cached in ``build/cache/``, keyed by the SHA-256 of the rendered deck, the contents of every included file and the ngspice version line. A cache entry holds the parsed measures only, and a failed run is never cached. Decks run in parallel, one single-threaded ngspice process each (``OMP_NUM_THREADS=1``) in its own folder under ``build/runs/``. The worker count defaults to the core count and is set with ``--workers``. Every batch prints one progress line with its decks, points, runs and time.
+
+Delay and slew tables
+---------------------
+
+Each arc is driven by a straight ramp whose full duration is the Liberty slew times the derate over the slew threshold span. A slew of zero is a 1 fs ramp. The output is loaded by a capacitor. Delay runs from the input threshold crossing to the last output threshold crossing, and the output slew runs between the last crossings of the slew thresholds, divided by the derate.
+
+The index runs from 0 to the largest input slew of the cell's tables in the kit Liberty of that corner, and from the kit's smallest load to the larger of the kit's largest load and 4 pF, the largest effective load of the coupled-line study. ``max_capacitance`` is the largest characterised load. The first grid has geometric steps (ratio 2.5 in slew from 10 ps, 2.7 in load), and refinement then adds points.
+
+.. list-table:: Refinement limits
+   :header-rows: 1
+
+   * - limit
+     - value
+   * - error halfway between two points, against a run there
+     - 1% of the run, or 0.4 ps where a delay passes through zero
+   * - points per axis
+     - 24
+   * - rounds
+     - 6
+   * - points per deck
+     - 40
+
+After each round every halfway point of each axis and every cell centre is run. An interval whose halfway point misses is split, and a cell centre that misses splits both of its intervals. A table that still misses when a count limit is reached leaves its cell out of the written Liberty, and the cell is named with its error in the ``.misses`` file. The 0.4 ps floor is a fifth of the 2 ps part of the arcs bound, as 1% is a fifth of its 5%.
+
+The largest time step of a point is the larger of 0.2 ps and a fortieth of the ramp plus two output time constants. The stop time is 300 ps plus twelve time constants past the ramp. The time constant comes from one calibration run per table into the largest load.
+
+Pin capacitance
+---------------
+
+Input capacitance is the charge drawn from the input source over the swing, on a 100 ps ramp with 5 fF on the output. It is measured on both edges and written as ``rise_capacitance``, ``fall_capacitance`` and their mean as ``capacitance``. A unit test holds the bench to a 10 fF capacitor with 5 fF behind 1 kOhm (15 fF).
+
+Sign-off
+--------
+
+``signoff/hd.toml`` and ``signoff/hdll.toml`` each include their locked limits file and list the committed Liberty of the three corners. hd sets ``parasitics = "c"``. Each configuration has a ``[[rebuilt]]`` entry that holds the CI sample (clkbuf_4 and buf_8 at tt_025C_1v80, built by ``make sample``) to the committed file. Parts of the specification that are not built stand in ``signoff/pending``.

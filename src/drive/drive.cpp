@@ -1,0 +1,427 @@
+#include "drive/drive.h"
+
+#include <algorithm>
+#include <cmath>
+#include <iomanip>
+#include <iostream>
+#include <sstream>
+#include <set>
+#include <stdexcept>
+
+#include "kit/kit.h"
+#include "spice/render.h"
+
+namespace fs = std::filesystem;
+
+namespace pinch::drive {
+
+using spice::format_number;
+
+std::vector<fs::path> model_files(const std::string& process) {
+    if (process != "tt" && process != "ss" && process != "ff")
+        throw std::runtime_error("no device models for process '" + process + "'");
+    fs::path combined = kit::pdk_root() / "sky130A/libs.tech/combined";
+    fs::path continuous = combined / "continuous";
+    return {continuous / ("parameters_fet_" + process + ".spice"),
+            continuous / "parameters_res_nom.spice",
+            continuous / "parameters_cap_nom.spice",
+            continuous / "models_global.spice",
+            continuous / "models_fet.spice",
+            continuous / "models_bjt.spice",
+            continuous / "models_diodes.spice",
+            continuous / "models_resistors.spice",
+            continuous / "models_capacitors.spice",
+            combined / "corners" / (process + ".spice"),
+            combined / "corners" / process / "specialized_cells.spice",
+            combined / "rescap/res_typical__cap_typical.spice",
+            combined / "rescap/res_typical__cap_typical__lin.spice"};
+}
+
+std::string model_includes(const std::string& process) {
+    std::string text = ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
+                       ".param process_mc_factor=1\n.param mismatch_factor=1\n";
+    for (const auto& path : model_files(process)) {
+        if (!fs::exists(path))
+            throw std::runtime_error("missing device model file " + path.string());
+        text += ".include " + path.string() + "\n";
+    }
+    return text;
+}
+
+double ramp_time(const kit::Header& header, double slew, bool rising) {
+    const auto& t = header.thresholds;
+    double span = rising ? t.slew_upper_rise - t.slew_lower_rise : t.slew_upper_fall - t.slew_lower_fall;
+    if (span <= 0)
+        throw std::runtime_error("slew thresholds do not span a range");
+    return std::max(slew, 1e-15) * header.slew_derate / span;
+}
+
+static size_t interval(const std::vector<double>& axis, double at) {
+    if (axis.size() < 2)
+        throw std::runtime_error("an axis needs two points to interpolate");
+    if (at < axis.front() || at > axis.back())
+        throw std::runtime_error("lookup at " + format_number(at) + " outside the axis");
+    size_t i = std::upper_bound(axis.begin(), axis.end(), at) - axis.begin();
+    return std::min(std::max<size_t>(i, 1), axis.size() - 1) - 1;
+}
+
+double linear(const std::vector<double>& axis, const std::vector<double>& values, double at) {
+    size_t i = interval(axis, at);
+    double share = (at - axis[i]) / (axis[i + 1] - axis[i]);
+    return values[i] + share * (values[i + 1] - values[i]);
+}
+
+double bilinear(const std::vector<double>& slews, const std::vector<double>& loads,
+                const std::vector<std::vector<double>>& values, double slew, double load) {
+    size_t i = interval(slews, slew), j = interval(loads, load);
+    double u = (slew - slews[i]) / (slews[i + 1] - slews[i]);
+    double v = (load - loads[j]) / (loads[j + 1] - loads[j]);
+    return (1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j] + (1 - u) * v * values[i][j + 1] +
+           u * v * values[i + 1][j + 1];
+}
+
+std::vector<double> refined_axis(const std::vector<double>& axis, const std::vector<bool>& split) {
+    if (split.size() + 1 != axis.size())
+        throw std::runtime_error("one split flag per interval is needed");
+    std::vector<double> out;
+    for (size_t i = 0; i < axis.size(); ++i) {
+        out.push_back(axis[i]);
+        if (i < split.size() && split[i])
+            out.push_back(0.5 * (axis[i] + axis[i + 1]));
+    }
+    return out;
+}
+
+double midpoint_share(double interpolated, double simulated, const Limits& limits) {
+    if (!(limits.midpoint_floor > 0) || !(limits.midpoint_error > 0))
+        throw std::runtime_error("the midpoint limit and its floor must be above zero");
+    double allowed = std::max(limits.midpoint_error * std::abs(simulated), limits.midpoint_floor);
+    return std::abs(interpolated - simulated) / allowed;
+}
+
+bool midpoint_misses(double interpolated, double simulated, const Limits& limits) {
+    return midpoint_share(interpolated, simulated, limits) > 1;
+}
+
+double midpoint_error(double delay_interpolated, double delay_simulated, double transition_interpolated,
+                      double transition_simulated, const Limits& limits) {
+    return std::max(midpoint_share(delay_interpolated, delay_simulated, limits),
+                    midpoint_share(transition_interpolated, transition_simulated, limits));
+}
+
+Stop refinement_stop(int round, size_t slews, size_t loads, size_t next_slews, size_t next_loads, const Limits& limits) {
+    if (next_slews == slews && next_loads == loads)
+        return Stop::settled;
+    if (next_slews > static_cast<size_t>(limits.most_points) || next_loads > static_cast<size_t>(limits.most_points))
+        return Stop::too_many_points;
+    if (round >= limits.most_rounds)
+        return Stop::too_many_rounds;
+    return Stop::refine;
+}
+
+std::vector<size_t> deck_starts(size_t points, const Limits& limits) {
+    if (limits.points_per_deck < 1)
+        throw std::runtime_error("a deck needs room for at least one point");
+    std::vector<size_t> starts;
+    for (size_t first = 0; first < points; first += limits.points_per_deck)
+        starts.push_back(first);
+    return starts;
+}
+
+std::vector<double> initial_slews(double largest) {
+    std::vector<double> slews = {0.0};
+    double first = 10e-12, ratio = 2.5;
+    int count = std::max(2, static_cast<int>(std::ceil(std::log(largest / first) / std::log(ratio))));
+    for (int i = 0; i <= count; ++i)
+        slews.push_back(first * std::pow(largest / first, static_cast<double>(i) / count));
+    return slews;
+}
+
+std::vector<double> initial_loads(double smallest, double largest) {
+    std::vector<double> loads;
+    double ratio = 2.7;
+    int count = std::max(2, static_cast<int>(std::ceil(std::log(largest / smallest) / std::log(ratio))));
+    for (int i = 0; i <= count; ++i)
+        loads.push_back(smallest * std::pow(largest / smallest, static_cast<double>(i) / count));
+    return loads;
+}
+
+static std::string node(const std::string& port) {
+    std::string lower;
+    for (char c : port)
+        lower += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return lower;
+}
+
+static spice::Values deck_values(const Setup& setup, const std::string& related, const std::string& pin,
+                                 const std::vector<std::pair<std::string, int>>& side) {
+    spice::Values values;
+    values["cell"] = setup.cell;
+    values["corner"] = setup.corner;
+    values["related"] = related;
+    values["pin"] = pin;
+    values["models"] = model_includes(setup.process);
+    values["temperature"] = format_number(setup.header.temperature);
+    values["netlist"] = fs::absolute(setup.netlist).string();
+    values["vdd"] = format_number(setup.header.voltage);
+    std::string connections;
+    for (const auto& port : setup.ports)
+        connections += (connections.empty() ? "" : " ") + node(port);
+    values["connections"] = connections;
+    std::string sources;
+    for (const auto& [name, level] : side)
+        sources += "vside_" + node(name) + " " + node(name) + " 0 " + format_number(level * setup.header.voltage) + "\n";
+    values["side_sources"] = sources;
+    values["related_node"] = node(related);
+    values["pin_node"] = node(pin);
+    return values;
+}
+
+static std::string point_key(double slew, double load) {
+    return "s" + format_number(slew * 1e12) + "_c" + format_number(load * 1e15);
+}
+
+struct Edge {
+    bool input_rising;
+    bool output_rising;
+};
+
+TimeSteps time_steps(double ramp, double tau) {
+    if (!(ramp > 0) || !(tau >= 0))
+        throw std::runtime_error("a ramp above zero and a time constant of zero or more are needed");
+    TimeSteps steps;
+    steps.start = 20e-12;
+    steps.stop = steps.start + ramp + 300e-12 + 12 * tau;
+    steps.max_step = std::max(0.2e-12, (ramp + 2 * tau) / 40);
+    steps.step = std::min(steps.max_step, 1e-12);
+    return steps;
+}
+
+static void timing_values(spice::Values& values, double ramp, double tau) {
+    TimeSteps steps = time_steps(ramp, tau);
+    values["t0"] = format_number(steps.start);
+    values["t1"] = format_number(steps.start + ramp);
+    values["stop"] = format_number(steps.stop);
+    values["step"] = format_number(steps.step);
+    values["max_step"] = format_number(steps.max_step);
+}
+
+std::string share_text(double share, const Limits& limits) {
+    std::ostringstream text;
+    text << std::setprecision(3) << share << " of the bound (" << 100 * limits.midpoint_error << "% or "
+         << limits.midpoint_floor * 1e12 << " ps)";
+    return text.str();
+}
+
+static std::vector<spice::Deck> timing_decks(const Setup& setup, const Arc& arc, Edge edge,
+                                             const std::vector<std::pair<double, double>>& points, double resistance,
+                                             const Limits& limits) {
+    const auto& header = setup.header;
+    const auto& t = header.thresholds;
+    spice::Values base = deck_values(setup, arc.related, arc.pin, arc.side);
+    base["edge"] = edge.output_rising ? "rise" : "fall";
+    base["v0"] = format_number(edge.input_rising ? 0.0 : header.voltage);
+    base["v1"] = format_number(edge.input_rising ? header.voltage : 0.0);
+    base["vin"] = format_number(header.voltage * (edge.input_rising ? t.input_rise : t.input_fall));
+    base["in_edge"] = edge.input_rising ? "rise" : "fall";
+    base["out_edge"] = edge.output_rising ? "rise" : "fall";
+    base["vout"] = format_number(header.voltage * (edge.output_rising ? t.output_rise : t.output_fall));
+    base["vlower"] = format_number(header.voltage * (edge.output_rising ? t.slew_lower_rise : t.slew_lower_fall));
+    base["vupper"] = format_number(header.voltage * (edge.output_rising ? t.slew_upper_rise : t.slew_upper_fall));
+
+    std::string deck_text = spice::read_template("nldm.sp");
+    std::string point_text = spice::read_template("nldm_point.sp");
+    std::vector<spice::Deck> decks;
+    for (size_t first : deck_starts(points.size(), limits)) {
+        spice::Deck deck;
+        deck.name = setup.library + "/" + setup.corner + "/" + setup.cell + "/" + arc.related + "-" + arc.pin + "/" +
+                    base["edge"] + "#" + std::to_string(first / limits.points_per_deck);
+        deck.includes = model_files(setup.process);
+        deck.includes.push_back(setup.netlist);
+        deck.measures = {"tin", "tout", "tlower", "tupper"};
+        std::string body;
+        for (size_t k = first; k < std::min(points.size(), first + limits.points_per_deck); ++k) {
+            auto [slew, load] = points[k];
+            spice::Values values = base;
+            values["key"] = point_key(slew, load);
+            values["load"] = format_number(load);
+            timing_values(values, ramp_time(header, slew, edge.input_rising), resistance * (load + 5e-15));
+            body += spice::render(point_text, values, deck.name);
+            deck.points.push_back(values["key"]);
+        }
+        spice::Values values = base;
+        values["points"] = body;
+        deck.text = spice::render(deck_text, values, deck.name);
+        decks.push_back(std::move(deck));
+    }
+    return decks;
+}
+
+struct Measured {
+    double delay;
+    double transition;
+};
+
+static std::map<std::string, Measured> simulate(spice::Runner& runner, const Setup& setup, const Arc& arc, Edge edge,
+                                                const std::vector<std::pair<double, double>>& points,
+                                                double resistance, const Limits& limits) {
+    std::map<std::string, Measured> found;
+    if (points.empty())
+        return found;
+    auto results = runner.run(timing_decks(setup, arc, edge, points, resistance, limits));
+    for (const auto& [slew, load] : points) {
+        const auto& m = results.at(point_key(slew, load));
+        double transition = std::abs(m.at("tupper") - m.at("tlower")) / setup.header.slew_derate;
+        found[point_key(slew, load)] = {m.at("tout") - m.at("tin"), transition};
+    }
+    return found;
+}
+
+std::string table_misses(const CellModel& model, const Limits& limits) {
+    std::string lines;
+    for (const auto& arc : model.arcs)
+        for (const Table* table : {&arc.rise, &arc.fall})
+            if (!table->converged || table->worst_midpoint_share > 1)
+                lines += model.name + " " + arc.related + "->" + arc.pin + (table == &arc.rise ? " rise" : " fall") +
+                         ": worst midpoint error " + share_text(table->worst_midpoint_share, limits) + " after " +
+                         std::to_string(table->rounds) + " rounds, " + std::to_string(table->slews.size()) + "x" +
+                         std::to_string(table->loads.size()) + " points\n";
+    return lines;
+}
+
+Table characterise_table(spice::Runner& runner, const Setup& setup, const Arc& arc, bool output_rising,
+                         double largest_slew, double smallest_load, double largest_load, const Limits& limits) {
+    bool positive = arc.sense == "positive_unate";
+    if (!positive && arc.sense != "negative_unate")
+        throw std::runtime_error(setup.cell + ": arc sense '" + arc.sense + "' is not built");
+    Edge edge{positive ? output_rising : !output_rising, output_rising};
+
+    // output time constant from one long run into the largest load
+    double calibration_resistance = 20e3;
+    auto calibration = simulate(runner, setup, arc, edge, {{0.0, largest_load}}, calibration_resistance, limits);
+    const auto& heavy = calibration.begin()->second;
+    double resistance = heavy.transition * setup.header.slew_derate / std::log(4.0) / largest_load;
+
+    Table table;
+    table.slews = initial_slews(largest_slew);
+    table.loads = initial_loads(smallest_load, largest_load);
+    std::map<std::string, Measured> known;
+
+    auto need = [&](std::vector<std::pair<double, double>>& list, double slew, double load) {
+        if (!known.count(point_key(slew, load)))
+            list.emplace_back(slew, load);
+    };
+    auto run = [&](std::vector<std::pair<double, double>>& list) {
+        std::sort(list.begin(), list.end());
+        list.erase(std::unique(list.begin(), list.end()), list.end());
+        for (auto& [key, value] : simulate(runner, setup, arc, edge, list, resistance, limits))
+            known[key] = value;
+        list.clear();
+    };
+
+    for (table.rounds = 1; table.rounds <= limits.most_rounds; ++table.rounds) {
+        std::vector<std::pair<double, double>> list;
+        const auto& slews = table.slews;
+        const auto& loads = table.loads;
+        for (double s : slews)
+            for (double c : loads)
+                need(list, s, c);
+        for (size_t i = 0; i + 1 < slews.size(); ++i)
+            for (double c : loads)
+                need(list, 0.5 * (slews[i] + slews[i + 1]), c);
+        for (double s : slews)
+            for (size_t j = 0; j + 1 < loads.size(); ++j)
+                need(list, s, 0.5 * (loads[j] + loads[j + 1]));
+        for (size_t i = 0; i + 1 < slews.size(); ++i)
+            for (size_t j = 0; j + 1 < loads.size(); ++j)
+                need(list, 0.5 * (slews[i] + slews[i + 1]), 0.5 * (loads[j] + loads[j + 1]));
+        run(list);
+
+        std::vector<std::vector<double>> delay(slews.size(), std::vector<double>(loads.size()));
+        auto transition = delay;
+        for (size_t i = 0; i < slews.size(); ++i)
+            for (size_t j = 0; j < loads.size(); ++j) {
+                const auto& m = known.at(point_key(slews[i], loads[j]));
+                delay[i][j] = m.delay;
+                transition[i][j] = m.transition;
+            }
+        table.delay = delay;
+        table.transition = transition;
+
+        std::vector<bool> split_slews(slews.size() - 1, false), split_loads(loads.size() - 1, false);
+        double worst = 0;
+        auto misses = [&](double s, double c) {
+            const auto& m = known.at(point_key(s, c));
+            double error = midpoint_error(bilinear(slews, loads, delay, s, c), m.delay,
+                                          bilinear(slews, loads, transition, s, c), m.transition, limits);
+            worst = std::max(worst, error);
+            return error > 1;
+        };
+        for (size_t i = 0; i + 1 < slews.size(); ++i)
+            for (double c : loads)
+                if (misses(0.5 * (slews[i] + slews[i + 1]), c))
+                    split_slews[i] = true;
+        for (double s : slews)
+            for (size_t j = 0; j + 1 < loads.size(); ++j)
+                if (misses(s, 0.5 * (loads[j] + loads[j + 1])))
+                    split_loads[j] = true;
+        for (size_t i = 0; i + 1 < slews.size(); ++i)
+            for (size_t j = 0; j + 1 < loads.size(); ++j)
+                if (misses(0.5 * (slews[i] + slews[i + 1]), 0.5 * (loads[j] + loads[j + 1])) && !split_slews[i] &&
+                    !split_loads[j]) {
+                    split_slews[i] = true;
+                    split_loads[j] = true;
+                }
+        table.worst_midpoint_share = worst;
+
+        auto next_slews = refined_axis(slews, split_slews);
+        auto next_loads = refined_axis(loads, split_loads);
+        table.converged = worst <= 1;
+        Stop stop = refinement_stop(table.rounds, slews.size(), loads.size(), next_slews.size(), next_loads.size(), limits);
+        std::cerr << "  " << setup.library << " " << setup.corner << " " << setup.cell << " " << arc.related << "->"
+                  << arc.pin << (output_rising ? " rise" : " fall") << ": round " << table.rounds << ", "
+                  << slews.size() << "x" << loads.size() << " points, worst midpoint error "
+                  << share_text(worst, limits) << "\n";
+        if (stop != Stop::refine)
+            break;
+        table.slews = next_slews;
+        table.loads = next_loads;
+    }
+    return table;
+}
+
+double input_capacitance(spice::Runner& runner, const Setup& setup, const std::string& pin,
+                         const std::vector<std::pair<std::string, int>>& side, bool rising, double slew, double load) {
+    const auto& header = setup.header;
+    std::string output;
+    for (const auto& port : setup.ports)
+        if (port != pin && port != "VGND" && port != "VNB" && port != "VPB" && port != "VPWR" &&
+            std::none_of(side.begin(), side.end(), [&](const auto& s) { return s.first == port; }))
+            output = port;
+    if (output.empty())
+        throw std::runtime_error(setup.cell + ": no output port beside " + pin);
+    spice::Values values = deck_values(setup, pin, output, side);
+    values["load"] = format_number(load);
+    values["v0"] = format_number(rising ? 0.0 : header.voltage);
+    values["v1"] = format_number(rising ? header.voltage : 0.0);
+    values["key"] = std::string(rising ? "rise" : "fall");
+    double ramp = ramp_time(header, slew, rising);
+    values["t0"] = format_number(20e-12);
+    values["t1"] = format_number(20e-12 + ramp);
+    values["stop"] = format_number(20e-12 + ramp + 2e-9);
+    values["step"] = format_number(1e-12);
+    values["max_step"] = format_number(std::max(1e-12, ramp / 50));
+
+    spice::Deck deck;
+    deck.name = setup.library + "/" + setup.corner + "/" + setup.cell + "/capacitance/" + pin + "/" + values["key"];
+    deck.includes = model_files(setup.process);
+    deck.includes.push_back(setup.netlist);
+    deck.measures = {"charge"};
+    deck.points = {values["key"]};
+    values["points"] = spice::render(spice::read_template("capacitance_point.sp"), values, deck.name);
+    deck.text = spice::render(spice::read_template("capacitance.sp"), values, deck.name);
+    auto results = runner.run({deck});
+    return std::abs(results.at(values["key"]).at("charge")) / header.voltage;
+}
+
+}

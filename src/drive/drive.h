@@ -1,0 +1,112 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "kit/liberty.h"
+#include "spice/runner.h"
+
+namespace pinch::drive {
+
+// everything a bench needs to simulate one cell at one corner
+struct Setup {
+    std::string library;
+    std::string corner;
+    std::string process;  // tt, ss, ff
+    kit::Header header;
+    std::string cell;
+    std::filesystem::path netlist;
+    std::vector<std::string> ports;
+};
+
+struct Table {
+    std::vector<double> slews;  // s, Liberty slews
+    std::vector<double> loads;  // F
+    std::vector<std::vector<double>> delay;
+    std::vector<std::vector<double>> transition;
+    double worst_midpoint_share = 0;  // largest error halfway between points, as a share of the allowed error
+    int rounds = 0;
+    bool converged = false;  // every halfway value within the limit of its run
+};
+
+struct Arc {
+    std::string related;
+    std::string pin;
+    std::string sense;  // positive_unate or negative_unate
+    std::vector<std::pair<std::string, int>> side;  // other inputs held at these levels
+    Table rise;  // output rising
+    Table fall;
+};
+
+struct InputPin {
+    std::string name;
+    double rise_capacitance = 0;
+    double fall_capacitance = 0;
+};
+
+struct CellModel {
+    std::string name;
+    double area = 0;
+    std::vector<InputPin> inputs;
+    std::string output;
+    std::string function;
+    double max_capacitance = 0;
+    std::vector<Arc> arcs;
+};
+
+struct Limits {
+    // refine until halfway values are within 1% of a run, or 0.4 ps where a delay passes through zero
+    double midpoint_error = 0.01;
+    double midpoint_floor = 0.4e-12;
+    int most_points = 24;          // per axis
+    int most_rounds = 6;
+    int points_per_deck = 40;
+};
+
+std::string model_includes(const std::string& process);
+std::vector<std::filesystem::path> model_files(const std::string& process);
+
+// transient window of one point: the ramp starts at start; the largest step follows ramp and time constant
+struct TimeSteps {
+    double start, stop, step, max_step;
+};
+TimeSteps time_steps(double ramp, double tau);
+
+// full straight ramp for a Liberty slew, by the header's thresholds and derate
+double ramp_time(const kit::Header& header, double slew, bool rising);
+
+double linear(const std::vector<double>& axis, const std::vector<double>& values, double at);
+double bilinear(const std::vector<double>& slews, const std::vector<double>& loads,
+                const std::vector<std::vector<double>>& values, double slew, double load);
+
+// inserts a point halfway into every interval whose midpoint misses
+std::vector<double> refined_axis(const std::vector<double>& axis, const std::vector<bool>& split);
+// error at a halfway point over the allowed error there, the larger of the fraction of the run and the floor
+double midpoint_share(double interpolated, double simulated, const Limits& limits);
+bool midpoint_misses(double interpolated, double simulated, const Limits& limits);
+// the larger share of the delay and the transition at one halfway point
+double midpoint_error(double delay_interpolated, double delay_simulated, double transition_interpolated,
+                      double transition_simulated, const Limits& limits);
+
+enum class Stop { refine, settled, too_many_points, too_many_rounds };
+// what ends the refinement after a round, given the axis lengths now and after splitting
+Stop refinement_stop(int round, size_t slews, size_t loads, size_t next_slews, size_t next_loads, const Limits& limits);
+// the first index of each deck when points are split into decks of at most the limit
+std::vector<size_t> deck_starts(size_t points, const Limits& limits);
+
+std::vector<double> initial_slews(double largest);
+std::vector<double> initial_loads(double smallest, double largest);
+
+std::string share_text(double share, const Limits& limits);
+
+// one line for every table of the cell that did not settle within the midpoint limit; empty when all did
+std::string table_misses(const CellModel& model, const Limits& limits);
+
+Table characterise_table(spice::Runner& runner, const Setup& setup, const Arc& arc, bool output_rising,
+                         double largest_slew, double smallest_load, double largest_load, const Limits& limits);
+
+double input_capacitance(spice::Runner& runner, const Setup& setup, const std::string& pin,
+                         const std::vector<std::pair<std::string, int>>& side, bool rising, double slew, double load);
+
+}

@@ -1,0 +1,238 @@
+#include "spice/runner.h"
+
+#include <openssl/evp.h>
+
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <future>
+#include <iomanip>
+#include <iostream>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+namespace fs = std::filesystem;
+
+namespace pinch::spice {
+
+std::string sha256_hex(const std::string& data) {
+    unsigned char digest[EVP_MAX_MD_SIZE];
+    unsigned int length = 0;
+    EVP_Digest(data.data(), data.size(), digest, &length, EVP_sha256(), nullptr);
+    std::string hex;
+    char pair[3];
+    for (unsigned int i = 0; i < length; ++i) {
+        std::snprintf(pair, sizeof pair, "%02x", digest[i]);
+        hex += pair;
+    }
+    return hex;
+}
+
+static std::string slurp(const fs::path& path) {
+    std::ifstream stream(path, std::ios::binary);
+    if (!stream)
+        throw std::runtime_error("cannot read " + path.string());
+    std::stringstream text;
+    text << stream.rdbuf();
+    return text.str();
+}
+
+std::string ngspice_version() {
+    FILE* pipe = popen("ngspice -v 2>&1", "r");
+    if (!pipe)
+        throw std::runtime_error("cannot start ngspice");
+    std::string text;
+    char buffer[512];
+    while (fgets(buffer, sizeof buffer, pipe))
+        text += buffer;
+    int status = pclose(pipe);
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.find("ngspice-") != std::string::npos)
+            return line;
+    throw std::runtime_error("ngspice gave no version line (status " + std::to_string(status) + ")");
+}
+
+static bool read_number(const std::string& word, double& value) {
+    if (word.empty())
+        return false;
+    char* end = nullptr;
+    value = std::strtod(word.c_str(), &end);
+    return end && *end == '\0' && std::isfinite(value);
+}
+
+Results parse_measures(const std::string& output, const Deck& deck) {
+    Results results;
+    std::istringstream lines(output);
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (line.rfind("POINT ", 0) != 0)
+            continue;
+        std::istringstream words(line.substr(6));
+        std::string key, word;
+        words >> key;
+        if (key.empty())
+            throw std::runtime_error(deck.name + ": garbled line '" + line + "'");
+        Measures measures;
+        while (words >> word) {
+            size_t equals = word.find('=');
+            if (equals == std::string::npos || equals == 0)
+                throw std::runtime_error(deck.name + ": point " + key + ": garbled measure '" + word + "'");
+            double value;
+            std::string name = word.substr(0, equals);
+            if (!read_number(word.substr(equals + 1), value))
+                throw std::runtime_error(deck.name + ": point " + key + ": measure " + name + " failed ('" +
+                                         word.substr(equals + 1) + "')");
+            measures[name] = value;
+        }
+        results[key] = measures;
+    }
+    for (const auto& key : deck.points) {
+        auto found = results.find(key);
+        if (found == results.end())
+            throw std::runtime_error(deck.name + ": point " + key + " printed no measures");
+        for (const auto& name : deck.measures)
+            if (!found->second.count(name))
+                throw std::runtime_error(deck.name + ": point " + key + ": measure " + name + " missing");
+    }
+    return results;
+}
+
+Runner::Runner(fs::path build_folder, int workers, std::string version)
+    : build(std::move(build_folder)), worker_count(workers < 1 ? 1 : workers), version_line(std::move(version)),
+      busy(worker_count, false) {
+    if (version_line.empty())
+        version_line = ngspice_version();
+    fs::create_directories(build / "cache");
+}
+
+std::string Runner::cache_key(const Deck& deck) {
+    std::string data = deck.text + "\n" + version_line + "\n";
+    for (const auto& path : deck.includes) {
+        std::string hash;
+        {
+            std::lock_guard<std::mutex> lock(mutex);
+            auto found = include_hashes.find(path);
+            if (found != include_hashes.end())
+                hash = found->second;
+        }
+        if (hash.empty()) {
+            hash = sha256_hex(slurp(path));
+            std::lock_guard<std::mutex> lock(mutex);
+            include_hashes[path] = hash;
+        }
+        data += path.string() + " " + hash + "\n";
+    }
+    return sha256_hex(data);
+}
+
+int Runner::take_folder() {
+    std::unique_lock<std::mutex> lock(mutex);
+    while (true) {
+        for (int i = 0; i < worker_count; ++i)
+            if (!busy[i]) {
+                busy[i] = true;
+                return i;
+            }
+        freed.wait(lock);
+    }
+}
+
+void Runner::give_folder(int folder) {
+    {
+        std::lock_guard<std::mutex> lock(mutex);
+        busy[folder] = false;
+    }
+    freed.notify_one();
+}
+
+static std::string cached_text(const Results& results) {
+    std::string text;
+    for (const auto& [key, measures] : results) {
+        text += "POINT " + key;
+        for (const auto& [name, value] : measures) {
+            char number[64];
+            std::snprintf(number, sizeof number, "%.17g", value);
+            text += " " + name + "=" + number;
+        }
+        text += "\n";
+    }
+    return text;
+}
+
+Results Runner::run_one(const Deck& deck, std::atomic<int>& started) {
+    std::string key = cache_key(deck);
+    fs::path entry = build / "cache" / (key + ".txt");
+    if (fs::exists(entry))
+        return parse_measures(slurp(entry), deck);
+
+    int folder = take_folder();
+    fs::path run = build / "runs" / ("w" + std::to_string(folder));
+    std::string output;
+    try {
+        fs::create_directories(run);
+        {
+            std::ofstream stream(run / "deck.sp");
+            stream << deck.text;
+        }
+        fs::remove(run / "ngspice.out");
+        ++started_processes;
+        ++started;
+        // one thread a run, so that workers share the cores
+        std::string command = "cd '" + run.string() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.out 2>&1";
+        int status = std::system(command.c_str());
+        output = fs::exists(run / "ngspice.out") ? slurp(run / "ngspice.out") : "";
+        if (status != 0)
+            throw std::runtime_error(deck.name + ": ngspice exited with status " + std::to_string(status) + " in " +
+                                     run.string());
+    } catch (...) {
+        give_folder(folder);
+        throw;
+    }
+    give_folder(folder);
+
+    Results results = parse_measures(output, deck);
+    std::ofstream stream(entry.string() + ".part");
+    stream << cached_text(results);
+    stream.close();
+    fs::rename(entry.string() + ".part", entry);
+    return results;
+}
+
+Results Runner::run(const std::vector<Deck>& decks) {
+    auto begun = std::chrono::steady_clock::now();
+    std::atomic<int> started{0};
+    size_t points = 0;
+    for (const auto& deck : decks)
+        points += deck.points.size();
+    std::vector<std::future<Results>> running;
+    for (const auto& deck : decks)
+        running.push_back(std::async(std::launch::async, [this, &deck, &started] { return run_one(deck, started); }));
+    Results merged;
+    std::string first_error;
+    for (auto& future : running) {
+        try {
+            for (auto& [key, measures] : future.get())
+                if (!merged.emplace(key, measures).second)
+                    throw std::runtime_error("two decks of one batch ran the point " + key);
+        } catch (const std::exception& error) {
+            if (first_error.empty())
+                first_error = error.what();
+        }
+    }
+    if (!first_error.empty())
+        throw std::runtime_error(first_error);
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begun).count();
+    std::ostringstream line;
+    line << "ngspice batch: " << decks.size() << " decks, " << points << " points, "
+         << started << " of them run, the rest cached, " << std::fixed
+         << std::setprecision(1) << seconds << " s\n";
+    std::cerr << line.str();
+    return merged;
+}
+
+}

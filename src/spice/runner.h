@@ -1,0 +1,59 @@
+#pragma once
+
+#include <atomic>
+#include <condition_variable>
+#include <filesystem>
+#include <map>
+#include <mutex>
+#include <string>
+#include <vector>
+
+namespace pinch::spice {
+
+using Measures = std::map<std::string, double>;
+using Results = std::map<std::string, Measures>;  // point key to its measures
+
+struct Deck {
+    std::string name;  // for messages
+    std::string text;
+    std::vector<std::filesystem::path> includes;
+    std::vector<std::string> points;    // keys in the order the deck runs them
+    std::vector<std::string> measures;  // names every point must print
+};
+
+// lines "POINT key name=value ..."; a missing, failed or non-numeric measure throws naming deck and point
+Results parse_measures(const std::string& output, const Deck& deck);
+
+std::string sha256_hex(const std::string& data);
+
+class Runner {
+public:
+    // version: the ngspice version line that goes into every cache key; empty asks ngspice
+    Runner(std::filesystem::path build, int workers, std::string version = "");
+
+    // runs every deck, up to the worker count at once; results merged by point key
+    Results run(const std::vector<Deck>& decks);
+
+    std::string cache_key(const Deck& deck);
+    int started() const { return started_processes; }
+    const std::string& version() const { return version_line; }
+    int workers() const { return worker_count; }
+
+private:
+    Results run_one(const Deck& deck, std::atomic<int>& started);
+    int take_folder();
+    void give_folder(int folder);
+
+    std::filesystem::path build;
+    int worker_count;
+    std::string version_line;
+    std::atomic<int> started_processes{0};
+    std::mutex mutex;
+    std::condition_variable freed;
+    std::vector<bool> busy;
+    std::map<std::filesystem::path, std::string> include_hashes;
+};
+
+std::string ngspice_version();
+
+}

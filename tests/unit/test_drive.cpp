@@ -1,0 +1,162 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+#include "drive/drive.h"
+#include "kit/kit.h"
+#include "kit/liberty.h"
+#include "spice/runner.h"
+
+using namespace pinch;
+
+TEST(DriveAxes, SlewsRunFromStepToLargest) {
+    auto slews = drive::initial_slews(5e-9);
+    EXPECT_EQ(slews.front(), 0.0);
+    EXPECT_NEAR(slews.back(), 5e-9, 1e-18);
+    for (size_t i = 1; i < slews.size(); ++i)
+        EXPECT_GT(slews[i], slews[i - 1]);
+}
+
+TEST(DriveAxes, LoadsRunToFourPicofarads) {
+    auto loads = drive::initial_loads(0.5e-15, 4e-12);
+    EXPECT_NEAR(loads.front(), 0.5e-15, 1e-24);
+    EXPECT_NEAR(loads.back(), 4e-12, 1e-21);
+}
+
+// corners 1, 2, 4, 8 and a middle row so that every corner differs
+static const std::vector<double> slews = {0.0, 1.0, 3.0};
+static const std::vector<double> loads = {10.0, 20.0, 40.0};
+static const std::vector<std::vector<double>> values = {{1, 2, 4}, {3, 5, 9}, {8, 13, 30}};
+
+TEST(DriveInterpolation, OnGridPointsReturnTheTable) {
+    EXPECT_DOUBLE_EQ(drive::bilinear(slews, loads, values, 1.0, 20.0), 5.0);
+    EXPECT_DOUBLE_EQ(drive::bilinear(slews, loads, values, 3.0, 40.0), 30.0);
+}
+
+TEST(DriveInterpolation, OffGridInBothAxes) {
+    // halfway in slew between 0 and 1, a quarter in load between 10 and 20
+    double expected = 0.75 * 0.5 * (1 + 3) + 0.25 * 0.5 * (2 + 5);
+    EXPECT_NEAR(drive::bilinear(slews, loads, values, 0.5, 12.5), expected, 1e-12);
+}
+
+TEST(DriveInterpolation, LastIntervalInBothAxes) {
+    double u = 0.25, v = 0.5;
+    double expected = (1 - u) * (1 - v) * 5 + u * (1 - v) * 13 + (1 - u) * v * 9 + u * v * 30;
+    EXPECT_NEAR(drive::bilinear(slews, loads, values, 1.5, 30.0), expected, 1e-12);
+    EXPECT_NEAR(drive::linear(loads, {2, 5, 9}, 35.0), 5 + 0.75 * 4, 1e-12);
+}
+
+TEST(DriveInterpolation, OutsideTheGridFails) {
+    EXPECT_THROW(drive::bilinear(slews, loads, values, 3.5, 20.0), std::runtime_error);
+    EXPECT_THROW(drive::bilinear(slews, loads, values, 1.0, 5.0), std::runtime_error);
+    EXPECT_THROW(drive::linear({1.0}, {2.0}, 1.0), std::runtime_error);
+}
+
+TEST(DriveRefine, MidpointJustPastOnePercentMisses) {
+    drive::Limits limits;
+    EXPECT_TRUE(drive::midpoint_misses(101.01e-12, 100e-12, limits));
+    EXPECT_FALSE(drive::midpoint_misses(100.99e-12, 100e-12, limits));
+    EXPECT_TRUE(drive::midpoint_misses(98.99e-12, 100e-12, limits));
+    EXPECT_FALSE(drive::midpoint_misses(99.01e-12, 100e-12, limits));
+}
+
+TEST(DriveRefine, MidpointJustPastTheFloorMisses) {
+    // a delay of 5 ps passing through zero: 1% is 0.05 ps, so the 0.4 ps floor holds
+    drive::Limits limits;
+    EXPECT_FALSE(drive::midpoint_misses(5.39e-12, 5e-12, limits));
+    EXPECT_TRUE(drive::midpoint_misses(5.41e-12, 5e-12, limits));
+    EXPECT_TRUE(drive::midpoint_misses(-0.41e-12, 0.0, limits));
+    EXPECT_FALSE(drive::midpoint_misses(-0.39e-12, 0.0, limits));
+    limits.midpoint_floor = 0;
+    EXPECT_THROW(drive::midpoint_misses(1.0, 1.0, limits), std::runtime_error);
+}
+
+TEST(DriveRefine, SplitIntervalsGainTheirMidpoint) {
+    auto axis = drive::refined_axis({0.0, 2.0, 6.0, 10.0}, {true, false, true});
+    std::vector<double> expected = {0.0, 1.0, 2.0, 6.0, 8.0, 10.0};
+    EXPECT_EQ(axis, expected);
+    EXPECT_THROW(drive::refined_axis({0.0, 2.0}, {true, true}), std::runtime_error);
+}
+
+TEST(DriveRefine, MidpointErrorTakesTheLargerOfDelayAndTransition) {
+    // delay 2% off, transition 1% off, then the other way round
+    drive::Limits limits;
+    EXPECT_NEAR(drive::midpoint_error(102e-12, 100e-12, 202e-12, 200e-12, limits), 2.0, 1e-9);
+    EXPECT_NEAR(drive::midpoint_error(101e-12, 100e-12, 204e-12, 200e-12, limits), 2.0, 1e-9);
+}
+
+TEST(DriveRefine, StopsJustPastEachLimit) {
+    drive::Limits limits;  // 24 points an axis, 6 rounds
+    using drive::Stop;
+    EXPECT_EQ(drive::refinement_stop(1, 9, 11, 9, 11, limits), Stop::settled);
+    EXPECT_EQ(drive::refinement_stop(1, 9, 11, 13, 11, limits), Stop::refine);
+    EXPECT_EQ(drive::refinement_stop(1, 20, 11, 24, 11, limits), Stop::refine);
+    EXPECT_EQ(drive::refinement_stop(1, 20, 11, 25, 11, limits), Stop::too_many_points);
+    EXPECT_EQ(drive::refinement_stop(1, 11, 20, 11, 25, limits), Stop::too_many_points);
+    EXPECT_EQ(drive::refinement_stop(5, 9, 11, 13, 11, limits), Stop::refine);
+    EXPECT_EQ(drive::refinement_stop(6, 9, 11, 13, 11, limits), Stop::too_many_rounds);
+}
+
+TEST(DriveRefine, DecksHoldAtMostTheLimit) {
+    drive::Limits limits;  // 40 points a deck
+    EXPECT_EQ(drive::deck_starts(40, limits), (std::vector<size_t>{0}));
+    EXPECT_EQ(drive::deck_starts(41, limits), (std::vector<size_t>{0, 40}));
+    limits.points_per_deck = 0;
+    EXPECT_THROW(drive::deck_starts(5, limits), std::runtime_error);
+}
+
+TEST(DriveRefine, UnsettledTableIsNamedAsAMiss) {
+    drive::Limits limits;
+    drive::CellModel model;
+    model.name = "cell";
+    drive::Arc arc;
+    arc.related = "A";
+    arc.pin = "X";
+    arc.rise.converged = true;
+    arc.rise.worst_midpoint_share = 0.99;
+    arc.fall.converged = false;
+    arc.fall.worst_midpoint_share = 1.01;
+    model.arcs.push_back(arc);
+    std::string lines = drive::table_misses(model, limits);
+    EXPECT_EQ(lines.find("rise"), std::string::npos);
+    EXPECT_NE(lines.find("cell A->X fall: worst midpoint error 1.01 of the bound (1% or 0.4 ps)"), std::string::npos);
+    model.arcs[0].fall = model.arcs[0].rise;
+    EXPECT_EQ(drive::table_misses(model, limits), "");
+}
+
+TEST(DriveSteps, WindowFollowsRampAndTimeConstant) {
+    // slow ramp: the step grows past the 0.2 ps floor and the 1 ps first step caps at it
+    auto slow = drive::time_steps(400e-12, 100e-12);
+    EXPECT_NEAR(slow.max_step, 600e-12 / 40, 1e-18);
+    EXPECT_NEAR(slow.step, 1e-12, 1e-18);
+    EXPECT_NEAR(slow.stop, 20e-12 + 400e-12 + 300e-12 + 1200e-12, 1e-18);
+    // fast ramp, small load: the floor holds and the first step is the largest step
+    auto fast = drive::time_steps(1e-15, 1e-15);
+    EXPECT_NEAR(fast.max_step, 0.2e-12, 1e-18);
+    EXPECT_NEAR(fast.step, 0.2e-12, 1e-18);
+    EXPECT_THROW(drive::time_steps(0.0, 1e-12), std::runtime_error);
+}
+
+static kit::Header header_of(const std::string& library) {
+    return kit::read_header(kit::shipped_liberty(library, "tt_025C_1v80"));
+}
+
+TEST(DriveRamp, FollowsEachLibrarysDerate) {
+    // hdll derates by 0.75 over 20 to 80%, hd by 1.0
+    EXPECT_NEAR(drive::ramp_time(header_of("hdll"), 100e-12, true), 125e-12, 1e-15);
+    EXPECT_NEAR(drive::ramp_time(header_of("hd"), 100e-12, false), 100e-12 / 0.6, 1e-15);
+    EXPECT_GT(drive::ramp_time(header_of("hd"), 0.0, true), 0.0);
+}
+
+TEST(DriveCapacitance, CapacitorStandInMatchesHandCalculation) {
+    // 10 fF at A plus the 5 fF load reached through 1 kOhm (5 ps, settled long before the window ends):
+    // the charge over the swing is 15 fF on either edge
+    drive::Setup setup{"hd", "tt_025C_1v80", "tt", header_of("hd"), "capacitor_standin",
+                       std::string(PINCH_ROOT) + "/tests/cases/capacitor_standin.spice",
+                       {"A", "VGND", "VNB", "VPB", "VPWR", "X"}};
+    spice::Runner runner(std::filesystem::temp_directory_path() / "pinch_capacitance_test", 1);
+    double rise = drive::input_capacitance(runner, setup, "A", {}, true, 100e-12, 5e-15);
+    double fall = drive::input_capacitance(runner, setup, "A", {}, false, 100e-12, 5e-15);
+    EXPECT_NEAR(rise, 15e-15, 0.15e-15);
+    EXPECT_NEAR(fall, 15e-15, 0.15e-15);
+}

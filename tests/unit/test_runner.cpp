@@ -1,0 +1,118 @@
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+
+#include "spice/runner.h"
+
+using namespace pinch::spice;
+namespace fs = std::filesystem;
+
+static Deck two_points() {
+    Deck deck;
+    deck.name = "test deck";
+    deck.points = {"p1", "p2"};
+    deck.measures = {"tin", "tout"};
+    return deck;
+}
+
+TEST(Measures, ParsedByName) {
+    auto results = parse_measures("noise\nPOINT p1 tin=1e-9 tout=2e-9\nPOINT p2 tout=4e-9 tin=3e-9\n", two_points());
+    EXPECT_DOUBLE_EQ(results.at("p1").at("tout"), 2e-9);
+    EXPECT_DOUBLE_EQ(results.at("p2").at("tin"), 3e-9);
+}
+
+TEST(Measures, MissingMeasureFails) {
+    EXPECT_THROW(parse_measures("POINT p1 tin=1e-9\nPOINT p2 tin=3e-9 tout=4e-9\n", two_points()), std::runtime_error);
+}
+
+TEST(Measures, MissingPointFails) {
+    EXPECT_THROW(parse_measures("POINT p1 tin=1e-9 tout=2e-9\n", two_points()), std::runtime_error);
+}
+
+TEST(Measures, FailedMeasureFails) {
+    // ngspice leaves the name unexpanded when a measure failed
+    EXPECT_THROW(parse_measures("POINT p1 tin=1e-9 tout=$&tout\nPOINT p2 tin=3e-9 tout=4e-9\n", two_points()),
+                 std::runtime_error);
+    EXPECT_THROW(parse_measures("POINT p1 tin=1e-9 tout=nan\nPOINT p2 tin=3e-9 tout=4e-9\n", two_points()),
+                 std::runtime_error);
+}
+
+TEST(Measures, GarbledLineFails) {
+    EXPECT_THROW(parse_measures("POINT p1 tin=1e-9 tout\nPOINT p2 tin=3e-9 tout=4e-9\n", two_points()),
+                 std::runtime_error);
+    EXPECT_THROW(parse_measures("POINT p1 tin=1e-9 tout=2e-9x\nPOINT p2 tin=3e-9 tout=4e-9\n", two_points()),
+                 std::runtime_error);
+}
+
+TEST(Cache, HashIsSha256) {
+    EXPECT_EQ(sha256_hex("abc"), "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
+}
+
+static Deck resistor_deck(const fs::path& include, double ohms) {
+    Deck deck;
+    deck.name = "divider";
+    deck.points = {"only"};
+    deck.measures = {"vmid"};
+    deck.includes = {include};
+    deck.text = "* divider\n.include " + include.string() + "\nv1 in 0 1\nr1 in mid " + std::to_string(ohms) +
+                "\nr2 mid 0 1k\n.control\nop\nlet vmid = v(mid)\necho \"POINT only vmid=$&vmid\"\nquit\n.endc\n.end\n";
+    return deck;
+}
+
+TEST(Cache, KeyFollowsDeckIncludeAndVersion) {
+    fs::path folder = fs::temp_directory_path() / "pinch_cache_test";
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    fs::path include = folder / "extra.spice";
+    std::ofstream(include) << "* nothing\n";
+    Runner runner(folder / "build", 1);
+    std::string first = runner.cache_key(resistor_deck(include, 1000));
+    EXPECT_NE(first, runner.cache_key(resistor_deck(include, 2000)));
+    std::ofstream(include) << "* something else\n";
+    Runner fresh(folder / "build", 1);
+    EXPECT_NE(first, fresh.cache_key(resistor_deck(include, 1000)));
+    EXPECT_NE(fresh.version().find("ngspice"), std::string::npos);
+    Runner older(folder / "build", 1, "** ngspice-44 : Circuit level simulation program");
+    Runner newer(folder / "build", 1, "** ngspice-46 : Circuit level simulation program");
+    EXPECT_NE(older.cache_key(resistor_deck(include, 1000)), newer.cache_key(resistor_deck(include, 1000)));
+    fs::remove_all(folder);
+}
+
+TEST(Cache, TwoDecksWithOnePointFail) {
+    fs::path folder = fs::temp_directory_path() / "pinch_cache_twice";
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    fs::path include = folder / "extra.spice";
+    std::ofstream(include) << "* nothing\n";
+    Runner runner(folder / "build", 2);
+    EXPECT_THROW(runner.run({resistor_deck(include, 1000), resistor_deck(include, 2000)}), std::runtime_error);
+    fs::remove_all(folder);
+}
+
+TEST(Cache, RerunStartsNoProcessAndFailureIsNotCached) {
+    fs::path folder = fs::temp_directory_path() / "pinch_cache_rerun";
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    fs::path include = folder / "extra.spice";
+    std::ofstream(include) << "* nothing\n";
+    {
+        Runner runner(folder / "build", 2);
+        auto results = runner.run({resistor_deck(include, 1000)});
+        EXPECT_NEAR(results.at("only").at("vmid"), 0.5, 1e-9);
+        EXPECT_EQ(runner.started(), 1);
+    }
+    {
+        Runner runner(folder / "build", 2);
+        runner.run({resistor_deck(include, 1000)});
+        EXPECT_EQ(runner.started(), 0);
+    }
+    Deck broken = resistor_deck(include, 3000);
+    broken.measures = {"vmid", "vother"};
+    {
+        Runner runner(folder / "build", 1);
+        EXPECT_THROW(runner.run({broken}), std::runtime_error);
+        EXPECT_FALSE(fs::exists(folder / "build" / "cache" / (runner.cache_key(broken) + ".txt")));
+    }
+    fs::remove_all(folder);
+}
