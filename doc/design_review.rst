@@ -15,8 +15,8 @@ The first architecture was reviewed against the specification before any design 
    * - DR-1
      - high
      - hdll nand2_2 on case 1 at ratio 1.82 in opposite mode sees about 298 fF, past its last kit table point of 203 fF, and every hdll cell is off its kit table on cases 2 and 3 (up to 3.9 pF). The 0 ps slew lies below every first kit index.
-     - The index runs from 0 ps to the kit's largest input slew and from 0.5 fF to 4 pF, and ``max_capacitance`` is the largest characterised load.
-     - Unit tests ``DriveAxes.SlewsRunFromStepToLargest`` and ``DriveAxes.LoadsRunToFourPicofarads``. The arcs check of both signoff runs simulates the committed tables on and between grid points up to 4 pF.
+     - The index runs from 0 ps to the kit's largest input slew of the cell and corner, and from the kit's smallest load to the larger of the kit's largest load and 4 pF. ``max_capacitance`` is the largest characterised load.
+     - Unit tests ``DriveAxes.SlewsRunFromStepToLargest``, ``DriveAxes.LoadsRunToFourPicofarads``, ``Kit.IndexRangeTakesExtremesInEitherOrder`` and ``Kit.ShippedIndexRanges``. The arcs check of both signoff runs simulates the committed tables on and between grid points up to 4 pF.
    * - DR-2
      - high
      - The paper's pi expressions keep two of the four natural frequencies, so a 1e-6 match to the exact solution fails at every pi point.

@@ -40,7 +40,7 @@ fs::path scratch(const std::string& name) {
 
 }
 
-TEST(Netlist, CdlBufferMatchesSignoff) {
+TEST(Netlist, CdlBufferConversion) {
     std::string cdl = read_text(kit_netlist("hdll"));
     std::string text = convert_cdl(cdl, "sky130_fd_sc_hdll__buf_8");
     EXPECT_EQ(text,
