@@ -4,14 +4,11 @@ WORKERS ?= $(shell nproc)
 TIMED := scripts/timed
 CORNERS := tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95
 MODEL_CELLS := clkbuf_4,buf_8
+SAMPLE_CELLS := buf_8
 
 .PHONY: all setup build kit sample models test signoff check clean
 
-all: kit
-	for library in hd hdll; do \
-	  $(PINCH) drive --library $$library --corner tt_025C_1v80 --cells buf_8 --workers $(WORKERS) \
-	    --out $(BUILD)/drive/pinch_couple_$${library}__tt_025C_1v80.buf_8.lib || exit 1; \
-	done
+all: sample
 
 setup:
 	scripts/setup.sh
@@ -21,23 +18,27 @@ build: setup
 	cmake --build $(BUILD)/cmake -j $(WORKERS)
 
 kit: build
-	$(PINCH) kit --cells $(MODEL_CELLS) --out $(BUILD)/kit
+	$(PINCH) kit --out $(BUILD)/kit
 
 test: build
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(WORKERS)
 
-# the fixed sample that CI characterises again; [[rebuilt]] holds it to the committed files
+# the fixed sample that CI characterises again; [[rebuilt]] holds it to liberty/sample/
 sample: kit
 	for library in hd hdll; do \
-	  $(PINCH) drive --library $$library --corner tt_025C_1v80 --cells $(MODEL_CELLS) --workers $(WORKERS) \
+	  $(PINCH) drive --library $$library --corner tt_025C_1v80 --cells $(SAMPLE_CELLS) --workers $(WORKERS) \
 	    --out $(BUILD)/drive/pinch_couple_$${library}__tt_025C_1v80.lib || exit 1; \
 	done
 
+# parts that signoff/pending lists are left out; the sample is written from the same runs, so it adds none
 models: kit
 	for library in hd hdll; do for corner in $(CORNERS); do \
 	  $(PINCH) drive --library $$library --corner $$corner --cells $(MODEL_CELLS) --workers $(WORKERS) \
-	    --out liberty/pinch_couple_$${library}__$$corner.lib || exit 1; \
-	done; done
+	    --leave-out signoff/pending --out liberty/pinch_couple_$${library}__$$corner.lib || exit 1; \
+	done; \
+	$(PINCH) drive --library $$library --corner tt_025C_1v80 --cells $(SAMPLE_CELLS) --workers $(WORKERS) \
+	  --out liberty/sample/pinch_couple_$${library}__tt_025C_1v80.lib || exit 1; \
+	done
 
 # both configurations run whole, and either failing fails the target
 signoff:

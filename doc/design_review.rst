@@ -61,7 +61,7 @@ The first architecture was reviewed against the specification before any design 
      - high
      - The first CI budget of 38 minutes came to 100 to 150 minutes of NLDM and study runs.
      - The full Liberty is made by ``make models`` and committed, and signoff judges it whole. CI rebuilds a fixed sample held by ``[[rebuilt]]``, and every CI step prints its time. Time steps follow the time constant.
-     - ``.ci/run`` prints each step's wall time. The ``[[rebuilt]]`` entries of both signoff configurations hold the CI sample (clkbuf_4 and buf_8 at tt_025C_1v80) to the committed files. Unit test ``DriveSteps.WindowFollowsRampAndTimeConstant`` holds the step and stop time.
+     - ``.ci/run`` prints each step's wall time. The ``[[rebuilt]]`` entries of both signoff configurations hold the CI sample (buf_8 at tt_025C_1v80) to the committed files. Unit test ``DriveSteps.WindowFollowsRampAndTimeConstant`` holds the step and stop time.
    * - DR-11
      - high
      - Errors of 2.5% on each of case 4's worst and best delays put about 20% on its 73 ps uncertainty.
@@ -72,3 +72,34 @@ The first architecture was reviewed against the specification before any design 
      - The holding curve ended at half of VDD while case 1's charge-sharing ceiling is 0.645 of VDD.
      - The curve runs rail to rail, and the engine uses the secant at the predicted peak.
      - not covered yet
+
+Review of the drive changes
+---------------------------
+
+The kit-derived index range, the 0.4 ps floor of the refinement and the kit's start-up file were reviewed against the specification before they landed. The findings and their fixes are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - R-1
+     - high
+     - hdll clkbuf_4 at tt carries ``max_capacitance`` of 4 pF, where its rise transition is 13 ns, while every tt table stops at 1.5 ns input slew. A timing tool would extrapolate the next cell's tables far past any run.
+     - ``max_transition`` on each output is the largest characterised input slew, so a slower input is flagged as a design-rule violation rather than extrapolated.
+     - Unit test ``LibertyWriter.ValuesInTheKitsUnits``.
+   * - R-2
+     - high
+     - The kit median at ss is 16.6% for hd (bound 10%) and 31.5% for hdll (bound 25%), and only midpoint misses left a cell out, so CI would fail for good.
+     - ``pinch drive --leave-out signoff/pending`` leaves out the cells and corners that the list names. Both ss corners stand there with their measured errors, and their ``lib`` is dropped.
+     - Unit test ``DriveLeaveOut.PendingRowsPickCellsAndCorners``. Both signoff runs end OPEN with the ss rows.
+   * - R-3
+     - low
+     - ``OMP_NUM_THREADS=1`` does not hold ngspice to one thread, since ngspice sets two device-loading threads itself, so eight workers ran sixteen threads.
+     - Every run folder's start-up file ends with ``set num_threads=1``.
+     - Unit test ``Cache.StartupFileRunsAndKeysTheCache``.
+

@@ -35,7 +35,7 @@ Netlists
      - hdll Liberty
    * - hd plain
      - kit SPICE
-     - prepared with ``--hd-plain yes``, not characterised yet
+     - prepared, not characterised yet
    * - hd extracted
      - kit layout, extracted by Magic with the kit's magicrc, capacitance only, ports in the schematic's order
      - hd Liberty
@@ -47,16 +47,16 @@ Simulation runner
 
 Decks are rendered from the templates in ``templates/``. A placeholder is written ``{{name}}``, and rendering fails on a placeholder left unfilled or a value that is not finite. One deck runs up to 40 points in a ``.control`` block, and each point prints one line, ``POINT key name=value ...``. A missing, failed or non-numeric measure is an error that names the deck and the point.
 
-The device models are the kit's ``libs.tech/combined`` continuous files of the corner's process, with the typical resistor and capacitor models. The options are ``method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-12``.
+The device models are the kit's ``libs.tech/combined`` continuous files of the corner's process, with the typical resistor and capacitor models. The options are ``method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-12``. Every run folder holds a copy of the kit's start-up file ``libs.tech/combined/spinit`` as ``.spiceinit``. It selects the HSPICE compatibility mode (``ngbehavior=hsa``) that the device models are written for, and a run without it gives other delays. HOME is set to the run folder, so no user's own start-up file reaches a run.
 
-Runs are cached in ``build/cache/``, keyed by the SHA-256 of the rendered deck, the contents of every included file and the ngspice version line. A cache entry holds the parsed measures only, and a failed run is never cached. Decks run in parallel, one single-threaded ngspice process each (``OMP_NUM_THREADS=1``) in its own folder under ``build/runs/``. The worker count defaults to the core count and is set with ``--workers``. Every batch prints one progress line with its decks, points, runs and time.
+Runs are cached in ``build/cache/``, keyed by the SHA-256 of the rendered deck, the contents of every included file and of the start-up file, and the ngspice version line. A cache entry holds the parsed measures only, and a failed run is never cached. Decks run in parallel, one ngspice process each in its own folder under ``build/runs/``, held to one thread by ``set num_threads=1`` in the start-up file. The worker count defaults to the core count and is set with ``--workers``. Every batch prints one progress line with its decks, points, runs and time.
 
 Delay and slew tables
 ---------------------
 
 Each arc is driven by a straight ramp whose full duration is the Liberty slew times the derate over the slew threshold span. A slew of zero is a 1 fs ramp. The output is loaded by a capacitor. Delay runs from the input threshold crossing to the last output threshold crossing, and the output slew runs between the last crossings of the slew thresholds, divided by the derate.
 
-The index runs from 0 to the largest input slew of the cell's tables in the kit Liberty of that corner, and from the kit's smallest load to the larger of the kit's largest load and 4 pF, the largest effective load of the coupled-line study. ``max_capacitance`` is the largest characterised load. The first grid has geometric steps (ratio 2.5 in slew from 10 ps, 2.7 in load), and refinement then adds points.
+The index runs from 0 to the largest input slew of the cell's tables in the kit Liberty of that corner, and from the kit's smallest load to the larger of the kit's largest load and 4 pF, the largest effective load of the coupled-line study. ``max_capacitance`` is the largest characterised load, and ``max_transition`` on the output is the largest characterised input slew, because the tables hold no slower input. The first grid has geometric steps (ratio 2.5 in slew from 10 ps, 2.7 in load), and refinement then adds points.
 
 .. list-table:: Refinement limits
    :header-rows: 1
@@ -81,7 +81,12 @@ Pin capacitance
 
 Input capacitance is the charge drawn from the input source over the swing, on a 100 ps ramp with 5 fF on the output. It is measured on both edges and written as ``rise_capacitance``, ``fall_capacitance`` and their mean as ``capacitance``. A unit test holds the bench to a 10 fF capacitor with 5 fF behind 1 kOhm (15 fF).
 
+Parts left out
+--------------
+
+A cell or corner whose model misses a sign-off figure is left out of the committed Liberty and stands in ``signoff/pending`` with its measured error, as ``NAME:liberty:CELL/CORNER/present`` or ``NAME:liberty:CORNER/present``. ``make models`` passes that file to ``pinch drive --leave-out``, which still characterises every cell and writes its tables to the ``.summary``, but writes only the cells that are not listed. A corner with no cell left gets no Liberty file, and its ``lib`` is dropped from the signoff configuration.
+
 Sign-off
 --------
 
-``signoff/hd.toml`` and ``signoff/hdll.toml`` each include their locked limits file and list the committed Liberty of the three corners. hd sets ``parasitics = "c"``. Each configuration has a ``[[rebuilt]]`` entry that holds the CI sample (clkbuf_4 and buf_8 at tt_025C_1v80, built by ``make sample``) to the committed file. Parts of the specification that are not built stand in ``signoff/pending``.
+``signoff/hd.toml`` and ``signoff/hdll.toml`` each include their locked limits file and list the committed Liberty of the three corners. hd sets ``parasitics = "c"``. Each configuration has a ``[[rebuilt]]`` entry that holds the CI sample to the committed file. The sample is buf_8 at tt_025C_1v80, built by ``make sample``. ``make models`` writes its committed copy to ``liberty/sample/`` from the same runs as the full library, so it adds no runs. Parts of the specification that are not built stand in ``signoff/pending``.

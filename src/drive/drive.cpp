@@ -37,6 +37,13 @@ std::vector<fs::path> model_files(const std::string& process) {
             combined / "rescap/res_typical__cap_typical__lin.spice"};
 }
 
+fs::path model_init() {
+    fs::path path = kit::pdk_root() / "sky130A/libs.tech/combined/spinit";
+    if (!fs::exists(path))
+        throw std::runtime_error("missing ngspice start-up file " + path.string());
+    return path;
+}
+
 std::string model_includes(const std::string& process) {
     std::string text = ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
                        ".param process_mc_factor=1\n.param mismatch_factor=1\n";
@@ -238,6 +245,7 @@ static std::vector<spice::Deck> timing_decks(const Setup& setup, const Arc& arc,
                     base["edge"] + "#" + std::to_string(first / limits.points_per_deck);
         deck.includes = model_files(setup.process);
         deck.includes.push_back(setup.netlist);
+        deck.init = model_init();
         deck.measures = {"tin", "tout", "tlower", "tupper"};
         std::string body;
         for (size_t k = first; k < std::min(points.size(), first + limits.points_per_deck); ++k) {
@@ -275,6 +283,40 @@ static std::map<std::string, Measured> simulate(spice::Runner& runner, const Set
         found[point_key(slew, load)] = {m.at("tout") - m.at("tin"), transition};
     }
     return found;
+}
+
+std::vector<std::string> listed_leave_outs(const std::string& pending, const std::string& library,
+                                           const std::string& corner, const std::vector<std::string>& cells) {
+    std::vector<std::string> out;
+    std::istringstream lines(pending);
+    std::string line;
+    int number = 0;
+    while (std::getline(lines, line)) {
+        ++number;
+        std::istringstream words(line);
+        std::string key, reason;
+        if (!(words >> key) || key[0] == '#')
+            continue;
+        std::getline(words, reason);
+        if (reason.find_first_not_of(" \t") == std::string::npos)
+            throw std::runtime_error("pending line " + std::to_string(number) + ": row " + key + " gives no reason");
+        std::string prefix = library + ":liberty:";
+        std::string suffix = "/present";
+        if (key.rfind(prefix, 0) != 0 || key.size() < prefix.size() + suffix.size() ||
+            key.compare(key.size() - suffix.size(), suffix.size(), suffix) != 0)
+            continue;
+        std::string item = key.substr(prefix.size(), key.size() - prefix.size() - suffix.size());
+        if (item == corner) {
+            for (const auto& cell : cells)
+                if (std::find(out.begin(), out.end(), cell) == out.end())
+                    out.push_back(cell);
+            continue;
+        }
+        for (const auto& cell : cells)
+            if (item == cell + "/" + corner && std::find(out.begin(), out.end(), cell) == out.end())
+                out.push_back(cell);
+    }
+    return out;
 }
 
 std::string table_misses(const CellModel& model, const Limits& limits) {
@@ -416,6 +458,7 @@ double input_capacitance(spice::Runner& runner, const Setup& setup, const std::s
     deck.name = setup.library + "/" + setup.corner + "/" + setup.cell + "/capacitance/" + pin + "/" + values["key"];
     deck.includes = model_files(setup.process);
     deck.includes.push_back(setup.netlist);
+    deck.init = model_init();
     deck.measures = {"charge"};
     deck.points = {values["key"]};
     values["points"] = spice::render(spice::read_template("capacitance_point.sp"), values, deck.name);

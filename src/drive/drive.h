@@ -52,6 +52,7 @@ struct CellModel {
     std::string output;
     std::string function;
     double max_capacitance = 0;
+    double max_transition = 0;  // the largest input slew characterised; a slower input is not modelled
     std::vector<Arc> arcs;
 };
 
@@ -65,6 +66,8 @@ struct Limits {
 };
 
 std::string model_includes(const std::string& process);
+// the kit's ngspice start-up file (HSPICE compatibility, which the device models need)
+std::filesystem::path model_init();
 std::vector<std::filesystem::path> model_files(const std::string& process);
 
 // transient window of one point: the ramp starts at start; the largest step follows ramp and time constant
@@ -99,6 +102,12 @@ std::vector<double> initial_slews(double largest);
 std::vector<double> initial_loads(double smallest, double largest);
 
 std::string share_text(double share, const Limits& limits);
+
+// cells of one library and corner that signoff/pending lists as left out, as NAME:liberty:CELL/CORNER/present;
+// a row NAME:liberty:CORNER/present leaves out every cell. Rows of other keys are skipped; a row without
+// a reason fails, since the list must say why
+std::vector<std::string> listed_leave_outs(const std::string& pending, const std::string& library,
+                                           const std::string& corner, const std::vector<std::string>& cells);
 
 // one line for every table of the cell that did not settle within the midpoint limit; empty when all did
 std::string table_misses(const CellModel& model, const Limits& limits);

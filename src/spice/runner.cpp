@@ -112,6 +112,8 @@ Runner::Runner(fs::path build_folder, int workers, std::string version)
 
 std::string Runner::cache_key(const Deck& deck) {
     std::string data = deck.text + "\n" + version_line + "\n";
+    if (!deck.init.empty())
+        data += "init " + sha256_hex(slurp(deck.init)) + "\n";
     for (const auto& path : deck.includes) {
         std::string hash;
         {
@@ -180,10 +182,13 @@ Results Runner::run_one(const Deck& deck, std::atomic<int>& started) {
             stream << deck.text;
         }
         fs::remove(run / "ngspice.out");
+        // ngspice starts two device-loading threads unless told otherwise; the fixed line stays out of
+        // the cache key because the thread count does not enter the numbers
+        std::ofstream(run / ".spiceinit") << (deck.init.empty() ? "" : slurp(deck.init)) << "\nset num_threads=1\n";
         ++started_processes;
         ++started;
-        // one thread a run, so that workers share the cores
-        std::string command = "cd '" + run.string() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.out 2>&1";
+        // HOME is the run folder so that no user's own .spiceinit reaches the run
+        std::string command = "cd '" + run.string() + "' && HOME=\"$PWD\" ngspice -b deck.sp > ngspice.out 2>&1";
         int status = std::system(command.c_str());
         output = fs::exists(run / "ngspice.out") ? slurp(run / "ngspice.out") : "";
         if (status != 0)

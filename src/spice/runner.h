@@ -17,6 +17,7 @@ struct Deck {
     std::string name;  // for messages
     std::string text;
     std::vector<std::filesystem::path> includes;
+    std::filesystem::path init;  // copied into the run folder as .spiceinit; empty runs with none
     std::vector<std::string> points;    // keys in the order the deck runs them
     std::vector<std::string> measures;  // names every point must print
 };

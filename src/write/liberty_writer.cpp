@@ -140,6 +140,7 @@ std::string liberty_text(const std::string& library, const kit::Header& header,
         out << "            related_ground_pin : \"VGND\";\n";
         out << "            related_power_pin : \"VPWR\";\n";
         out << "            max_capacitance : " << number(cell.max_capacitance / load_unit) << ";\n";
+        out << "            max_transition : " << number(cell.max_transition / time_unit) << ";\n";
         for (const auto& arc : cell.arcs) {
             out << "            timing () {\n";
             out << "                related_pin : \"" << arc.related << "\";\n";

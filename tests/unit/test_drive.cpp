@@ -160,3 +160,19 @@ TEST(DriveCapacitance, CapacitorStandInMatchesHandCalculation) {
     EXPECT_NEAR(rise, 15e-15, 0.15e-15);
     EXPECT_NEAR(fall, 15e-15, 0.15e-15);
 }
+
+TEST(DriveLeaveOut, PendingRowsPickCellsAndCorners) {
+    std::vector<std::string> cells = {"sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_8"};
+    std::string pending =
+        "hd:liberty:sky130_fd_sc_hd__buf_8/ff_100C_1v95/present   kit median 11%\n"
+        "hdll:liberty:sky130_fd_sc_hdll__buf_8/ss_n40C_1v44/present   another library\n"
+        "hd:liberty:ss_n40C_1v44/present   the whole corner\n"
+        "pinch:write:spef   a row of the project's own\n";
+    EXPECT_EQ(drive::listed_leave_outs(pending, "hd", "ff_100C_1v95", cells),
+              (std::vector<std::string>{"sky130_fd_sc_hd__buf_8"}));
+    EXPECT_EQ(drive::listed_leave_outs(pending, "hd", "ss_n40C_1v44", cells), cells);
+    EXPECT_TRUE(drive::listed_leave_outs(pending, "hd", "tt_025C_1v80", cells).empty());
+    EXPECT_TRUE(drive::listed_leave_outs(pending, "hdll", "ff_100C_1v95", cells).empty());
+    EXPECT_THROW(drive::listed_leave_outs("hd:liberty:ss_n40C_1v44/present\n", "hd", "ss_n40C_1v44", cells),
+                 std::runtime_error);
+}

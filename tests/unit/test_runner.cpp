@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <fstream>
+#include <sstream>
 
 #include "spice/runner.h"
 
@@ -76,6 +77,32 @@ TEST(Cache, KeyFollowsDeckIncludeAndVersion) {
     Runner older(folder / "build", 1, "** ngspice-44 : Circuit level simulation program");
     Runner newer(folder / "build", 1, "** ngspice-46 : Circuit level simulation program");
     EXPECT_NE(older.cache_key(resistor_deck(include, 1000)), newer.cache_key(resistor_deck(include, 1000)));
+    fs::remove_all(folder);
+}
+
+TEST(Cache, StartupFileRunsAndKeysTheCache) {
+    fs::path folder = fs::temp_directory_path() / "pinch_cache_init";
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    fs::path init = folder / "spinit";
+    std::ofstream(init) << "set pinch_probe=0.25\n";
+    Deck deck;
+    deck.name = "startup";
+    deck.points = {"only"};
+    deck.measures = {"probe"};
+    deck.init = init;
+    deck.text = "* start-up file\nv1 in 0 1\nr1 in 0 1k\n.control\necho \"POINT only probe=$pinch_probe\"\nquit\n.endc\n.end\n";
+    Runner runner(folder / "build", 1);
+    EXPECT_NEAR(runner.run({deck}).at("only").at("probe"), 0.25, 1e-12);
+    std::string first = runner.cache_key(deck);
+    std::ofstream(init) << "set pinch_probe=0.5\n";
+    EXPECT_NE(first, runner.cache_key(deck));
+    EXPECT_NEAR(runner.run({deck}).at("only").at("probe"), 0.5, 1e-12);
+    std::ifstream copied(folder / "build" / "runs" / "w0" / ".spiceinit");
+    std::stringstream text;
+    text << copied.rdbuf();
+    EXPECT_NE(text.str().find("set pinch_probe=0.5"), std::string::npos);
+    EXPECT_NE(text.str().find("set num_threads=1"), std::string::npos);
     fs::remove_all(folder);
 }
 

@@ -1,0 +1,82 @@
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+#include <string>
+
+#include "drive/drive.h"
+#include "kit/kit.h"
+#include "kit/liberty.h"
+#include "write/liberty_writer.h"
+
+using namespace pinch;
+
+static drive::CellModel small_buffer() {
+    drive::Table rise;
+    rise.slews = {0.0, 100e-12};
+    rise.loads = {1e-15, 10e-15};
+    rise.delay = {{20e-12, 50e-12}, {40e-12, 70e-12}};
+    rise.transition = {{10e-12, 80e-12}, {30e-12, 90e-12}};
+    drive::Table fall = rise;
+    fall.delay = {{25e-12, 55e-12}, {45e-12, 75e-12}};
+
+    drive::Arc arc;
+    arc.related = "A";
+    arc.pin = "X";
+    arc.sense = "positive_unate";
+    arc.rise = rise;
+    arc.fall = fall;
+
+    drive::CellModel model;
+    model.name = "sky130_fd_sc_hd__buf_8";
+    model.area = 17.5168;
+    model.inputs = {{"A", 2e-15, 4e-15}};
+    model.output = "X";
+    model.function = "(A)";
+    model.max_capacitance = 10e-15;
+    model.max_transition = 100e-12;
+    model.arcs = {arc};
+    return model;
+}
+
+TEST(LibertyWriter, ValuesInTheKitsUnits) {
+    // the hd header counts time in ns and load in pF
+    kit::Header header = kit::read_header(kit::shipped_liberty("hd", "tt_025C_1v80"));
+    std::string text = write::liberty_text("hd", header, {small_buffer()}, "a test");
+    kit::Group library = kit::parse_liberty(text, "written");
+    EXPECT_EQ(library.names.front(), "pinch_couple_hd__tt_025C_1v80");
+    EXPECT_DOUBLE_EQ(library.number("nom_voltage"), header.voltage);
+    EXPECT_DOUBLE_EQ(library.number("slew_derate_from_library"), header.slew_derate);
+    EXPECT_DOUBLE_EQ(library.number("slew_lower_threshold_pct_rise"), 100 * header.thresholds.slew_lower_rise);
+
+    const kit::Group* cell = library.find("cell", "sky130_fd_sc_hd__buf_8");
+    ASSERT_NE(cell, nullptr);
+    const kit::Group* input = cell->find("pin", "A");
+    ASSERT_NE(input, nullptr);
+    EXPECT_NEAR(input->number("rise_capacitance"), 0.002, 1e-12);
+    EXPECT_NEAR(input->number("fall_capacitance"), 0.004, 1e-12);
+    const kit::Group* output = cell->find("pin", "X");
+    ASSERT_NE(output, nullptr);
+    EXPECT_NEAR(output->number("max_capacitance"), 0.01, 1e-12);
+    EXPECT_NEAR(output->number("max_transition"), 0.1, 1e-12);
+
+    // the fall table holds its own values, not the rise ones
+    const kit::Group* timing = output->all("timing").front();
+    auto values = [&](const char* kind) { return *timing->all(kind).front()->arguments("values"); };
+    EXPECT_NE(values("cell_rise").front().find("0.02"), std::string::npos);
+    EXPECT_NE(values("cell_fall").front().find("0.025"), std::string::npos);
+}
+
+TEST(LibertyWriter, ReadsBackThroughTheHeaderReader) {
+    kit::Header header = kit::read_header(kit::shipped_liberty("hdll", "ss_n40C_1v44"));
+    std::string text = write::liberty_text("hdll", header, {small_buffer()}, "a test");
+    std::filesystem::path path = std::filesystem::temp_directory_path() / "pinch_writer_test.lib";
+    std::ofstream(path) << text;
+    kit::Header again = kit::read_header(path);
+    std::filesystem::remove(path);
+    EXPECT_DOUBLE_EQ(again.voltage, 1.44);
+    EXPECT_DOUBLE_EQ(again.temperature, -40);
+    EXPECT_DOUBLE_EQ(again.slew_derate, 0.75);
+    EXPECT_DOUBLE_EQ(again.time_unit, header.time_unit);
+    EXPECT_DOUBLE_EQ(again.capacitance_unit, header.capacitance_unit);
+}

@@ -9,14 +9,16 @@ Each command does its own set-up on a fresh Debian machine (the missing apt pack
 | command | does |
 |---|---|
 | `make` | the main job on its default: buf_8 at tt_025C_1v80 in both libraries, characterised into `build/drive/` |
-| `make check` | the unit tests, the fixed sample and both signoff runs; `.ci/run` calls it |
-| `make models` | clkbuf_4 and buf_8 of both libraries at the three corners, written to `liberty/` |
+| `make check` | the unit tests, the fixed sample (buf_8 at tt_025C_1v80 in both libraries) and both signoff runs; `.ci/run` calls it |
+| `make models` | clkbuf_4 and buf_8 of both libraries at the three corners, written to `liberty/`, and the sample's committed copy in `liberty/sample/` |
 
 The tools on the machine's PATH that the project needs are ngspice 45, Magic, OpenSTA (`sta`), Yosys and `signoff`. The process kits are read from `$PDK_ROOT` (default `/opt/pdk`).
 
 ## Sign-off
 
 `signoff` is a tool that the project needs. `make check` runs `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`, each whole. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of parts not built or not met yet, which CI prints at its end.
+
+The committed Liberty holds clkbuf_4 and buf_8 at tt_025C_1v80 and ff_100C_1v95. The ss_n40C_1v44 corner of both libraries is left out, because its median error against the kit's ss tables is past the bound, and its row in `signoff/pending` gives the measured figure.
 
 The locked limits `signoff/hd.limits.toml` and `signoff/hdll.limits.toml` are copies of the specification's files and are never edited here.
 
