@@ -160,11 +160,9 @@ drive::CellModel characterise_cell(spice::Runner& runner, const drive::Setup& se
     model.output = output.name;
     model.function = output.function;
 
-    // the kit's index range, with loads reaching the study's largest effective load
-    const double study_largest_load = 4e-12;
     double largest_slew = cell.largest_slew;
     double smallest_load = cell.smallest_load;
-    double largest_load = std::max(cell.largest_load, study_largest_load);
+    double largest_load = drive::largest_load(cell.largest_load);
     model.max_capacitance = largest_load;
     model.max_transition = largest_slew;
 

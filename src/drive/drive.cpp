@@ -285,6 +285,47 @@ static std::map<std::string, Measured> simulate(spice::Runner& runner, const Set
     return found;
 }
 
+double largest_load(double kit_largest) {
+    const double study_largest_load = 4e-12;
+    return std::max(kit_largest, study_largest_load);
+}
+
+Assessment assess_midpoints(const std::vector<double>& slews, const std::vector<double>& loads,
+                            const std::vector<std::vector<double>>& delay,
+                            const std::vector<std::vector<double>>& transition, const RunAt& run_at,
+                            const Limits& limits) {
+    Assessment result;
+    result.split_slews.assign(slews.size() - 1, false);
+    result.split_loads.assign(loads.size() - 1, false);
+    auto misses = [&](double s, double c) {
+        auto [run_delay, run_transition] = run_at(s, c);
+        double error = midpoint_error(bilinear(slews, loads, delay, s, c), run_delay,
+                                      bilinear(slews, loads, transition, s, c), run_transition, limits);
+        result.worst = std::max(result.worst, error);
+        return error > 1;
+    };
+
+    // halfway along each axis
+    for (size_t i = 0; i + 1 < slews.size(); ++i)
+        for (double c : loads)
+            if (misses(0.5 * (slews[i] + slews[i + 1]), c))
+                result.split_slews[i] = true;
+    for (double s : slews)
+        for (size_t j = 0; j + 1 < loads.size(); ++j)
+            if (misses(s, 0.5 * (loads[j] + loads[j + 1])))
+                result.split_loads[j] = true;
+
+    // cell centres split both intervals unless one is split already
+    for (size_t i = 0; i + 1 < slews.size(); ++i)
+        for (size_t j = 0; j + 1 < loads.size(); ++j)
+            if (misses(0.5 * (slews[i] + slews[i + 1]), 0.5 * (loads[j] + loads[j + 1])) && !result.split_slews[i] &&
+                !result.split_loads[j]) {
+                result.split_slews[i] = true;
+                result.split_loads[j] = true;
+            }
+    return result;
+}
+
 std::vector<std::string> listed_leave_outs(const std::string& pending, const std::string& library,
                                            const std::string& corner, const std::vector<std::string>& cells) {
     std::vector<std::string> out;
@@ -390,30 +431,16 @@ Table characterise_table(spice::Runner& runner, const Setup& setup, const Arc& a
         table.delay = delay;
         table.transition = transition;
 
-        std::vector<bool> split_slews(slews.size() - 1, false), split_loads(loads.size() - 1, false);
-        double worst = 0;
-        auto misses = [&](double s, double c) {
-            const auto& m = known.at(point_key(s, c));
-            double error = midpoint_error(bilinear(slews, loads, delay, s, c), m.delay,
-                                          bilinear(slews, loads, transition, s, c), m.transition, limits);
-            worst = std::max(worst, error);
-            return error > 1;
-        };
-        for (size_t i = 0; i + 1 < slews.size(); ++i)
-            for (double c : loads)
-                if (misses(0.5 * (slews[i] + slews[i + 1]), c))
-                    split_slews[i] = true;
-        for (double s : slews)
-            for (size_t j = 0; j + 1 < loads.size(); ++j)
-                if (misses(s, 0.5 * (loads[j] + loads[j + 1])))
-                    split_loads[j] = true;
-        for (size_t i = 0; i + 1 < slews.size(); ++i)
-            for (size_t j = 0; j + 1 < loads.size(); ++j)
-                if (misses(0.5 * (slews[i] + slews[i + 1]), 0.5 * (loads[j] + loads[j + 1])) && !split_slews[i] &&
-                    !split_loads[j]) {
-                    split_slews[i] = true;
-                    split_loads[j] = true;
-                }
+        Assessment assessment = assess_midpoints(
+            slews, loads, delay, transition,
+            [&](double s, double c) {
+                const auto& m = known.at(point_key(s, c));
+                return std::make_pair(m.delay, m.transition);
+            },
+            limits);
+        const auto& split_slews = assessment.split_slews;
+        const auto& split_loads = assessment.split_loads;
+        double worst = assessment.worst;
         table.worst_midpoint_share = worst;
 
         auto next_slews = refined_axis(slews, split_slews);

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -91,6 +92,20 @@ bool midpoint_misses(double interpolated, double simulated, const Limits& limits
 // the larger share of the delay and the transition at one halfway point
 double midpoint_error(double delay_interpolated, double delay_simulated, double transition_interpolated,
                       double transition_simulated, const Limits& limits);
+
+// which intervals a round splits, from the runs at every halfway point and cell centre
+struct Assessment {
+    std::vector<bool> split_slews, split_loads;
+    double worst = 0;  // largest midpoint share
+};
+using RunAt = std::function<std::pair<double, double>(double slew, double load)>;  // delay and transition
+Assessment assess_midpoints(const std::vector<double>& slews, const std::vector<double>& loads,
+                            const std::vector<std::vector<double>>& delay,
+                            const std::vector<std::vector<double>>& transition, const RunAt& run_at,
+                            const Limits& limits);
+
+// the load index ends at the larger of the kit's largest load and the study's largest effective load
+double largest_load(double kit_largest);
 
 enum class Stop { refine, settled, too_many_points, too_many_rounds };
 // what ends the refinement after a round, given the axis lengths now and after splitting

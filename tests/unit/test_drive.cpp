@@ -176,3 +176,60 @@ TEST(DriveLeaveOut, PendingRowsPickCellsAndCorners) {
     EXPECT_THROW(drive::listed_leave_outs("hd:liberty:ss_n40C_1v44/present\n", "hd", "ss_n40C_1v44", cells),
                  std::runtime_error);
 }
+
+TEST(DriveAxes, LoadsEndAtTheLargerOfKitAndStudy) {
+    EXPECT_DOUBLE_EQ(drive::largest_load(5e-12), 5e-12);
+    EXPECT_DOUBLE_EQ(drive::largest_load(0.67e-12), 4e-12);
+}
+
+// a table of a plane is exact between points; a bowl in one axis only splits that axis
+TEST(DriveRefine, AssessmentSplitsOnlyTheCurvedAxis) {
+    drive::Limits limits;
+    std::vector<double> slews = {0.0, 100e-12, 300e-12};
+    std::vector<double> loads = {1e-15, 11e-15, 31e-15};
+    auto plane = [](double s, double c) { return 50e-12 + 0.3 * s + 2e3 * c; };
+    auto bowl = [](double s, double c) { return 50e-12 + 2e9 * s * s + 2e3 * c; };
+    auto table = [&](auto f) {
+        std::vector<std::vector<double>> values(3, std::vector<double>(3));
+        for (size_t i = 0; i < 3; ++i)
+            for (size_t j = 0; j < 3; ++j)
+                values[i][j] = f(slews[i], loads[j]);
+        return values;
+    };
+
+    auto flat = drive::assess_midpoints(slews, loads, table(plane), table(plane),
+                                        [&](double s, double c) { return std::make_pair(plane(s, c), plane(s, c)); },
+                                        limits);
+    EXPECT_EQ(flat.split_slews, (std::vector<bool>{false, false}));
+    EXPECT_EQ(flat.split_loads, (std::vector<bool>{false, false}));
+    EXPECT_LT(flat.worst, 1e-6);
+
+    auto curved = drive::assess_midpoints(slews, loads, table(bowl), table(plane),
+                                          [&](double s, double c) { return std::make_pair(bowl(s, c), plane(s, c)); },
+                                          limits);
+    EXPECT_EQ(curved.split_slews, (std::vector<bool>{true, true}));
+    EXPECT_EQ(curved.split_loads, (std::vector<bool>{false, false}));
+    EXPECT_GT(curved.worst, 1.0);
+}
+
+TEST(DriveRefine, AssessmentKeepsTheWorstInEitherOrder) {
+    // one halfway point off by 2 ps and one by 4 ps, placed first and then last
+    drive::Limits limits;
+    std::vector<double> slews = {0.0, 100e-12, 200e-12};
+    std::vector<double> loads = {1e-15, 2e-15};
+    std::vector<std::vector<double>> flat(3, std::vector<double>(2, 100e-12));
+    for (bool larger_first : {true, false}) {
+        auto runs = [&](double s, double) {
+            double off = 0;
+            if (std::abs(s - 50e-12) < 1e-15)
+                off = larger_first ? 4e-12 : 2e-12;
+            if (std::abs(s - 150e-12) < 1e-15)
+                off = larger_first ? 2e-12 : 4e-12;
+            return std::make_pair(100e-12 + off, 100e-12);
+        };
+        auto result = drive::assess_midpoints(slews, loads, flat, flat, runs, limits);
+        // 4 ps against 1% of the 104 ps run
+        EXPECT_NEAR(result.worst, 4.0 / 1.04, 1e-6) << larger_first;
+        EXPECT_EQ(result.split_slews, (std::vector<bool>{true, true}));
+    }
+}
