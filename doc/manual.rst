@@ -90,3 +90,31 @@ Sign-off
 --------
 
 ``signoff/hd.toml`` and ``signoff/hdll.toml`` each include their locked limits file and list the committed Liberty of the three corners. hd sets ``parasitics = "c"``. Each configuration has a ``[[rebuilt]]`` entry that holds the CI sample to the committed file. The sample is buf_8 at tt_025C_1v80, built by ``make sample``. ``make models`` writes its committed copy to ``liberty/sample/`` from the same runs as the full library, so it adds no runs. Parts of the specification that are not built stand in ``signoff/pending``.
+
+CI time
+-------
+
+``.ci/run`` prints the wall time of every step. The figures below are from its run on a clean clone of commit 3d44a0b, held to two cores by ``taskset`` with an empty HOME. The set-up step found every package installed, so a fresh machine adds the package download to it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall time
+   * - set-up
+     - 1.1 s
+   * - build
+     - 28.0 s
+   * - unit tests
+     - 4.6 s
+   * - kit (Magic on six hd cells)
+     - 8.8 s
+   * - sample (buf_8 at tt_025C_1v80 in both libraries, 104 ngspice runs of 3,648 points)
+     - 76.1 s
+   * - ``signoff run signoff/hd.toml``
+     - 5.9 s
+   * - ``signoff run signoff/hdll.toml``
+     - 4.9 s
+   * - whole run
+     - 130 s
+
