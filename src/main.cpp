@@ -193,6 +193,9 @@ int run_drive(const Options& options) {
     fs::path out = options.get("out", "build/drive/" + library + "__" + corner + ".lib");
     int workers = std::stoi(options.get("workers", std::to_string(default_workers())));
     auto roots = split(options.get("cells", "clkbuf_4,buf_8"));
+    std::string flavour = options.get("flavour", flavour_of(library));
+    if (flavour.rfind(library + "_", 0) != 0)
+        throw std::runtime_error("flavour " + flavour + " does not belong to library " + library);
 
     spice::Runner runner("build", workers);
     kit::Header header = kit::read_header(kit::shipped_liberty(library, corner));
@@ -205,7 +208,7 @@ int run_drive(const Options& options) {
         auto found = std::find_if(catalogue.begin(), catalogue.end(), [&](const kit::Cell& c) { return c.name == name; });
         if (found == catalogue.end())
             throw std::runtime_error("no " + name + " in the catalogue");
-        auto netlist = find_netlist(kit_folder, name, flavour_of(library));
+        auto netlist = find_netlist(kit_folder, name, flavour);
         drive::Setup setup{library, corner, corner.substr(0, 2), header, name, netlist.path, netlist.ports};
         const kit::Cell* cell = &*found;
         jobs.push_back(std::async(std::launch::async, [&runner, setup, cell, &limits] {

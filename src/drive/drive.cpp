@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <fstream>
 #include <iomanip>
 #include <iostream>
 #include <sstream>
@@ -42,6 +43,30 @@ fs::path model_init() {
     if (!fs::exists(path))
         throw std::runtime_error("missing ngspice start-up file " + path.string());
     return path;
+}
+
+static std::string file_text(const fs::path& path) {
+    std::ifstream stream(path, std::ios::binary);
+    if (!stream)
+        throw std::runtime_error("cannot read " + path.string());
+    std::stringstream text;
+    text << stream.rdbuf();
+    return text.str();
+}
+
+std::string run_id(const spice::Runner& runner, const Setup& setup) {
+    std::string data = runner.version() + "\n" + spice::sha256_hex(file_text(setup.netlist)) + "\n" +
+                       spice::sha256_hex(file_text(model_init())) + "\n";
+    for (const auto& path : model_files(setup.process))
+        data += spice::sha256_hex(file_text(path)) + "\n";
+    std::vector<fs::path> templates;
+    for (const auto& entry : fs::directory_iterator(std::string(PINCH_ROOT) + "/templates"))
+        if (entry.path().extension() == ".sp")
+            templates.push_back(entry.path());
+    std::sort(templates.begin(), templates.end());
+    for (const auto& path : templates)
+        data += path.filename().string() + " " + spice::sha256_hex(file_text(path)) + "\n";
+    return spice::sha256_hex(data).substr(0, 8);
 }
 
 std::string model_includes(const std::string& process) {

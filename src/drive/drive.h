@@ -38,6 +38,8 @@ struct Arc {
     std::vector<std::pair<std::string, int>> side;  // other inputs held at these levels
     Table rise;  // output rising
     Table fall;
+    double rise_resistance = 0;  // ohm, Thevenin, at the middle of the input slew range
+    double fall_resistance = 0;
 };
 
 struct InputPin {
@@ -54,6 +56,8 @@ struct CellModel {
     std::string function;
     double max_capacitance = 0;
     double max_transition = 0;  // the largest input slew characterised; a slower input is not modelled
+    double steady_state_low = 0;   // ohm, weakest state holding the output low, 10% of VDD from the rail
+    double steady_state_high = 0;
     std::vector<Arc> arcs;
 };
 
@@ -67,6 +71,9 @@ struct Limits {
 };
 
 std::string model_includes(const std::string& process);
+// short hash of what the figures of one setup depend on: netlist, device models, start-up file, deck
+// templates and the ngspice version
+std::string run_id(const spice::Runner& runner, const Setup& setup);
 // the kit's ngspice start-up file (HSPICE compatibility, which the device models need)
 std::filesystem::path model_init();
 std::vector<std::filesystem::path> model_files(const std::string& process);

@@ -26,6 +26,8 @@ static drive::CellModel small_buffer() {
     arc.sense = "positive_unate";
     arc.rise = rise;
     arc.fall = fall;
+    arc.rise_resistance = 1500;
+    arc.fall_resistance = 1000;
 
     drive::CellModel model;
     model.name = "sky130_fd_sc_hd__buf_8";
@@ -35,6 +37,8 @@ static drive::CellModel small_buffer() {
     model.function = "(A)";
     model.max_capacitance = 10e-15;
     model.max_transition = 100e-12;
+    model.steady_state_low = 2000;
+    model.steady_state_high = 2500;
     model.arcs = {arc};
     return model;
 }
@@ -60,8 +64,14 @@ TEST(LibertyWriter, ValuesInTheKitsUnits) {
     EXPECT_NEAR(output->number("max_capacitance"), 0.01, 1e-12);
     EXPECT_NEAR(output->number("max_transition"), 0.1, 1e-12);
 
-    // the fall table holds its own values, not the rise ones
+    // resistances in kOhm, each edge and level in its own place
+    EXPECT_NEAR(output->number("steady_state_resistance_low"), 2.0, 1e-12);
+    EXPECT_NEAR(output->number("steady_state_resistance_high"), 2.5, 1e-12);
     const kit::Group* timing = output->all("timing").front();
+    EXPECT_NEAR(timing->number("rise_resistance"), 1.5, 1e-12);
+    EXPECT_NEAR(timing->number("fall_resistance"), 1.0, 1e-12);
+
+    // the fall table holds its own values, not the rise ones
     auto values = [&](const char* kind) { return *timing->all(kind).front()->arguments("values"); };
     EXPECT_NE(values("cell_rise").front().find("0.02"), std::string::npos);
     EXPECT_NE(values("cell_fall").front().find("0.025"), std::string::npos);

@@ -1,0 +1,43 @@
+#include <gtest/gtest.h>
+
+#include <string>
+
+#include "report/driver_report.h"
+
+using namespace pinch::report;
+
+static std::string case_path(const std::string& name) { return std::string(PINCH_ROOT) + "/tests/cases/" + name; }
+
+TEST(DriverReport, ReadsTheTable) {
+    auto figures = read_driver_table(case_path("driver_table.csv"));
+    ASSERT_EQ(figures.size(), 4u);
+    EXPECT_EQ(figures[1].flavour, "hd_plain");
+    EXPECT_DOUBLE_EQ(figures[1].ohms, 300);
+    EXPECT_EQ(figures[3].item, "low A=0");
+}
+
+TEST(DriverReport, BadTablesFail) {
+    EXPECT_THROW(read_driver_table(case_path("no_such_table.csv")), std::runtime_error);
+    EXPECT_THROW(read_driver_table(case_path("driver_garbled.csv")), std::runtime_error);
+    EXPECT_THROW(read_driver_table(case_path("driver_short.csv")), std::runtime_error);
+}
+
+TEST(DriverReport, PlainBesideExtractedInCornerOrder) {
+    std::string text = driver_report(read_driver_table(case_path("driver_table.csv")), "a test");
+    auto extracted = text.find("tt_025C_1v80 hd_extracted");
+    auto plain = text.find("tt_025C_1v80 hd_plain");
+    auto slow = text.find("ss_n40C_1v44 hd_plain");
+    ASSERT_NE(extracted, std::string::npos);
+    EXPECT_LT(extracted, plain);
+    EXPECT_LT(plain, slow);
+    EXPECT_NE(text.find("320 Ohm (run cccc)"), std::string::npos);
+    EXPECT_NE(text.find("2.50 kOhm (run cccc)"), std::string::npos);
+    EXPECT_NE(text.find("not run"), std::string::npos);
+}
+
+TEST(DriverReport, TwoFiguresForOneCellFail) {
+    auto figures = read_driver_table(case_path("driver_table.csv"));
+    figures.push_back(figures[2]);
+    EXPECT_THROW(driver_report(figures, "a test"), std::runtime_error);
+    EXPECT_THROW(driver_report({}, "a test"), std::runtime_error);
+}
