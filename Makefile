@@ -30,7 +30,8 @@ sample: kit
 	    --out $(BUILD)/drive/pinch_couple_$${library}__tt_025C_1v80.lib || exit 1; \
 	done
 
-# parts that signoff/pending lists are left out; the sample is written from the same runs, so it adds none
+# parts that signoff/pending lists are left out; the sample is written from the same runs, so it adds none;
+# the hd plain flavour feeds the report only
 models: kit
 	for library in hd hdll; do for corner in $(CORNERS); do \
 	  $(PINCH) drive --library $$library --corner $$corner --cells $(MODEL_CELLS) --workers $(WORKERS) \
@@ -39,6 +40,11 @@ models: kit
 	$(PINCH) drive --library $$library --corner tt_025C_1v80 --cells $(SAMPLE_CELLS) --workers $(WORKERS) \
 	  --out liberty/sample/pinch_couple_$${library}__tt_025C_1v80.lib || exit 1; \
 	done
+	for corner in $(CORNERS); do \
+	  $(PINCH) drive --library hd --flavour hd_plain --corner $$corner --cells $(MODEL_CELLS) --workers $(WORKERS) \
+	    --out $(BUILD)/models/hd_plain/pinch_couple_hd_plain__$$corner.lib || exit 1; \
+	done
+	$(PINCH) report --folders liberty,$(BUILD)/models/hd_plain --out reports/driver_resistance.md
 
 # both configurations run whole, and either failing fails the target
 signoff:

@@ -76,6 +76,15 @@ After each round every halfway point of each axis and every cell centre is run. 
 
 The largest time step of a point is the larger of 0.2 ps and a fortieth of the ramp plus two output time constants. The stop time is 300 ps plus twelve time constants past the ramp. The time constant comes from one calibration run per table into the largest load.
 
+Switching resistance
+--------------------
+
+The switching model of each arc and output edge is a ramp behind a resistance R, the Thevenin source of the coupled-line engine. R is fitted from the delay and slew tables. In each slew row it is the least-squares slope of the measured threshold-to-threshold time (the Liberty transition times the derate) against load, divided by ln((1 - lower) / (1 - upper)) of that edge's slew thresholds. Only the loads where the RC term is at least half of that time take part, because at slow inputs the transition is flat at light loads. The Liberty carries R interpolated at the middle of the slew range as ``rise_resistance`` and ``fall_resistance`` in each timing group, in the header's resistance unit. A unit test runs a switch stand-in (1.5 kOhm up, 1 kOhm down) through the NLDM bench and holds each fitted edge to its resistor within 1%.
+
+The engine derives the ramp's start t0 and duration dt from the tables at an effective capacitance, so that the ramp behind R reproduces the table's delay and slew there. dt is found by a bracketed root finder with at most 40 iterations. Where no dt of zero or more reproduces the table's slew behind R, dt is zero, and the difference of the slews is returned as the mismatch rather than raised as an error.
+
+``pinch drive`` writes every cell's resistances beside the Liberty as a driver table (``.driver.csv``), each row with the run that made it. The run is the short hash of the netlist, device models, start-up file, deck templates and ngspice version. ``pinch report`` collects the driver tables of ``liberty/`` and of the hd plain flavour into ``reports/driver_resistance.md``.
+
 Pin capacitance
 ---------------
 
