@@ -1,0 +1,531 @@
+#include "drive/holding.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "spice/render.h"
+
+namespace fs = std::filesystem;
+
+namespace pinch::drive {
+
+using spice::format_number;
+
+namespace {
+
+enum class Kind { pin, constant, negation, conjunction, exclusion, disjunction };
+
+struct Node {
+    Kind kind;
+    int left = -1;
+    int right = -1;
+    int value = 0;  // pin index or constant
+};
+
+class Parser {
+public:
+    Parser(const std::string& text, const std::vector<std::string>& pins) : text(text), pins(pins) {}
+
+    std::vector<Node> parse(int& root) {
+        if (text.find_first_not_of(" \t") == std::string::npos)
+            fail("is empty");
+        root = disjunction();
+        skip();
+        if (position < text.size())
+            fail(std::string("has '") + text[position] + "' where an operator or the end belongs");
+        return nodes;
+    }
+
+private:
+    [[noreturn]] void fail(const std::string& what) const {
+        throw std::runtime_error("expression '" + text + "' " + what + " (at character " +
+                                 std::to_string(position + 1) + ")");
+    }
+
+    void skip() {
+        while (position < text.size() && (text[position] == ' ' || text[position] == '\t'))
+            ++position;
+    }
+
+    bool take(const char* operators) {
+        skip();
+        if (position < text.size() && std::string(operators).find(text[position]) != std::string::npos) {
+            ++position;
+            return true;
+        }
+        return false;
+    }
+
+    int add(Kind kind, int left, int right = -1, int value = 0) {
+        nodes.push_back({kind, left, right, value});
+        return static_cast<int>(nodes.size()) - 1;
+    }
+
+    int disjunction() {
+        int left = conjunction();
+        while (take("|+"))
+            left = add(Kind::disjunction, left, conjunction());
+        return left;
+    }
+
+    int conjunction() {
+        int left = exclusion();
+        while (take("&*"))
+            left = add(Kind::conjunction, left, exclusion());
+        return left;
+    }
+
+    int exclusion() {
+        int left = unary();
+        while (take("^"))
+            left = add(Kind::exclusion, left, unary());
+        return left;
+    }
+
+    int unary() {
+        if (take("!"))
+            return add(Kind::negation, unary());
+        int operand = primary();
+        while (take("'"))
+            operand = add(Kind::negation, operand);
+        return operand;
+    }
+
+    int primary() {
+        skip();
+        if (position >= text.size())
+            fail("ends where an operand belongs");
+        char c = text[position];
+        if (c == '(') {
+            ++position;
+            int inner = disjunction();
+            if (!take(")"))
+                fail("misses a ')'");
+            return inner;
+        }
+        size_t start = position;
+        while (position < text.size() &&
+               (std::isalnum(static_cast<unsigned char>(text[position])) || text[position] == '_'))
+            ++position;
+        std::string word = text.substr(start, position - start);
+        if (word.empty())
+            fail(std::string("has '") + c + "' where an operand belongs");
+        if (word == "0" || word == "1")
+            return add(Kind::constant, -1, -1, word == "1");
+        if (std::isdigit(static_cast<unsigned char>(word[0])))
+            fail("has '" + word + "', which is neither a pin nor 0 or 1");
+        auto found = std::find(pins.begin(), pins.end(), word);
+        if (found == pins.end()) {
+            position = start;
+            fail("names the unknown pin " + word);
+        }
+        return add(Kind::pin, -1, -1, static_cast<int>(found - pins.begin()));
+    }
+
+    const std::string& text;
+    const std::vector<std::string>& pins;
+    size_t position = 0;
+    std::vector<Node> nodes;
+};
+
+struct Expression {
+    std::vector<Node> nodes;
+    int root = -1;
+
+    Expression(const std::string& text, const std::vector<std::string>& pins) {
+        nodes = Parser(text, pins).parse(root);
+    }
+
+    int value(const std::vector<int>& levels) const { return at(root, levels); }
+
+private:
+    int at(int index, const std::vector<int>& levels) const {
+        const Node& node = nodes[index];
+        switch (node.kind) {
+        case Kind::pin:
+            return levels[node.value];
+        case Kind::constant:
+            return node.value;
+        case Kind::negation:
+            return !at(node.left, levels);
+        case Kind::conjunction:
+            return at(node.left, levels) & at(node.right, levels);
+        case Kind::exclusion:
+            return at(node.left, levels) ^ at(node.right, levels);
+        case Kind::disjunction:
+            return at(node.left, levels) | at(node.right, levels);
+        }
+        throw std::logic_error("unknown expression node");
+    }
+};
+
+bool is_level(const std::string& level) { return level == "low" || level == "high"; }
+
+double held_rail(const std::string& level, double vdd) { return level == "low" ? 0.0 : vdd; }
+
+std::string curve_name(const HoldingCurve& curve) {
+    return curve.cell + " " + curve.level + " (" + curve.state + ")";
+}
+
+// what is wrong with a curve's shape, empty when nothing is, and the point where it shows
+struct Fault {
+    std::string text;
+    size_t point = 0;
+};
+
+Fault curve_fault(const HoldingCurve& curve, double vdd, bool to_other_rail) {
+    if (!is_level(curve.level))
+        return {"level '" + curve.level + "' is neither low nor high"};
+    if (curve.voltages.size() != curve.currents.size())
+        return {"has " + std::to_string(curve.voltages.size()) + " voltages and " +
+                std::to_string(curve.currents.size()) + " currents"};
+    if (curve.voltages.empty())
+        return {"has no points"};
+    double rail = held_rail(curve.level, vdd), other = vdd - rail;
+    double tolerance = rail_tolerance * vdd;
+    if (std::abs(curve.voltages.front() - rail) > tolerance)
+        return {"starts at " + format_number(curve.voltages.front()) + " V, not at the held rail " +
+                format_number(rail) + " V"};
+    for (size_t k = 1; k < curve.voltages.size(); ++k)
+        if (std::abs(curve.voltages[k] - rail) <= std::abs(curve.voltages[k - 1] - rail))
+            return {"does not move away from the held rail at " + format_number(curve.voltages[k]) + " V", k};
+    if (to_other_rail && std::abs(curve.voltages.back() - other) > tolerance)
+        return {"ends at " + format_number(curve.voltages.back()) + " V, short of the other rail " +
+                    format_number(other) + " V",
+                curve.voltages.size() - 1};
+    return {};
+}
+
+const std::vector<std::string> rails = {"VGND", "VNB", "VPB", "VPWR"};
+
+std::string point_key(const HoldingState& state, int index) {
+    std::string key = state.level;
+    for (const auto& [pin, level] : state.inputs)
+        key += "." + pin + "-" + std::to_string(level);
+    return key + ".v" + std::to_string(index);
+}
+
+std::vector<double> sweep(const std::string& level, double vdd, int points) {
+    double rail = held_rail(level, vdd), other = vdd - rail;
+    std::vector<double> voltages;
+    for (int k = 0; k < points; ++k)
+        voltages.push_back(k + 1 == points ? other : rail + (other - rail) * k / (points - 1));
+    return voltages;
+}
+
+}
+
+std::string HoldingState::name() const {
+    std::string text;
+    for (const auto& [pin, level] : inputs)
+        text += (text.empty() ? "" : " ") + pin + "=" + std::to_string(level);
+    return text;
+}
+
+int evaluate_function(const std::string& expression, const std::vector<std::pair<std::string, int>>& levels) {
+    std::vector<std::string> pins;
+    std::vector<int> values;
+    for (const auto& [pin, level] : levels) {
+        pins.push_back(pin);
+        values.push_back(level != 0);
+    }
+    return Expression(expression, pins).value(values);
+}
+
+std::vector<HoldingState> holding_states(const std::string& function, const std::string& three_state,
+                                         const std::vector<std::string>& inputs) {
+    if (inputs.size() > static_cast<size_t>(most_holding_inputs))
+        throw std::runtime_error("function '" + function + "' has " + std::to_string(inputs.size()) +
+                                 " inputs, more than " + std::to_string(most_holding_inputs));
+    if (std::set<std::string>(inputs.begin(), inputs.end()).size() != inputs.size())
+        throw std::runtime_error("function '" + function + "' has an input listed twice");
+    Expression output(function, inputs);
+    bool has_enable = three_state.find_first_not_of(" \t") != std::string::npos;
+    Expression off(has_enable ? three_state : "0", inputs);
+
+    std::vector<HoldingState> states;
+    size_t count = inputs.size();
+    for (unsigned long vector = 0; vector < (1ul << count); ++vector) {
+        std::vector<int> levels(count);
+        for (size_t i = 0; i < count; ++i)
+            levels[i] = (vector >> (count - 1 - i)) & 1;
+        if (off.value(levels))
+            continue;
+        HoldingState state;
+        for (size_t i = 0; i < count; ++i)
+            state.inputs.emplace_back(inputs[i], levels[i]);
+        state.level = output.value(levels) ? "high" : "low";
+        states.push_back(std::move(state));
+    }
+    return states;
+}
+
+std::vector<HoldingCurve> holding_curves(spice::Runner& runner, const Setup& setup, const std::string& output_pin,
+                                         const std::vector<HoldingState>& states, int points) {
+    if (points < 2)
+        throw std::runtime_error(setup.cell + ": a holding sweep needs at least two points, not " +
+                                 std::to_string(points));
+    double vdd = setup.header.voltage;
+    if (!(vdd > 0))
+        throw std::runtime_error(setup.cell + ": VDD of " + format_number(vdd) + " V");
+    if (std::find(setup.ports.begin(), setup.ports.end(), output_pin) == setup.ports.end())
+        throw std::runtime_error(setup.cell + ": no port " + output_pin);
+
+    spice::Values base;
+    base["cell"] = setup.cell;
+    base["corner"] = setup.corner;
+    base["pin"] = output_pin;
+    base["models"] = model_includes(setup.process);
+    base["temperature"] = format_number(setup.header.temperature);
+    base["netlist"] = fs::absolute(setup.netlist).string();
+    base["vdd"] = format_number(vdd);
+    std::string connections;
+    for (const auto& port : setup.ports)
+        connections += (connections.empty() ? "" : " ") + port;
+    base["connections"] = connections;
+
+    std::string deck_text = spice::read_template("holding.sp");
+    std::string point_text = spice::read_template("holding_point.sp");
+    std::vector<spice::Deck> decks;
+    std::map<std::string, std::string> deck_names;  // state name to its deck
+    for (const auto& state : states) {
+        if (!is_level(state.level))
+            throw std::runtime_error(setup.cell + ": state " + state.name() + " holds the level '" + state.level + "'");
+        for (const auto& port : setup.ports) {
+            bool driven = port == output_pin || std::find(rails.begin(), rails.end(), port) != rails.end() ||
+                          std::any_of(state.inputs.begin(), state.inputs.end(),
+                                      [&](const auto& input) { return input.first == port; });
+            if (!driven)
+                throw std::runtime_error(setup.cell + ": state " + state.name() + " leaves port " + port + " open");
+        }
+
+        spice::Values values = base;
+        values["level"] = state.level;
+        values["state"] = state.name();
+        values["rail"] = format_number(held_rail(state.level, vdd));
+        std::string sources;
+        for (const auto& [pin, level] : state.inputs) {
+            if (pin == output_pin || std::find(setup.ports.begin(), setup.ports.end(), pin) == setup.ports.end())
+                throw std::runtime_error(setup.cell + ": state " + state.name() + " sets " + pin +
+                                         ", which is not an input port");
+            sources += "vin_" + pin + " " + pin + " 0 " + format_number(level ? vdd : 0.0) + "\n";
+        }
+        values["input_sources"] = sources;
+
+        spice::Deck deck;
+        deck.name = setup.library + "/" + setup.corner + "/" + setup.cell + "/holding/" + state.level + "/" +
+                    state.name();
+        deck.includes = model_files(setup.process);
+        deck.includes.push_back(setup.netlist);
+        deck.init = model_init();
+        deck.measures = {"voltage", "current"};
+        std::string body;
+        auto voltages = sweep(state.level, vdd, points);
+        for (int k = 0; k < points; ++k) {
+            spice::Values point = values;
+            point["key"] = point_key(state, k);
+            point["voltage"] = format_number(voltages[k]);
+            body += spice::render(point_text, point, deck.name);
+            deck.points.push_back(point["key"]);
+        }
+        values["points"] = body;
+        deck.text = spice::render(deck_text, values, deck.name);
+        deck_names[state.name()] = deck.name;
+        decks.push_back(std::move(deck));
+    }
+
+    std::cerr << "  " << setup.library << " " << setup.corner << " " << setup.cell << " holding: " << states.size()
+              << " states, " << points << " points each\n";
+    auto results = runner.run(decks);
+
+    std::vector<HoldingCurve> curves;
+    for (const auto& state : states) {
+        HoldingCurve curve{setup.cell, state.level, state.name(), sweep(state.level, vdd, points), {}};
+        for (int k = 0; k < points; ++k) {
+            const auto& measures = results.at(point_key(state, k));
+            double printed = measures.at("voltage");
+            if (!source_followed(printed, curve.voltages[k], vdd))
+                throw std::runtime_error(deck_names.at(state.name()) + ": point " + point_key(state, k) + " ran at " +
+                                         format_number(printed) + " V instead of " +
+                                         format_number(curve.voltages[k]) + " V");
+            curve.currents.push_back(measures.at("current"));
+        }
+        curves.push_back(std::move(curve));
+    }
+    return curves;
+}
+
+bool source_followed(double printed, double wanted, double vdd) {
+    return std::abs(printed - wanted) <= 1e-5 * vdd;
+}
+
+HoldingCurve holding_curve(spice::Runner& runner, const Setup& setup, const std::string& output_pin,
+                           const HoldingState& state, int points) {
+    return holding_curves(runner, setup, output_pin, {state}, points).front();
+}
+
+double holding_resistance(const HoldingCurve& curve, double vdd, double fraction) {
+    if (!(vdd > 0))
+        throw std::runtime_error(curve_name(curve) + ": VDD of " + format_number(vdd) + " V");
+    if (!(fraction > 0) || fraction > 1)
+        throw std::runtime_error(curve_name(curve) + ": holding resistance asked " + format_number(fraction) +
+                                 " of VDD from the rail, outside (0, 1]");
+    Fault fault = curve_fault(curve, vdd, false);
+    if (!fault.text.empty())
+        throw std::runtime_error(curve_name(curve) + ": " + fault.text);
+
+    bool low = curve.level == "low";
+    std::vector<double> axis = curve.voltages, currents = curve.currents;
+    if (!low) {
+        std::reverse(axis.begin(), axis.end());
+        std::reverse(currents.begin(), currents.end());
+    }
+    double at = low ? fraction * vdd : vdd - fraction * vdd;
+    // a far end within the rail tolerance still counts as the other rail
+    if (std::abs(at - axis.front()) <= rail_tolerance * vdd)
+        at = std::max(at, axis.front());
+    if (std::abs(at - axis.back()) <= rail_tolerance * vdd)
+        at = std::min(at, axis.back());
+    if (axis.size() < 2 || at < axis.front() || at > axis.back())
+        throw std::runtime_error(curve_name(curve) + ": the curve does not reach " + format_number(at) + " V");
+
+    double pull = low ? linear(axis, currents, at) : -linear(axis, currents, at);
+    if (!(pull > 0))
+        throw std::runtime_error(curve_name(curve) + ": " + format_number(pull) + " A at " + format_number(at) +
+                                 " V does not pull back toward the held rail");
+    return fraction * vdd / pull;
+}
+
+const HoldingCurve& weakest_state(const std::vector<HoldingCurve>& curves, const std::string& level, double vdd) {
+    const HoldingCurve* weakest = nullptr;
+    double largest = 0;
+    for (const auto& curve : curves) {
+        if (curve.level != level)
+            continue;
+        double resistance = holding_resistance(curve, vdd);
+        if (!weakest || resistance > largest) {
+            weakest = &curve;
+            largest = resistance;
+        }
+    }
+    if (!weakest)
+        throw std::runtime_error("no holding curve of level '" + level + "'");
+    return *weakest;
+}
+
+void write_holding_table(const fs::path& path, const std::vector<HoldingCurve>& curves, const std::string& generator) {
+    auto plain = [](const std::string& field) {
+        return !field.empty() && field.find_first_of(",\n\r\"") == std::string::npos && field[0] != '#';
+    };
+    std::ostringstream text;
+    if (generator.find_first_of("\n\r") != std::string::npos)
+        throw std::runtime_error(path.string() + ": the generator's name spans lines");
+    text << "# holding table generated by " << generator << ", not edited by hand\n";
+    text << "cell,level,state,voltage,current\n";
+    for (const auto& curve : curves) {
+        if (!plain(curve.cell) || !plain(curve.state))
+            throw std::runtime_error(path.string() + ": " + curve_name(curve) + " has a name that CSV cannot hold");
+        if (!is_level(curve.level) || curve.voltages.size() != curve.currents.size() || curve.voltages.size() < 2)
+            throw std::runtime_error(path.string() + ": " + curve_name(curve) + " is not a whole curve");
+        for (size_t k = 0; k < curve.voltages.size(); ++k)
+            text << curve.cell << "," << curve.level << "," << curve.state << "," << format_number(curve.voltages[k])
+                 << "," << format_number(curve.currents[k]) << "\n";
+    }
+    std::ofstream stream(path);
+    if (!stream)
+        throw std::runtime_error("cannot write " + path.string());
+    stream << text.str();
+    if (!stream)
+        throw std::runtime_error("cannot write " + path.string());
+}
+
+std::vector<HoldingCurve> read_holding_table(const fs::path& path, double vdd) {
+    std::ifstream stream(path);
+    if (!stream)
+        throw std::runtime_error("cannot read holding table " + path.string());
+    if (!(vdd > 0))
+        throw std::runtime_error(path.string() + ": VDD of " + format_number(vdd) + " V");
+
+    std::vector<HoldingCurve> curves;
+    std::set<std::string> finished;
+    std::vector<int> rows;  // line numbers of the open curve's points
+    std::string line;
+    int number = 0;
+    bool header = false;
+    auto fail = [&](int at, const std::string& what) {
+        throw std::runtime_error(path.string() + ":" + std::to_string(at) + ": " + what);
+    };
+    auto close = [&]() {
+        if (curves.empty())
+            return;
+        Fault fault = curve_fault(curves.back(), vdd, true);
+        if (!fault.text.empty())
+            fail(rows[fault.point], curve_name(curves.back()) + " " + fault.text);
+        finished.insert(curves.back().cell + "," + curves.back().level + "," + curves.back().state);
+    };
+
+    while (std::getline(stream, line)) {
+        ++number;
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        if (line.empty() || line[0] == '#')
+            continue;
+        if (!header) {
+            if (line != "cell,level,state,voltage,current")
+                fail(number, "expected the column line cell,level,state,voltage,current");
+            header = true;
+            continue;
+        }
+
+        std::vector<std::string> fields;
+        std::stringstream row(line);
+        std::string field;
+        while (std::getline(row, field, ','))
+            fields.push_back(field);
+        if (line.back() == ',')
+            fields.push_back("");
+        if (fields.size() != 5)
+            fail(number, "garbled row, " + std::to_string(fields.size()) + " fields where 5 belong");
+        if (fields[0].empty() || fields[2].empty())
+            fail(number, "garbled row, a cell or state is empty");
+        if (!is_level(fields[1]))
+            fail(number, "garbled row, level '" + fields[1] + "' is neither low nor high");
+        double values[2];
+        for (int i = 0; i < 2; ++i) {
+            const std::string& word = fields[3 + i];
+            char* end = nullptr;
+            values[i] = std::strtod(word.c_str(), &end);
+            if (word.empty() || *end != '\0' || !std::isfinite(values[i]))
+                fail(number, "garbled row, '" + word + "' is not a number");
+        }
+
+        bool same = !curves.empty() && curves.back().cell == fields[0] && curves.back().level == fields[1] &&
+                    curves.back().state == fields[2];
+        if (!same) {
+            close();
+            if (finished.count(fields[0] + "," + fields[1] + "," + fields[2]))
+                fail(number, "the curve " + fields[0] + " " + fields[1] + " (" + fields[2] + ") appears twice");
+            curves.push_back({fields[0], fields[1], fields[2], {}, {}});
+            rows.clear();
+        }
+        curves.back().voltages.push_back(values[0]);
+        curves.back().currents.push_back(values[1]);
+        rows.push_back(number);
+    }
+    if (!header)
+        fail(number, "no column line");
+    close();
+    if (curves.empty())
+        fail(number, "holds no curve");
+    return curves;
+}
+
+}

@@ -1,0 +1,18 @@
+* pinch holding {{cell}} {{pin}} held {{level}} by {{state}} at {{corner}}
+{{models}}
+.option seed=1
+.temp {{temperature}}
+.include "{{netlist}}"
+xdut {{connections}} {{cell}}
+vvgnd vgnd 0 0
+vvnb vnb 0 0
+vvpb vpb 0 {{vdd}}
+vvpwr vpwr 0 {{vdd}}
+{{input_sources}}
+vout {{pin}} 0 {{rail}}
+.option noinit klu reltol=1e-5 abstol=1e-14
+.control
+{{points}}
+quit
+.endc
+.end

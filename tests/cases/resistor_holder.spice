@@ -1,0 +1,7 @@
+* 2 kOhm from X to one rail standing in for a buffer that holds X low or high
+.subckt resistor_holder_low A VGND VNB VPB VPWR X
+r1 X VGND 2k
+.ends resistor_holder_low
+.subckt resistor_holder_high A VGND VNB VPB VPWR X
+r1 X VPWR 2k
+.ends resistor_holder_high

@@ -1,0 +1,399 @@
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <string>
+
+#include "drive/drive.h"
+#include "drive/holding.h"
+#include "kit/kit.h"
+#include "kit/liberty.h"
+#include "kit/netlist.h"
+#include "spice/render.h"
+#include "spice/runner.h"
+
+using namespace pinch;
+namespace fs = std::filesystem;
+
+namespace {
+
+std::pair<int, int> low_and_high(const std::vector<drive::HoldingState>& states) {
+    int low = 0, high = 0;
+    for (const auto& state : states)
+        (state.level == "low" ? low : high)++;
+    return {low, high};
+}
+
+// expected low and high holding states of each cell
+const std::map<std::string, std::pair<int, int>> expected_counts = {
+    {"clkbuf_4", {1, 1}}, {"buf_8", {1, 1}}, {"nand2_2", {1, 3}},
+    {"o21ai_2", {3, 5}},  {"mux2i_1", {4, 4}}, {"einvp_2", {1, 1}}};
+
+std::string message_of(const std::function<void()>& action) {
+    try {
+        action();
+    } catch (const std::runtime_error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+kit::Header tt_header(const std::string& library) {
+    return kit::read_header(kit::shipped_liberty(library, "tt_025C_1v80"));
+}
+
+drive::HoldingCurve line(const std::string& level, double vdd, double ohms, int points) {
+    drive::HoldingCurve curve{"cell", level, "A=0", {}, {}};
+    for (int k = 0; k < points; ++k) {
+        double distance = vdd * k / (points - 1);
+        curve.voltages.push_back(level == "low" ? distance : vdd - distance);
+        curve.currents.push_back((level == "low" ? 1 : -1) * distance / ohms);
+    }
+    return curve;
+}
+
+fs::path scratch(const std::string& name) {
+    fs::path folder = fs::temp_directory_path() / "pinch_holding_test" / name;
+    fs::create_directories(folder);
+    return folder;
+}
+
+fs::path table_file(const std::string& name, const std::string& text) {
+    fs::path path = scratch("tables") / name;
+    std::ofstream(path) << text;
+    return path;
+}
+
+}
+
+TEST(HoldingLogic, OperatorsAndPrecedence) {
+    std::vector<std::pair<std::string, int>> levels = {{"A", 1}, {"B", 0}, {"C", 1}};
+    EXPECT_EQ(drive::evaluate_function("!A", levels), 0);
+    EXPECT_EQ(drive::evaluate_function("A'", levels), 0);
+    EXPECT_EQ(drive::evaluate_function("B''", levels), 0);
+    EXPECT_EQ(drive::evaluate_function("A&B", levels), 0);
+    EXPECT_EQ(drive::evaluate_function("A * C", levels), 1);
+    EXPECT_EQ(drive::evaluate_function("A^C", levels), 0);
+    EXPECT_EQ(drive::evaluate_function("B+C", levels), 1);
+    // not before and: !B&C is (!B)&C, not !(B&C)
+    EXPECT_EQ(drive::evaluate_function("!A&B", levels), 0);
+    EXPECT_EQ(drive::evaluate_function("!(A&B)", levels), 1);
+    // and before or, both ways round
+    EXPECT_EQ(drive::evaluate_function("C | A & B", levels), 1);
+    EXPECT_EQ(drive::evaluate_function("A & B | C", levels), 1);
+    EXPECT_EQ(drive::evaluate_function("(C | A) & B", levels), 0);
+    // xor before and, as Liberty binds it
+    EXPECT_EQ(drive::evaluate_function("B & A ^ C", levels), 0);
+    EXPECT_EQ(drive::evaluate_function("A ^ C & B", levels), 0);
+    EXPECT_EQ(drive::evaluate_function("(B & A) ^ C", levels), 1);
+    EXPECT_EQ(drive::evaluate_function(" ( 1 ) & !0 ", levels), 1);
+}
+
+TEST(HoldingLogic, GarbledExpressionsFail) {
+    std::vector<std::pair<std::string, int>> levels = {{"A", 1}, {"B", 0}};
+    for (const char* text : {"", "  ", "(!A", "A)", "A&", "&A", "A B", "A||B", "A#B", "2", "1A", "()", "!", "A'B"})
+        EXPECT_THROW(drive::evaluate_function(text, levels), std::runtime_error) << "'" << text << "'";
+}
+
+TEST(HoldingLogic, UnknownPinFails) {
+    std::string message = message_of([] { drive::evaluate_function("(!A) | (!C)", {{"A", 0}, {"B", 0}}); });
+    EXPECT_NE(message.find("unknown pin C"), std::string::npos) << message;
+    EXPECT_THROW(drive::holding_states("(!A) | (!b)", "", {"A", "B"}), std::runtime_error);
+    EXPECT_THROW(drive::holding_states("(!A)", "(!EN)", {"A", "TE"}), std::runtime_error);
+}
+
+TEST(HoldingStates, KitFunctionsAsWritten) {
+    EXPECT_EQ(low_and_high(drive::holding_states("(A)", "", {"A"})), expected_counts.at("buf_8"));
+    EXPECT_EQ(low_and_high(drive::holding_states("(!A) | (!B)", "", {"A", "B"})), expected_counts.at("nand2_2"));
+    EXPECT_EQ(low_and_high(drive::holding_states("(!A1&!A2) | (!B1)", "", {"A1", "A2", "B1"})),
+              expected_counts.at("o21ai_2"));
+    EXPECT_EQ(low_and_high(drive::holding_states("(!A0&!S) | (!A1&S)", "", {"A0", "A1", "S"})),
+              expected_counts.at("mux2i_1"));
+    for (const char* enable : {"(TE')", "(!TE)"}) {
+        auto states = drive::holding_states("(!A)", enable, {"A", "TE"});
+        EXPECT_EQ(low_and_high(states), expected_counts.at("einvp_2")) << enable;
+        for (const auto& state : states)
+            EXPECT_EQ(state.inputs[1], (std::pair<std::string, int>{"TE", 1})) << enable;
+    }
+    // the or of two and terms that share B1 holds low in five vectors and high in three
+    EXPECT_EQ(low_and_high(drive::holding_states("(!A1&!B1) | (!A2&!B1)", "", {"A1", "A2", "B1"})),
+              (std::pair<int, int>{5, 3}));
+}
+
+TEST(HoldingStates, VectorsInOrderWithNames) {
+    auto states = drive::holding_states("(!A) | (!B)", "", {"A", "B"});
+    ASSERT_EQ(states.size(), 4u);
+    EXPECT_EQ(states[0].name(), "A=0 B=0");
+    EXPECT_EQ(states[0].level, "high");
+    EXPECT_EQ(states[3].name(), "A=1 B=1");
+    EXPECT_EQ(states[3].level, "low");
+}
+
+TEST(HoldingStates, EveryKitCellOfBothLibraries) {
+    for (const std::string& library : kit::library_names) {
+        auto catalogue = kit::read_catalogue(library, "tt_025C_1v80");
+        for (const auto& [root, counts] : expected_counts) {
+            auto cell = std::find_if(catalogue.begin(), catalogue.end(),
+                                     [&](const kit::Cell& c) { return c.name == kit::cell_name(library, root); });
+            ASSERT_NE(cell, catalogue.end()) << library << " " << root;
+            std::vector<std::string> inputs;
+            const kit::Pin* output = nullptr;
+            for (const auto& pin : cell->pins) {
+                if (pin.direction == "input")
+                    inputs.push_back(pin.name);
+                if (pin.direction == "output")
+                    output = &pin;
+            }
+            ASSERT_NE(output, nullptr) << cell->name;
+            auto states = drive::holding_states(output->function, output->three_state, inputs);
+            EXPECT_EQ(low_and_high(states), counts) << cell->name << " " << output->function;
+        }
+    }
+}
+
+TEST(HoldingStates, InputCountJustPastTheLimit) {
+    std::vector<std::string> inputs;
+    for (int i = 0; i < drive::most_holding_inputs; ++i)
+        inputs.push_back("I" + std::to_string(i));
+    auto states = drive::holding_states("I0 & I15", "", inputs);
+    EXPECT_EQ(low_and_high(states), (std::pair<int, int>{49152, 16384}));
+    inputs.push_back("I16");
+    EXPECT_THROW(drive::holding_states("I0", "", inputs), std::runtime_error);
+    EXPECT_THROW(drive::holding_states("(A)", "", {"A", "A"}), std::runtime_error);
+}
+
+TEST(HoldingResistance, SecantAtTenPercentOfVdd) {
+    // I = k V^2 away from the rail, sampled every 0.25 V: at 0.18 V the line from 0 to 0.25 V gives
+    // 0.045 k, so the secant is 4 / k (twice the current when held high)
+    double vdd = 1.8, k = 1e-3;
+    drive::HoldingCurve low{"cell", "low", "A=0", {}, {}};
+    drive::HoldingCurve high{"cell", "high", "A=1", {}, {}};
+    for (double v : {0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 1.8}) {
+        low.voltages.push_back(v);
+        low.currents.push_back(k * v * v);
+        high.voltages.push_back(vdd - v);
+        high.currents.push_back(-2 * k * v * v);
+    }
+    EXPECT_NEAR(drive::holding_resistance(low, vdd), 4000, 1e-9);
+    EXPECT_NEAR(drive::holding_resistance(high, vdd), 2000, 1e-9);
+    // the far end lies in the last interval, between 1.75 and 1.8 V
+    EXPECT_NEAR(drive::holding_resistance(low, vdd, 1.0), 1.8 / (k * 1.8 * 1.8), 1e-9);
+    double at = 0.98 * vdd, current = k * (1.75 * 1.75 + (at - 1.75) / 0.05 * (1.8 * 1.8 - 1.75 * 1.75));
+    EXPECT_NEAR(drive::holding_resistance(low, vdd, 0.98), at / current, 1e-9);
+}
+
+TEST(HoldingResistance, FractionJustPastEachLimit) {
+    auto curve = line("low", 1.8, 2000, 5);
+    EXPECT_THROW(drive::holding_resistance(curve, 1.8, 0.0), std::runtime_error);
+    EXPECT_NEAR(drive::holding_resistance(curve, 1.8, 1e-6), 2000, 1e-6);
+    EXPECT_NEAR(drive::holding_resistance(curve, 1.8, 1.0), 2000, 1e-6);
+    EXPECT_THROW(drive::holding_resistance(curve, 1.8, 1.0001), std::runtime_error);
+    EXPECT_THROW(drive::holding_resistance(curve, 0.0, 0.1), std::runtime_error);
+}
+
+TEST(HoldingResistance, CurrentThatDoesNotPullBackFails) {
+    // a low curve read as high, and a curve with no current at all
+    auto low = line("low", 1.8, 2000, 5);
+    auto swapped = low;
+    for (double& current : swapped.currents)
+        current = -current;
+    EXPECT_THROW(drive::holding_resistance(swapped, 1.8), std::runtime_error);
+    auto flat = low;
+    std::fill(flat.currents.begin(), flat.currents.end(), 0.0);
+    EXPECT_THROW(drive::holding_resistance(flat, 1.8), std::runtime_error);
+    auto other = low;
+    other.level = "high";
+    EXPECT_THROW(drive::holding_resistance(other, 1.8), std::runtime_error);
+}
+
+TEST(HoldingResistance, CurveShortOfTheFractionFails) {
+    auto curve = line("high", 1.8, 2000, 5);
+    curve.voltages.resize(2);
+    curve.currents.resize(2);
+    EXPECT_NEAR(drive::holding_resistance(curve, 1.8, 0.25), 2000, 1e-6);
+    EXPECT_THROW(drive::holding_resistance(curve, 1.8, 0.26), std::runtime_error);
+}
+
+TEST(HoldingWeakest, LargestResistanceInBothOrders) {
+    double vdd = 1.8;
+    auto strong = line("low", vdd, 1000, 5), weak = line("low", vdd, 3000, 5), other = line("high", vdd, 9000, 5);
+    strong.state = "A=1 B=1";
+    weak.state = "A=0 B=1";
+    EXPECT_EQ(drive::weakest_state({strong, weak, other}, "low", vdd).state, "A=0 B=1");
+    EXPECT_EQ(drive::weakest_state({other, weak, strong}, "low", vdd).state, "A=0 B=1");
+    auto high = line("high", vdd, 1500, 5);
+    high.state = "A=0 B=0";
+    EXPECT_EQ(drive::weakest_state({high, other, weak}, "high", vdd).level, "high");
+    EXPECT_NEAR(drive::holding_resistance(drive::weakest_state({high, other}, "high", vdd), vdd), 9000, 1e-6);
+    EXPECT_NEAR(drive::holding_resistance(drive::weakest_state({other, high}, "high", vdd), vdd), 9000, 1e-6);
+    EXPECT_THROW(drive::weakest_state({strong, weak}, "high", vdd), std::runtime_error);
+}
+
+TEST(HoldingTable, WrittenAndReadBack) {
+    double vdd = 1.8;
+    auto low = line("low", vdd, 2000, 4), high = line("high", vdd, 1234.5, 3);
+    high.cell = "other_cell";
+    high.state = "A0=1 A1=0 S=1";
+    fs::path path = scratch("tables") / "round_trip.csv";
+    drive::write_holding_table(path, {low, high}, "pinch drive");
+    std::ifstream stream(path);
+    std::string first, second;
+    std::getline(stream, first);
+    std::getline(stream, second);
+    EXPECT_EQ(first.rfind("# ", 0), 0u);
+    EXPECT_NE(first.find("generated by pinch drive"), std::string::npos);
+    EXPECT_EQ(second, "cell,level,state,voltage,current");
+
+    auto curves = drive::read_holding_table(path, vdd);
+    ASSERT_EQ(curves.size(), 2u);
+    EXPECT_EQ(curves[1].cell, "other_cell");
+    EXPECT_EQ(curves[1].state, "A0=1 A1=0 S=1");
+    EXPECT_EQ(curves[1].voltages, high.voltages);
+    EXPECT_NEAR(drive::holding_resistance(curves[0], vdd), 2000, 1e-6);
+    EXPECT_NEAR(drive::holding_resistance(curves[1], vdd), 1234.5, 1e-6);
+}
+
+TEST(HoldingTable, MissingFileFails) {
+    fs::path path = scratch("tables") / "absent.csv";
+    fs::remove(path);
+    std::string message = message_of([&] { drive::read_holding_table(path, 1.8); });
+    EXPECT_NE(message.find("absent.csv"), std::string::npos) << message;
+}
+
+TEST(HoldingTable, GarbledLineFailsNamingFileAndLine) {
+    std::string top = "# holding table generated by test\ncell,level,state,voltage,current\n";
+    std::string good = "c,low,A=0,0,0\nc,low,A=0,0.9,0.001\nc,low,A=0,1.8,0.002\n";
+    EXPECT_NO_THROW(drive::read_holding_table(table_file("good.csv", top + good), 1.8));
+    std::vector<std::string> rows = {"c,low,A=0,0.9x,0.001", "c,low,A=0,0.9",    "c,low,A=0,0.9,0.001,",
+                                     "c,middle,A=0,0.9,0.001", ",low,A=0,0.9,0.001", "c,low,A=0,0.9,nan",
+                                     "c;low;A=0;0.9;0.001"};
+    for (const auto& row : rows) {
+        fs::path path = table_file("garbled.csv", top + "c,low,A=0,0,0\n" + row + "\nc,low,A=0,1.8,0.002\n");
+        std::string message = message_of([&] { drive::read_holding_table(path, 1.8); });
+        EXPECT_NE(message.find("garbled.csv:4:"), std::string::npos) << row << ": " << message;
+    }
+    std::string message = message_of([&] { drive::read_holding_table(table_file("headless.csv", good), 1.8); });
+    EXPECT_NE(message.find("headless.csv:1:"), std::string::npos) << message;
+    message = message_of([&] { drive::read_holding_table(table_file("empty.csv", top), 1.8); });
+    EXPECT_NE(message.find("empty.csv:2:"), std::string::npos) << message;
+    message = message_of(
+        [&] { drive::read_holding_table(table_file("twice.csv", top + good + "d,low,A=0,0,0\nd,low,A=0,1.8,0.001\n" + good), 1.8); });
+    EXPECT_NE(message.find("twice.csv:8:"), std::string::npos) << message;
+}
+
+TEST(HoldingTable, CurveShortOfTheOtherRailFails) {
+    std::string top = "# holding table generated by test\ncell,level,state,voltage,current\n";
+    std::string message = message_of([&] {
+        drive::read_holding_table(table_file("short.csv", top + "c,high,A=1,1.8,0\nc,high,A=1,0.9,-0.001\n"
+                                                                "d,low,A=0,0,0\nd,low,A=0,1.8,0.001\n"),
+                                  1.8);
+    });
+    EXPECT_NE(message.find("short.csv:4:"), std::string::npos) << message;
+    EXPECT_NE(message.find("short of the other rail"), std::string::npos) << message;
+}
+
+TEST(HoldingTable, RailEndsJustPastTheTolerance) {
+    // 1.8 uV, a millionth of VDD, is allowed at either end
+    std::string top = "# holding table generated by test\ncell,level,state,voltage,current\n";
+    auto read = [&](double start, double end) {
+        fs::path path = table_file("ends.csv", top + "c,low,A=0," + spice::format_number(start) +
+                                                   ",0\nc,low,A=0,0.9,0.001\nc,low,A=0," +
+                                                   spice::format_number(end) + ",0.002\n");
+        return message_of([&] { drive::read_holding_table(path, 1.8); });
+    };
+    EXPECT_EQ(read(1.7e-6, 1.8 - 1.7e-6), "");
+    EXPECT_NE(read(1.9e-6, 1.8).find("ends.csv:3:"), std::string::npos);
+    EXPECT_NE(read(0.0, 1.8 - 1.9e-6).find("ends.csv:5:"), std::string::npos);
+    EXPECT_NE(read(0.0, 1.8 - 1.9e-6).find("short of the other rail"), std::string::npos);
+    EXPECT_NE(read(0.0, 1.8 + 1.9e-6).find("ends.csv:5:"), std::string::npos);
+}
+
+static drive::Setup standin(const std::string& cell) {
+    return {"hdll", "tt_025C_1v80", "tt", tt_header("hdll"), cell,
+            std::string(PINCH_ROOT) + "/tests/cases/resistor_holder.spice", {"A", "VGND", "VNB", "VPB", "VPWR", "X"}};
+}
+
+TEST(HoldingBench, ResistorStandInHoldsAtItsResistance) {
+    // 2 kOhm to either rail: 90 uA at 0.18 V from the rail, 0.9 mA at the other rail
+    auto states = drive::holding_states("(A)", "", {"A"});
+    ASSERT_EQ(states.size(), 2u);
+    spice::Runner runner(scratch("standin"), 1);
+    auto low = drive::holding_curve(runner, standin("resistor_holder_low"), "X", states[0], 25);
+    auto high = drive::holding_curve(runner, standin("resistor_holder_high"), "X", states[1], 2);
+    double vdd = tt_header("hdll").voltage;
+    EXPECT_NEAR(drive::holding_resistance(low, vdd), 2000, 20);
+    EXPECT_NEAR(drive::holding_resistance(high, vdd), 2000, 20);
+    EXPECT_NEAR(drive::linear(low.voltages, low.currents, 0.1 * vdd), 0.1 * vdd / 2000, 0.1 * vdd / 2000 * 0.01);
+    EXPECT_NEAR(low.currents.back(), vdd / 2000, vdd / 2000 * 0.01);
+    EXPECT_NEAR(high.currents.back(), -vdd / 2000, vdd / 2000 * 0.01);
+    EXPECT_EQ(high.voltages, (std::vector<double>{vdd, 0.0}));
+}
+
+TEST(HoldingBench, PointsAndPortsJustPastTheLimits) {
+    spice::Runner runner(scratch("standin"), 1);
+    auto state = drive::holding_states("(A)", "", {"A"})[0];
+    auto setup = standin("resistor_holder_low");
+    EXPECT_THROW(drive::holding_curve(runner, setup, "X", state, 1), std::runtime_error);
+    drive::HoldingState open{{}, "low"};
+    std::string message = message_of([&] { drive::holding_curve(runner, setup, "X", open, 2); });
+    EXPECT_NE(message.find("leaves port A open"), std::string::npos) << message;
+    drive::HoldingState stray{{{"A", 0}, {"B", 1}}, "low"};
+    EXPECT_THROW(drive::holding_curve(runner, setup, "X", stray, 2), std::runtime_error);
+    EXPECT_THROW(drive::holding_curve(runner, setup, "Y", state, 2), std::runtime_error);
+    EXPECT_EQ(runner.started(), 0);
+}
+
+TEST(HoldingBench, PrintedVoltageJustPastTheRounding) {
+    // ten parts in a million of VDD, 18 uV at 1.8 V
+    EXPECT_TRUE(drive::source_followed(0.900017, 0.9, 1.8));
+    EXPECT_TRUE(drive::source_followed(0.899983, 0.9, 1.8));
+    EXPECT_FALSE(drive::source_followed(0.900019, 0.9, 1.8));
+    EXPECT_FALSE(drive::source_followed(0.899981, 0.9, 1.8));
+}
+
+// one operating point per level, 10% of VDD from the held rail, in a deck of its own
+static double direct_current(spice::Runner& runner, const drive::Setup& setup, const std::string& level) {
+    double vdd = setup.header.voltage;
+    std::string input = spice::format_number(level == "low" ? 0.0 : vdd);
+    std::string output = spice::format_number(level == "low" ? 0.1 * vdd : 0.9 * vdd);
+    spice::Deck deck;
+    deck.name = "direct " + level;
+    deck.points = {"direct_" + level};
+    deck.measures = {"current"};
+    deck.includes = drive::model_files(setup.process);
+    deck.includes.push_back(setup.netlist);
+    deck.init = drive::model_init();
+    deck.text = "* direct operating point of " + setup.cell + " held " + level + "\n" +
+                drive::model_includes(setup.process) + ".temp " + spice::format_number(setup.header.temperature) +
+                "\n.include \"" + setup.netlist.string() + "\"\nxcell a vgnd vnb vpb vpwr x " + setup.cell +
+                "\nvg vgnd 0 0\nvb vnb 0 0\nvp vpb 0 " + spice::format_number(vdd) + "\nvw vpwr 0 " +
+                spice::format_number(vdd) + "\nva a 0 " + input + "\nvx x 0 " + output +
+                "\n.control\nop\nlet current = i(vx)\necho \"POINT direct_" + level +
+                " current=$&current\"\nquit\n.endc\n.end\n";
+    return runner.run({deck}).at("direct_" + level).at("current");
+}
+
+TEST(HoldingBench, HdllBufferAgreesWithASecondSimulation) {
+    auto prepared = kit::prepare_plain("hdll", "sky130_fd_sc_hdll__buf_8", scratch("netlists"));
+    drive::Setup setup{"hdll", "tt_025C_1v80", "tt", tt_header("hdll"), prepared.cell, prepared.path, prepared.ports};
+    double vdd = setup.header.voltage;
+    spice::Runner runner(scratch("buffer"), 2);
+    auto curves = drive::holding_curves(runner, setup, "X", drive::holding_states("(A)", "", {"A"}),
+                                          drive::holding_points);
+    ASSERT_EQ(curves.size(), 2u);
+    for (const auto& curve : curves) {
+        double resistance = drive::holding_resistance(curve, vdd);
+        std::cout << "  hdll buf_8 tt held " << curve.level << ": " << resistance << " Ohm at 10% of VDD\n";
+        // the direct source current flows out of the pin, the curve's into it
+        double direct = -direct_current(runner, setup, curve.level);
+        double pull = curve.level == "low" ? direct : -direct;
+        EXPECT_NEAR(0.1 * vdd / resistance, pull, 0.01 * std::abs(pull)) << curve.level;
+        EXPECT_GT(resistance, 50.0);
+        EXPECT_LT(resistance, 1000.0);
+    }
+}
