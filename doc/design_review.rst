@@ -46,12 +46,12 @@ The first architecture was reviewed against the specification before any design 
      - high
      - nand2_2 held high with A=B=0 has two pull-up legs while the timing group carries one leg's resistance, which gives 0.35 of VDD against 0.24.
      - Every holding state's curve is kept in a holding table and gated in the glitch row, and the Liberty carries the weakest state.
-     - not covered yet
+     - Unit tests ``HoldingStates.EveryKitCellOfBothLibraries`` (every holding state of the six cells from the kit's functions) and ``HoldingWeakest.LargestResistanceInBothOrders``. ``make models`` writes every state's curve to the holding table beside each Liberty and the weakest state's resistance to the output pin. The glitch row that gates the curves is not covered yet.
    * - DR-8
      - medium
      - With buf_8's rise and fall resistances swapped no ramp reproduces the fall slew, and the charge-matching iteration stops with an error.
      - Where no ramp fits, dt is zero and the engine goes on.
-     - not covered yet
+     - Unit tests ``TheveninLookup.InfeasibleResistanceTakesTheStep`` (dt of zero and a positive mismatch, no error) and ``TheveninLookup.FeasibilityJustPastTheStep``. The fault of swapped rise and fall resistances is not covered yet.
    * - DR-9
      - medium
      - Swapping same and opposite in one mode table only reorders three delays, so worst, best and uncertainty are unchanged.
@@ -71,7 +71,7 @@ The first architecture was reviewed against the specification before any design 
      - medium
      - The holding curve ended at half of VDD while case 1's charge-sharing ceiling is 0.645 of VDD.
      - The curve runs rail to rail, and the engine uses the secant at the predicted peak.
-     - not covered yet
+     - Unit tests ``HoldingTable.CurveShortOfTheOtherRailFails`` and ``HoldingBench.HdllBufferAgreesWithASecondSimulation`` (the curve's current at 10% of VDD against a separate operating point). The secant at the predicted peak belongs to the engine and is not covered yet.
 
 Review of the drive changes
 ---------------------------

@@ -85,6 +85,13 @@ The engine derives the ramp's start t0 and duration dt from the tables at an eff
 
 ``pinch drive`` writes every cell's resistances beside the Liberty as a driver table (``.driver.csv``), each row with the run that made it. The run is the short hash of the netlist, device models, start-up file, deck templates and ngspice version. ``pinch report`` collects the driver tables of ``liberty/`` and of the hd plain flavour into ``reports/driver_resistance.md``.
 
+Holding resistance
+------------------
+
+A quiet victim is held at its rail by its driver. Every input vector that drives the output to a rail is a holding state, found by evaluating the kit's Liberty function (and its ``three_state`` expression, for which a true value leaves the output off). For each state a DC sweep moves a source on the output from the held rail to the other one in 49 equal steps and records the current, positive into the pin. Every state's curve is written beside the Liberty as the holding table (``.holding.csv``, columns cell, level, state, voltage and current).
+
+The holding resistance of a state is its secant resistance 10% of VDD away from the held rail, interpolated on the curve. The output pin carries the weakest state of each level, the one with the largest resistance, as ``steady_state_resistance_low`` and ``steady_state_resistance_high``, because a state such as nand2_2's A=B=0 sensitises no arc. A unit test holds the bench to a 2 kOhm resistor within 1% at both levels, and another compares hdll buf_8's curve at 10% of VDD with a separate operating point there.
+
 Pin capacitance
 ---------------
 
@@ -99,6 +106,8 @@ Sign-off
 --------
 
 ``signoff/hd.toml`` and ``signoff/hdll.toml`` each include their locked limits file and list the committed Liberty of the three corners. hd sets ``parasitics = "c"``. Each configuration has a ``[[rebuilt]]`` entry that holds the CI sample to the committed file. The sample is buf_8 at tt_025C_1v80, built by ``make sample``. ``make models`` writes its committed copy to ``liberty/sample/`` from the same runs as the full library, so it adds no runs. Parts of the specification that are not built stand in ``signoff/pending``.
+
+``signoff/hdll.toml`` lists one planted fault, ``tests/faults/pulldown_length.patch``. It doubles the channel length of hdll buf_8's n-channel devices in the netlist preparation. Signoff applies it to a copy of the project, builds the program afresh there, characterises hdll clkbuf_4 and buf_8 at tt_025C_1v80 again into that copy's committed Liberty, and requires the arcs item of buf_8's fall delay to fail, since signoff simulates the kit's own netlist.
 
 CI time
 -------

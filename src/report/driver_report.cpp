@@ -90,7 +90,8 @@ std::string driver_table_text(const std::vector<DriverFigure>& figures, const st
     return text.str();
 }
 
-std::string driver_report(const std::vector<DriverFigure>& figures, const std::string& generator) {
+std::string driver_report(const std::vector<DriverFigure>& figures, const std::string& generator,
+                          const std::vector<std::string>& misses) {
     if (figures.empty())
         throw std::runtime_error("no driver figures to report");
     std::ostringstream out;
@@ -146,6 +147,15 @@ std::string driver_report(const std::vector<DriverFigure>& figures, const std::s
             }
             out << "\n";
         }
+    }
+    out << "\n## Tables that missed the midpoint limit\n\n";
+    if (misses.empty())
+        out << "None. Every table above settled within the midpoint limit.\n";
+    else {
+        out << "These tables stopped at a count limit with a midpoint error past the bound. Their cells are left out "
+               "of the Liberty, and their resistances above come from the unsettled tables.\n\n";
+        for (const auto& line : misses)
+            out << "- " << line << "\n";
     }
     return out.str();
 }

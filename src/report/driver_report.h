@@ -22,6 +22,8 @@ std::vector<DriverFigure> read_driver_table(const std::filesystem::path& path);
 std::string driver_table_text(const std::vector<DriverFigure>& figures, const std::string& generator);
 
 // Markdown with one table per library: a row per cell and figure, a column per corner and flavour
-std::string driver_report(const std::vector<DriverFigure>& figures, const std::string& generator);
+// misses: lines of the .misses files, tables that did not settle within the midpoint limit
+std::string driver_report(const std::vector<DriverFigure>& figures, const std::string& generator,
+                          const std::vector<std::string>& misses = {});
 
 }

@@ -33,6 +33,9 @@ TEST(DriverReport, PlainBesideExtractedInCornerOrder) {
     EXPECT_NE(text.find("320 Ohm (run cccc)"), std::string::npos);
     EXPECT_NE(text.find("2.50 kOhm (run cccc)"), std::string::npos);
     EXPECT_NE(text.find("not run"), std::string::npos);
+    EXPECT_NE(text.find("None. Every table"), std::string::npos);
+    std::string missed = driver_report(read_driver_table(case_path("driver_table.csv")), "a test", {"a.misses: buf_8"});
+    EXPECT_NE(missed.find("- a.misses: buf_8"), std::string::npos);
 }
 
 TEST(DriverReport, TwoFiguresForOneCellFail) {
