@@ -103,3 +103,38 @@ The kit-derived index range, the 0.4 ps floor of the refinement and the kit's st
      - Every run folder's start-up file ends with ``set num_threads=1``.
      - Unit test ``Cache.StartupFileRunsAndKeysTheCache``.
 
+Second review of the plan
+-------------------------
+
+A second reading of the plan against the specification gave four cases. Each held for the plan. None of the parts they concern is built yet, so each rule below stands in the part's row of ``signoff/pending`` until the part lands with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - SR-1
+     - high
+     - Pairing each cell only with itself hides its two roles. A lumped pair with Cc = Cgnd = 100 fF, a step behind 1 kOhm and a 1 kOhm holder peaks at 0.192 of VDD, and at 0.261 of VDD with a 2 kOhm holder (two ngspice runs of the pair, 2026-12-22). An hdll cell with twice its hd twin's resistance would read 0.192 in both same-cell pairs.
+     - Mixed pairs are run, tabulated, gated and reported: each hdll cell as aggressor against its hd twin as holder, and the reverse, each role on its own row.
+     - not covered yet (row ``pinch:study:mixed_pairs``)
+   * - SR-2
+     - high
+     - Bounding the uncertainty by the sum of its two delays' bounds lets a model with 1045 ps and 945 ps against ngspice's 1100 ps and 900 ps pass with half the true 200 ps uncertainty.
+     - The uncertainty is bound by its own value, 5% of the ngspice uncertainty or 2 ps, the larger, widened only for a measured reason to at most twice that for the whole class.
+     - not covered yet (row ``pinch:gate:uncertainty_unseen``)
+   * - SR-3
+     - medium
+     - With only the fixed sample in ``build/``, the coupled bench judges 6 of 36 cell corners, and a wrong holding curve of another cell ships unjudged.
+     - The full model with its holding tables, the left-out parts included, is committed apart from the release, loaded into ``build/`` in CI under the fresh sample, and a missing cell, corner or arc fails. The holding tables of the released cells are already committed beside each Liberty.
+     - not covered yet (row ``pinch:gate:full_model_in_ci``)
+   * - SR-4
+     - medium
+     - Choosing CI points by a 10 ns stop time drops case 3 at ratio 4.00 (about 4 pF behind 2 kOhm, an 8 ns time constant), so weak cells on long wires have no gated point while their tables ship.
+     - CI points are chosen by cell, corner and wire case, with at least one long-wire point for each cell and corner, and a combination with no judged point is left out of the released tables.
+     - not covered yet (row ``pinch:gate:long_wire_points``)
+

@@ -112,7 +112,7 @@ Sign-off
 CI time
 -------
 
-``.ci/run`` prints the wall time of every step. The figures below are from its run on a clean clone of commit 3d44a0b, held to two cores by ``taskset`` with an empty HOME. The set-up step found every package installed, so a fresh machine adds the package download to it.
+``.ci/run`` prints the wall time of every step. The figures below are from its run on a clean clone of commit 447ac62, held to two cores by ``taskset`` with an empty HOME. The set-up step found every package installed, so a fresh machine adds the package download to it.
 
 .. list-table::
    :header-rows: 1
@@ -120,19 +120,18 @@ CI time
    * - step
      - wall time
    * - set-up
-     - 1.1 s
+     - 1.0 s
    * - build
-     - 28.0 s
+     - 42.7 s
    * - unit tests
-     - 4.6 s
+     - 5.3 s
    * - kit (Magic on six hd cells)
-     - 8.8 s
-   * - sample (buf_8 at tt_025C_1v80 in both libraries, 104 ngspice runs of 3,648 points)
-     - 76.1 s
+     - 7.8 s
+   * - sample (buf_8 at tt_025C_1v80 in both libraries)
+     - 67.4 s
    * - ``signoff run signoff/hd.toml``
-     - 5.9 s
-   * - ``signoff run signoff/hdll.toml``
-     - 4.9 s
+     - 4.4 s
+   * - ``signoff run signoff/hdll.toml``, with the planted fault
+     - 62.6 s
    * - whole run
-     - 130 s
-
+     - 192 s
