@@ -1,0 +1,45 @@
+#pragma once
+
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace pinch::couple {
+
+// what the two wires do; four of the six cells invert, so a mode is never named by input edges
+enum class Mode { glitch_low, glitch_high, quiet, same, opposite };
+inline const std::vector<Mode> all_modes = {Mode::glitch_low, Mode::glitch_high, Mode::quiet, Mode::same,
+                                            Mode::opposite};
+std::string mode_name(Mode mode);
+Mode mode_from_name(const std::string& name);
+
+using Levels = std::vector<std::pair<std::string, int>>;
+
+// the input side of one line
+struct LineInput {
+    bool switching = false;
+    bool wire_rising = false;   // switching: the wire's direction
+    std::string related;        // switching: the input that moves
+    bool input_rising = false;  // switching: its edge
+    Levels held;                // every other input, at its level
+    std::string level;          // held: low or high
+    std::string state;          // held: the holding state, as "A=0 B=1"
+};
+
+struct ModeLines {
+    LineInput victim;
+    LineInput aggressor;
+};
+
+// the edge of related that moves the output the wanted way with the other inputs at side; throws when
+// related does not reach the output in that state
+bool input_edge(const std::string& function, const std::string& related, const Levels& side, bool wire_rising);
+
+// the lines of one mode, from the cell's function and the arc (related pin, side levels), for a victim
+// wire that rises or falls. Glitch modes give one entry for every holding state of the victim, and a
+// quiet aggressor is held low by its first low state
+std::vector<ModeLines> mode_lines(Mode mode, const std::string& function, const std::string& three_state,
+                                  const std::vector<std::string>& inputs, const std::string& related,
+                                  const Levels& side, bool victim_rising);
+
+}
