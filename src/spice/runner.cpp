@@ -166,11 +166,39 @@ static std::string cached_text(const Results& results) {
     return text;
 }
 
+static std::string startup_text(const Deck& deck) {
+    // ngspice starts two device-loading threads unless told otherwise; the fixed line stays out of
+    // the cache key because the thread count does not enter the numbers
+    return (deck.init.empty() ? "" : slurp(deck.init)) + "\nset num_threads=1\n";
+}
+
+std::string Runner::export_deck(const Deck& deck) {
+    std::string key = cache_key(deck);
+    if (fs::exists(build / "cache" / (key + ".txt")))
+        return "";
+    fs::path folder = fs::absolute(build / "export" / key);
+    fs::create_directories(folder);
+    std::ofstream(folder / "deck.sp") << deck.text;
+    std::ofstream(folder / ".spiceinit") << startup_text(deck);
+    return "cd '" + folder.string() + "' && HOME=\"$PWD\" ngspice -b deck.sp > ngspice.part 2>&1 && mv ngspice.part ngspice.out";
+}
+
 Results Runner::run_one(const Deck& deck, std::atomic<int>& started) {
     std::string key = cache_key(deck);
     fs::path entry = build / "cache" / (key + ".txt");
     if (fs::exists(entry))
         return parse_measures(slurp(entry), deck);
+
+    // a run made from an exported job list
+    fs::path exported = build / "export" / key / "ngspice.out";
+    if (fs::exists(exported)) {
+        Results results = parse_measures(slurp(exported), deck);
+        std::ofstream stream(entry.string() + ".part");
+        stream << cached_text(results);
+        stream.close();
+        fs::rename(entry.string() + ".part", entry);
+        return results;
+    }
 
     int folder = take_folder();
     fs::path run = build / "runs" / ("w" + std::to_string(folder));
@@ -182,9 +210,7 @@ Results Runner::run_one(const Deck& deck, std::atomic<int>& started) {
             stream << deck.text;
         }
         fs::remove(run / "ngspice.out");
-        // ngspice starts two device-loading threads unless told otherwise; the fixed line stays out of
-        // the cache key because the thread count does not enter the numbers
-        std::ofstream(run / ".spiceinit") << (deck.init.empty() ? "" : slurp(deck.init)) << "\nset num_threads=1\n";
+        std::ofstream(run / ".spiceinit") << startup_text(deck);
         ++started_processes;
         ++started;
         // HOME is the run folder so that no user's own .spiceinit reaches the run

@@ -36,6 +36,11 @@ public:
     Results run(const std::vector<Deck>& decks);
 
     std::string cache_key(const Deck& deck);
+
+    // writes a deck that is not cached yet into build/export/KEY/ with its start-up file and returns the
+    // shell line that runs it there; empty when the deck is cached. run() takes up such a run's output
+    // in place of starting ngspice
+    std::string export_deck(const Deck& deck);
     int started() const { return started_processes; }
     const std::string& version() const { return version_line; }
     int workers() const { return worker_count; }

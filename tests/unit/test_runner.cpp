@@ -106,6 +106,23 @@ TEST(Cache, StartupFileRunsAndKeysTheCache) {
     fs::remove_all(folder);
 }
 
+TEST(Cache, ExportedRunIsTakenUp) {
+    fs::path folder = fs::temp_directory_path() / "pinch_cache_export";
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    fs::path include = folder / "extra.spice";
+    std::ofstream(include) << "* nothing\n";
+    Runner runner(folder / "build", 1);
+    std::string line = runner.export_deck(resistor_deck(include, 3000));
+    ASSERT_FALSE(line.empty());
+    ASSERT_EQ(std::system(line.c_str()), 0);
+    auto results = runner.run({resistor_deck(include, 3000)});
+    EXPECT_NEAR(results.at("only").at("vmid"), 0.25, 1e-9);
+    EXPECT_EQ(runner.started(), 0);
+    EXPECT_EQ(runner.export_deck(resistor_deck(include, 3000)), "");
+    fs::remove_all(folder);
+}
+
 TEST(Cache, TwoDecksWithOnePointFail) {
     fs::path folder = fs::temp_directory_path() / "pinch_cache_twice";
     fs::remove_all(folder);
