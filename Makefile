@@ -6,7 +6,7 @@ CORNERS := tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95
 MODEL_CELLS := clkbuf_4,buf_8
 SAMPLE_CELLS := buf_8
 
-.PHONY: all setup build kit sample models test signoff check clean
+.PHONY: all setup build kit sample models study-sample study test signoff check clean
 
 all: sample
 
@@ -46,6 +46,17 @@ models: kit
 	done
 	$(PINCH) report --folders liberty,$(BUILD)/models/hd_plain --out reports/driver_resistance.md
 
+# buf_8 at tt in both libraries on cases 1 and 4, every ratio, slew and mode; the rerun must find every
+# deck in the cache
+STUDY_SAMPLE := --libraries hd,hdll --corners tt_025C_1v80 --cells buf_8 --cases 1,4 --forms distributed
+study-sample: kit
+	$(PINCH) study $(STUDY_SAMPLE) --workers $(WORKERS) --out $(BUILD)/study/sample.csv
+	$(PINCH) study $(STUDY_SAMPLE) --workers $(WORKERS) --cached-only yes --out $(BUILD)/study/sample.csv
+
+study: kit
+	$(PINCH) study --libraries hd,hdll --corners tt_025C_1v80,ss_n40C_1v44,ff_100C_1v95 --cells $(MODEL_CELLS) \
+	  --cases 1,2,3,4 --forms distributed,L,pi --workers $(WORKERS) --out $(BUILD)/study/results.csv
+
 # both configurations run whole, and either failing fails the target
 signoff:
 	status=0; \
@@ -58,6 +69,7 @@ check:
 	$(TIMED) "unit tests" $(MAKE) test
 	$(TIMED) kit $(MAKE) kit
 	$(TIMED) sample $(MAKE) sample
+	$(TIMED) "study sample" $(MAKE) study-sample
 	$(MAKE) signoff
 
 clean:

@@ -56,12 +56,12 @@ The first architecture was reviewed against the specification before any design 
      - medium
      - Swapping same and opposite in one mode table only reorders three delays, so worst, best and uncertainty are unchanged.
      - Transistor decks take aggressor edges from the cell catalogue, and each mode has its own delay row.
-     - not covered yet
+     - Unit tests ``Modes.EdgeOfInvertingAndNonInvertingCells`` and ``Modes.WiresMoveAsTheModeSays``: ``pinch study`` takes every input edge and holding state from the cell's function in the catalogue. The separate delay row of each mode in the bench is not covered yet.
    * - DR-10
      - high
      - The first CI budget of 38 minutes came to 100 to 150 minutes of NLDM and study runs.
      - The full Liberty is made by ``make models`` and committed, and signoff judges it whole. CI rebuilds a fixed sample held by ``[[rebuilt]]``, and every CI step prints its time. Time steps follow the time constant.
-     - ``.ci/run`` prints each step's wall time. The ``[[rebuilt]]`` entries of both signoff configurations hold the CI sample (buf_8 at tt_025C_1v80) to the committed files. Unit test ``DriveSteps.WindowFollowsRampAndTimeConstant`` holds the step and stop time.
+     - ``.ci/run`` prints each step's wall time. The ``[[rebuilt]]`` entries of both signoff configurations hold the CI sample (buf_8 at tt_025C_1v80) to the committed files. Unit tests ``DriveSteps.WindowFollowsRampAndTimeConstant`` and ``PairWindow.FollowsSlewAndTimeConstant`` hold the step and stop time of the NLDM and coupled-pair decks, and the pair decks save only the nodes their measures read. ``make check`` runs the study sample and then reruns it with ``--cached-only yes``, which fails if any deck would start ngspice.
    * - DR-11
      - high
      - Errors of 2.5% on each of case 4's worst and best delays put about 20% on its 73 ps uncertainty.

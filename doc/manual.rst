@@ -97,6 +97,41 @@ Pin capacitance
 
 Input capacitance is the charge drawn from the input source over the swing, on a 100 ps ramp with 5 fF on the output. It is measured on both edges and written as ``rise_capacitance``, ``fall_capacitance`` and their mean as ``capacitance``. A unit test holds the bench to a 10 fF capacitor with 5 fF behind 1 kOhm (15 fF).
 
+Coupled-line study
+------------------
+
+``pinch study`` runs two parallel coupled lines at transistor level. Each line has a kit cell as its driver, a wire and a load at the far end equal to the input capacitance of the same cell's input pin at that corner, measured by the same bench as the Liberty's pin capacitance. Victim and aggressor use the same cell and the same input slew, and both inputs cross their input threshold at the same instant.
+
+The four wire cases are read from the Simulation Configuration table of the paper's text (Noise and Delay Uncertainty Studies for Coupled RC Interconnects), kept in ``tests/fixtures/`` as it was received. The text runs some rows together (case 2's last value carries case 3's number), and the parser splits a glued number off only where that places every row and value. Each case is swept over the Cc/Cgnd ratios 0.25, 0.55, 1.00, 1.82 and 4.00, keeping Rint and Cgnd + Ccoup, and over the aggressor slews 0, 100, 200 and 400 ps, each the full duration of a straight ramp (0 ps is a 1 fs ramp).
+
+A wire takes one of three forms. The distributed form has N pi segments (20 by default), the L form puts all capacitance at the far end, and the pi form half of it at each end. Linear drivers (a ramp behind a resistor) use the same decks.
+
+.. list-table:: Modes
+   :header-rows: 1
+
+   * - mode
+     - victim wire
+     - aggressor wire
+   * - glitch_low
+     - held low, in every holding state
+     - rises
+   * - glitch_high
+     - held high, in every holding state
+     - falls
+   * - quiet
+     - rises or falls
+     - held low by its first low state
+   * - same
+     - rises or falls
+     - moves the same way
+   * - opposite
+     - rises or falls
+     - moves the other way
+
+Input edges and holding states come from the cell's function in the catalogue. Peak noise is the largest departure of the victim's far end from its held rail, as a fraction of VDD. Victim delay runs from the victim driver's input threshold crossing to the far end's output threshold crossing and is split at the driver's output pin. Worst and best delay are found by comparison over the quiet, same and opposite modes, and the delay uncertainty is their difference. ``pinch study`` writes every point to ``build/study/*.csv`` and the uncertainties to ``*.uncertainty.csv``.
+
+``pinch study --export FILE`` writes every deck that is not cached into ``build/export/KEY/`` and one shell line for each into FILE, which GNU Parallel can run. A later ``pinch study`` takes up each finished run's output into the cache in place of starting ngspice. ``--cached-only yes`` makes any deck that is not cached fail.
+
 Parts left out
 --------------
 

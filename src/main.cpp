@@ -9,6 +9,10 @@
 #include <thread>
 #include <vector>
 
+#include "couple/modes.h"
+#include "couple/pair.h"
+#include "couple/study.h"
+#include "couple/wire.h"
 #include "drive/drive.h"
 #include "drive/holding.h"
 #include "drive/thevenin.h"
@@ -323,6 +327,226 @@ int run_drive(const Options& options) {
     return 0;
 }
 
+// the largest switching resistance of a cell in the driver table beside the Liberty, to size time windows
+double driver_resistance_estimate(const std::string& library, const std::string& corner, const std::string& cell) {
+    fs::path path = "liberty/pinch_couple_" + library + "__" + corner + ".driver.csv";
+    double largest = 0;
+    for (const auto& figure : report::read_driver_table(path))
+        if (figure.cell == cell && figure.figure == "switching")
+            largest = std::max(largest, figure.ohms);
+    if (largest <= 0)
+        throw std::runtime_error(path.string() + " holds no switching resistance of " + cell);
+    return largest;
+}
+
+std::vector<double> numbers(const std::string& text, double scale) {
+    std::vector<double> values;
+    for (const auto& part : split(text)) {
+        size_t used = 0;
+        double value = std::stod(part, &used);
+        if (used != part.size())
+            throw std::runtime_error("not a number: '" + part + "'");
+        values.push_back(value * scale);
+    }
+    return values;
+}
+
+std::string key_word(std::string text) {
+    for (char& c : text)
+        if (c == ' ' || c == '=' || c == ',')
+            c = '_';
+    return text;
+}
+
+int run_study(const Options& options) {
+    auto libraries = split(options.get("libraries", "hd,hdll"));
+    auto corners = split(options.get("corners", "tt_025C_1v80"));
+    auto roots = split(options.get("cells", "buf_8"));
+    fs::path kit_folder = options.get("kit", "build/kit");
+    fs::path fixture = options.get("fixture", "tests/fixtures/coupled_rc_noise_and_delay_paper.txt");
+    fs::path out = options.get("out", "build/study/results.csv");
+    int workers = std::stoi(options.get("workers", std::to_string(default_workers())));
+    std::vector<int> case_numbers;
+    for (double number : numbers(options.get("cases", "1,2,3,4"), 1))
+        case_numbers.push_back(static_cast<int>(number));
+    std::vector<double> ratios = options.values.count("ratios") ? numbers(options.get("ratios", ""), 1)
+                                                                 : couple::coupling_ratios;
+    std::vector<double> slews = options.values.count("slews") ? numbers(options.get("slews", ""), 1e-12)
+                                                              : couple::aggressor_slews;
+    std::vector<couple::Mode> modes;
+    for (const auto& name : split(options.get("modes", "glitch_low,glitch_high,quiet,same,opposite")))
+        modes.push_back(couple::mode_from_name(name));
+    std::vector<couple::Form> forms;
+    for (const auto& name : split(options.get("forms", "distributed")))
+        forms.push_back(couple::form_from_name(name));
+    int segments = std::stoi(options.get("segments", std::to_string(couple::default_segments)));
+
+    auto wire_cases = couple::read_wire_cases(fixture);
+    spice::Runner runner("build", workers);
+    runner.set_cached_only(options.get("cached-only", "no") == "yes");
+    std::vector<couple::Point> points;
+    std::vector<couple::StudyRow> rows;
+
+    for (const auto& library : libraries)
+        for (const auto& corner : corners) {
+            kit::Header header = kit::read_header(kit::shipped_liberty(library, corner));
+            auto catalogue = kit::read_catalogue(library, corner);
+            std::string flavour = flavour_of(library);
+            for (const auto& root : roots) {
+                std::string name = kit::cell_name(library, root);
+                auto found = std::find_if(catalogue.begin(), catalogue.end(),
+                                          [&](const kit::Cell& c) { return c.name == name; });
+                if (found == catalogue.end())
+                    throw std::runtime_error("no " + name + " in the catalogue");
+                std::vector<std::string> inputs;
+                const kit::Pin* output = nullptr;
+                for (const auto& pin : found->pins)
+                    if (pin.direction == "input")
+                        inputs.push_back(pin.name);
+                    else
+                        output = &pin;
+                if (inputs.size() != 1 || !output || !output->three_state.empty())
+                    throw std::runtime_error(name + ": only single-input cells are studied so far");
+                auto netlist = find_netlist(kit_folder, name, flavour);
+                drive::Setup setup{library, corner, corner.substr(0, 2), header, name, netlist.path, netlist.ports};
+
+                // the receiver is the cell's own input capacitance, as pinch drive measures it
+                double load = 0.5 * (drive::input_capacitance(runner, setup, inputs[0], {}, true, 100e-12, 5e-15) +
+                                     drive::input_capacitance(runner, setup, inputs[0], {}, false, 100e-12, 5e-15));
+                double ohms = driver_resistance_estimate(library, corner, name);
+                bool inverting = couple::input_edge(output->function, inputs[0], {}, true) == false;
+                couple::Driver driver = couple::cell_driver(setup, inputs[0], output->name, {}, inverting, ohms);
+
+                for (int number : case_numbers) {
+                    auto wire_case = std::find_if(wire_cases.begin(), wire_cases.end(),
+                                                  [&](const couple::WireCase& w) { return w.number == number; });
+                    if (wire_case == wire_cases.end())
+                        throw std::runtime_error("no wire case " + std::to_string(number));
+                    for (double ratio : ratios) {
+                        couple::WireCase split_wire = couple::split_by_ratio(*wire_case, ratio);
+                        for (double slew : slews)
+                            for (couple::Mode mode : modes)
+                                for (couple::Form form : forms)
+                                    for (bool victim_rising : {true, false}) {
+                                        bool glitch = mode == couple::Mode::glitch_low ||
+                                                      mode == couple::Mode::glitch_high;
+                                        if (glitch && !victim_rising)
+                                            continue;
+                                        for (const auto& lines : couple::mode_lines(
+                                                 mode, output->function, output->three_state, inputs, inputs[0], {},
+                                                 victim_rising)) {
+                                            auto input_of = [](const couple::LineInput& line, const std::string& pin) {
+                                                if (line.switching)
+                                                    return line.input_rising ? couple::Input::rise : couple::Input::fall;
+                                                for (const auto& [held_pin, level] : line.held)
+                                                    if (held_pin == pin)
+                                                        return level ? couple::Input::high : couple::Input::low;
+                                                throw std::runtime_error("input " + pin + " has no level");
+                                            };
+                                            couple::Point point;
+                                            point.header = header;
+                                            point.process = setup.process;
+                                            point.wire = {split_wire.resistance, split_wire.ground,
+                                                          split_wire.coupling};
+                                            point.form = form;
+                                            point.segments = segments;
+                                            point.victim = driver;
+                                            point.aggressor = driver;
+                                            point.victim_input = input_of(lines.victim, inputs[0]);
+                                            point.aggressor_input = input_of(lines.aggressor, inputs[0]);
+                                            point.slew = slew;
+                                            point.victim_load = load;
+                                            point.aggressor_load = load;
+
+                                            couple::StudyRow row;
+                                            row.library = library;
+                                            row.corner = corner;
+                                            row.cell = name;
+                                            row.flavour = flavour;
+                                            row.wire_case = number;
+                                            row.ratio = ratio;
+                                            row.slew = slew;
+                                            row.mode = couple::mode_name(mode);
+                                            row.victim_edge = glitch ? lines.victim.level
+                                                                     : (victim_rising ? "rise" : "fall");
+                                            row.state = lines.victim.state;
+                                            row.form = couple::form_name(form);
+                                            row.segments = form == couple::Form::distributed ? segments : 1;
+                                            row.noise = glitch;
+                                            std::ostringstream key;
+                                            key << library << "_" << corner.substr(0, 2) << "_" << root << "_c"
+                                                << number << "_r" << ratio << "_s" << slew * 1e12 << "_"
+                                                << row.mode << "_" << row.victim_edge << "_" << key_word(row.state)
+                                                << "_" << row.form << row.segments;
+                                            point.key = key.str();
+                                            row.key = point.key;
+                                            points.push_back(point);
+                                            rows.push_back(row);
+                                        }
+                                    }
+                    }
+                }
+            }
+        }
+
+    auto decks = couple::pair_decks(points, 40);
+    if (options.values.count("export")) {
+        fs::path list = options.get("export", "");
+        std::ofstream stream(list);
+        int count = 0;
+        for (const auto& deck : decks) {
+            std::string line = runner.export_deck(deck);
+            if (!line.empty()) {
+                stream << line << "\n";
+                ++count;
+            }
+        }
+        std::cerr << "pinch study: wrote " << count << " of " << decks.size() << " decks to the job list "
+                  << list.string() << "; the rest are cached\n";
+        return 0;
+    }
+
+    auto results = runner.run(decks);
+    auto figures = couple::pair_figures(points, results);
+    std::map<std::string, const couple::Figures*> by_key;
+    for (const auto& figure : figures)
+        by_key[figure.key] = &figure;
+    for (auto& row : rows) {
+        auto found = by_key.find(row.key);
+        if (found == by_key.end())
+            throw std::runtime_error("no figures for point " + row.key);
+        const couple::Figures& figure = *found->second;
+        if (row.noise) {
+            if (!figure.noise)
+                throw std::runtime_error("point " + row.key + " gave no peak noise");
+            row.peak = figure.noise->peak;
+            row.peak_time = figure.noise->time;
+        } else {
+            if (!figure.delay)
+                throw std::runtime_error("point " + row.key + " gave no victim delay");
+            row.cell_delay = figure.delay->cell;
+            row.wire_delay = figure.delay->wire;
+            row.delay = figure.delay->total;
+            row.far_slew = figure.delay->slew;
+        }
+    }
+
+    fs::create_directories(out.parent_path());
+    {
+        std::ofstream stream(out);
+        stream << "# generated by pinch study (pinch-couple); do not edit\n" << couple::results_header() << "\n";
+        for (const auto& row : rows)
+            stream << couple::results_line(row) << "\n";
+    }
+    fs::path uncertainty = out;
+    uncertainty.replace_extension(".uncertainty.csv");
+    std::ofstream(uncertainty) << "# generated by pinch study (pinch-couple); do not edit\n"
+                               << couple::uncertainty_table(rows);
+    std::cerr << "pinch study: wrote " << out.string() << " and " << uncertainty.string() << ", " << rows.size()
+              << " points, " << runner.started() << " ngspice runs\n";
+    return 0;
+}
+
 int run_report(const Options& options) {
     auto folders = split(options.get("folders", "liberty"));
     fs::path out = options.get("out", "reports/driver_resistance.md");
@@ -369,7 +593,7 @@ int run_report(const Options& options) {
 int main(int count, char** words) {
     try {
         if (count < 2)
-            throw std::runtime_error("usage: pinch kit|drive|report [--name value ...]");
+            throw std::runtime_error("usage: pinch kit|drive|study|report [--name value ...]");
         std::string command = words[1];
         Options options(count, words, 2);
         if (command == "kit")
@@ -378,6 +602,8 @@ int main(int count, char** words) {
             return run_drive(options);
         if (command == "report")
             return run_report(options);
+        if (command == "study")
+            return run_study(options);
         throw std::runtime_error("unknown command '" + command + "'");
     } catch (const std::exception& error) {
         std::cerr << "pinch: " << error.what() << "\n";

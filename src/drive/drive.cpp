@@ -60,10 +60,9 @@ std::string run_id(const spice::Runner& runner, const Setup& setup) {
     for (const auto& path : model_files(setup.process))
         data += spice::sha256_hex(file_text(path)) + "\n";
     std::vector<fs::path> templates;
-    for (const auto& entry : fs::directory_iterator(std::string(PINCH_ROOT) + "/templates"))
-        if (entry.path().extension() == ".sp")
-            templates.push_back(entry.path());
-    std::sort(templates.begin(), templates.end());
+    for (const char* name : {"capacitance.sp", "capacitance_point.sp", "holding.sp", "holding_point.sp", "nldm.sp",
+                             "nldm_point.sp"})
+        templates.push_back(fs::path(PINCH_ROOT) / "templates" / name);
     for (const auto& path : templates)
         data += path.filename().string() + " " + spice::sha256_hex(file_text(path)) + "\n";
     return spice::sha256_hex(data).substr(0, 8);

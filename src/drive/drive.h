@@ -71,8 +71,8 @@ struct Limits {
 };
 
 std::string model_includes(const std::string& process);
-// short hash of what the figures of one setup depend on: netlist, device models, start-up file, deck
-// templates and the ngspice version
+// short hash of what the figures of one setup depend on: netlist, device models, start-up file, the drive
+// deck templates and the ngspice version
 std::string run_id(const spice::Runner& runner, const Setup& setup);
 // the kit's ngspice start-up file (HSPICE compatibility, which the device models need)
 std::filesystem::path model_init();

@@ -200,6 +200,9 @@ Results Runner::run_one(const Deck& deck, std::atomic<int>& started) {
         return results;
     }
 
+    if (cached_only)
+        throw std::runtime_error(deck.name + ": not in the cache, and this run may start no ngspice process");
+
     int folder = take_folder();
     fs::path run = build / "runs" / ("w" + std::to_string(folder));
     std::string output;

@@ -42,6 +42,8 @@ public:
     // in place of starting ngspice
     std::string export_deck(const Deck& deck);
     int started() const { return started_processes; }
+    // a deck that is not cached then fails instead of starting ngspice
+    void set_cached_only(bool only) { cached_only = only; }
     const std::string& version() const { return version_line; }
     int workers() const { return worker_count; }
 
@@ -54,6 +56,7 @@ private:
     int worker_count;
     std::string version_line;
     std::atomic<int> started_processes{0};
+    bool cached_only = false;
     std::mutex mutex;
     std::condition_variable freed;
     std::vector<bool> busy;

@@ -148,8 +148,10 @@ TEST(Cache, RerunStartsNoProcessAndFailureIsNotCached) {
     }
     {
         Runner runner(folder / "build", 2);
+        runner.set_cached_only(true);
         runner.run({resistor_deck(include, 1000)});
         EXPECT_EQ(runner.started(), 0);
+        EXPECT_THROW(runner.run({resistor_deck(include, 1500)}), std::runtime_error);
     }
     Deck broken = resistor_deck(include, 3000);
     broken.measures = {"vmid", "vother"};

@@ -1,0 +1,44 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "couple/modes.h"
+#include "couple/pair.h"
+#include "couple/wire.h"
+
+namespace pinch::couple {
+
+// one coupled-pair result of the study, as the results CSV holds it
+struct StudyRow {
+    std::string library, corner, cell, flavour;
+    int wire_case = 0;
+    double ratio = 0;
+    double slew = 0;          // s
+    std::string mode;
+    std::string victim_edge;  // rise, fall, or the held level
+    std::string state;        // the victim's holding state, glitch modes only
+    std::string form;
+    int segments = 0;
+    bool noise = false;
+    double peak = 0, peak_time = 0;                       // fraction of VDD, s
+    double cell_delay = 0, wire_delay = 0, delay = 0, far_slew = 0;  // s
+    std::string key;
+};
+
+// worst and best victim delay over the switching modes, found by comparison, and their difference
+struct Uncertainty {
+    double worst = 0, best = 0, uncertainty = 0;
+    std::string worst_mode, best_mode;
+};
+// delays by mode name; needs quiet, same and opposite, and throws on any other set
+Uncertainty delay_uncertainty(const std::map<std::string, double>& delays);
+
+std::string results_header();
+std::string results_line(const StudyRow& row);
+
+// one uncertainty line per library, corner, cell, case, ratio, slew, victim edge and form
+std::string uncertainty_table(const std::vector<StudyRow>& rows);
+
+}

@@ -1,0 +1,49 @@
+#include <gtest/gtest.h>
+
+#include "couple/study.h"
+
+using namespace pinch::couple;
+
+TEST(Study, WorstAndBestByComparisonInEitherOrder) {
+    // opposite is usually the worst, but the pick must not assume it
+    auto usual = delay_uncertainty({{"quiet", 300e-12}, {"same", 250e-12}, {"opposite", 360e-12}});
+    EXPECT_EQ(usual.worst_mode, "opposite");
+    EXPECT_EQ(usual.best_mode, "same");
+    EXPECT_NEAR(usual.uncertainty, 110e-12, 1e-18);
+    auto reversed = delay_uncertainty({{"quiet", 300e-12}, {"same", 360e-12}, {"opposite", 250e-12}});
+    EXPECT_EQ(reversed.worst_mode, "same");
+    EXPECT_EQ(reversed.best_mode, "opposite");
+    EXPECT_NEAR(reversed.uncertainty, 110e-12, 1e-18);
+    auto quiet_worst = delay_uncertainty({{"quiet", 400e-12}, {"same", 250e-12}, {"opposite", 360e-12}});
+    EXPECT_EQ(quiet_worst.worst_mode, "quiet");
+}
+
+TEST(Study, UncertaintyNeedsTheThreeModes) {
+    EXPECT_THROW(delay_uncertainty({{"quiet", 1e-12}, {"same", 2e-12}}), std::runtime_error);
+    EXPECT_THROW(delay_uncertainty({{"quiet", 1e-12}, {"same", 2e-12}, {"glitch_low", 3e-12}}), std::runtime_error);
+}
+
+TEST(Study, TableGroupsTheThreeModes) {
+    std::vector<StudyRow> rows;
+    for (auto [mode, delay] : std::vector<std::pair<std::string, double>>{
+             {"quiet", 300e-12}, {"same", 250e-12}, {"opposite", 360e-12}}) {
+        StudyRow row;
+        row.library = "hdll";
+        row.corner = "tt_025C_1v80";
+        row.cell = "sky130_fd_sc_hdll__buf_8";
+        row.wire_case = 1;
+        row.ratio = 1.82;
+        row.slew = 100e-12;
+        row.mode = mode;
+        row.victim_edge = "rise";
+        row.form = "distributed";
+        row.delay = delay;
+        rows.push_back(row);
+    }
+    StudyRow glitch = rows.front();
+    glitch.mode = "glitch_low";
+    glitch.noise = true;
+    rows.push_back(glitch);
+    std::string text = uncertainty_table(rows);
+    EXPECT_NE(text.find(",360,opposite,250,same,110\n"), std::string::npos) << text;
+}
