@@ -45,26 +45,17 @@ fs::path model_init() {
     return path;
 }
 
-static std::string file_text(const fs::path& path) {
-    std::ifstream stream(path, std::ios::binary);
-    if (!stream)
-        throw std::runtime_error("cannot read " + path.string());
-    std::stringstream text;
-    text << stream.rdbuf();
-    return text.str();
-}
-
 std::string run_id(const spice::Runner& runner, const Setup& setup) {
-    std::string data = runner.version() + "\n" + spice::sha256_hex(file_text(setup.netlist)) + "\n" +
-                       spice::sha256_hex(file_text(model_init())) + "\n";
+    std::string data = runner.version() + "\n" + spice::sha256_hex(kit::read_text(setup.netlist)) + "\n" +
+                       spice::sha256_hex(kit::read_text(model_init())) + "\n";
     for (const auto& path : model_files(setup.process))
-        data += spice::sha256_hex(file_text(path)) + "\n";
+        data += spice::sha256_hex(kit::read_text(path)) + "\n";
     std::vector<fs::path> templates;
     for (const char* name : {"capacitance.sp", "capacitance_point.sp", "holding.sp", "holding_point.sp", "nldm.sp",
                              "nldm_point.sp"})
         templates.push_back(fs::path(PINCH_ROOT) / "templates" / name);
     for (const auto& path : templates)
-        data += path.filename().string() + " " + spice::sha256_hex(file_text(path)) + "\n";
+        data += path.filename().string() + " " + spice::sha256_hex(kit::read_text(path)) + "\n";
     return spice::sha256_hex(data).substr(0, 8);
 }
 
