@@ -104,7 +104,7 @@ Coupled-line study
 
 The four wire cases are read from the Simulation Configuration table of the paper's text (Noise and Delay Uncertainty Studies for Coupled RC Interconnects), kept in ``tests/fixtures/`` as it was received. The text runs some rows together (case 2's last value carries case 3's number), and the parser splits a glued number off only where that places every row and value. Each case is swept over the Cc/Cgnd ratios 0.25, 0.55, 1.00, 1.82 and 4.00, keeping Rint and Cgnd + Ccoup, and over the aggressor slews 0, 100, 200 and 400 ps, each the full duration of a straight ramp (0 ps is a 1 fs ramp).
 
-A wire takes one of three forms. The distributed form has N pi segments (20 by default), the L form puts all capacitance at the far end, and the pi form half of it at each end. Linear drivers (a ramp behind a resistor) use the same decks.
+A wire takes one of three forms. The distributed form has N pi segments (20 by default), the L form puts all capacitance at the far end, and the pi form half of it at each end. Linear drivers (a ramp behind a resistor) use the same decks. The hd cells run their extracted netlists unless ``--hd-flavour hd_plain`` asks for the kit SPICE.
 
 .. list-table:: Modes
    :header-rows: 1

@@ -391,7 +391,9 @@ int run_study(const Options& options) {
         for (const auto& corner : corners) {
             kit::Header header = kit::read_header(kit::shipped_liberty(library, corner));
             auto catalogue = kit::read_catalogue(library, corner);
-            std::string flavour = flavour_of(library);
+            std::string flavour = library == "hd" ? options.get("hd-flavour", "hd_extracted") : flavour_of(library);
+            if (flavour != flavour_of(library) && flavour != "hd_plain")
+                throw std::runtime_error("unknown flavour " + flavour + " for " + library);
             for (const auto& root : roots) {
                 std::string name = kit::cell_name(library, root);
                 auto found = std::find_if(catalogue.begin(), catalogue.end(),
