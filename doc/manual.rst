@@ -147,7 +147,7 @@ Sign-off
 CI time
 -------
 
-``.ci/run`` prints the wall time of every step. The figures below are from its run on a clean clone of commit 447ac62, held to two cores by ``taskset`` with an empty HOME. The set-up step found every package installed, so a fresh machine adds the package download to it.
+``.ci/run`` prints the wall time of every step. The figures below are from its run on a clean clone of commit 99cdb8a, held to two cores by ``taskset`` with an empty HOME. The set-up step found every package installed, so a fresh machine adds the package download to it.
 
 .. list-table::
    :header-rows: 1
@@ -155,18 +155,20 @@ CI time
    * - step
      - wall time
    * - set-up
-     - 1.0 s
+     - 1.4 s
    * - build
-     - 42.7 s
+     - 58.1 s
    * - unit tests
-     - 5.3 s
+     - 9.4 s
    * - kit (Magic on six hd cells)
-     - 7.8 s
-   * - sample (buf_8 at tt_025C_1v80 in both libraries)
-     - 67.4 s
+     - 8.2 s
+   * - sample (buf_8 at tt_025C_1v80 in both libraries, 108 ngspice runs)
+     - 72.1 s
+   * - study sample (640 coupled-pair points in 16 ngspice runs, then the cached rerun)
+     - 162.8 s
    * - ``signoff run signoff/hd.toml``
-     - 4.4 s
+     - 5.1 s
    * - ``signoff run signoff/hdll.toml``, with the planted fault
-     - 62.6 s
+     - 80.1 s
    * - whole run
-     - 192 s
+     - 398 s
