@@ -358,6 +358,76 @@ std::string key_word(std::string text) {
     return text;
 }
 
+// one cell of the study at one library and corner
+struct StudyCell {
+    std::string library, corner, root, name, flavour;
+    kit::Header header;
+    std::string process;
+    couple::Driver driver;
+    double load = 0;
+    std::string function, three_state;
+    std::vector<std::string> inputs;
+};
+
+// the points of one wire, slew, mode and form: both victim edges of a switching mode, or every holding
+// state of a glitch mode
+void add_points(const StudyCell& cell, const couple::WireCase& wire, double ratio, double slew, couple::Mode mode,
+                couple::Form form, int segments, std::vector<couple::Point>& points,
+                std::vector<couple::StudyRow>& rows) {
+    bool glitch = mode == couple::Mode::glitch_low || mode == couple::Mode::glitch_high;
+    auto input_of = [](const couple::LineInput& line, const std::string& pin) {
+        if (line.switching)
+            return line.input_rising ? couple::Input::rise : couple::Input::fall;
+        for (const auto& [held_pin, level] : line.held)
+            if (held_pin == pin)
+                return level ? couple::Input::high : couple::Input::low;
+        throw std::runtime_error("input " + pin + " has no level");
+    };
+    for (bool victim_rising : {true, false}) {
+        if (glitch && !victim_rising)
+            continue;
+        for (const auto& lines : couple::mode_lines(mode, cell.function, cell.three_state, cell.inputs,
+                                                    cell.inputs[0], {}, victim_rising)) {
+            couple::Point point;
+            point.header = cell.header;
+            point.process = cell.process;
+            point.wire = {wire.resistance, wire.ground, wire.coupling};
+            point.form = form;
+            point.segments = segments;
+            point.victim = cell.driver;
+            point.aggressor = cell.driver;
+            point.victim_input = input_of(lines.victim, cell.inputs[0]);
+            point.aggressor_input = input_of(lines.aggressor, cell.inputs[0]);
+            point.slew = slew;
+            point.victim_load = cell.load;
+            point.aggressor_load = cell.load;
+
+            couple::StudyRow row;
+            row.library = cell.library;
+            row.corner = cell.corner;
+            row.cell = cell.name;
+            row.flavour = cell.flavour;
+            row.wire_case = wire.number;
+            row.ratio = ratio;
+            row.slew = slew;
+            row.mode = couple::mode_name(mode);
+            row.victim_edge = glitch ? lines.victim.level : (victim_rising ? "rise" : "fall");
+            row.state = lines.victim.state;
+            row.form = couple::form_name(form);
+            row.segments = form == couple::Form::distributed ? segments : 1;
+            row.noise = glitch;
+            std::ostringstream key;
+            key << cell.library << "_" << cell.corner.substr(0, 2) << "_" << cell.root << "_c" << wire.number << "_r"
+                << ratio << "_s" << slew * 1e12 << "_" << row.mode << "_" << row.victim_edge << "_"
+                << key_word(row.state) << "_" << row.form << row.segments;
+            point.key = key.str();
+            row.key = point.key;
+            points.push_back(point);
+            rows.push_back(row);
+        }
+    }
+}
+
 int run_study(const Options& options) {
     auto libraries = split(options.get("libraries", "hd,hdll"));
     auto corners = split(options.get("corners", "tt_025C_1v80"));
@@ -419,74 +489,19 @@ int run_study(const Options& options) {
                 bool inverting = couple::input_edge(output->function, inputs[0], {}, true) == false;
                 couple::Driver driver = couple::cell_driver(setup, inputs[0], output->name, {}, inverting, ohms);
 
+                StudyCell study_cell{library, corner,  root,   name,    flavour,          header,
+                                     setup.process, driver, load, output->function, output->three_state, inputs};
                 for (int number : case_numbers) {
                     auto wire_case = std::find_if(wire_cases.begin(), wire_cases.end(),
                                                   [&](const couple::WireCase& w) { return w.number == number; });
                     if (wire_case == wire_cases.end())
                         throw std::runtime_error("no wire case " + std::to_string(number));
-                    for (double ratio : ratios) {
-                        couple::WireCase split_wire = couple::split_by_ratio(*wire_case, ratio);
+                    for (double ratio : ratios)
                         for (double slew : slews)
                             for (couple::Mode mode : modes)
                                 for (couple::Form form : forms)
-                                    for (bool victim_rising : {true, false}) {
-                                        bool glitch = mode == couple::Mode::glitch_low ||
-                                                      mode == couple::Mode::glitch_high;
-                                        if (glitch && !victim_rising)
-                                            continue;
-                                        for (const auto& lines : couple::mode_lines(
-                                                 mode, output->function, output->three_state, inputs, inputs[0], {},
-                                                 victim_rising)) {
-                                            auto input_of = [](const couple::LineInput& line, const std::string& pin) {
-                                                if (line.switching)
-                                                    return line.input_rising ? couple::Input::rise : couple::Input::fall;
-                                                for (const auto& [held_pin, level] : line.held)
-                                                    if (held_pin == pin)
-                                                        return level ? couple::Input::high : couple::Input::low;
-                                                throw std::runtime_error("input " + pin + " has no level");
-                                            };
-                                            couple::Point point;
-                                            point.header = header;
-                                            point.process = setup.process;
-                                            point.wire = {split_wire.resistance, split_wire.ground,
-                                                          split_wire.coupling};
-                                            point.form = form;
-                                            point.segments = segments;
-                                            point.victim = driver;
-                                            point.aggressor = driver;
-                                            point.victim_input = input_of(lines.victim, inputs[0]);
-                                            point.aggressor_input = input_of(lines.aggressor, inputs[0]);
-                                            point.slew = slew;
-                                            point.victim_load = load;
-                                            point.aggressor_load = load;
-
-                                            couple::StudyRow row;
-                                            row.library = library;
-                                            row.corner = corner;
-                                            row.cell = name;
-                                            row.flavour = flavour;
-                                            row.wire_case = number;
-                                            row.ratio = ratio;
-                                            row.slew = slew;
-                                            row.mode = couple::mode_name(mode);
-                                            row.victim_edge = glitch ? lines.victim.level
-                                                                     : (victim_rising ? "rise" : "fall");
-                                            row.state = lines.victim.state;
-                                            row.form = couple::form_name(form);
-                                            row.segments = form == couple::Form::distributed ? segments : 1;
-                                            row.noise = glitch;
-                                            std::ostringstream key;
-                                            key << library << "_" << corner.substr(0, 2) << "_" << root << "_c"
-                                                << number << "_r" << ratio << "_s" << slew * 1e12 << "_"
-                                                << row.mode << "_" << row.victim_edge << "_" << key_word(row.state)
-                                                << "_" << row.form << row.segments;
-                                            point.key = key.str();
-                                            row.key = point.key;
-                                            points.push_back(point);
-                                            rows.push_back(row);
-                                        }
-                                    }
-                    }
+                                    add_points(study_cell, couple::split_by_ratio(*wire_case, ratio), ratio, slew,
+                                               mode, form, segments, points, rows);
                 }
             }
         }

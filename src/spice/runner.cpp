@@ -166,6 +166,14 @@ static std::string cached_text(const Results& results) {
     return text;
 }
 
+// written aside and renamed, so that an entry is whole or absent
+static void store(const fs::path& entry, const Results& results) {
+    std::ofstream stream(entry.string() + ".part");
+    stream << cached_text(results);
+    stream.close();
+    fs::rename(entry.string() + ".part", entry);
+}
+
 static std::string startup_text(const Deck& deck) {
     // ngspice starts two device-loading threads unless told otherwise; the fixed line stays out of
     // the cache key because the thread count does not enter the numbers
@@ -193,10 +201,7 @@ Results Runner::run_one(const Deck& deck, std::atomic<int>& started) {
     fs::path exported = build / "export" / key / "ngspice.out";
     if (fs::exists(exported)) {
         Results results = parse_measures(slurp(exported), deck);
-        std::ofstream stream(entry.string() + ".part");
-        stream << cached_text(results);
-        stream.close();
-        fs::rename(entry.string() + ".part", entry);
+        store(entry, results);
         return results;
     }
 
@@ -230,10 +235,7 @@ Results Runner::run_one(const Deck& deck, std::atomic<int>& started) {
     give_folder(folder);
 
     Results results = parse_measures(output, deck);
-    std::ofstream stream(entry.string() + ".part");
-    stream << cached_text(results);
-    stream.close();
-    fs::rename(entry.string() + ".part", entry);
+    store(entry, results);
     return results;
 }
 

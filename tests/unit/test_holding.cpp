@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "helpers.h"
+
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
@@ -34,18 +36,8 @@ const std::map<std::string, std::pair<int, int>> expected_counts = {
     {"clkbuf_4", {1, 1}}, {"buf_8", {1, 1}}, {"nand2_2", {1, 3}},
     {"o21ai_2", {3, 5}},  {"mux2i_1", {4, 4}}, {"einvp_2", {1, 1}}};
 
-std::string message_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const std::runtime_error& error) {
-        return error.what();
-    }
-    return "";
-}
-
-kit::Header tt_header(const std::string& library) {
-    return kit::read_header(kit::shipped_liberty(library, "tt_025C_1v80"));
-}
+using pinch::test_support::message_of;
+using pinch::test_support::tt_header;
 
 drive::HoldingCurve line(const std::string& level, double vdd, double ohms, int points) {
     drive::HoldingCurve curve{"cell", level, "A=0", {}, {}};

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "helpers.h"
+
 #include <Eigen/Dense>
 
 #include <cmath>
@@ -23,21 +25,8 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string message_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const std::runtime_error& error) {
-        return error.what();
-    }
-    return "";
-}
-
-kit::Header tt_header(const std::string& library) {
-    static std::map<std::string, kit::Header> headers;
-    if (!headers.count(library))
-        headers[library] = kit::read_header(kit::shipped_liberty(library, "tt_025C_1v80"));
-    return headers.at(library);
-}
+using pinch::test_support::message_of;
+using pinch::test_support::tt_header;
 
 fs::path fresh(const std::string& name) {
     fs::path folder = fs::temp_directory_path() / "pinch_pair_test" / name;

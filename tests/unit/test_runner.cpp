@@ -61,12 +61,18 @@ static Deck resistor_deck(const fs::path& include, double ohms) {
     return deck;
 }
 
-TEST(Cache, KeyFollowsDeckIncludeAndVersion) {
-    fs::path folder = fs::temp_directory_path() / "pinch_cache_test";
+// an empty folder holding one include file
+static fs::path scratch(const std::string& name) {
+    fs::path folder = fs::temp_directory_path() / name;
     fs::remove_all(folder);
     fs::create_directories(folder);
+    std::ofstream(folder / "extra.spice") << "* nothing\n";
+    return folder;
+}
+
+TEST(Cache, KeyFollowsDeckIncludeAndVersion) {
+    fs::path folder = scratch("pinch_cache_test");
     fs::path include = folder / "extra.spice";
-    std::ofstream(include) << "* nothing\n";
     Runner runner(folder / "build", 1);
     std::string first = runner.cache_key(resistor_deck(include, 1000));
     EXPECT_NE(first, runner.cache_key(resistor_deck(include, 2000)));
@@ -107,11 +113,8 @@ TEST(Cache, StartupFileRunsAndKeysTheCache) {
 }
 
 TEST(Cache, ExportedRunIsTakenUp) {
-    fs::path folder = fs::temp_directory_path() / "pinch_cache_export";
-    fs::remove_all(folder);
-    fs::create_directories(folder);
+    fs::path folder = scratch("pinch_cache_export");
     fs::path include = folder / "extra.spice";
-    std::ofstream(include) << "* nothing\n";
     Runner runner(folder / "build", 1);
     std::string line = runner.export_deck(resistor_deck(include, 3000));
     ASSERT_FALSE(line.empty());
@@ -124,22 +127,16 @@ TEST(Cache, ExportedRunIsTakenUp) {
 }
 
 TEST(Cache, TwoDecksWithOnePointFail) {
-    fs::path folder = fs::temp_directory_path() / "pinch_cache_twice";
-    fs::remove_all(folder);
-    fs::create_directories(folder);
+    fs::path folder = scratch("pinch_cache_twice");
     fs::path include = folder / "extra.spice";
-    std::ofstream(include) << "* nothing\n";
     Runner runner(folder / "build", 2);
     EXPECT_THROW(runner.run({resistor_deck(include, 1000), resistor_deck(include, 2000)}), std::runtime_error);
     fs::remove_all(folder);
 }
 
 TEST(Cache, RerunStartsNoProcessAndFailureIsNotCached) {
-    fs::path folder = fs::temp_directory_path() / "pinch_cache_rerun";
-    fs::remove_all(folder);
-    fs::create_directories(folder);
+    fs::path folder = scratch("pinch_cache_rerun");
     fs::path include = folder / "extra.spice";
-    std::ofstream(include) << "* nothing\n";
     {
         Runner runner(folder / "build", 2);
         auto results = runner.run({resistor_deck(include, 1000)});
