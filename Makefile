@@ -51,7 +51,7 @@ models: kit
 STUDY_SAMPLE := --libraries hd,hdll --corners tt_025C_1v80 --cells buf_8 --cases 1,4 --forms distributed
 study-sample: kit
 	$(PINCH) study $(STUDY_SAMPLE) --workers $(WORKERS) --out $(BUILD)/study/sample.csv
-	$(PINCH) study $(STUDY_SAMPLE) --workers $(WORKERS) --cached-only yes --out $(BUILD)/study/sample.csv
+	$(PINCH) study $(STUDY_SAMPLE) --workers $(WORKERS) --cached-only --out $(BUILD)/study/sample.csv
 
 study: kit
 	$(PINCH) study --libraries hd,hdll --corners tt_025C_1v80,ss_n40C_1v44,ff_100C_1v95 --cells $(MODEL_CELLS) \

@@ -2,7 +2,7 @@
 # installs the Debian packages that the build and the tests use, where any is missing
 set -euo pipefail
 packages=(cmake g++ make libeigen3-dev libboost-dev libboost-iostreams-dev libboost-math-dev libgtest-dev
-          libtomlplusplus-dev libssl-dev zlib1g-dev)
+          libtomlplusplus-dev libssl-dev zlib1g-dev libcli11-dev)
 missing=()
 for package in "${packages[@]}"; do
   dpkg-query -W -f='${Status}' "$package" 2>/dev/null | grep -q "install ok installed" || missing+=("$package")

@@ -1,0 +1,31 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace pinch::couple {
+
+struct StudyOptions {
+    std::vector<std::string> libraries = {"hd", "hdll"};
+    std::vector<std::string> corners = {"tt_025C_1v80"};
+    std::vector<std::string> cells = {"buf_8"};
+    std::filesystem::path kit = "build/kit";
+    std::filesystem::path fixture = "tests/fixtures/coupled_rc_noise_and_delay_paper.txt";
+    std::filesystem::path out = "build/study/results.csv";
+    int workers = 1;
+    std::vector<int> cases = {1, 2, 3, 4};
+    std::vector<double> ratios;  // Ccoup / Cgnd; empty: the study's five
+    std::vector<double> slews;   // s; empty: the study's four
+    std::vector<std::string> modes = {"glitch_low", "glitch_high", "quiet", "same", "opposite"};
+    std::vector<std::string> forms = {"distributed"};
+    int segments = 20;
+    bool cached_only = false;
+    std::string hd_flavour = "hd_extracted";
+    std::filesystem::path export_list;  // non-empty: write uncached decks as a job list and run nothing
+};
+
+// transistor-level coupled pairs over the grid, written as the results CSV and its uncertainty table
+void run_study(const StudyOptions& options);
+
+}

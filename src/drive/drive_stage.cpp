@@ -1,0 +1,208 @@
+#include "drive/drive_stage.h"
+
+#include <algorithm>
+#include <fstream>
+#include <future>
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+
+#include "drive/drive.h"
+#include "drive/holding.h"
+#include "drive/thevenin.h"
+#include "kit/kit.h"
+#include "kit/kit_stage.h"
+#include "kit/liberty.h"
+#include "report/driver_report.h"
+#include "spice/runner.h"
+#include "write/liberty_writer.h"
+
+namespace fs = std::filesystem;
+
+namespace pinch::drive {
+
+namespace {
+
+struct Characterised {
+    CellModel model;
+    std::vector<HoldingCurve> holding;
+};
+
+Characterised characterise_cell(spice::Runner& runner, const Setup& setup, const kit::Cell& cell,
+                                const Limits& limits) {
+    CellModel model;
+    model.name = cell.name;
+    model.area = cell.area;
+    std::vector<const kit::Pin*> inputs, outputs;
+    for (const auto& pin : cell.pins)
+        (pin.direction == "input" ? inputs : outputs).push_back(&pin);
+    if (outputs.size() != 1 || inputs.size() != 1 || !outputs[0]->three_state.empty())
+        throw std::runtime_error(cell.name + ": only single-input cells are characterised so far");
+    const auto& output = *outputs[0];
+    std::string function = output.function;
+    function.erase(std::remove_if(function.begin(), function.end(), [](char c) { return c == ' ' || c == '(' || c == ')'; }),
+                   function.end());
+    std::string sense;
+    if (function == inputs[0]->name)
+        sense = "positive_unate";
+    else if (function == "!" + inputs[0]->name)
+        sense = "negative_unate";
+    else
+        throw std::runtime_error(cell.name + ": function " + output.function + " is not built yet");
+    model.output = output.name;
+    model.function = output.function;
+
+    double largest_slew = cell.largest_slew;
+    double smallest_load = cell.smallest_load;
+    double largest = largest_load(cell.largest_load);
+    model.max_capacitance = largest;
+    model.max_transition = largest_slew;
+
+    Arc arc;
+    arc.related = inputs[0]->name;
+    arc.pin = output.name;
+    arc.sense = sense;
+    auto rise = std::async(std::launch::async, [&] {
+        return characterise_table(runner, setup, arc, true, largest_slew, smallest_load, largest, limits);
+    });
+    arc.fall = characterise_table(runner, setup, arc, false, largest_slew, smallest_load, largest, limits);
+    arc.rise = rise.get();
+    arc.rise_resistance = switching_resistance(arc.rise, setup.header, true).middle;
+    arc.fall_resistance = switching_resistance(arc.fall, setup.header, false).middle;
+    model.arcs.push_back(arc);
+
+    InputPin pin;
+    pin.name = inputs[0]->name;
+    double slew = 100e-12, load = 5e-15;
+    pin.rise_capacitance = input_capacitance(runner, setup, pin.name, {}, true, slew, load);
+    pin.fall_capacitance = input_capacitance(runner, setup, pin.name, {}, false, slew, load);
+    model.inputs.push_back(pin);
+
+    // holding curves, the weakest state of each level on the pin
+    double vdd = setup.header.voltage;
+    auto states = holding_states(output.function, output.three_state, {inputs[0]->name});
+    auto curves = holding_curves(runner, setup, output.name, states, holding_points);
+    model.steady_state_low = holding_resistance(weakest_state(curves, "low", vdd), vdd);
+    model.steady_state_high = holding_resistance(weakest_state(curves, "high", vdd), vdd);
+    return {model, curves};
+}
+
+fs::path beside(const fs::path& liberty, const std::string& extension) {
+    fs::path path = liberty;
+    path.replace_extension(extension);
+    return path;
+}
+
+}
+
+void run_drive(const DriveOptions& options) {
+    const std::string& library = options.library;
+    const std::string& corner = options.corner;
+    fs::path out = options.out.empty() ? fs::path("build/drive/" + library + "__" + corner + ".lib") : options.out;
+    std::string flavour = options.flavour.empty() ? kit::default_flavour(library) : options.flavour;
+    if (flavour.rfind(library + "_", 0) != 0)
+        throw std::runtime_error("flavour " + flavour + " does not belong to library " + library);
+
+    spice::Runner runner("build", options.workers);
+    kit::Header header = kit::read_header(kit::shipped_liberty(library, corner));
+    auto catalogue = kit::read_catalogue(library, corner);
+    Limits limits;
+
+    std::vector<std::future<Characterised>> jobs;
+    std::vector<Setup> setups;
+    for (const auto& root : options.cells) {
+        std::string name = kit::cell_name(library, root);
+        auto found = std::find_if(catalogue.begin(), catalogue.end(), [&](const kit::Cell& c) { return c.name == name; });
+        if (found == catalogue.end())
+            throw std::runtime_error("no " + name + " in the catalogue");
+        auto netlist = kit::find_netlist(options.kit, name, flavour);
+        Setup setup{library, corner, corner.substr(0, 2), header, name, netlist.path, netlist.ports};
+        setups.push_back(setup);
+        const kit::Cell* cell = &*found;
+        jobs.push_back(std::async(std::launch::async, [&runner, setup, cell, &limits] {
+            return characterise_cell(runner, setup, *cell, limits);
+        }));
+    }
+    // a cell whose table misses the midpoint limit stays out of the Liberty and is named in the misses file
+    std::vector<std::string> names;
+    for (const auto& root : options.cells)
+        names.push_back(kit::cell_name(library, root));
+    std::vector<std::string> left_out;
+    if (!options.leave_out.empty()) {
+        std::ifstream pending(options.leave_out);
+        if (!pending)
+            throw std::runtime_error("cannot read " + options.leave_out.string());
+        std::stringstream text;
+        text << pending.rdbuf();
+        left_out = listed_leave_outs(text.str(), library, corner, names);
+    }
+
+    std::vector<CellModel> models;
+    std::ostringstream misses, summary;
+    summary << "# generated by pinch drive (pinch-couple); do not edit\n"
+            << "# library corner cell arc edge rounds slews loads worst_midpoint_share\n";
+    std::vector<std::pair<Characterised, std::string>> characterised;
+    std::vector<HoldingCurve> written_curves;
+    for (size_t index = 0; index < jobs.size(); ++index) {
+        Characterised result = jobs[index].get();
+        const CellModel& model = result.model;
+        characterised.emplace_back(result, run_id(runner, setups[index]));
+        for (const auto& arc : model.arcs)
+            for (const Table* table : {&arc.rise, &arc.fall})
+                summary << library << " " << corner << " " << model.name << " " << arc.related << "->" << arc.pin
+                        << " " << (table == &arc.rise ? "rise" : "fall") << " " << table->rounds << " "
+                        << table->slews.size() << " " << table->loads.size() << " " << table->worst_midpoint_share
+                        << "\n";
+        std::string missed = table_misses(model, limits);
+        bool listed = std::find(left_out.begin(), left_out.end(), model.name) != left_out.end();
+        if (!missed.empty())
+            misses << missed;
+        else if (listed)
+            std::cerr << "pinch drive: " << model.name << " left out, as " << options.leave_out.string()
+                      << " lists it\n";
+        else {
+            models.push_back(model);
+            written_curves.insert(written_curves.end(), result.holding.begin(), result.holding.end());
+        }
+    }
+
+    fs::create_directories(out.parent_path());
+    if (models.empty()) {
+        fs::remove(out);
+        std::cerr << "pinch drive: no cell is left for " << out.string() << ", so none is written\n";
+    } else {
+        std::ofstream stream(out);
+        stream << write::liberty_text(library, header, models, "pinch drive (pinch-couple)");
+    }
+    fs::path misses_path = beside(out, ".misses");
+    if (misses.str().empty())
+        fs::remove(misses_path);
+    else
+        std::ofstream(misses_path) << misses.str();
+    std::vector<report::DriverFigure> figures;
+    for (const auto& [result, run] : characterised) {
+        for (const auto& arc : result.model.arcs)
+            for (bool rising : {true, false})
+                figures.push_back({library, corner, flavour, result.model.name, "switching",
+                                   arc.related + "->" + arc.pin + (rising ? " rise" : " fall"),
+                                   rising ? arc.rise_resistance : arc.fall_resistance, run});
+        for (const auto& curve : result.holding)
+            figures.push_back({library, corner, flavour, result.model.name, "holding", curve.level + " " + curve.state,
+                               holding_resistance(curve, header.voltage), run});
+    }
+    std::ofstream(beside(out, ".driver.csv")) << report::driver_table_text(figures, "pinch drive (pinch-couple)");
+
+    fs::path holding_path = beside(out, ".holding.csv");
+    if (models.empty())
+        fs::remove(holding_path);
+    else
+        write_holding_table(holding_path, written_curves, "pinch drive (pinch-couple)");
+
+    std::ofstream(beside(out, ".summary")) << summary.str();
+    std::cerr << misses.str();
+    if (!models.empty())
+        std::cerr << "pinch drive: wrote " << out.string() << " with " << models.size() << " of "
+                  << options.cells.size() << " cells, " << runner.started() << " ngspice runs\n";
+}
+
+}
