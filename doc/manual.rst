@@ -4,7 +4,7 @@ pinch-couple reference manual
 Design
 ------
 
-pinch-couple characterises sky130 hd and hdll cells with ngspice and writes the result as Liberty. One program, ``pinch``, holds the stages. Each stage reads files and writes files under ``build/``, so a stage can be rerun alone. The stages built so far are ``pinch kit`` and ``pinch drive``.
+pinch-couple characterises sky130 hd and hdll cells with ngspice and writes the result as Liberty. One program, ``pinch``, holds the stages. Each stage reads files and writes files under ``build/``, so a stage can be rerun alone. The stages built so far are ``pinch kit``, ``pinch drive``, ``pinch study`` and ``pinch report``.
 
 .. list-table::
    :header-rows: 1
@@ -20,6 +20,27 @@ pinch-couple characterises sky130 hd and hdll cells with ngspice and writes the 
      - Liberty of one library and corner, with a ``.summary`` of every table and, where a table missed, a ``.misses`` file
 
 Every header value of a written library (thresholds, slew derate, units, voltage, temperature, process, voltage map and operating conditions) is read from the shipped Liberty of the same library and corner. The hdll headers are gzip files. The two kits differ in their slew derate (hdll 0.75, hd 1.0), and every slew that is applied or measured uses the library's own thresholds and derate.
+
+Command line
+------------
+
+``pinch`` takes one subcommand per stage, and ``pinch STAGE --help`` lists every option of the stage with its default and unit. ``src/main.cpp`` holds only this command table, and each stage's work lives in its own folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - subcommand
+     - work in
+   * - ``kit``
+     - ``src/kit/kit_stage.cpp``
+   * - ``drive``
+     - ``src/drive/drive_stage.cpp``
+   * - ``study``
+     - ``src/couple/study_stage.cpp``
+   * - ``report``
+     - ``src/report/report_stage.cpp``
+
+Lists are comma-separated (``--cells clkbuf_4,buf_8``). Libraries, corners, cells, wire cases, modes, forms and flavours are checked against the names that the project knows, and counts and slews against their least values, before any stage starts. An unknown option, a missing or malformed value and an unknown name each end the program with a non-zero status and a message that names the option and the value. Slews on the command line are in ps, as the help says.
 
 Netlists
 --------
@@ -130,7 +151,7 @@ A wire takes one of three forms. The distributed form has N pi segments (20 by d
 
 Input edges and holding states come from the cell's function in the catalogue. Peak noise is the largest departure of the victim's far end from its held rail, as a fraction of VDD. Victim delay runs from the victim driver's input threshold crossing to the far end's output threshold crossing and is split at the driver's output pin. Worst and best delay are found by comparison over the quiet, same and opposite modes, and the delay uncertainty is their difference. ``pinch study`` writes every point to ``build/study/*.csv`` and the uncertainties to ``*.uncertainty.csv``.
 
-``pinch study --export FILE`` writes every deck that is not cached into ``build/export/KEY/`` and one shell line for each into FILE, which GNU Parallel can run. A later ``pinch study`` takes up each finished run's output into the cache in place of starting ngspice. ``--cached-only yes`` makes any deck that is not cached fail.
+``pinch study --export FILE`` writes every deck that is not cached into ``build/export/KEY/`` and one shell line for each into FILE, which GNU Parallel can run. A later ``pinch study`` takes up each finished run's output into the cache in place of starting ngspice. ``--cached-only`` makes any deck that is not cached fail.
 
 Parts left out
 --------------
