@@ -6,7 +6,7 @@ CORNERS := tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95
 MODEL_CELLS := clkbuf_4,buf_8
 SAMPLE_CELLS := buf_8
 
-.PHONY: all setup build kit sample models study-sample study test signoff check clean
+.PHONY: all setup build kit sample models model-sets study-sample study test signoff check clean
 
 all: sample
 
@@ -45,6 +45,11 @@ models: kit
 	    --out $(BUILD)/models/hd_plain/pinch_couple_hd_plain__$$corner.lib || exit 1; \
 	done
 	$(PINCH) report --folders liberty,$(BUILD)/models/hd_plain --out reports/driver_resistance.md
+
+# buf_8 of both libraries at exact index points of the kit's ss and tt tables, with the combined and the
+# discrete device models; outside make check
+model-sets: kit
+	$(PINCH) model-sets --libraries hd,hdll --cell buf_8 --workers $(WORKERS) --out reports/ss_model_sets.md
 
 # buf_8 at tt in both libraries on cases 1 and 4, every ratio, slew and mode; the rerun must find every
 # deck in the cache

@@ -85,6 +85,15 @@ The engine derives the ramp's start t0 and duration dt from the tables at an eff
 
 ``pinch drive`` writes every cell's resistances beside the Liberty as a driver table (``.driver.csv``), each row with the run that made it. The run is the short hash of the netlist, device models, start-up file, deck templates and ngspice version. ``pinch report`` collects the driver tables of ``liberty/`` and of the hd plain flavour into ``reports/driver_resistance.md``.
 
+Device model sets
+-----------------
+
+``pinch model-sets`` runs the NLDM bench on one cell at exact index points of the kit's own delay and transition tables (the first, middle and last slew and load, on both edges), and writes each point's error against the kit, with the medians of each library and setup, into ``reports/ss_model_sets.md``. A setup is a corner, a device model set and, where given, a supply other than the header's (``--setups ss_n40C_1v44:discrete:1.40``). The thresholds stay fractions of the supply. The combined set is the kit's continuous models in ``libs.tech/combined``, which ``pinch drive`` and signoff simulate. The discrete set is the kit's older binned models, selected by the process section of ``libs.tech/ngspice/sky130.lib.spice``. Every file that the section reaches through ``.lib`` and ``.include`` lines is among the deck's includes, so it enters the cache key and the run id.
+
+Each window is sized by one run at the smallest slew into the largest load, and lasts at least that run's delay after the ramp. The step that ``pinch drive`` uses for this run fails to converge with the discrete ss models at 1.40 V, and the hd buf_8 fall delay there (362 ps at 10 ps and 0.5 fF, run d4661364) is longer than the 300 ps margin of the drive window.
+
+The run id of a setup also hashes every file that the combined set's corner and resistor files reach in turn. Those files are not in the cache key of the decks nor in the run id of ``pinch drive``.
+
 Holding resistance
 ------------------
 

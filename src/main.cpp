@@ -20,6 +20,7 @@
 #include "kit/liberty.h"
 #include "kit/netlist.h"
 #include "report/driver_report.h"
+#include "report/model_sets.h"
 #include "spice/runner.h"
 #include "write/liberty_writer.h"
 
@@ -610,7 +611,7 @@ int run_report(const Options& options) {
 int main(int count, char** words) {
     try {
         if (count < 2)
-            throw std::runtime_error("usage: pinch kit|drive|study|report [--name value ...]");
+            throw std::runtime_error("usage: pinch kit|drive|study|report|model-sets [--name value ...]");
         std::string command = words[1];
         Options options(count, words, 2);
         if (command == "kit")
@@ -621,6 +622,8 @@ int main(int count, char** words) {
             return run_report(options);
         if (command == "study")
             return run_study(options);
+        if (command == "model-sets")
+            return report::run_model_sets(report::model_sets_request(options.values));
         throw std::runtime_error("unknown command '" + command + "'");
     } catch (const std::exception& error) {
         std::cerr << "pinch: " << error.what() << "\n";

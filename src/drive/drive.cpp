@@ -18,7 +18,9 @@ namespace pinch::drive {
 
 using spice::format_number;
 
-std::vector<fs::path> model_files(const std::string& process) {
+std::vector<fs::path> model_files(const std::string& process, ModelSet set) {
+    if (set == ModelSet::discrete)
+        return discrete_model_files(process);
     if (process != "tt" && process != "ss" && process != "ff")
         throw std::runtime_error("no device models for process '" + process + "'");
     fs::path combined = kit::pdk_root() / "sky130A/libs.tech/combined";
@@ -38,7 +40,9 @@ std::vector<fs::path> model_files(const std::string& process) {
             combined / "rescap/res_typical__cap_typical__lin.spice"};
 }
 
-fs::path model_init() {
+fs::path model_init(ModelSet set) {
+    if (set == ModelSet::discrete)
+        return discrete_model_init();
     fs::path path = kit::pdk_root() / "sky130A/libs.tech/combined/spinit";
     if (!fs::exists(path))
         throw std::runtime_error("missing ngspice start-up file " + path.string());
@@ -47,8 +51,8 @@ fs::path model_init() {
 
 std::string run_id(const spice::Runner& runner, const Setup& setup) {
     std::string data = runner.version() + "\n" + spice::sha256_hex(kit::read_text(setup.netlist)) + "\n" +
-                       spice::sha256_hex(kit::read_text(model_init())) + "\n";
-    for (const auto& path : model_files(setup.process))
+                       spice::sha256_hex(kit::read_text(model_init(setup.models))) + "\n";
+    for (const auto& path : model_files(setup.process, setup.models))
         data += spice::sha256_hex(kit::read_text(path)) + "\n";
     std::vector<fs::path> templates;
     for (const char* name : {"capacitance.sp", "capacitance_point.sp", "holding.sp", "holding_point.sp", "nldm.sp",
@@ -59,7 +63,9 @@ std::string run_id(const spice::Runner& runner, const Setup& setup) {
     return spice::sha256_hex(data).substr(0, 8);
 }
 
-std::string model_includes(const std::string& process) {
+std::string model_includes(const std::string& process, ModelSet set) {
+    if (set == ModelSet::discrete)
+        return discrete_model_includes(process);
     std::string text = ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
                        ".param process_mc_factor=1\n.param mismatch_factor=1\n";
     for (const auto& path : model_files(process)) {
@@ -182,7 +188,7 @@ static spice::Values deck_values(const Setup& setup, const std::string& related,
     values["corner"] = setup.corner;
     values["related"] = related;
     values["pin"] = pin;
-    values["models"] = model_includes(setup.process);
+    values["models"] = model_includes(setup.process, setup.models);
     values["temperature"] = format_number(setup.header.temperature);
     values["netlist"] = fs::absolute(setup.netlist).string();
     values["vdd"] = format_number(setup.header.voltage);
@@ -219,8 +225,10 @@ TimeSteps time_steps(double ramp, double tau) {
     return steps;
 }
 
-static void timing_values(spice::Values& values, double ramp, double tau) {
+// least_after_ramp: the window runs at least this long after the ramp ends
+static void timing_values(spice::Values& values, double ramp, double tau, double least_after_ramp) {
     TimeSteps steps = time_steps(ramp, tau);
+    steps.stop = std::max(steps.stop, steps.start + ramp + least_after_ramp);
     values["t0"] = format_number(steps.start);
     values["t1"] = format_number(steps.start + ramp);
     values["stop"] = format_number(steps.stop);
@@ -237,7 +245,7 @@ std::string share_text(double share, const Limits& limits) {
 
 static std::vector<spice::Deck> timing_decks(const Setup& setup, const Arc& arc, Edge edge,
                                              const std::vector<std::pair<double, double>>& points, double resistance,
-                                             const Limits& limits) {
+                                             const Limits& limits, double least_after_ramp) {
     const auto& header = setup.header;
     const auto& t = header.thresholds;
     spice::Values base = deck_values(setup, arc.related, arc.pin, arc.side);
@@ -258,9 +266,9 @@ static std::vector<spice::Deck> timing_decks(const Setup& setup, const Arc& arc,
         spice::Deck deck;
         deck.name = setup.library + "/" + setup.corner + "/" + setup.cell + "/" + arc.related + "-" + arc.pin + "/" +
                     base["edge"] + "#" + std::to_string(first / limits.points_per_deck);
-        deck.includes = model_files(setup.process);
+        deck.includes = model_files(setup.process, setup.models);
         deck.includes.push_back(setup.netlist);
-        deck.init = model_init();
+        deck.init = model_init(setup.models);
         deck.measures = {"tin", "tout", "tlower", "tupper"};
         std::string body;
         for (size_t k = first; k < std::min(points.size(), first + limits.points_per_deck); ++k) {
@@ -268,7 +276,8 @@ static std::vector<spice::Deck> timing_decks(const Setup& setup, const Arc& arc,
             spice::Values values = base;
             values["key"] = point_key(slew, load);
             values["load"] = format_number(load);
-            timing_values(values, ramp_time(header, slew, edge.input_rising), resistance * (load + 5e-15));
+            timing_values(values, ramp_time(header, slew, edge.input_rising), resistance * (load + 5e-15),
+                          least_after_ramp);
             body += spice::render(point_text, values, deck.name);
             deck.points.push_back(values["key"]);
         }
@@ -287,11 +296,12 @@ struct Measured {
 
 static std::map<std::string, Measured> simulate(spice::Runner& runner, const Setup& setup, const Arc& arc, Edge edge,
                                                 const std::vector<std::pair<double, double>>& points,
-                                                double resistance, const Limits& limits) {
+                                                double resistance, const Limits& limits,
+                                                double least_after_ramp = 0) {
     std::map<std::string, Measured> found;
     if (points.empty())
         return found;
-    auto results = runner.run(timing_decks(setup, arc, edge, points, resistance, limits));
+    auto results = runner.run(timing_decks(setup, arc, edge, points, resistance, limits, least_after_ramp));
     for (const auto& [slew, load] : points) {
         const auto& m = results.at(point_key(slew, load));
         double transition = std::abs(m.at("tupper") - m.at("tlower")) / setup.header.slew_derate;
@@ -387,18 +397,50 @@ std::string table_misses(const CellModel& model, const Limits& limits) {
     return lines;
 }
 
-Table characterise_table(spice::Runner& runner, const Setup& setup, const Arc& arc, bool output_rising,
-                         double largest_slew, double smallest_load, double largest_load, const Limits& limits) {
+static Edge arc_edge(const Setup& setup, const Arc& arc, bool output_rising) {
     bool positive = arc.sense == "positive_unate";
     if (!positive && arc.sense != "negative_unate")
         throw std::runtime_error(setup.cell + ": arc sense '" + arc.sense + "' is not built");
-    Edge edge{positive ? output_rising : !output_rising, output_rising};
+    return {positive ? output_rising : !output_rising, output_rising};
+}
 
-    // output time constant from one long run into the largest load
+// output time constant and delay from one long run into the largest load
+struct Window {
+    double resistance;
+    double delay;
+};
+static Window calibrated_window(spice::Runner& runner, const Setup& setup, const Arc& arc, Edge edge, double slew,
+                                double largest_load, const Limits& limits) {
     double calibration_resistance = 20e3;
-    auto calibration = simulate(runner, setup, arc, edge, {{0.0, largest_load}}, calibration_resistance, limits);
+    auto calibration = simulate(runner, setup, arc, edge, {{slew, largest_load}}, calibration_resistance, limits);
     const auto& heavy = calibration.begin()->second;
-    double resistance = heavy.transition * setup.header.slew_derate / std::log(4.0) / largest_load;
+    return {heavy.transition * setup.header.slew_derate / std::log(4.0) / largest_load, heavy.delay};
+}
+
+std::vector<std::pair<double, double>> run_points(spice::Runner& runner, const Setup& setup, const Arc& arc,
+                                                  bool output_rising,
+                                                  const std::vector<std::pair<double, double>>& points,
+                                                  double calibration_load, const Limits& limits) {
+    if (points.empty())
+        return {};
+    Edge edge = arc_edge(setup, arc, output_rising);
+    auto sorted = points;
+    std::sort(sorted.begin(), sorted.end());
+    sorted.erase(std::unique(sorted.begin(), sorted.end()), sorted.end());
+    Window window = calibrated_window(runner, setup, arc, edge, sorted.front().first, calibration_load, limits);
+    auto found = simulate(runner, setup, arc, edge, sorted, window.resistance, limits, window.delay);
+    std::vector<std::pair<double, double>> out;
+    for (const auto& [slew, load] : points) {
+        const auto& m = found.at(point_key(slew, load));
+        out.emplace_back(m.delay, m.transition);
+    }
+    return out;
+}
+
+Table characterise_table(spice::Runner& runner, const Setup& setup, const Arc& arc, bool output_rising,
+                         double largest_slew, double smallest_load, double largest_load, const Limits& limits) {
+    Edge edge = arc_edge(setup, arc, output_rising);
+    double resistance = calibrated_window(runner, setup, arc, edge, 0.0, largest_load, limits).resistance;
 
     Table table;
     table.slews = initial_slews(largest_slew);
@@ -498,9 +540,9 @@ double input_capacitance(spice::Runner& runner, const Setup& setup, const std::s
 
     spice::Deck deck;
     deck.name = setup.library + "/" + setup.corner + "/" + setup.cell + "/capacitance/" + pin + "/" + values["key"];
-    deck.includes = model_files(setup.process);
+    deck.includes = model_files(setup.process, setup.models);
     deck.includes.push_back(setup.netlist);
-    deck.init = model_init();
+    deck.init = model_init(setup.models);
     deck.measures = {"charge"};
     deck.points = {values["key"]};
     values["points"] = spice::render(spice::read_template("capacitance_point.sp"), values, deck.name);

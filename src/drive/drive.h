@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "drive/model_sets.h"
 #include "kit/liberty.h"
 #include "spice/runner.h"
 
@@ -19,6 +20,7 @@ struct Setup {
     std::string cell;
     std::filesystem::path netlist;
     std::vector<std::string> ports;
+    ModelSet models = ModelSet::combined;
 };
 
 struct Table {
@@ -70,13 +72,13 @@ struct Limits {
     int points_per_deck = 40;
 };
 
-std::string model_includes(const std::string& process);
+std::string model_includes(const std::string& process, ModelSet set = ModelSet::combined);
 // short hash of what the figures of one setup depend on: netlist, device models, start-up file, the drive
 // deck templates and the ngspice version
 std::string run_id(const spice::Runner& runner, const Setup& setup);
 // the kit's ngspice start-up file (HSPICE compatibility, which the device models need)
-std::filesystem::path model_init();
-std::vector<std::filesystem::path> model_files(const std::string& process);
+std::filesystem::path model_init(ModelSet set = ModelSet::combined);
+std::vector<std::filesystem::path> model_files(const std::string& process, ModelSet set = ModelSet::combined);
 
 // transient window of one point: the ramp starts at start; the largest step follows ramp and time constant
 struct TimeSteps {
@@ -136,6 +138,15 @@ std::string table_misses(const CellModel& model, const Limits& limits);
 
 Table characterise_table(spice::Runner& runner, const Setup& setup, const Arc& arc, bool output_rising,
                          double largest_slew, double smallest_load, double largest_load, const Limits& limits);
+
+// delay and transition at each slew and load, on the bench of characterise_table. The window is sized by one
+// run at the smallest of the slews into calibration_load, and lasts at least that run's delay after the ramp.
+// characterise_table sizes it by a step instead, which the discrete ss models at 1.40 V fail to converge on,
+// and its 300 ps margin is shorter than the hd buf_8 fall delay there
+std::vector<std::pair<double, double>> run_points(spice::Runner& runner, const Setup& setup, const Arc& arc,
+                                                  bool output_rising,
+                                                  const std::vector<std::pair<double, double>>& points,
+                                                  double calibration_load, const Limits& limits);
 
 double input_capacitance(spice::Runner& runner, const Setup& setup, const std::string& pin,
                          const std::vector<std::pair<std::string, int>>& side, bool rising, double slew, double load);

@@ -1,0 +1,2 @@
+* five
+.param five=5

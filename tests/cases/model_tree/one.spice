@@ -1,0 +1,3 @@
+* one
+.param one=1
+.include "deeper/three.spice"

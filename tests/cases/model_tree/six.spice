@@ -1,0 +1,2 @@
+* six
+.param six=6

@@ -1,0 +1,2 @@
+* two
+.param two=2
