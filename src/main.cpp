@@ -10,6 +10,7 @@
 #include "drive/drive_stage.h"
 #include "kit/kit.h"
 #include "kit/kit_stage.h"
+#include "report/model_sets.h"
 #include "report/report_stage.h"
 
 using namespace pinch;
@@ -95,13 +96,29 @@ int main(int count, char** words) {
     add_list(report_command, "--folders", report_options.folders, "folders of driver tables");
     report_command->add_option("--out", report_options.out, "Markdown file")->capture_default_str();
 
+    report::ModelSetsRequest model_sets;
+    std::string setups = report::setups_text(model_sets.setups);
+    auto* model_sets_command =
+        app.add_subcommand("model-sets", "a cell at exact index points of the kit's tables, by device model set");
+    add_list(model_sets_command, "--libraries", model_sets.libraries, "libraries")
+        ->check(CLI::IsMember(kit::library_names));
+    model_sets_command->add_option("--cell", model_sets.cell, "single-input cell, without the library prefix")
+        ->check(CLI::IsMember(std::vector<std::string>{"clkbuf_4", "buf_8"}))
+        ->capture_default_str();
+    model_sets_command->add_option("--setups", setups, "CORNER:combined|discrete[:SUPPLY in V], comma-separated")
+        ->check(read_by(report::parse_setups, "SETUPS"))
+        ->capture_default_str();
+    model_sets_command->add_option("--kit", model_sets.kit, "folder of pinch kit")->capture_default_str();
+    model_sets_command->add_option("--out", model_sets.out, "Markdown report")->capture_default_str();
+    add_workers(model_sets_command, model_sets.workers);
+
     try {
         app.parse(count, words);
     } catch (const CLI::ParseError& error) {
         return app.exit(error);
     }
     if (app.get_subcommands().empty()) {
-        std::cerr << "pinch: a subcommand is required (kit, drive, study or report); see pinch --help\n";
+        std::cerr << "pinch: a subcommand is required (kit, drive, study, report or model-sets); see pinch --help\n";
         return 2;
     }
 
@@ -118,6 +135,10 @@ int main(int count, char** words) {
         }
         if (report_command->parsed())
             report::run_report(report_options);
+        if (model_sets_command->parsed()) {
+            model_sets.setups = report::parse_setups(setups);
+            report::run_model_sets(model_sets);
+        }
     } catch (const std::exception& error) {
         std::cerr << "pinch: " << error.what() << "\n";
         return 1;

@@ -36,6 +36,21 @@ inline CLI::Validator above(Number bound) {
     return bounded(bound, true);
 }
 
+// a value that a project reader takes, with the reader's own message when it fails
+template <typename Reader>
+inline CLI::Validator read_by(Reader reader, const std::string& name) {
+    return CLI::Validator(
+        [reader](std::string& text) -> std::string {
+            try {
+                reader(text);
+            } catch (const std::exception& error) {
+                return error.what();
+            }
+            return "";
+        },
+        name);
+}
+
 inline int default_workers() {
     unsigned cores = std::thread::hardware_concurrency();
     return cores ? static_cast<int>(cores) : 2;

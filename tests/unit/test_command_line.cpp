@@ -43,7 +43,8 @@ TEST(CommandLine, HelpListsEveryOption) {
         {"study", {"--libraries", "--corners", "--cells", "--cases", "--ratios", "--slews", "--modes", "--forms",
                    "--segments", "--kit", "--fixture", "--out", "--workers", "--hd-flavour", "--cached-only",
                    "--export"}},
-        {"report", {"--folders", "--out"}}};
+        {"report", {"--folders", "--out"}},
+        {"model-sets", {"--libraries", "--cell", "--setups", "--kit", "--out", "--workers"}}};
     for (const auto& [command, options] : commands) {
         Outcome outcome = run_pinch(command + " --help");
         EXPECT_EQ(outcome.status, 0) << command;
@@ -52,7 +53,7 @@ TEST(CommandLine, HelpListsEveryOption) {
     }
     Outcome top = run_pinch("--help");
     EXPECT_EQ(top.status, 0);
-    for (const char* command : {"kit", "drive", "study", "report"})
+    for (const char* command : {"kit", "drive", "study", "report", "model-sets"})
         EXPECT_NE(top.text.find(command), std::string::npos) << command;
 }
 
@@ -102,6 +103,10 @@ TEST(CommandLine, UnknownNamesAreNamed) {
     expect_failure_naming("study --forms T", {"--forms", "T"});
     expect_failure_naming("drive --flavour hd_flat", {"--flavour", "hd_flat"});
     expect_failure_naming("drive --library hdll --flavour hd_plain", {"hd_plain", "hdll"});
+    expect_failure_naming("model-sets --cell nand2_2", {"--cell", "nand2_2"});
+    expect_failure_naming("model-sets --setups ss_n40C_1v44:nomodels", {"--setups", "nomodels"});
+    expect_failure_naming("model-sets --setups ss_n40C_1v44:discrete:1.4x", {"--setups", "1.4x"});
+    expect_failure_naming("model-sets --corner ss_n40C_1v44", {"--corner"});
     expect_failure_naming("nostage", {"nostage"});
 }
 
