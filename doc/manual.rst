@@ -70,7 +70,7 @@ Decks are rendered from the templates in ``templates/``. A placeholder is writte
 
 The device models are the kit's ``libs.tech/combined`` continuous files of the corner's process, with the typical resistor and capacitor models. The options are ``method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-12``. Every run folder holds a copy of the kit's start-up file ``libs.tech/combined/spinit`` as ``.spiceinit``. It selects the HSPICE compatibility mode (``ngbehavior=hsa``) that the device models are written for, and a run without it gives other delays. HOME is set to the run folder, so no user's own start-up file reaches a run.
 
-Runs are cached in ``build/cache/``, keyed by the SHA-256 of the rendered deck, the contents of every included file and of the start-up file, and the ngspice version line. A cache entry holds the parsed measures only, and a failed run is never cached. Decks run in parallel, one ngspice process each in its own folder under ``build/runs/``, held to one thread by ``set num_threads=1`` in the start-up file. The worker count defaults to the core count and is set with ``--workers``. Every batch prints one progress line with its decks, points, runs and time.
+Runs are cached in ``build/cache/``, keyed by the SHA-256 of the rendered deck, the contents of every included file (with every file that the device model files reach in turn) and of the start-up file, and the ngspice version line. A cache entry holds the parsed measures only, and a failed run is never cached. Decks run in parallel, one ngspice process each in its own folder under ``build/runs/``, held to one thread by ``set num_threads=1`` in the start-up file. The worker count defaults to the core count and is set with ``--workers``. Every batch prints one progress line with its decks, points, runs and time.
 
 Delay and slew tables
 ---------------------
@@ -111,9 +111,9 @@ Device model sets
 
 ``pinch model-sets`` runs the NLDM bench on one cell at exact index points of the kit's own delay and transition tables (the first, middle and last slew and load, on both edges), and writes each point's error against the kit, with the medians of each library and setup, into ``reports/ss_model_sets.md``. A setup is a corner, a device model set and, where given, a supply other than the header's (``--setups ss_n40C_1v44:discrete:1.40``). The thresholds stay fractions of the supply. The combined set is the kit's continuous models in ``libs.tech/combined``, which ``pinch drive`` and signoff simulate. The discrete set is the kit's older binned models, selected by the process section of ``libs.tech/ngspice/sky130.lib.spice``. Every file that the section reaches through ``.lib`` and ``.include`` lines is among the deck's includes, so it enters the cache key and the run id.
 
-Each window is sized by one run at the smallest slew into the largest load, and lasts at least that run's delay after the ramp. The step that ``pinch drive`` uses for this run fails to converge with the discrete ss models at 1.40 V, and the hd buf_8 fall delay there (362 ps at 10 ps and 0.5 fF, run d4661364) is longer than the 300 ps margin of the drive window.
+Each window is sized by one run at the smallest slew into the largest load, and lasts at least that run's delay after the ramp. The step that ``pinch drive`` uses for this run fails to converge with the discrete ss models at 1.40 V, and the hd buf_8 fall delay there (362 ps at 10 ps and 0.5 fF, run acf0f41e) is longer than the 300 ps margin of the drive window.
 
-The run id of a setup also hashes every file that the combined set's corner and resistor files reach in turn. Those files are not in the cache key of the decks nor in the run id of ``pinch drive``.
+The combined set's corner and resistor files include further files (``corners/ss.spice`` includes ``corners/all.spice`` and special device models of ``libs.ref``). Every file reached that way, in both sets, is in the cache key of every deck and in the run id of ``pinch drive``, so an edit to any of them runs the decks again.
 
 Holding resistance
 ------------------

@@ -18,9 +18,8 @@ namespace pinch::drive {
 
 using spice::format_number;
 
-std::vector<fs::path> model_files(const std::string& process, ModelSet set) {
-    if (set == ModelSet::discrete)
-        return discrete_model_files(process);
+// the files that a combined-set deck names in its own .include lines
+static std::vector<fs::path> combined_includes(const std::string& process) {
     if (process != "tt" && process != "ss" && process != "ff")
         throw std::runtime_error("no device models for process '" + process + "'");
     fs::path combined = kit::pdk_root() / "sky130A/libs.tech/combined";
@@ -38,6 +37,20 @@ std::vector<fs::path> model_files(const std::string& process, ModelSet set) {
             combined / "corners" / process / "specialized_cells.spice",
             combined / "rescap/res_typical__cap_typical.spice",
             combined / "rescap/res_typical__cap_typical__lin.spice"};
+}
+
+std::vector<fs::path> model_files(const std::string& process, ModelSet set) {
+    if (set == ModelSet::discrete)
+        return discrete_model_files(process);
+    std::vector<fs::path> files;
+    for (const auto& path : combined_includes(process)) {
+        if (!fs::exists(path))
+            throw std::runtime_error("missing device model file " + path.string());
+        for (const auto& reached : reached_files(path))
+            if (std::find(files.begin(), files.end(), reached) == files.end())
+                files.push_back(reached);
+    }
+    return files;
 }
 
 fs::path model_init(ModelSet set) {
@@ -68,7 +81,7 @@ std::string model_includes(const std::string& process, ModelSet set) {
         return discrete_model_includes(process);
     std::string text = ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
                        ".param process_mc_factor=1\n.param mismatch_factor=1\n";
-    for (const auto& path : model_files(process)) {
+    for (const auto& path : combined_includes(process)) {
         if (!fs::exists(path))
             throw std::runtime_error("missing device model file " + path.string());
         text += ".include " + path.string() + "\n";

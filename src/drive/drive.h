@@ -78,6 +78,8 @@ std::string model_includes(const std::string& process, ModelSet set = ModelSet::
 std::string run_id(const spice::Runner& runner, const Setup& setup);
 // the kit's ngspice start-up file (HSPICE compatibility, which the device models need)
 std::filesystem::path model_init(ModelSet set = ModelSet::combined);
+// every device model file that a deck reads, those reached through .include and .lib lines included, for
+// cache keys and run ids
 std::vector<std::filesystem::path> model_files(const std::string& process, ModelSet set = ModelSet::combined);
 
 // transient window of one point: the ramp starts at start; the largest step follows ramp and time constant

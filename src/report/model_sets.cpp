@@ -259,12 +259,6 @@ Medians medians(const Comparison& comparison) {
 
 std::string setup_run_id(const spice::Runner& runner, const drive::Setup& setup, const fs::path& kit_liberty) {
     std::string data = drive::run_id(runner, setup) + "\nmodels " + drive::model_set_name(setup.models) + "\n";
-    std::set<fs::path> files;
-    for (const auto& path : drive::model_files(setup.process, setup.models))
-        for (const auto& reached : drive::reached_files(path))
-            files.insert(reached);
-    for (const auto& path : files)
-        data += path.string() + " " + spice::sha256_hex(kit::read_text(path)) + "\n";
     data += "vdd " + spice::format_number(setup.header.voltage) + "\ntemperature " +
             spice::format_number(setup.header.temperature) + "\nkit " + spice::sha256_hex(kit::read_text(kit_liberty)) +
             "\n";

@@ -75,8 +75,8 @@ struct Medians {
 };
 Medians medians(const Comparison& comparison);
 
-// short hash of the setup's inputs: drive::run_id, every file that the device models reach, the supply and
-// temperature, and the kit Liberty whose table is compared
+// short hash of the setup's inputs: drive::run_id (every file that the device models reach among them), the
+// model set, the supply and temperature, and the kit Liberty whose table is compared
 std::string setup_run_id(const spice::Runner& runner, const drive::Setup& setup,
                          const std::filesystem::path& kit_liberty);
 

@@ -184,8 +184,18 @@ TEST(ModelSetsDiscrete, IncludeLinesAndReachedFiles) {
     for (const auto& path : files)
         EXPECT_TRUE(fs::exists(path)) << path;
 
-    // the combined set stays as before
-    EXPECT_TRUE(holds({drive::model_files("ss").front()}, "combined/continuous/parameters_fet_ss.spice"));
+    // the combined set's own include lines, and the files that they reach in turn for the cache key
+    auto combined = drive::model_files("ss");
+    ASSERT_FALSE(combined.empty());
+    EXPECT_TRUE(holds({combined.front()}, "combined/continuous/parameters_fet_ss.spice"));
+    for (const char* end : {"combined/corners/ss.spice", "combined/corners/all.spice",
+                            "sky130_fd_pr__special_nfet_01v8__ss.pm3.spice", "sky130_fd_pr__model__res.model.spice"})
+        EXPECT_TRUE(holds(combined, end)) << end;
+    EXPECT_FALSE(holds(combined, "combined/corners/tt.spice"));
+    std::string includes = drive::model_includes("ss");
+    EXPECT_NE(includes.find("corners/ss.spice"), std::string::npos);
+    EXPECT_EQ(includes.find("corners/all.spice"), std::string::npos);
+    EXPECT_EQ(includes.find("sky130_fd_pr__model__res.model.spice"), std::string::npos);
 }
 
 TEST(ModelSetsDiscrete, SectionsAndNestedIncludesAreReached) {

@@ -8,27 +8,27 @@ The switching resistance is the Thevenin resistance of each arc and output edge 
 
 | cell | figure | tt_025C_1v80 hd_extracted | tt_025C_1v80 hd_plain | ss_n40C_1v44 hd_extracted | ss_n40C_1v44 hd_plain | ff_100C_1v95 hd_extracted | ff_100C_1v95 hd_plain |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkbuf_4 | switching A->X rise | 1.89 kOhm (run 7ba5a738) | 1.89 kOhm (run 14624dbd) | 5.45 kOhm (run 66ea9ff5) | 5.45 kOhm (run 06f6da89) | 1.63 kOhm (run fe48c6e8) | 1.63 kOhm (run 61b2c561) |
-| sky130_fd_sc_hd__clkbuf_4 | switching A->X fall | 1.22 kOhm (run 7ba5a738) | 1.22 kOhm (run 14624dbd) | 2.08 kOhm (run 66ea9ff5) | 2.08 kOhm (run 06f6da89) | 1.03 kOhm (run fe48c6e8) | 1.03 kOhm (run 61b2c561) |
-| sky130_fd_sc_hd__clkbuf_4 | holding low A=0 | 652 Ohm (run 7ba5a738) | 652 Ohm (run 14624dbd) | 933 Ohm (run 66ea9ff5) | 933 Ohm (run 06f6da89) | 610 Ohm (run fe48c6e8) | 610 Ohm (run 61b2c561) |
-| sky130_fd_sc_hd__clkbuf_4 | holding high A=1 | 1.17 kOhm (run 7ba5a738) | 1.17 kOhm (run 14624dbd) | 2.42 kOhm (run 66ea9ff5) | 2.42 kOhm (run 06f6da89) | 959 Ohm (run fe48c6e8) | 959 Ohm (run 61b2c561) |
-| sky130_fd_sc_hd__buf_8 | switching A->X rise | 943 Ohm (run d01de44d) | 943 Ohm (run 5f21608d) | 2.72 kOhm (run 7ceaa472) | 2.72 kOhm (run 6aa7e216) | 809 Ohm (run d87e22f3) | 809 Ohm (run a3fac3d8) |
-| sky130_fd_sc_hd__buf_8 | switching A->X fall | 376 Ohm (run d01de44d) | 376 Ohm (run 5f21608d) | 575 Ohm (run 7ceaa472) | 576 Ohm (run 6aa7e216) | 331 Ohm (run d87e22f3) | 331 Ohm (run a3fac3d8) |
-| sky130_fd_sc_hd__buf_8 | holding low A=0 | 200 Ohm (run d01de44d) | 200 Ohm (run 5f21608d) | 264 Ohm (run 7ceaa472) | 264 Ohm (run 6aa7e216) | 193 Ohm (run d87e22f3) | 193 Ohm (run a3fac3d8) |
-| sky130_fd_sc_hd__buf_8 | holding high A=1 | 584 Ohm (run d01de44d) | 584 Ohm (run 5f21608d) | 1.21 kOhm (run 7ceaa472) | 1.21 kOhm (run 6aa7e216) | 480 Ohm (run d87e22f3) | 480 Ohm (run a3fac3d8) |
+| sky130_fd_sc_hd__clkbuf_4 | switching A->X rise | 1.89 kOhm (run 1638d073) | 1.89 kOhm (run cf974027) | 5.45 kOhm (run 3bc2aac2) | 5.45 kOhm (run 50c62a5b) | 1.63 kOhm (run 7458ef52) | 1.63 kOhm (run 90b88c7f) |
+| sky130_fd_sc_hd__clkbuf_4 | switching A->X fall | 1.22 kOhm (run 1638d073) | 1.22 kOhm (run cf974027) | 2.08 kOhm (run 3bc2aac2) | 2.08 kOhm (run 50c62a5b) | 1.03 kOhm (run 7458ef52) | 1.03 kOhm (run 90b88c7f) |
+| sky130_fd_sc_hd__clkbuf_4 | holding low A=0 | 652 Ohm (run 1638d073) | 652 Ohm (run cf974027) | 933 Ohm (run 3bc2aac2) | 933 Ohm (run 50c62a5b) | 610 Ohm (run 7458ef52) | 610 Ohm (run 90b88c7f) |
+| sky130_fd_sc_hd__clkbuf_4 | holding high A=1 | 1.17 kOhm (run 1638d073) | 1.17 kOhm (run cf974027) | 2.42 kOhm (run 3bc2aac2) | 2.42 kOhm (run 50c62a5b) | 959 Ohm (run 7458ef52) | 959 Ohm (run 90b88c7f) |
+| sky130_fd_sc_hd__buf_8 | switching A->X rise | 943 Ohm (run ce4a9448) | 943 Ohm (run ca56c0eb) | 2.72 kOhm (run 4c9f5750) | 2.72 kOhm (run b3c1c04a) | 809 Ohm (run e7867895) | 809 Ohm (run c87740e5) |
+| sky130_fd_sc_hd__buf_8 | switching A->X fall | 376 Ohm (run ce4a9448) | 376 Ohm (run ca56c0eb) | 575 Ohm (run 4c9f5750) | 576 Ohm (run b3c1c04a) | 331 Ohm (run e7867895) | 331 Ohm (run c87740e5) |
+| sky130_fd_sc_hd__buf_8 | holding low A=0 | 200 Ohm (run ce4a9448) | 200 Ohm (run ca56c0eb) | 264 Ohm (run 4c9f5750) | 264 Ohm (run b3c1c04a) | 193 Ohm (run e7867895) | 193 Ohm (run c87740e5) |
+| sky130_fd_sc_hd__buf_8 | holding high A=1 | 584 Ohm (run ce4a9448) | 584 Ohm (run ca56c0eb) | 1.21 kOhm (run 4c9f5750) | 1.21 kOhm (run b3c1c04a) | 480 Ohm (run e7867895) | 480 Ohm (run c87740e5) |
 
 ## hdll
 
 | cell | figure | tt_025C_1v80 hdll_plain | ss_n40C_1v44 hdll_plain | ff_100C_1v95 hdll_plain |
 |---|---|---|---|---|
-| sky130_fd_sc_hdll__clkbuf_4 | switching A->X rise | 1.75 kOhm (run b2cced5e) | 4.44 kOhm (run 66098843) | 1.42 kOhm (run dedb87b8) |
-| sky130_fd_sc_hdll__clkbuf_4 | switching A->X fall | 1.28 kOhm (run b2cced5e) | 2.26 kOhm (run 66098843) | 1.08 kOhm (run dedb87b8) |
-| sky130_fd_sc_hdll__clkbuf_4 | holding low A=0 | 674 Ohm (run b2cced5e) | 990 Ohm (run 66098843) | 628 Ohm (run dedb87b8) |
-| sky130_fd_sc_hdll__clkbuf_4 | holding high A=1 | 1.14 kOhm (run b2cced5e) | 2.13 kOhm (run 66098843) | 1.03 kOhm (run dedb87b8) |
-| sky130_fd_sc_hdll__buf_8 | switching A->X rise | 875 Ohm (run 877f58f6) | 2.22 kOhm (run e5e85f03) | 709 Ohm (run 4018fe53) |
-| sky130_fd_sc_hdll__buf_8 | switching A->X fall | 403 Ohm (run 877f58f6) | 634 Ohm (run e5e85f03) | 352 Ohm (run 4018fe53) |
-| sky130_fd_sc_hdll__buf_8 | holding low A=0 | 208 Ohm (run 877f58f6) | 283 Ohm (run e5e85f03) | 200 Ohm (run 4018fe53) |
-| sky130_fd_sc_hdll__buf_8 | holding high A=1 | 572 Ohm (run 877f58f6) | 1.07 kOhm (run e5e85f03) | 515 Ohm (run 4018fe53) |
+| sky130_fd_sc_hdll__clkbuf_4 | switching A->X rise | 1.75 kOhm (run 1c5f669e) | 4.44 kOhm (run f2357ed4) | 1.42 kOhm (run d5af370a) |
+| sky130_fd_sc_hdll__clkbuf_4 | switching A->X fall | 1.28 kOhm (run 1c5f669e) | 2.26 kOhm (run f2357ed4) | 1.08 kOhm (run d5af370a) |
+| sky130_fd_sc_hdll__clkbuf_4 | holding low A=0 | 674 Ohm (run 1c5f669e) | 990 Ohm (run f2357ed4) | 628 Ohm (run d5af370a) |
+| sky130_fd_sc_hdll__clkbuf_4 | holding high A=1 | 1.14 kOhm (run 1c5f669e) | 2.13 kOhm (run f2357ed4) | 1.03 kOhm (run d5af370a) |
+| sky130_fd_sc_hdll__buf_8 | switching A->X rise | 875 Ohm (run adce9c7f) | 2.22 kOhm (run ba2ccf60) | 709 Ohm (run 3ea45d38) |
+| sky130_fd_sc_hdll__buf_8 | switching A->X fall | 403 Ohm (run adce9c7f) | 634 Ohm (run ba2ccf60) | 352 Ohm (run 3ea45d38) |
+| sky130_fd_sc_hdll__buf_8 | holding low A=0 | 208 Ohm (run adce9c7f) | 283 Ohm (run ba2ccf60) | 200 Ohm (run 3ea45d38) |
+| sky130_fd_sc_hdll__buf_8 | holding high A=1 | 572 Ohm (run adce9c7f) | 1.07 kOhm (run ba2ccf60) | 515 Ohm (run 3ea45d38) |
 
 ## Tables that missed the midpoint limit
 

@@ -10,16 +10,16 @@ An error is (kit - run) / kit, so a positive error means that the kit's table is
 
 | library | corner | models | supply (V) | run | median absolute error | median signed error | delays, signed | slews, signed |
 |---|---|---|---|---|---|---|---|---|
-| hd | ss_n40C_1v44 | combined | 1.44 | ee92b351 | 22.6% | +22.6% | +22.9% | +22.5% |
-| hd | ss_n40C_1v44 | discrete | 1.44 | 7ee129c3 | 12.0% | +12.0% | +8.9% | +12.6% |
-| hd | ss_n40C_1v44 | discrete | 1.40 | d4661364 | 3.5% | +1.2% | +0.5% | +1.3% |
-| hd | tt_025C_1v80 | combined | 1.80 | e180c834 | 10.8% | +8.6% | +7.0% | +12.5% |
-| hd | tt_025C_1v80 | discrete | 1.80 | e56a4331 | 21.0% | +21.0% | +15.1% | +22.2% |
-| hdll | ss_n40C_1v44 | combined | 1.44 | 4e6808e6 | 35.6% | +35.6% | +31.6% | +38.6% |
-| hdll | ss_n40C_1v44 | discrete | 1.44 | 6678adbd | 32.7% | +32.7% | +26.2% | +37.5% |
-| hdll | ss_n40C_1v44 | discrete | 1.40 | 942ba06e | 26.7% | +26.7% | +20.8% | +29.0% |
-| hdll | tt_025C_1v80 | combined | 1.80 | 2a5a70a2 | 25.6% | +25.6% | +19.9% | +27.9% |
-| hdll | tt_025C_1v80 | discrete | 1.80 | b3d2a2b7 | 28.7% | +28.7% | +25.8% | +34.6% |
+| hd | ss_n40C_1v44 | combined | 1.44 | 69140978 | 22.6% | +22.6% | +22.9% | +22.5% |
+| hd | ss_n40C_1v44 | discrete | 1.44 | d03e7186 | 12.0% | +12.0% | +8.9% | +12.6% |
+| hd | ss_n40C_1v44 | discrete | 1.40 | acf0f41e | 3.5% | +1.2% | +0.5% | +1.3% |
+| hd | tt_025C_1v80 | combined | 1.80 | 44afed32 | 10.8% | +8.6% | +7.0% | +12.5% |
+| hd | tt_025C_1v80 | discrete | 1.80 | e25bed71 | 21.0% | +21.0% | +15.1% | +22.2% |
+| hdll | ss_n40C_1v44 | combined | 1.44 | 2151bbf1 | 35.6% | +35.6% | +31.6% | +38.6% |
+| hdll | ss_n40C_1v44 | discrete | 1.44 | 4a1f3781 | 32.7% | +32.7% | +26.2% | +37.5% |
+| hdll | ss_n40C_1v44 | discrete | 1.40 | 64e6bf93 | 26.7% | +26.7% | +20.8% | +29.0% |
+| hdll | tt_025C_1v80 | combined | 1.80 | a9d3aae5 | 25.6% | +25.6% | +19.9% | +27.9% |
+| hdll | tt_025C_1v80 | discrete | 1.80 | 69af2413 | 28.7% | +28.7% | +25.8% | +34.6% |
 
 ## Points at ss_n40C_1v44
 
