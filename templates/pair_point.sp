@@ -1,5 +1,4 @@
 {{alterations}}
-reset
 save {{saved}}
 tran {{step}} {{stop}} 0 {{max_step}}
 {{if_held}}meas tran vmax max v(victim_{{far}})

@@ -13,6 +13,7 @@ namespace fs = std::filesystem;
 
 namespace pinch::couple {
 
+using spice::format_full;
 using spice::format_number;
 
 std::string form_name(Form form) {
@@ -201,9 +202,73 @@ static std::string topology(const Point& point) {
     return text;
 }
 
-static std::string driver_lines(const Driver& driver, const std::string& line) {
+// a resistor, capacitor or dc source whose value each point sets again by alter
+struct Element {
+    std::string name;
+    std::string nodes;
+    double value;
+};
+
+static std::vector<Element> driver_elements(const Point& point, const Driver& driver, const std::string& line) {
     if (driver.linear())
-        return "r" + line + "_driver " + line + "_in " + line + "_0 {" + line + "_resistance}\n";
+        return {{"r" + line + "_driver", line + "_in " + line + "_0", driver.resistance}};
+    std::vector<Element> out;
+    for (const auto& [pin, level] : driver.side) {
+        std::string node = line + "_" + lower(pin);
+        out.push_back({"v" + node, node + " 0", level * point.header.voltage});
+    }
+    return out;
+}
+
+static std::vector<Element> wire_elements(const Point& point) {
+    const Wire& wire = point.wire;
+    int count = far_index(point);
+    double halves = 2.0 * count;
+    std::vector<Element> out;
+    for (int k = 1; k <= count; ++k) {
+        std::string left = std::to_string(k - 1), right = std::to_string(k);
+        for (const std::string line : {"victim", "aggressor"}) {
+            std::string name = line + "_" + right;
+            out.push_back({"r" + name, line + "_" + left + " " + name, wire.resistance / count});
+            if (point.form == Form::l) {
+                out.push_back({"c" + name, name + " 0", wire.ground});
+                continue;
+            }
+            out.push_back({"c" + name + "a", line + "_" + left + " 0", wire.ground / halves});
+            out.push_back({"c" + name + "b", name + " 0", wire.ground / halves});
+        }
+        if (point.form == Form::l) {
+            out.push_back({"ccouple_" + right, "victim_" + right + " aggressor_" + right, wire.coupling});
+            continue;
+        }
+        out.push_back({"ccouple_" + right + "a", "victim_" + left + " aggressor_" + left, wire.coupling / halves});
+        out.push_back({"ccouple_" + right + "b", "victim_" + right + " aggressor_" + right, wire.coupling / halves});
+    }
+    return out;
+}
+
+static std::vector<Element> load_elements(const Point& point) {
+    std::string far = std::to_string(far_index(point));
+    return {{"cvictim_load", "victim_" + far + " 0", point.victim_load},
+            {"caggressor_load", "aggressor_" + far + " 0", point.aggressor_load}};
+}
+
+static std::vector<Element> elements(const Point& point) {
+    std::vector<Element> out = driver_elements(point, point.victim, "victim");
+    for (const auto& part :
+         {driver_elements(point, point.aggressor, "aggressor"), wire_elements(point), load_elements(point)})
+        out.insert(out.end(), part.begin(), part.end());
+    return out;
+}
+
+static std::string element_lines(const std::vector<Element>& list) {
+    std::string text;
+    for (const auto& element : list)
+        text += element.name + " " + element.nodes + " " + format_full(element.value) + "\n";
+    return text;
+}
+
+static std::string instance_line(const Driver& driver, const std::string& line) {
     std::string nodes;
     for (const auto& port : driver.ports) {
         std::string node = supply(port) ? lower(port)
@@ -212,67 +277,18 @@ static std::string driver_lines(const Driver& driver, const std::string& line) {
                                                    : line + "_" + lower(port);
         nodes += node + " ";
     }
-    std::string text = "x" + line + " " + nodes + driver.cell + "\n";
-    for (const auto& [pin, level] : driver.side)
-        text += "v" + line + "_" + lower(pin) + " " + line + "_" + lower(pin) + " 0 {" + line + "_side_" + lower(pin) +
-                "}\n";
-    return text;
+    return "x" + line + " " + nodes + driver.cell + "\n";
 }
 
-static std::string wire_lines(const Point& point) {
-    int count = far_index(point);
-    std::string n = std::to_string(count);
-    std::string text;
-    for (int k = 1; k <= count; ++k) {
-        std::string left = std::to_string(k - 1), right = std::to_string(k);
-        for (const std::string line : {"victim", "aggressor"}) {
-            std::string name = line + "_" + right;
-            text += "r" + name + " " + line + "_" + left + " " + name + " {rint/" + n + "}\n";
-            if (point.form == Form::l) {
-                text += "c" + name + " " + name + " 0 {cgnd}\n";
-                continue;
-            }
-            text += "c" + name + "a " + line + "_" + left + " 0 {cgnd/" + std::to_string(2 * count) + "}\n";
-            text += "c" + name + "b " + name + " 0 {cgnd/" + std::to_string(2 * count) + "}\n";
-        }
-        if (point.form == Form::l) {
-            text += "ccouple_" + right + " victim_" + right + " aggressor_" + right + " {ccoup}\n";
-            continue;
-        }
-        text += "ccouple_" + right + "a victim_" + left + " aggressor_" + left + " {ccoup/" +
-                std::to_string(2 * count) + "}\n";
-        text += "ccouple_" + right + "b victim_" + right + " aggressor_" + right + " {ccoup/" +
-                std::to_string(2 * count) + "}\n";
-    }
-    return text;
-}
-
-// parameter values of one point, in a fixed order
-static std::vector<std::pair<std::string, std::string>> parameters(const Point& point) {
+// pwl pairs of one input: a level, a straight ramp, the other level
+static std::string input_wave(const Point& point, Input input) {
     const double vdd = point.header.voltage;
     Window times = window(point);
-    std::vector<std::pair<std::string, std::string>> values = {
-        {"rint", format_number(point.wire.resistance)},
-        {"cgnd", format_number(point.wire.ground)},
-        {"ccoup", format_number(point.wire.coupling)},
-        {"victim_load", format_number(point.victim_load)},
-        {"aggressor_load", format_number(point.aggressor_load)}};
-    for (const auto& [line, driver, input] :
-         {std::make_tuple(std::string("victim"), &point.victim, point.victim_input),
-          std::make_tuple(std::string("aggressor"), &point.aggressor, point.aggressor_input)}) {
-        double first = (input == Input::fall || input == Input::high) ? vdd : 0.0;
-        double last = input_high_at_end(input) ? vdd : 0.0;
-        double begin = times.crossing - times.ramp * threshold_share(point.header, input);
-        values.emplace_back(line + "_v0", format_number(first));
-        values.emplace_back(line + "_v1", format_number(last));
-        values.emplace_back(line + "_t0", format_number(begin));
-        values.emplace_back(line + "_t1", format_number(begin + times.ramp));
-        if (driver->linear())
-            values.emplace_back(line + "_resistance", format_number(driver->resistance));
-        for (const auto& [pin, level] : driver->side)
-            values.emplace_back(line + "_side_" + lower(pin), format_number(level * vdd));
-    }
-    return values;
+    double first = (input == Input::fall || input == Input::high) ? vdd : 0.0;
+    double last = input_high_at_end(input) ? vdd : 0.0;
+    double begin = times.crossing - times.ramp * threshold_share(point.header, input);
+    std::string v0 = format_full(first), v1 = format_full(last);
+    return "0 " + v0 + " " + format_full(begin) + " " + v0 + " " + format_full(begin + times.ramp) + " " + v1;
 }
 
 static std::vector<std::string> measure_names(bool victim_held) {
@@ -291,9 +307,10 @@ static spice::Values point_values(const Point& point) {
     spice::Values values;
     values["key"] = point.key;
     values["far"] = far;
-    std::string alterations;
-    for (const auto& [name, value] : parameters(point))
-        alterations += "alterparam " + name + "=" + value + "\n";
+    std::string alterations = "alter @vvictim_in[pwl] = [ " + input_wave(point, point.victim_input) + " ]\n" +
+                              "alter @vaggressor_in[pwl] = [ " + input_wave(point, point.aggressor_input) + " ]\n";
+    for (const auto& element : elements(point))
+        alterations += "alter " + element.name + " = " + format_full(element.value) + "\n";
     values["alterations"] = trimmed(alterations);
     values["step"] = format_number(times.step);
     values["stop"] = format_number(times.stop);
@@ -335,12 +352,18 @@ static spice::Values deck_values(const Point& point) {
     values["netlists"] = trimmed(netlists);
     std::string vdd = format_number(point.header.voltage);
     values["supplies"] = cells ? "vvgnd vgnd 0 0\nvvnb vnb 0 0\nvvpb vpb 0 " + vdd + "\nvvpwr vpwr 0 " + vdd : "";
-    values["drivers"] = trimmed(driver_lines(point.victim, "victim") + driver_lines(point.aggressor, "aggressor"));
-    values["wire"] = trimmed(wire_lines(point));
-    std::string list;
-    for (const auto& [name, value] : parameters(point))
-        list += (list.empty() ? "" : " ") + name + "=" + value;
-    values["parameters"] = list;
+    std::string drivers;
+    for (const auto& [driver, line] : {std::make_pair(&point.victim, std::string("victim")),
+                                       std::make_pair(&point.aggressor, std::string("aggressor"))}) {
+        if (!driver->linear())
+            drivers += instance_line(*driver, line);
+        drivers += element_lines(driver_elements(point, *driver, line));
+    }
+    values["drivers"] = trimmed(drivers);
+    values["wire"] = trimmed(element_lines(wire_elements(point)));
+    values["loads"] = trimmed(element_lines(load_elements(point)));
+    values["victim_pwl"] = input_wave(point, point.victim_input);
+    values["aggressor_pwl"] = input_wave(point, point.aggressor_input);
     return values;
 }
 

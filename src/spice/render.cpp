@@ -17,6 +17,14 @@ std::string format_number(double value) {
     return text;
 }
 
+std::string format_full(double value) {
+    if (!std::isfinite(value))
+        throw std::runtime_error("value is not finite: " + std::to_string(value));
+    char text[64];
+    std::snprintf(text, sizeof text, "%.17g", value);
+    return text;
+}
+
 std::string read_template(const std::string& name) {
     std::ifstream stream(std::string(PINCH_ROOT) + "/templates/" + name);
     if (!stream)

@@ -9,6 +9,7 @@
 #include <functional>
 #include <iostream>
 #include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -240,15 +241,17 @@ TEST(PairDecks, FormsPlaceTheCapacitance) {
     auto point = linear_point("p", short_wire, couple::Form::distributed, 500, 500, couple::Input::low,
                               couple::Input::rise, 100e-12, 2e-15);
     point.segments = 20;
+    auto value = [](double number) { return spice::format_full(number); };
     std::string text = couple::pair_decks({point}, 10).at(0).text;
     EXPECT_EQ(count_lines(text, "rvictim_"), 21u);  // 20 segments and the driver
     EXPECT_EQ(count_lines(text, "raggressor_"), 21u);
     EXPECT_EQ(count_lines(text, "cvictim_"), 41u);  // two halves a segment and the load
     EXPECT_EQ(count_lines(text, "ccouple_"), 40u);
-    EXPECT_NE(text.find("\nrvictim_20 victim_19 victim_20 {rint/20}\n"), std::string::npos);
-    EXPECT_NE(text.find("\ncvictim_20a victim_19 0 {cgnd/40}\n"), std::string::npos);
-    EXPECT_NE(text.find("\nccouple_20b victim_20 aggressor_20 {ccoup/40}\n"), std::string::npos);
-    EXPECT_NE(text.find("\ncvictim_load victim_20 0 {victim_load}\n"), std::string::npos);
+    EXPECT_NE(text.find("\nrvictim_20 victim_19 victim_20 " + value(122.9 / 20) + "\n"), std::string::npos);
+    EXPECT_NE(text.find("\ncvictim_20a victim_19 0 " + value(63.2e-15 / 40) + "\n"), std::string::npos);
+    EXPECT_NE(text.find("\nccouple_20b victim_20 aggressor_20 " + value(115.02e-15 / 40) + "\n"), std::string::npos);
+    EXPECT_NE(text.find("\ncvictim_load victim_20 0 " + value(2e-15) + "\n"), std::string::npos);
+    EXPECT_NE(text.find("\nrvictim_driver victim_in victim_0 500\n"), std::string::npos);
     EXPECT_NE(text.find("save v(victim_20)\n"), std::string::npos);
     EXPECT_EQ(text.find(" m="), std::string::npos);
     EXPECT_EQ(text.find(".include"), std::string::npos);  // no device models behind linear drivers
@@ -256,16 +259,67 @@ TEST(PairDecks, FormsPlaceTheCapacitance) {
     point.form = couple::Form::l;
     text = couple::pair_decks({point}, 10).at(0).text;
     EXPECT_EQ(count_lines(text, "ccouple_"), 1u);
-    EXPECT_NE(text.find("\nrvictim_1 victim_0 victim_1 {rint/1}\n"), std::string::npos);
-    EXPECT_NE(text.find("\ncvictim_1 victim_1 0 {cgnd}\n"), std::string::npos);
-    EXPECT_NE(text.find("\nccouple_1 victim_1 aggressor_1 {ccoup}\n"), std::string::npos);
+    EXPECT_NE(text.find("\nrvictim_1 victim_0 victim_1 " + value(122.9) + "\n"), std::string::npos);
+    EXPECT_NE(text.find("\ncvictim_1 victim_1 0 " + value(63.2e-15) + "\n"), std::string::npos);
+    EXPECT_NE(text.find("\nccouple_1 victim_1 aggressor_1 " + value(115.02e-15) + "\n"), std::string::npos);
 
     point.form = couple::Form::pi;
     text = couple::pair_decks({point}, 10).at(0).text;
     EXPECT_EQ(count_lines(text, "ccouple_"), 2u);
-    EXPECT_NE(text.find("\ncvictim_1a victim_0 0 {cgnd/2}\n"), std::string::npos);
-    EXPECT_NE(text.find("\nccouple_1a victim_0 aggressor_0 {ccoup/2}\n"), std::string::npos);
-    EXPECT_NE(text.find("\nccouple_1b victim_1 aggressor_1 {ccoup/2}\n"), std::string::npos);
+    EXPECT_NE(text.find("\ncvictim_1a victim_0 0 " + value(63.2e-15 / 2) + "\n"), std::string::npos);
+    EXPECT_NE(text.find("\nccouple_1a victim_0 aggressor_0 " + value(115.02e-15 / 2) + "\n"), std::string::npos);
+    EXPECT_NE(text.find("\nccouple_1b victim_1 aggressor_1 " + value(115.02e-15 / 2) + "\n"), std::string::npos);
+}
+
+TEST(PairDecks, EveryPointAltersEveryElement) {
+    // the lead on the short wire, the second point on the long one with another load and slew
+    auto lead = linear_point("lead", short_wire, couple::Form::distributed, 500, 500, couple::Input::low,
+                             couple::Input::rise, 100e-12, 2e-15);
+    auto second = linear_point("second", long_wire, couple::Form::distributed, 500, 500, couple::Input::low,
+                               couple::Input::rise, 0.0, 10e-15);
+    lead.segments = second.segments = 20;
+    auto decks = couple::pair_decks({lead, second}, 4);
+    ASSERT_EQ(decks.size(), 1u);
+    const std::string& text = decks[0].text;
+    EXPECT_EQ(text.find("reset"), std::string::npos);
+    EXPECT_EQ(text.find("alterparam"), std::string::npos);
+    EXPECT_EQ(text.find(".param"), std::string::npos);
+
+    // every valued element of the circuit, each altered once a point
+    std::string circuit = text.substr(0, text.find(".control"));
+    std::vector<std::string> names;
+    std::istringstream lines(circuit);
+    for (std::string line; std::getline(lines, line);)
+        if (!line.empty() && (line[0] == 'r' || line[0] == 'c'))
+            names.push_back(line.substr(0, line.find(' ')));
+    EXPECT_EQ(names.size(), 2u + 20 * 8 + 2);  // drivers, segments and loads
+    for (const auto& name : names)
+        EXPECT_EQ(count_lines(text, "alter " + name + " = "), 2u) << name;
+    EXPECT_EQ(count_lines(text, "alter @vvictim_in[pwl] = [ "), 2u);
+    EXPECT_EQ(count_lines(text, "alter @vaggressor_in[pwl] = [ "), 2u);
+
+    // the second point's own values, after the lead's
+    std::string own = text.substr(text.find("echo \"POINT lead"));
+    EXPECT_NE(own.find("\nalter rvictim_7 = " + spice::format_full(605.63 / 20) + "\n"), std::string::npos);
+    EXPECT_NE(own.find("\nalter caggressor_20b = " + spice::format_full(983.97e-15 / 40) + "\n"), std::string::npos);
+    EXPECT_NE(own.find("\nalter ccouple_1a = " + spice::format_full(1187.03e-15 / 40) + "\n"), std::string::npos);
+    EXPECT_NE(own.find("\nalter cvictim_load = " + spice::format_full(10e-15) + "\n"), std::string::npos);
+    EXPECT_NE(own.find("\nalter rvictim_1 = " + spice::format_full(605.63 / 20) + "\n"), std::string::npos);
+    EXPECT_EQ(own.find(spice::format_full(122.9 / 20)), std::string::npos);
+
+    // a side input held high, set by each point too
+    drive::Setup setup{"hd", "tt_025C_1v80", "tt", tt_header("hd"), "switch_standin",
+                       std::string(PINCH_ROOT) + "/tests/cases/switch_standin.spice",
+                       {"A", "B", "VGND", "VNB", "VPB", "VPWR", "X"}};
+    for (auto* point : {&lead, &second}) {
+        point->header = tt_header("hd");
+        point->victim = couple::cell_driver(setup, "A", "X", {{"B", 1}}, false, 1000);
+    }
+    std::string cell = couple::pair_decks({lead, second}, 4).at(0).text;
+    EXPECT_NE(cell.find("\nvvictim_b victim_b 0 1.8\n"), std::string::npos);
+    EXPECT_EQ(count_lines(cell, "alter vvictim_b = 1.8\n"), 2u);
+    EXPECT_EQ(count_lines(cell, "alter rvictim_driver"), 0u);
+    EXPECT_EQ(count_lines(cell, "alter raggressor_driver = 500\n"), 2u);
 }
 
 TEST(PairDecks, GroupedByCircuitWithinTheLimit) {
@@ -439,6 +493,37 @@ TEST(PairLinear, DoublingSegmentsMovesLessThanAFifthOfAPercent) {
     EXPECT_GT(noise20, 0.1);
     EXPECT_LT(std::abs(noise40 - noise20), 0.002 * noise40);
     EXPECT_LT(std::abs(delay40 - delay20), 0.002 * delay40);
+}
+
+TEST(PairLinear, FollowingPointMatchesItsOwnDeck) {
+    // ran: four decks of 4-segment points behind 500 ohm drivers; a glitch and a quiet switch on the long
+    // wire at 0 ps slew and 10 fF, each once behind a lead on the short wire (100 ps, 2 fF) and once alone
+    std::vector<couple::Point> behind, alone;
+    for (bool glitch : {true, false}) {
+        std::string kind = glitch ? "glitch" : "quiet";
+        couple::Input victim = glitch ? couple::Input::low : couple::Input::rise;
+        couple::Input aggressor = glitch ? couple::Input::rise : couple::Input::low;
+        auto lead = linear_point(kind + "_lead", short_wire, couple::Form::distributed, 500, 500, victim, aggressor,
+                                 100e-12, 2e-15);
+        auto point = linear_point(kind, long_wire, couple::Form::distributed, 500, 500, victim, aggressor, 0.0,
+                                  10e-15);
+        lead.segments = point.segments = 4;
+        behind.insert(behind.end(), {lead, point});
+        alone.push_back(point);
+    }
+    spice::Runner runner(fresh("following"), 2);
+    auto behind_decks = couple::pair_decks(behind, 4);
+    auto alone_decks = couple::pair_decks(alone, 4);
+    ASSERT_EQ(behind_decks.size(), 2u);
+    ASSERT_EQ(alone_decks.size(), 2u);
+    auto following = runner.run(behind_decks);
+    auto own = runner.run(alone_decks);
+    for (const std::string key : {"glitch", "quiet"})
+        for (const auto& [name, value] : own.at(key)) {
+            // within the last of the six digits that ngspice prints
+            EXPECT_NEAR(following.at(key).at(name), value, 1e-5 * std::abs(value)) << key << " " << name;
+        }
+    EXPECT_NE(own.at("glitch").at("vmax"), following.at("glitch_lead").at("vmax"));
 }
 
 TEST(PairCell, HdllBufferAgreesWithAHundredSegmentReference) {
