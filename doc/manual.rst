@@ -164,41 +164,7 @@ Input edges and holding states come from the cell's function in the catalogue. P
 
 ``pinch study --export FILE`` writes every deck that is not cached into ``build/export/KEY/`` and one shell line for each into FILE, which GNU Parallel can run. A later ``pinch study`` takes up each finished run's output into the cache in place of starting ngspice. ``--cached-only`` makes any deck that is not cached fail.
 
-Commit 3129303 made this change from ``alterparam`` and ``reset`` (commit 2f3010c). ``make study-sample WORKERS=3`` on 3129303 wrote ``sample.csv`` and ``sample.uncertainty.csv`` byte for byte equal to those of 2f3010c. Both CSV files keep 6 significant digits, as does ngspice's ``echo`` of each measure, so a change of one unit in the sixth digit of a measure would have shown. Copies of the two 40-point decks below that print ngspice's ``rusage`` after each transient run show every point taking the same number of time points and iterations in both versions. The times are whole-process times of ``ngspice -b`` pinned to one core, each the median of 5 runs (7 in the second call, 10 without transient runs) alternating with the other version. The machine was shared, and a 40-point deck took between 25 s and 43 s, so these medians do not resolve the saving. The decks with the transient runs left out (parse, model load and the 40 point set-ups) do resolve it.
-
-.. list-table:: Deck times, hd buf_8, case 1, tt_025C_1v80
-   :header-rows: 1
-
-   * - deck (cache key, 2f3010c / 3129303)
-     - 2f3010c
-     - 3129303
-     - ratio
-   * - 40 glitch points (6d5ac7f2 / f73a5e76)
-     - 28.47 s
-     - 27.86 s
-     - 1.00
-   * - the same, second call
-     - 30.26 s
-     - 27.15 s
-     - 0.88
-   * - 40 quiet points (50744745 / dc9a3dda)
-     - 28.08 s
-     - 33.00 s
-     - 0.96
-   * - the same, second call
-     - 28.50 s
-     - 29.59 s
-     - 0.97
-   * - the glitch deck without transient runs
-     - 2.44 s
-     - 0.64 s
-     - 0.27
-   * - the quiet deck without transient runs
-     - 1.93 s
-     - 0.46 s
-     - 0.24
-
-The ratio column is the median of the run-by-run ratios. Parsing and loading one deck takes 0.29 s, so the set-up of a point fell from 54 ms (glitch) and 41 ms (quiet) to 9 ms and 4 ms. Measured against its transient time (the deck less the deck without transient runs), a deck took 1.07 to 1.09 times its transient time before and 1.01 to 1.02 times after.
+The change from ``alterparam`` and ``reset`` (commit 2f3010c) to ``alter`` (commit 3129303) left the study sample byte for byte equal (``make study-sample``, 640 points). Both CSV files and ngspice's ``echo`` of each measure keep 6 significant digits, so a change of one unit in the sixth digit would have shown. Each 40-point deck of hd buf_8 on case 1 at tt_025C_1v80 was run with ``ngspice -b`` pinned to one core, 5 runs of each version in turn on an otherwise idle machine. The glitch deck took 25.33 s before and 25.10 s after (median of the run-by-run ratios 0.956), and the quiet deck 26.49 s and 24.94 s (0.965). The same decks with their transient runs left out took 2.44 s and 0.64 s (glitch) and 1.93 s and 0.46 s (quiet), so the set-up of a point fell from 41 to 54 ms to 4 to 9 ms, and a deck takes 1.01 to 1.02 times its transient time against 1.07 to 1.09 before.
 
 Parts left out
 --------------
