@@ -9,20 +9,20 @@
 
 namespace pinch::spice {
 
-std::string format_number(double value) {
+static std::string formatted(double value, int digits) {
     if (!std::isfinite(value))
         throw std::runtime_error("value is not finite: " + std::to_string(value));
     char text[64];
-    std::snprintf(text, sizeof text, "%.9g", value);
+    std::snprintf(text, sizeof text, "%.*g", digits, value);
     return text;
 }
 
+std::string format_number(double value) {
+    return formatted(value, 9);
+}
+
 std::string format_full(double value) {
-    if (!std::isfinite(value))
-        throw std::runtime_error("value is not finite: " + std::to_string(value));
-    char text[64];
-    std::snprintf(text, sizeof text, "%.17g", value);
-    return text;
+    return formatted(value, 17);
 }
 
 std::string read_template(const std::string& name) {
