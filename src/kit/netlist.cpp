@@ -1,5 +1,7 @@
 #include "kit/netlist.h"
 
+#include "kit/kit.h"
+
 #include <algorithm>
 #include <cctype>
 #include <cmath>
@@ -15,6 +17,7 @@
 #include <stdexcept>
 #include <tuple>
 
+#include "kit/kit.h"
 #include "spice/render.h"
 
 namespace pinch::kit {
@@ -24,11 +27,6 @@ namespace fs = std::filesystem;
 namespace {
 
 const std::string device_prefix = "sky130_fd_pr__";
-
-fs::path kit_root() {
-    const char* root = std::getenv("PDK_ROOT");
-    return root && *root ? fs::path(root) : fs::path("/opt/pdk");
-}
 
 std::string lower(std::string text) {
     for (char& c : text)
@@ -350,9 +348,9 @@ std::string convert_cdl(const std::string& cdl_text, const std::string& cell) {
 
 fs::path kit_netlist(const std::string& library) {
     if (library == "hdll")
-        return kit_root() / "sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl";
+        return pdk_root() / "sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl";
     if (library == "hd")
-        return kit_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+        return pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
     throw std::runtime_error("unknown library " + library + " (hd or hdll)");
 }
 
@@ -381,7 +379,7 @@ Prepared prepare_plain(const std::string& library, const std::string& cell, cons
 }
 
 Prepared extract_with_magic(const std::string& cell, const fs::path& folder) {
-    fs::path root = kit_root();
+    fs::path root = pdk_root();
     fs::path gds = root / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds";
     fs::path rcfile = root / "sky130A/libs.tech/magic/sky130A.magicrc";
     if (!fs::exists(gds) || !gds_holds(gds, cell))
@@ -398,8 +396,11 @@ Prepared extract_with_magic(const std::string& cell, const fs::path& folder) {
     std::string script = fill_template(spice::read_template("magic_extract.tcl"),
                                        {{"gds", gds.string()}, {"cell", cell}});
     write_file(folder / "extract.tcl", script);
-    std::string command = "cd " + shell_quote(folder.string()) + " && magic -dnull -noconsole -rcfile " +
-                          shell_quote(rcfile.string()) + " extract.tcl > extract.log 2>&1 < /dev/null";
+    // the kit's magicrc finds its technology through PDK_ROOT and falls back to a folder under HOME, so the
+    // root that this program reads is handed on, also where the variable is unset
+    std::string command = "cd " + shell_quote(folder.string()) + " && PDK_ROOT=" + shell_quote(root.string()) +
+                          " magic -dnull -noconsole -rcfile " + shell_quote(rcfile.string()) +
+                          " extract.tcl > extract.log 2>&1 < /dev/null";
     std::system(command.c_str());
     if (!fs::exists(output))
         throw std::runtime_error("Magic gave no netlist for " + cell + ": " + output.string() + " is missing, see " +

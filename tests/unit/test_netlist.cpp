@@ -113,6 +113,26 @@ TEST(Netlist, MagicExtractsBuffer) {
     EXPECT_EQ(text.find('#'), std::string::npos);
 }
 
+// the kit's magicrc reads PDK_ROOT itself, so the extraction must not depend on the caller's setting it
+TEST(Netlist, MagicExtractsWithPdkRootUnset) {
+    const char* saved = std::getenv("PDK_ROOT");
+    std::string kept = saved ? saved : "";
+    if (saved && fs::path(kept) != fs::path("/opt/pdk"))
+        FAIL() << "PDK_ROOT is " << kept << ", while the unset default is /opt/pdk";
+    unsetenv("PDK_ROOT");
+    fs::path folder = scratch("magic-unset") / "sky130_fd_sc_hd__buf_8";
+    std::string error;
+    try {
+        extract_with_magic("sky130_fd_sc_hd__buf_8", folder);
+    } catch (const std::runtime_error& failure) {
+        error = failure.what();
+    }
+    if (saved)
+        setenv("PDK_ROOT", kept.c_str(), 1);
+    EXPECT_EQ(error, "");
+    EXPECT_TRUE(fs::exists(folder / "sky130_fd_sc_hd__buf_8.ext.spice"));
+}
+
 TEST(Netlist, MissingLayoutFails) {
     fs::path folder = scratch("missing");
     try {
