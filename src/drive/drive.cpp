@@ -5,6 +5,8 @@
 #include <fstream>
 #include <iomanip>
 #include <iostream>
+#include <map>
+#include <mutex>
 #include <sstream>
 #include <set>
 #include <stdexcept>
@@ -39,7 +41,7 @@ static std::vector<fs::path> combined_includes(const std::string& process) {
             combined / "rescap/res_typical__cap_typical__lin.spice"};
 }
 
-std::vector<fs::path> model_files(const std::string& process, ModelSet set) {
+static std::vector<fs::path> reached_model_files(const std::string& process, ModelSet set) {
     if (set == ModelSet::discrete)
         return discrete_model_files(process);
     std::vector<fs::path> files;
@@ -51,6 +53,18 @@ std::vector<fs::path> model_files(const std::string& process, ModelSet set) {
                 files.push_back(reached);
     }
     return files;
+}
+
+// the walk reads some 120 files, so each process walks a model set once; every point of a study asks
+std::vector<fs::path> model_files(const std::string& process, ModelSet set) {
+    static std::mutex mutex;
+    static std::map<std::pair<std::string, ModelSet>, std::vector<fs::path>> walked;
+    std::lock_guard<std::mutex> lock(mutex);
+    auto key = std::make_pair(process, set);
+    auto found = walked.find(key);
+    if (found == walked.end())
+        found = walked.emplace(key, reached_model_files(process, set)).first;
+    return found->second;
 }
 
 fs::path model_init(ModelSet set) {
