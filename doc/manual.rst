@@ -181,7 +181,7 @@ Sign-off
 CI time
 -------
 
-``.ci/run`` prints the wall time of every step. The figures below are from its run on a clean clone of commit 05090ca, held to two cores by ``taskset`` with an empty HOME and PDK_ROOT unset. The set-up step found every package installed, so a fresh machine adds the package download to it.
+``.ci/run`` prints the wall time of every step. The figures below are from its run on a clean clone of commit 2bad3ac, held to two cores by ``taskset`` with an empty HOME. The set-up step found every package installed, so a fresh machine adds the package download to it.
 
 .. list-table::
    :header-rows: 1
@@ -189,20 +189,20 @@ CI time
    * - step
      - wall time
    * - set-up
-     - 1.0 s
+     - 0.7 s
    * - build
-     - 64.7 s
+     - 67.3 s
    * - unit tests (151)
-     - 16.3 s
+     - 17.5 s
    * - kit (Magic on six hd cells)
-     - 7.4 s
+     - 8.1 s
    * - sample (buf_8 at tt_025C_1v80 in both libraries, 108 ngspice runs)
-     - 82.7 s
+     - 72.6 s
    * - study sample (640 coupled-pair points in 16 ngspice runs, then the cached rerun)
-     - 200.8 s
+     - 147.1 s
    * - ``signoff run signoff/hd.toml``
-     - 4.0 s
+     - 6.1 s
    * - ``signoff run signoff/hdll.toml``, with the planted fault
-     - 86.9 s
+     - 104.7 s
    * - whole run
-     - 464 s
+     - 425 s
