@@ -164,7 +164,7 @@ Input edges and holding states come from the cell's function in the catalogue. P
 
 ``pinch study --export FILE`` writes every deck that is not cached into ``build/export/KEY/`` and one shell line for each into FILE, which GNU Parallel can run. A later ``pinch study`` takes up each finished run's output into the cache in place of starting ngspice. ``--cached-only`` makes any deck that is not cached fail.
 
-The change from ``alterparam`` and ``reset`` (commit 2f3010c) to ``alter`` (commit 3129303) left the study sample byte for byte equal (``make study-sample``, 640 points). Both CSV files and ngspice's ``echo`` of each measure keep 6 significant digits, so a change of one unit in the sixth digit would have shown. Each 40-point deck of hd buf_8 on case 1 at tt_025C_1v80 was run with ``ngspice -b`` pinned to one core, 5 runs of each version in turn on an otherwise idle machine. The glitch deck took 25.33 s before and 25.10 s after (median of the run-by-run ratios 0.956), and the quiet deck 26.49 s and 24.94 s (0.965). The same decks with their transient runs left out took 2.44 s and 0.64 s (glitch) and 1.93 s and 0.46 s (quiet), so the set-up of a point fell from 41 to 54 ms to 4 to 9 ms, and a deck takes 1.01 to 1.02 times its transient time against 1.07 to 1.09 before. The 16 decks of the study sample, exported by ``pinch study --export`` from both commits and run two at a time on two cores, took 130.0 s and 130.2 s before and 119.2 s and 115.3 s after, in two rounds.
+The change from ``alterparam`` and ``reset`` (commit 2f3010c) to ``alter`` (commit 3129303) left the study sample byte for byte equal (``make study-sample``, 640 points). Both CSV files and ngspice's ``echo`` of each measure keep 6 significant digits, so a change of one unit in the sixth digit would have shown. Each 40-point deck of hd buf_8 on case 1 at tt_025C_1v80 was run with ``ngspice -b`` pinned to one core, 5 runs of each version in turn on an otherwise idle machine. The glitch deck took 25.33 s before and 25.10 s after (median of the run-by-run ratios 0.956), and the quiet deck 26.49 s and 24.94 s (0.965). The same decks with their transient runs left out, 10 runs of each version in turn while other runs shared the machine, took 2.44 s and 0.64 s (glitch) and 1.93 s and 0.46 s (quiet), so the set-up of a point fell from 41 to 54 ms to 4 to 9 ms, and a deck takes 1.01 to 1.02 times its transient time against 1.07 to 1.09 before. The 16 decks of the study sample, exported by ``pinch study --export`` from both commits and run two at a time on two cores, took 130.0 s and 130.2 s before and 119.2 s and 115.3 s after, in two rounds.
 
 Parts left out
 --------------
