@@ -3,8 +3,8 @@ PINCH := $(BUILD)/cmake/pinch
 WORKERS ?= $(shell nproc)
 TIMED := scripts/timed
 CORNERS := tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95
-MODEL_CELLS := clkbuf_4,buf_8
-SAMPLE_CELLS := buf_8
+MODEL_CELLS := clkbuf_4,buf_8,nand2_2,o21ai_2,mux2i_1
+SAMPLE_CELLS := buf_8,nand2_2
 
 .PHONY: all setup build kit sample models model-sets study-sample study test signoff check clean
 
@@ -51,22 +51,27 @@ models: kit
 model-sets: kit
 	$(PINCH) model-sets --libraries hd,hdll --cell buf_8 --workers $(WORKERS) --out reports/ss_model_sets.md
 
-# buf_8 at tt in both libraries on cases 1 and 4, every ratio, slew and mode; the rerun must find every
-# deck in the cache
+# buf_8 at tt in both libraries on cases 1 and 4, and nand2_2 on case 1, every arc, ratio, slew and mode;
+# the rerun must find every deck in the cache
 STUDY_SAMPLE := --libraries hd,hdll --corners tt_025C_1v80 --cells buf_8 --cases 1,4 --forms distributed
+STUDY_SAMPLE_NAND := --libraries hd,hdll --corners tt_025C_1v80 --cells nand2_2 --cases 1 --forms distributed
 study-sample: kit
 	$(PINCH) study $(STUDY_SAMPLE) --workers $(WORKERS) --out $(BUILD)/study/sample.csv
+	$(PINCH) study $(STUDY_SAMPLE_NAND) --workers $(WORKERS) --out $(BUILD)/study/sample_nand2_2.csv
 	$(PINCH) study $(STUDY_SAMPLE) --workers $(WORKERS) --cached-only --out $(BUILD)/study/sample.csv
+	$(PINCH) study $(STUDY_SAMPLE_NAND) --workers $(WORKERS) --cached-only --out $(BUILD)/study/sample_nand2_2.csv
 
 study: kit
 	$(PINCH) study --libraries hd,hdll --corners tt_025C_1v80,ss_n40C_1v44,ff_100C_1v95 --cells $(MODEL_CELLS) \
 	  --cases 1,2,3,4 --forms distributed,L,pi --workers $(WORKERS) --out $(BUILD)/study/results.csv
 
-# both configurations run whole, and either failing fails the target
+# both configurations run whole, and either failing fails the target; each corner's kit median is printed
 signoff:
 	status=0; \
 	$(TIMED) "signoff hd" signoff run signoff/hd.toml || status=1; \
+	scripts/kit_medians hd || status=1; \
 	$(TIMED) "signoff hdll" signoff run signoff/hdll.toml || status=1; \
+	scripts/kit_medians hdll || status=1; \
 	exit $$status
 
 check:

@@ -16,7 +16,7 @@ The first architecture was reviewed against the specification before any design 
      - high
      - hdll nand2_2 on case 1 at ratio 1.82 in opposite mode sees about 298 fF, past its last kit table point of 203 fF, and every hdll cell is off its kit table on cases 2 and 3 (up to 3.9 pF). The 0 ps slew lies below every first kit index.
      - The index runs from 0 ps to the kit's largest input slew of the cell and corner, and from the kit's smallest load to the larger of the kit's largest load and 4 pF. ``max_capacitance`` is the largest characterised load.
-     - Unit tests ``DriveAxes.SlewsRunFromStepToLargest``, ``DriveAxes.LoadsRunToFourPicofarads``, ``Kit.IndexRangeTakesExtremesInEitherOrder`` and ``Kit.ShippedIndexRanges``. The arcs check of both signoff runs simulates the committed tables on and between grid points up to 4 pF.
+     - Unit tests ``DriveAxes.SlewsRunFromStepToLargest``, ``DriveAxes.LoadsRunToFourPicofarads``, ``Kit.IndexRangeTakesExtremesInEitherOrder`` and ``Kit.ShippedIndexRanges``. The arcs check of both signoff runs simulates the committed tables on and between grid points up to 4 pF, hdll mux2i_1 (kit tables to 45 fF) and nand2_2 (to 203 fF) among them.
    * - DR-2
      - high
      - The paper's pi expressions keep two of the four natural frequencies, so a 1e-6 match to the exact solution fails at every pi point.
@@ -46,7 +46,7 @@ The first architecture was reviewed against the specification before any design 
      - high
      - nand2_2 held high with A=B=0 has two pull-up legs while the timing group carries one leg's resistance, which gives 0.35 of VDD against 0.24.
      - Every holding state's curve is kept in a holding table and gated in the glitch row, and the Liberty carries the weakest state.
-     - Unit tests ``HoldingStates.EveryKitCellOfBothLibraries`` (every holding state of the six cells from the kit's functions) and ``HoldingWeakest.LargestResistanceInBothOrders``. ``make models`` writes every state's curve to the holding table beside each Liberty and the weakest state's resistance to the output pin. The glitch row that gates the curves is not covered yet.
+     - Unit tests ``HoldingStates.EveryKitCellOfBothLibraries`` (every holding state of the six cells from the kit's functions) and ``HoldingWeakest.LargestResistanceInBothOrders``. ``make models`` writes every state's curve to the holding table beside each Liberty and the weakest state's resistance to the output pin (hdll nand2_2 at tt_025C_1v80 holds high at 1.14 kOhm with A=B=0 and 2.29 kOhm with one leg on, and the pin carries 2.29 kOhm, run 8fb80853). In ``make study-sample`` hd nand2_2 on case 1 at ratio 1.00 with a step on the aggressor peaks at 0.099 of VDD held high by A=B=0 and at 0.175 held by one leg. The glitch row that gates the curves is not covered yet.
    * - DR-8
      - medium
      - With buf_8's rise and fall resistances swapped no ramp reproduces the fall slew, and the charge-matching iteration stops with an error.
@@ -61,7 +61,7 @@ The first architecture was reviewed against the specification before any design 
      - high
      - The first CI budget of 38 minutes came to 100 to 150 minutes of NLDM and study runs.
      - The full Liberty is made by ``make models`` and committed, and signoff judges it whole. CI rebuilds a fixed sample held by ``[[rebuilt]]``, and every CI step prints its time. Time steps follow the time constant.
-     - ``.ci/run`` prints each step's wall time. The ``[[rebuilt]]`` entries of both signoff configurations hold the CI sample (buf_8 at tt_025C_1v80) to the committed files. Unit tests ``DriveSteps.WindowFollowsRampAndTimeConstant`` and ``PairWindow.FollowsSlewAndTimeConstant`` hold the step and stop time of the NLDM and coupled-pair decks, and the pair decks save only the nodes their measures read. ``make check`` runs the study sample and then reruns it with ``--cached-only yes``, which fails if any deck would start ngspice.
+     - ``.ci/run`` prints each step's wall time. The ``[[rebuilt]]`` entries of both signoff configurations hold the CI sample (buf_8 and nand2_2 at tt_025C_1v80) to the committed files. Unit tests ``DriveSteps.WindowFollowsRampAndTimeConstant`` and ``PairWindow.FollowsSlewAndTimeConstant`` hold the step and stop time of the NLDM and coupled-pair decks, and the pair decks save only the nodes their measures read. ``make check`` runs the study sample and then reruns it with ``--cached-only yes``, which fails if any deck would start ngspice.
    * - DR-11
      - high
      - Errors of 2.5% on each of case 4's worst and best delays put about 20% on its 73 ps uncertainty.

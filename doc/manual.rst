@@ -4,7 +4,7 @@ pinch-couple reference manual
 Design
 ------
 
-pinch-couple characterises sky130 hd and hdll cells with ngspice and writes the result as Liberty. One program, ``pinch``, holds the stages. Each stage reads files and writes files under ``build/``, so a stage can be rerun alone. The stages built so far are ``pinch kit``, ``pinch drive``, ``pinch study`` and ``pinch report``.
+pinch-couple characterises sky130 hd and hdll cells with ngspice and writes the result as Liberty. One program, ``pinch``, holds the stages. Each stage reads files and writes files under ``build/``, so a stage can be rerun alone. The stages built so far are ``pinch kit``, ``pinch drive``, ``pinch study`` and ``pinch report``. The cells characterised so far are clkbuf_4, buf_8, nand2_2, o21ai_2 and mux2i_1, and einvp_2 is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ Netlists
      - hdll Liberty
    * - hd plain
      - kit SPICE
-     - prepared, not characterised yet
+     - characterised by ``make models`` for the driver resistance report only
    * - hd extracted
      - kit layout, extracted by Magic with the kit's magicrc, capacitance only, ports in the schematic's order
      - hd Liberty
@@ -87,15 +87,22 @@ The index runs from 0 to the largest input slew of the cell's tables in the kit 
    * - error halfway between two points, against a run there
      - 1% of the run, or 0.4 ps where a delay passes through zero
    * - points per axis
-     - 24
+     - 32
    * - rounds
-     - 6
+     - 8
    * - points per deck
      - 40
 
 After each round every halfway point of each axis and every cell centre is run. An interval whose halfway point misses is split, and a cell centre that misses splits both of its intervals. A table that still misses when a count limit is reached leaves its cell out of the written Liberty, and the cell is named with its error in the ``.misses`` file. The 0.4 ps floor is a fifth of the 2 ps part of the arcs bound, as 1% is a fifth of its 5%.
 
 The largest time step of a point is the larger of 0.2 ps and a fortieth of the ramp plus two output time constants. The stop time is 300 ps plus twelve time constants past the ramp. The time constant comes from one calibration run per table into the largest load.
+
+Timing arcs
+-----------
+
+Each input gets one timing group per sense, found from the output's function in the kit Liberty. A state of the other inputs (a side state) sensitises an input when the output differs with the input low and high, and the sense is positive where the output follows the input. nand2_2 and o21ai_2 get one group per input, and mux2i_1's S gets two, negative with A0=0 A1=1 and positive with A0=1 A1=0, as both kits lay them out. No group carries a ``when``, because signoff's arcs check simulates the slowest side state that a group's ``when`` allows. An input that no side state sensitises, and a function that does not parse, stop ``pinch drive`` with the cell and pin named.
+
+Where several side states sensitise a group (o21ai_2's B1 by three, mux2i_1's A0 and A1 by two each), every state is run for each output edge at five probe points, the four corners and the middle of the index range. The state whose delays sum largest is characterised, and on a tie the first. The two edges may take different states. The ``.summary`` beside the Liberty gives each table's state (``side``), the number of states run (``side_states``) and the largest delay difference between them at one probe point (``spread_ps``, and ``spread_pct`` of the larger delay magnitude there, since a slow input on a light load can give a delay near or below zero), and how far the characterised state falls short of the slowest state at any probe point (``shortfall_ps``, zero where it is the slowest at every one). A unit test runs hdll o21ai_2 at tt_025C_1v80 with B1 rising into 20 fF at a 100 ps slew in a deck written apart from the NLDM template. It gives 96.5 ps with A1=0 A2=1, 107.1 ps with A1=1 A2=0 and 83.0 ps with both high, and the characterised state, A1=1 A2=0, gives 107.0 ps on the NLDM bench.
 
 Switching resistance
 --------------------
@@ -104,7 +111,7 @@ The switching model of each arc and output edge is a ramp behind a resistance R,
 
 The engine derives the ramp's start t0 and duration dt from the tables at an effective capacitance, so that the ramp behind R reproduces the table's delay and slew there. dt is found by a bracketed root finder with at most 40 iterations. Where no dt of zero or more reproduces the table's slew behind R, dt is zero, and the difference of the slews is returned as the mismatch rather than raised as an error.
 
-``pinch drive`` writes every cell's resistances beside the Liberty as a driver table (``.driver.csv``), each row with the run that made it. The run is the short hash of the netlist, device models, start-up file, deck templates and ngspice version. ``pinch report`` collects the driver tables of ``liberty/`` and of the hd plain flavour into ``reports/driver_resistance.md``.
+``pinch drive`` writes every cell's resistances beside the Liberty as a driver table (``.driver.csv``), each row with the run that made it. A switching row of a multi-input cell names its side state after the edge (``A->Y rise B=1``). The run is the short hash of the netlist, device models, start-up file, deck templates and ngspice version. ``pinch report`` collects the driver tables of ``liberty/`` and of the hd plain flavour into ``reports/driver_resistance.md``.
 
 Device model sets
 -----------------
@@ -125,12 +132,14 @@ The holding resistance of a state is its secant resistance 10% of VDD away from 
 Pin capacitance
 ---------------
 
-Input capacitance is the charge drawn from the input source over the swing, on a 100 ps ramp with 5 fF on the output. It is measured on both edges and written as ``rise_capacitance``, ``fall_capacitance`` and their mean as ``capacitance``. A unit test holds the bench to a 10 fF capacitor with 5 fF behind 1 kOhm (15 fF).
+Input capacitance is the charge drawn from the input source over the swing, on a 100 ps ramp with 5 fF on the output, with the other inputs in the side state of the input's first timing group for a rising output. It is measured on both edges and written as ``rise_capacitance``, ``fall_capacitance`` and their mean as ``capacitance``. A unit test holds the bench to a 10 fF capacitor with 5 fF behind 1 kOhm (15 fF).
 
 Coupled-line study
 ------------------
 
-``pinch study`` runs two parallel coupled lines at transistor level. Each line has a kit cell as its driver, a wire and a load at the far end equal to the input capacitance of the same cell's input pin at that corner, measured by the same bench as the Liberty's pin capacitance. Victim and aggressor use the same cell and the same input slew, and both inputs cross their input threshold at the same instant.
+``pinch study`` runs two parallel coupled lines at transistor level. Each line has a kit cell as its driver, a wire and a load at the far end equal to the input capacitance of the same cell's first input pin at that corner, measured by the same bench and in the same side state as the Liberty's pin capacitance. Victim and aggressor use the same cell and the same input slew, and both inputs cross their input threshold at the same instant.
+
+A cell is run on every timing group of its Liberty. The switching input of each line is the group's input, with the other inputs in the side state that ``pinch drive`` characterised for the line's output edge, read from the ``.summary`` beside the committed Liberty (for ``--hd-flavour hd_plain``, the one that ``make models`` writes under ``build/models/hd_plain/``). A held line sets every input to its holding state. The results carry the group (``arc`` and ``sense``) and the victim's state, its holding state when it is held and its side state when it switches, and the delay uncertainty is taken within each group.
 
 The four wire cases are read from the Simulation Configuration table of the paper's text (Noise and Delay Uncertainty Studies for Coupled RC Interconnects), kept in ``tests/fixtures/`` as it was received. The text runs some rows together (case 2's last value carries case 3's number), and the parser splits a glued number off only where that places every row and value. Each case is swept over the Cc/Cgnd ratios 0.25, 0.55, 1.00, 1.82 and 4.00, keeping Rint and Cgnd + Ccoup, and over the aggressor slews 0, 100, 200 and 400 ps, each the full duration of a straight ramp (0 ps is a 1 fs ramp).
 
@@ -174,7 +183,7 @@ A cell or corner whose model misses a sign-off figure is left out of the committ
 Sign-off
 --------
 
-``signoff/hd.toml`` and ``signoff/hdll.toml`` each include their locked limits file and list the committed Liberty of the three corners. hd sets ``parasitics = "c"``. Each configuration has a ``[[rebuilt]]`` entry that holds the CI sample to the committed file. The sample is buf_8 at tt_025C_1v80, built by ``make sample``. ``make models`` writes its committed copy to ``liberty/sample/`` from the same runs as the full library, so it adds no runs. Parts of the specification that are not built stand in ``signoff/pending``.
+``signoff/hd.toml`` and ``signoff/hdll.toml`` each include their locked limits file and list the committed Liberty of the three corners. hd sets ``parasitics = "c"``. Each configuration has a ``[[rebuilt]]`` entry that holds the CI sample to the committed file. The sample is buf_8 and nand2_2 at tt_025C_1v80, built by ``make sample``. ``make models`` writes its committed copy to ``liberty/sample/`` from the same runs as the full library, so it adds no runs. Parts of the specification that are not built stand in ``signoff/pending``.
 
 ``signoff/hdll.toml`` lists one planted fault, ``tests/faults/pulldown_length.patch``. It doubles the channel length of hdll buf_8's n-channel devices in the netlist preparation. Signoff applies it to a copy of the project, builds the program afresh there, characterises hdll clkbuf_4 and buf_8 at tt_025C_1v80 again into that copy's committed Liberty, and requires the arcs item of buf_8's fall delay to fail, since signoff simulates the kit's own netlist.
 

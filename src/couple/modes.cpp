@@ -59,7 +59,7 @@ static LineInput held_line(const drive::HoldingState& state) {
 
 std::vector<ModeLines> mode_lines(Mode mode, const std::string& function, const std::string& three_state,
                                   const std::vector<std::string>& inputs, const std::string& related,
-                                  const Levels& side, bool victim_rising) {
+                                  const Levels& rise_side, const Levels& fall_side, bool victim_rising) {
     auto states = drive::holding_states(function, three_state, inputs);
     auto held_at = [&](const std::string& level) {
         std::vector<drive::HoldingState> found;
@@ -71,23 +71,26 @@ std::vector<ModeLines> mode_lines(Mode mode, const std::string& function, const 
         return found;
     };
 
+    auto switching = [&](bool wire_rising) {
+        return switching_line(function, related, wire_rising ? rise_side : fall_side, wire_rising);
+    };
+
     std::vector<ModeLines> lines;
     switch (mode) {
     case Mode::glitch_low:
     case Mode::glitch_high: {
         bool low = mode == Mode::glitch_low;
         for (const auto& state : held_at(low ? "low" : "high"))
-            lines.push_back({held_line(state), switching_line(function, related, side, low)});
+            lines.push_back({held_line(state), switching(low)});
         break;
     }
     case Mode::quiet:
-        lines.push_back({switching_line(function, related, side, victim_rising), held_line(held_at("low").front())});
+        lines.push_back({switching(victim_rising), held_line(held_at("low").front())});
         break;
     case Mode::same:
     case Mode::opposite: {
         bool aggressor_rising = mode == Mode::same ? victim_rising : !victim_rising;
-        lines.push_back({switching_line(function, related, side, victim_rising),
-                         switching_line(function, related, side, aggressor_rising)});
+        lines.push_back({switching(victim_rising), switching(aggressor_rising)});
         break;
     }
     }

@@ -35,11 +35,12 @@ struct ModeLines {
 // related does not reach the output in that state
 bool input_edge(const std::string& function, const std::string& related, const Levels& side, bool wire_rising);
 
-// the lines of one mode, from the cell's function and the arc (related pin, side levels), for a victim
-// wire that rises or falls. Glitch modes give one entry for every holding state of the victim, and a
-// quiet aggressor is held low by its first low state
+// the lines of one mode, from the cell's function and the arc, for a victim wire that rises or falls. A
+// switching line holds the other inputs at rise_side when its wire rises and at fall_side when it falls, the
+// states characterised for the two output edges. Glitch modes give one entry for every holding state of the
+// victim, and a quiet aggressor is held low by its first low state
 std::vector<ModeLines> mode_lines(Mode mode, const std::string& function, const std::string& three_state,
                                   const std::vector<std::string>& inputs, const std::string& related,
-                                  const Levels& side, bool victim_rising);
+                                  const Levels& rise_side, const Levels& fall_side, bool victim_rising);
 
 }

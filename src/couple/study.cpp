@@ -34,13 +34,14 @@ static std::string number(double value, int digits = 6) {
 }
 
 std::string results_header() {
-    return "library,corner,cell,flavour,case,ratio,slew_ps,mode,victim_edge,state,form,segments,peak_vdd,"
+    return "library,corner,cell,flavour,arc,sense,case,ratio,slew_ps,mode,victim_edge,state,form,segments,peak_vdd,"
            "peak_time_ps,cell_delay_ps,wire_delay_ps,delay_ps,far_slew_ps,key";
 }
 
 std::string results_line(const StudyRow& row) {
     std::ostringstream line;
-    line << row.library << "," << row.corner << "," << row.cell << "," << row.flavour << "," << row.wire_case << ","
+    line << row.library << "," << row.corner << "," << row.cell << "," << row.flavour << "," << row.arc << ","
+         << row.sense << "," << row.wire_case << ","
          << number(row.ratio) << "," << number(row.slew * 1e12) << "," << row.mode << "," << row.victim_edge << ","
          << row.state << "," << row.form << "," << row.segments << ",";
     if (row.noise)
@@ -53,20 +54,25 @@ std::string results_line(const StudyRow& row) {
 }
 
 std::string uncertainty_table(const std::vector<StudyRow>& rows) {
-    using Group = std::tuple<std::string, std::string, std::string, int, double, double, std::string, std::string>;
+    using Group = std::tuple<std::string, std::string, std::string, std::string, std::string, int, double, double,
+                             std::string, std::string>;
     std::map<Group, std::map<std::string, double>> groups;
     for (const auto& row : rows)
-        if (!row.noise)
-            groups[{row.library, row.corner, row.cell, row.wire_case, row.ratio, row.slew, row.victim_edge,
-                    row.form}][row.mode] = row.delay;
+        if (!row.noise) {
+            auto& delays = groups[{row.library, row.corner, row.cell, row.arc, row.sense, row.wire_case, row.ratio,
+                                   row.slew, row.victim_edge, row.form}];
+            if (!delays.emplace(row.mode, row.delay).second)
+                throw std::runtime_error("two " + row.mode + " delays for one uncertainty group, the second at " +
+                                         row.key);
+        }
 
     std::ostringstream text;
-    text << "library,corner,cell,case,ratio,slew_ps,victim_edge,form,worst_ps,worst_mode,best_ps,best_mode,"
+    text << "library,corner,cell,arc,sense,case,ratio,slew_ps,victim_edge,form,worst_ps,worst_mode,best_ps,best_mode,"
             "uncertainty_ps\n";
     for (const auto& [group, delays] : groups) {
-        const auto& [library, corner, cell, wire_case, ratio, slew, edge, form] = group;
+        const auto& [library, corner, cell, arc, sense, wire_case, ratio, slew, edge, form] = group;
         Uncertainty u = delay_uncertainty(delays);
-        text << library << "," << corner << "," << cell << "," << wire_case << "," << number(ratio) << ","
+        text << library << "," << corner << "," << cell << "," << arc << "," << sense << "," << wire_case << "," << number(ratio) << ","
              << number(slew * 1e12) << "," << edge << "," << form << "," << number(u.worst * 1e12) << ","
              << u.worst_mode << "," << number(u.best * 1e12) << "," << u.best_mode << ","
              << number(u.uncertainty * 1e12) << "\n";

@@ -13,12 +13,14 @@ namespace pinch::couple {
 // one coupled-pair result of the study, as the results CSV holds it
 struct StudyRow {
     std::string library, corner, cell, flavour;
+    std::string arc;    // "A->Y"
+    std::string sense;  // of the arc's timing group
     int wire_case = 0;
     double ratio = 0;
     double slew = 0;          // s
     std::string mode;
     std::string victim_edge;  // rise, fall, or the held level
-    std::string state;        // the victim's holding state, glitch modes only
+    std::string state;        // the victim's holding state, or its side state when it switches
     std::string form;
     int segments = 0;
     bool noise = false;
@@ -38,7 +40,7 @@ Uncertainty delay_uncertainty(const std::map<std::string, double>& delays);
 std::string results_header();
 std::string results_line(const StudyRow& row);
 
-// one uncertainty line per library, corner, cell, case, ratio, slew, victim edge and form
+// one uncertainty line per library, corner, cell, arc, case, ratio, slew, victim edge and form
 std::string uncertainty_table(const std::vector<StudyRow>& rows);
 
 }

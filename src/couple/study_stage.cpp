@@ -11,6 +11,7 @@
 #include "couple/pair.h"
 #include "couple/study.h"
 #include "couple/wire.h"
+#include "drive/arcs.h"
 #include "drive/drive.h"
 #include "kit/kit.h"
 #include "kit/kit_stage.h"
@@ -43,73 +44,137 @@ std::string key_word(std::string text) {
     return text;
 }
 
+// one timing group of a cell, with the side states characterised for each output edge
+struct StudyArc {
+    std::string related, sense;
+    drive::Levels rise_side, fall_side;
+};
+
 // one cell of the study at one library and corner
 struct StudyCell {
     std::string library, corner, root, name, flavour;
     kit::Header header;
     std::string process;
-    Driver driver;
+    drive::Setup setup;
+    std::string output;
+    double resistance = 0;
     double load = 0;
     std::string function, three_state;
     std::vector<std::string> inputs;
+    std::vector<StudyArc> arcs;
 };
 
-// the points of one wire, slew, mode and form: both victim edges of a switching mode, or every holding
-// state of a glitch mode
+// the summary that pinch drive wrote beside the flavour's Liberty
+fs::path summary_path(const std::string& library, const std::string& corner, const std::string& flavour) {
+    if (flavour == "hd_plain")
+        return "build/models/hd_plain/pinch_couple_hd_plain__" + corner + ".summary";
+    return "liberty/pinch_couple_" + library + "__" + corner + ".summary";
+}
+
+std::vector<StudyArc> characterised_arcs(const fs::path& summary, const std::string& cell) {
+    std::vector<StudyArc> arcs;
+    std::vector<std::pair<bool, bool>> edges;
+    for (const auto& row : drive::read_summary(summary)) {
+        if (row.cell != cell)
+            continue;
+        auto found = std::find_if(arcs.begin(), arcs.end(), [&](const StudyArc& arc) {
+            return arc.related == row.related && arc.sense == row.sense;
+        });
+        if (found == arcs.end()) {
+            arcs.push_back({row.related, row.sense, {}, {}});
+            edges.emplace_back(false, false);
+            found = arcs.end() - 1;
+        }
+        auto& seen = edges[found - arcs.begin()];
+        bool& edge_seen = row.edge == "rise" ? seen.first : seen.second;
+        if (edge_seen)
+            throw std::runtime_error(summary.string() + " gives the " + row.edge + " table of " + cell + " " +
+                                     row.related + " " + row.sense + " twice");
+        edge_seen = true;
+        (row.edge == "rise" ? found->rise_side : found->fall_side) = row.side;
+    }
+    if (arcs.empty())
+        throw std::runtime_error(summary.string() + " holds no arc of " + cell + "; make models writes it");
+    for (size_t i = 0; i < arcs.size(); ++i)
+        if (!edges[i].first || !edges[i].second)
+            throw std::runtime_error(summary.string() + " lacks an edge of " + cell + " " + arcs[i].related + " " +
+                                     arcs[i].sense);
+    return arcs;
+}
+
+// the driver of one line: the arc's related pin moves or sits at its level, every other input is held
+Driver line_driver(const StudyCell& cell, const std::string& related, const LineInput& line, Input& input) {
+    drive::Levels side;
+    int related_level = -1;
+    for (const auto& [pin, level] : line.held)
+        if (pin == related)
+            related_level = level;
+        else
+            side.emplace_back(pin, level);
+    bool inverting;
+    if (line.switching) {
+        input = line.input_rising ? Input::rise : Input::fall;
+        inverting = line.input_rising != line.wire_rising;
+    } else {
+        if (related_level < 0)
+            throw std::runtime_error(cell.name + ": holding state " + line.state + " sets no level on " + related);
+        input = related_level ? Input::high : Input::low;
+        inverting = (related_level == 1) != (line.level == "high");
+    }
+    return cell_driver(cell.setup, related, cell.output, side, inverting, cell.resistance);
+}
+
+// the points of one wire, slew, mode and form for every arc of the cell: both victim edges of a switching
+// mode, or every holding state of a glitch mode
 void add_points(const StudyCell& cell, const WireCase& wire, double ratio, double slew, Mode mode, Form form,
                 int segments, std::vector<Point>& points, std::vector<StudyRow>& rows) {
     bool glitch = mode == Mode::glitch_low || mode == Mode::glitch_high;
-    auto input_of = [](const LineInput& line, const std::string& pin) {
-        if (line.switching)
-            return line.input_rising ? Input::rise : Input::fall;
-        for (const auto& [held_pin, level] : line.held)
-            if (held_pin == pin)
-                return level ? Input::high : Input::low;
-        throw std::runtime_error("input " + pin + " has no level");
-    };
-    for (bool victim_rising : {true, false}) {
-        if (glitch && !victim_rising)
-            continue;
-        for (const auto& lines :
-             mode_lines(mode, cell.function, cell.three_state, cell.inputs, cell.inputs[0], {}, victim_rising)) {
-            Point point;
-            point.header = cell.header;
-            point.process = cell.process;
-            point.wire = {wire.resistance, wire.ground, wire.coupling};
-            point.form = form;
-            point.segments = segments;
-            point.victim = cell.driver;
-            point.aggressor = cell.driver;
-            point.victim_input = input_of(lines.victim, cell.inputs[0]);
-            point.aggressor_input = input_of(lines.aggressor, cell.inputs[0]);
-            point.slew = slew;
-            point.victim_load = cell.load;
-            point.aggressor_load = cell.load;
+    for (const auto& arc : cell.arcs)
+        for (bool victim_rising : {true, false}) {
+            if (glitch && !victim_rising)
+                continue;
+            for (const auto& lines : mode_lines(mode, cell.function, cell.three_state, cell.inputs, arc.related,
+                                                arc.rise_side, arc.fall_side, victim_rising)) {
+                Point point;
+                point.header = cell.header;
+                point.process = cell.process;
+                point.wire = {wire.resistance, wire.ground, wire.coupling};
+                point.form = form;
+                point.segments = segments;
+                point.victim = line_driver(cell, arc.related, lines.victim, point.victim_input);
+                point.aggressor = line_driver(cell, arc.related, lines.aggressor, point.aggressor_input);
+                point.slew = slew;
+                point.victim_load = cell.load;
+                point.aggressor_load = cell.load;
 
-            StudyRow row;
-            row.library = cell.library;
-            row.corner = cell.corner;
-            row.cell = cell.name;
-            row.flavour = cell.flavour;
-            row.wire_case = wire.number;
-            row.ratio = ratio;
-            row.slew = slew;
-            row.mode = mode_name(mode);
-            row.victim_edge = glitch ? lines.victim.level : (victim_rising ? "rise" : "fall");
-            row.state = lines.victim.state;
-            row.form = form_name(form);
-            row.segments = form == Form::distributed ? segments : 1;
-            row.noise = glitch;
-            std::ostringstream key;
-            key << cell.library << "_" << cell.corner.substr(0, 2) << "_" << cell.root << "_c" << wire.number << "_r"
-                << ratio << "_s" << slew * 1e12 << "_" << row.mode << "_" << row.victim_edge << "_"
-                << key_word(row.state) << "_" << row.form << row.segments;
-            point.key = key.str();
-            row.key = point.key;
-            points.push_back(point);
-            rows.push_back(row);
+                StudyRow row;
+                row.library = cell.library;
+                row.corner = cell.corner;
+                row.cell = cell.name;
+                row.flavour = cell.flavour;
+                row.arc = arc.related + "->" + cell.output;
+                row.sense = arc.sense;
+                row.wire_case = wire.number;
+                row.ratio = ratio;
+                row.slew = slew;
+                row.mode = mode_name(mode);
+                row.victim_edge = glitch ? lines.victim.level : (victim_rising ? "rise" : "fall");
+                row.state = lines.victim.switching ? drive::levels_name(lines.victim.held) : lines.victim.state;
+                row.form = form_name(form);
+                row.segments = form == Form::distributed ? segments : 1;
+                row.noise = glitch;
+                std::ostringstream key;
+                key << cell.library << "_" << cell.corner.substr(0, 2) << "_" << cell.root << "_";
+                if (cell.arcs.size() > 1)
+                    key << arc.related << (arc.sense == "positive_unate" ? "p" : "n") << "_";
+                key << "c" << wire.number << "_r" << ratio << "_s" << slew * 1e12 << "_" << row.mode << "_"
+                    << row.victim_edge << "_" << key_word(row.state) << "_" << row.form << row.segments;
+                point.key = key.str();
+                row.key = point.key;
+                points.push_back(point);
+                rows.push_back(row);
+            }
         }
-    }
 }
 
 StudyCell study_cell(spice::Runner& runner, const StudyOptions& options, const std::string& library,
@@ -131,19 +196,34 @@ StudyCell study_cell(spice::Runner& runner, const StudyOptions& options, const s
             inputs.push_back(pin.name);
         else
             output = &pin;
-    if (inputs.size() != 1 || !output || !output->three_state.empty())
-        throw std::runtime_error(name + ": only single-input cells are studied so far");
+    if (inputs.empty() || !output || !output->three_state.empty())
+        throw std::runtime_error(name + ": three-state cells are not studied yet");
     auto netlist = kit::find_netlist(options.kit, name, flavour);
-    drive::Setup setup{library, corner, corner.substr(0, 2), header, name, netlist.path, netlist.ports};
 
-    // the receiver is the cell's own input capacitance, as pinch drive measures it
-    double load = 0.5 * (drive::input_capacitance(runner, setup, inputs[0], {}, true, 100e-12, 5e-15) +
-                         drive::input_capacitance(runner, setup, inputs[0], {}, false, 100e-12, 5e-15));
-    double ohms = driver_resistance_estimate(library, corner, name);
-    bool inverting = input_edge(output->function, inputs[0], {}, true) == false;
-    Driver driver = cell_driver(setup, inputs[0], output->name, {}, inverting, ohms);
-    return {library, corner, root,   name,    flavour,          header,
-            setup.process, driver, load, output->function, output->three_state, inputs};
+    StudyCell cell;
+    cell.library = library;
+    cell.corner = corner;
+    cell.root = root;
+    cell.name = name;
+    cell.flavour = flavour;
+    cell.header = header;
+    cell.process = corner.substr(0, 2);
+    cell.setup = drive::Setup{library, corner, cell.process, header, name, netlist.path, netlist.ports};
+    cell.output = output->name;
+    cell.function = output->function;
+    cell.three_state = output->three_state;
+    cell.inputs = inputs;
+    cell.arcs = characterised_arcs(summary_path(library, corner, flavour), name);
+    cell.resistance = driver_resistance_estimate(library, corner, name);
+
+    // the receiver is the cell's own first input, in the state that pinch drive measures it in
+    auto first = std::find_if(cell.arcs.begin(), cell.arcs.end(),
+                              [&](const StudyArc& arc) { return arc.related == inputs[0]; });
+    if (first == cell.arcs.end())
+        throw std::runtime_error(name + ": the summary has no arc from " + inputs[0]);
+    cell.load = 0.5 * (drive::input_capacitance(runner, cell.setup, inputs[0], first->rise_side, true, 100e-12, 5e-15) +
+                       drive::input_capacitance(runner, cell.setup, inputs[0], first->rise_side, false, 100e-12, 5e-15));
+    return cell;
 }
 
 void fill_row(StudyRow& row, const std::map<std::string, const Figures*>& by_key) {

@@ -31,13 +31,17 @@ struct Table {
     double worst_midpoint_share = 0;  // largest error halfway between points, as a share of the allowed error
     int rounds = 0;
     bool converged = false;  // every halfway value within the limit of its run
+    std::vector<std::pair<std::string, int>> side;  // the side state characterised, the slowest of those run
+    size_t states = 1;                               // side states that give the arc its sense
+    double spread_seconds = 0, spread_share = 0;     // largest delay difference between them at a probe point
+    double shortfall_seconds = 0;  // largest amount by which another state was slower at a probe point
 };
 
 struct Arc {
     std::string related;
     std::string pin;
     std::string sense;  // positive_unate or negative_unate
-    std::vector<std::pair<std::string, int>> side;  // other inputs held at these levels
+    std::vector<std::pair<std::string, int>> side;  // other inputs held at these levels for a run
     Table rise;  // output rising
     Table fall;
     double rise_resistance = 0;  // ohm, Thevenin, at the middle of the input slew range
@@ -67,8 +71,8 @@ struct Limits {
     // refine until halfway values are within 1% of a run, or 0.4 ps where a delay passes through zero
     double midpoint_error = 0.01;
     double midpoint_floor = 0.4e-12;
-    int most_points = 24;          // per axis
-    int most_rounds = 6;
+    int most_points = 32;          // per axis
+    int most_rounds = 8;
     int points_per_deck = 40;
 };
 

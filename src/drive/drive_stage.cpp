@@ -7,6 +7,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "drive/arcs.h"
 #include "drive/drive.h"
 #include "drive/holding.h"
 #include "drive/thevenin.h"
@@ -33,22 +34,19 @@ Characterised characterise_cell(spice::Runner& runner, const Setup& setup, const
     CellModel model;
     model.name = cell.name;
     model.area = cell.area;
-    std::vector<const kit::Pin*> inputs, outputs;
+    std::vector<std::string> inputs;
+    std::vector<const kit::Pin*> outputs;
     for (const auto& pin : cell.pins)
-        (pin.direction == "input" ? inputs : outputs).push_back(&pin);
-    if (outputs.size() != 1 || inputs.size() != 1 || !outputs[0]->three_state.empty())
-        throw std::runtime_error(cell.name + ": only single-input cells are characterised so far");
+        if (pin.direction == "input")
+            inputs.push_back(pin.name);
+        else
+            outputs.push_back(&pin);
+    if (outputs.size() != 1)
+        throw std::runtime_error(cell.name + ": cells with " + std::to_string(outputs.size()) +
+                                 " outputs are not characterised");
     const auto& output = *outputs[0];
-    std::string function = output.function;
-    function.erase(std::remove_if(function.begin(), function.end(), [](char c) { return c == ' ' || c == '(' || c == ')'; }),
-                   function.end());
-    std::string sense;
-    if (function == inputs[0]->name)
-        sense = "positive_unate";
-    else if (function == "!" + inputs[0]->name)
-        sense = "negative_unate";
-    else
-        throw std::runtime_error(cell.name + ": function " + output.function + " is not built yet");
+    if (!output.three_state.empty())
+        throw std::runtime_error(cell.name + ": three-state outputs are not characterised yet");
     model.output = output.name;
     model.function = output.function;
 
@@ -58,29 +56,56 @@ Characterised characterise_cell(spice::Runner& runner, const Setup& setup, const
     model.max_capacitance = largest;
     model.max_transition = largest_slew;
 
-    Arc arc;
-    arc.related = inputs[0]->name;
-    arc.pin = output.name;
-    arc.sense = sense;
-    auto rise = std::async(std::launch::async, [&] {
-        return characterise_table(runner, setup, arc, true, largest_slew, smallest_load, largest, limits);
-    });
-    arc.fall = characterise_table(runner, setup, arc, false, largest_slew, smallest_load, largest, limits);
-    arc.rise = rise.get();
-    arc.rise_resistance = switching_resistance(arc.rise, setup.header, true).middle;
-    arc.fall_resistance = switching_resistance(arc.fall, setup.header, false).middle;
-    model.arcs.push_back(arc);
+    // every table of the cell at once, each in its slowest side state
+    auto probes = state_probes(largest_slew, smallest_load, largest);
+    auto table_for = [&](const ArcPlan& plan, bool rising) {
+        StatePick pick = pick_side_state(runner, setup, plan, output.name, rising, probes, largest, limits);
+        Arc arc;
+        arc.related = plan.related;
+        arc.pin = output.name;
+        arc.sense = plan.sense;
+        arc.side = pick.side;
+        Table table = characterise_table(runner, setup, arc, rising, largest_slew, smallest_load, largest, limits);
+        table.side = pick.side;
+        table.states = pick.states;
+        table.spread_seconds = pick.spread.seconds;
+        table.spread_share = pick.spread.share;
+        table.shortfall_seconds = pick.shortfall;
+        return table;
+    };
+    auto plans = timing_groups(cell.name, output.function, inputs);
+    std::vector<std::future<Table>> rises, falls;
+    for (const auto& plan : plans) {
+        rises.push_back(std::async(std::launch::async, [&, plan] { return table_for(plan, true); }));
+        falls.push_back(std::async(std::launch::async, [&, plan] { return table_for(plan, false); }));
+    }
+    for (size_t i = 0; i < plans.size(); ++i) {
+        Arc arc;
+        arc.related = plans[i].related;
+        arc.pin = output.name;
+        arc.sense = plans[i].sense;
+        arc.rise = rises[i].get();
+        arc.fall = falls[i].get();
+        arc.rise_resistance = switching_resistance(arc.rise, setup.header, true).middle;
+        arc.fall_resistance = switching_resistance(arc.fall, setup.header, false).middle;
+        model.arcs.push_back(arc);
+    }
 
-    InputPin pin;
-    pin.name = inputs[0]->name;
+    // pin capacitance in the state of the pin's first arc
     double slew = 100e-12, load = 5e-15;
-    pin.rise_capacitance = input_capacitance(runner, setup, pin.name, {}, true, slew, load);
-    pin.fall_capacitance = input_capacitance(runner, setup, pin.name, {}, false, slew, load);
-    model.inputs.push_back(pin);
+    for (const auto& name : inputs) {
+        const Arc& first = *std::find_if(model.arcs.begin(), model.arcs.end(),
+                                         [&](const Arc& arc) { return arc.related == name; });
+        InputPin pin;
+        pin.name = name;
+        pin.rise_capacitance = input_capacitance(runner, setup, name, first.rise.side, true, slew, load);
+        pin.fall_capacitance = input_capacitance(runner, setup, name, first.rise.side, false, slew, load);
+        model.inputs.push_back(pin);
+    }
 
     // holding curves, the weakest state of each level on the pin
     double vdd = setup.header.voltage;
-    auto states = holding_states(output.function, output.three_state, {inputs[0]->name});
+    auto states = holding_states(output.function, output.three_state, inputs);
     auto curves = holding_curves(runner, setup, output.name, states, holding_points);
     model.steady_state_low = holding_resistance(weakest_state(curves, "low", vdd), vdd);
     model.steady_state_high = holding_resistance(weakest_state(curves, "high", vdd), vdd);
@@ -139,20 +164,14 @@ void run_drive(const DriveOptions& options) {
 
     std::vector<CellModel> models;
     std::ostringstream misses, summary;
-    summary << "# generated by pinch drive (pinch-couple); do not edit\n"
-            << "# library corner cell arc edge rounds slews loads worst_midpoint_share\n";
+    summary << summary_header("pinch drive (pinch-couple)");
     std::vector<std::pair<Characterised, std::string>> characterised;
     std::vector<HoldingCurve> written_curves;
     for (size_t index = 0; index < jobs.size(); ++index) {
         Characterised result = jobs[index].get();
         const CellModel& model = result.model;
         characterised.emplace_back(result, run_id(runner, setups[index]));
-        for (const auto& arc : model.arcs)
-            for (const Table* table : {&arc.rise, &arc.fall})
-                summary << library << " " << corner << " " << model.name << " " << arc.related << "->" << arc.pin
-                        << " " << (table == &arc.rise ? "rise" : "fall") << " " << table->rounds << " "
-                        << table->slews.size() << " " << table->loads.size() << " " << table->worst_midpoint_share
-                        << "\n";
+        summary << summary_lines(library, corner, model);
         std::string missed = table_misses(model, limits);
         bool listed = std::find(left_out.begin(), left_out.end(), model.name) != left_out.end();
         if (!missed.empty())
@@ -182,10 +201,13 @@ void run_drive(const DriveOptions& options) {
     std::vector<report::DriverFigure> figures;
     for (const auto& [result, run] : characterised) {
         for (const auto& arc : result.model.arcs)
-            for (bool rising : {true, false})
+            for (bool rising : {true, false}) {
+                const auto& side = rising ? arc.rise.side : arc.fall.side;
                 figures.push_back({library, corner, flavour, result.model.name, "switching",
-                                   arc.related + "->" + arc.pin + (rising ? " rise" : " fall"),
+                                   arc.related + "->" + arc.pin + (rising ? " rise" : " fall") +
+                                       (side.empty() ? "" : " " + levels_name(side)),
                                    rising ? arc.rise_resistance : arc.fall_resistance, run});
+            }
         for (const auto& curve : result.holding)
             figures.push_back({library, corner, flavour, result.model.name, "holding", curve.level + " " + curve.state,
                                holding_resistance(curve, header.voltage), run});

@@ -1,7 +1,12 @@
 #include "spice/runner.h"
 
+#include <fcntl.h>
+#include <sys/file.h>
+#include <unistd.h>
+
 #include <openssl/evp.h>
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -104,7 +109,7 @@ Results parse_measures(const std::string& output, const Deck& deck) {
 
 Runner::Runner(fs::path build_folder, int workers, std::string version)
     : build(std::move(build_folder)), worker_count(workers < 1 ? 1 : workers), version_line(std::move(version)),
-      busy(worker_count, false) {
+      busy(worker_count, false), locks(worker_count, -1) {
     if (version_line.empty())
         version_line = ngspice_version();
     fs::create_directories(build / "cache");
@@ -132,15 +137,30 @@ std::string Runner::cache_key(const Deck& deck) {
     return sha256_hex(data);
 }
 
+// a run folder is locked with flock while in use, so that a second pinch process in the same build folder
+// takes other folders instead of overwriting a running deck
 int Runner::take_folder() {
     std::unique_lock<std::mutex> lock(mutex);
-    while (true) {
-        for (int i = 0; i < worker_count; ++i)
-            if (!busy[i]) {
-                busy[i] = true;
-                return i;
-            }
+    while (std::count(busy.begin(), busy.end(), true) >= worker_count)
         freed.wait(lock);
+    fs::create_directories(build / "runs");
+    for (size_t i = 0;; ++i) {
+        if (i == busy.size()) {
+            busy.push_back(false);
+            locks.push_back(-1);
+        }
+        if (busy[i])
+            continue;
+        std::string path = (build / "runs" / ("w" + std::to_string(i) + ".lock")).string();
+        int descriptor = ::open(path.c_str(), O_CREAT | O_RDWR | O_CLOEXEC, 0644);
+        if (descriptor < 0)
+            throw std::runtime_error("cannot open the run folder lock " + path);
+        if (::flock(descriptor, LOCK_EX | LOCK_NB) == 0) {
+            busy[i] = true;
+            locks[i] = descriptor;
+            return static_cast<int>(i);
+        }
+        ::close(descriptor);
     }
 }
 
@@ -148,6 +168,8 @@ void Runner::give_folder(int folder) {
     {
         std::lock_guard<std::mutex> lock(mutex);
         busy[folder] = false;
+        ::close(locks[folder]);
+        locks[folder] = -1;
     }
     freed.notify_one();
 }

@@ -60,6 +60,7 @@ private:
     std::mutex mutex;
     std::condition_variable freed;
     std::vector<bool> busy;
+    std::vector<int> locks;  // descriptor of each folder's flock, -1 when free
     std::map<std::filesystem::path, std::string> include_hashes;
 };
 

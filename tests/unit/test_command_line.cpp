@@ -95,6 +95,8 @@ TEST(CommandLine, UnknownNamesAreNamed) {
     expect_failure_naming("drive --library nokit", {"--library", "nokit"});
     expect_failure_naming("kit --libraries hd,nokit", {"--libraries", "nokit"});
     expect_failure_naming("drive --cells buf_8,nocell", {"--cells", "nocell"});
+    expect_failure_naming("drive --library nokit --cells nand2_2,o21ai_2", {"--library", "nokit"});
+    expect_failure_naming("study --libraries hd,nokit --cells nand2_2", {"--libraries", "nokit"});
     expect_failure_naming("study --cells nocell", {"--cells", "nocell"});
     // hd ships this corner and hdll does not; the project characterises neither there
     expect_failure_naming("drive --library hdll --corner ff_n40C_1v95", {"--corner", "ff_n40C_1v95"});

@@ -86,15 +86,15 @@ TEST(DriveRefine, MidpointErrorTakesTheLargerOfDelayAndTransition) {
 }
 
 TEST(DriveRefine, StopsJustPastEachLimit) {
-    drive::Limits limits;  // 24 points an axis, 6 rounds
+    drive::Limits limits;  // 32 points an axis, 8 rounds
     using drive::Stop;
     EXPECT_EQ(drive::refinement_stop(1, 9, 11, 9, 11, limits), Stop::settled);
     EXPECT_EQ(drive::refinement_stop(1, 9, 11, 13, 11, limits), Stop::refine);
-    EXPECT_EQ(drive::refinement_stop(1, 20, 11, 24, 11, limits), Stop::refine);
-    EXPECT_EQ(drive::refinement_stop(1, 20, 11, 25, 11, limits), Stop::too_many_points);
-    EXPECT_EQ(drive::refinement_stop(1, 11, 20, 11, 25, limits), Stop::too_many_points);
-    EXPECT_EQ(drive::refinement_stop(5, 9, 11, 13, 11, limits), Stop::refine);
-    EXPECT_EQ(drive::refinement_stop(6, 9, 11, 13, 11, limits), Stop::too_many_rounds);
+    EXPECT_EQ(drive::refinement_stop(1, 28, 11, 32, 11, limits), Stop::refine);
+    EXPECT_EQ(drive::refinement_stop(1, 28, 11, 33, 11, limits), Stop::too_many_points);
+    EXPECT_EQ(drive::refinement_stop(1, 11, 28, 11, 33, limits), Stop::too_many_points);
+    EXPECT_EQ(drive::refinement_stop(7, 9, 11, 13, 11, limits), Stop::refine);
+    EXPECT_EQ(drive::refinement_stop(8, 9, 11, 13, 11, limits), Stop::too_many_rounds);
 }
 
 TEST(DriveRefine, DecksHoldAtMostTheLimit) {

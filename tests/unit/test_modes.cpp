@@ -18,18 +18,18 @@ TEST(Modes, EdgeOfInvertingAndNonInvertingCells) {
 TEST(Modes, WiresMoveAsTheModeSays) {
     for (const char* function : {"(A)", "(!A)"}) {
         for (bool rising : {true, false}) {
-            auto same = mode_lines(Mode::same, function, "", {"A"}, "A", {}, rising).front();
+            auto same = mode_lines(Mode::same, function, "", {"A"}, "A", {}, {}, rising).front();
             EXPECT_EQ(same.victim.wire_rising, rising);
             EXPECT_EQ(same.aggressor.wire_rising, rising);
-            auto opposite = mode_lines(Mode::opposite, function, "", {"A"}, "A", {}, rising).front();
+            auto opposite = mode_lines(Mode::opposite, function, "", {"A"}, "A", {}, {}, rising).front();
             EXPECT_EQ(opposite.aggressor.wire_rising, !rising);
             EXPECT_NE(opposite.victim.input_rising, opposite.aggressor.input_rising);
-            auto quiet = mode_lines(Mode::quiet, function, "", {"A"}, "A", {}, rising).front();
+            auto quiet = mode_lines(Mode::quiet, function, "", {"A"}, "A", {}, {}, rising).front();
             EXPECT_FALSE(quiet.aggressor.switching);
             EXPECT_EQ(quiet.aggressor.level, "low");
         }
     }
-    auto low = mode_lines(Mode::glitch_low, "(!A)", "", {"A"}, "A", {}, true).front();
+    auto low = mode_lines(Mode::glitch_low, "(!A)", "", {"A"}, "A", {}, {}, true).front();
     EXPECT_EQ(low.victim.state, "A=1");
     EXPECT_TRUE(low.aggressor.wire_rising);
     EXPECT_FALSE(low.aggressor.input_rising);
@@ -37,8 +37,26 @@ TEST(Modes, WiresMoveAsTheModeSays) {
 
 TEST(Modes, EveryHoldingStateOfTheVictimRuns) {
     // nand2 is held high by three vectors and low by one
-    EXPECT_EQ(mode_lines(Mode::glitch_high, "(!A) | (!B)", "", {"A", "B"}, "A", {{"B", 1}}, true).size(), 3u);
-    EXPECT_EQ(mode_lines(Mode::glitch_low, "(!A) | (!B)", "", {"A", "B"}, "A", {{"B", 1}}, true).size(), 1u);
+    Levels side = {{"B", 1}};
+    EXPECT_EQ(mode_lines(Mode::glitch_high, "(!A) | (!B)", "", {"A", "B"}, "A", side, side, true).size(), 3u);
+    EXPECT_EQ(mode_lines(Mode::glitch_low, "(!A) | (!B)", "", {"A", "B"}, "A", side, side, true).size(), 1u);
+}
+
+TEST(Modes, EachWireEdgeTakesItsOwnSideState) {
+    // o21ai_2's B1 characterised with A1=0 A2=1 for a rising output and A1=1 A2=0 for a falling one
+    const char* function = "(!A1&!A2) | (!B1)";
+    std::vector<std::string> inputs = {"A1", "A2", "B1"};
+    Levels rise_side = {{"A1", 0}, {"A2", 1}}, fall_side = {{"A1", 1}, {"A2", 0}};
+    for (bool rising : {true, false}) {
+        auto opposite = mode_lines(Mode::opposite, function, "", inputs, "B1", rise_side, fall_side, rising).front();
+        EXPECT_EQ(opposite.victim.held, rising ? rise_side : fall_side);
+        EXPECT_EQ(opposite.aggressor.held, rising ? fall_side : rise_side);
+        EXPECT_EQ(opposite.victim.input_rising, !rising);
+    }
+    auto low = mode_lines(Mode::glitch_low, function, "", inputs, "B1", rise_side, fall_side, true);
+    ASSERT_EQ(low.size(), 3u);
+    EXPECT_EQ(low.front().aggressor.held, rise_side);
+    EXPECT_EQ(low.front().victim.state, "A1=0 A2=1 B1=1");
 }
 
 TEST(Modes, NamesReadBack) {

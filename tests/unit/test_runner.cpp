@@ -1,5 +1,9 @@
 #include <gtest/gtest.h>
 
+#include <fcntl.h>
+#include <sys/file.h>
+#include <unistd.h>
+
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -157,5 +161,30 @@ TEST(Cache, RerunStartsNoProcessAndFailureIsNotCached) {
         EXPECT_THROW(runner.run({broken}), std::runtime_error);
         EXPECT_FALSE(fs::exists(folder / "build" / "cache" / (runner.cache_key(broken) + ".txt")));
     }
+    fs::remove_all(folder);
+}
+
+TEST(Runs, FolderHeldByAnotherProcessIsPassedOver) {
+    fs::path folder = scratch("pinch_runs_locked");
+    fs::path include = folder / "extra.spice";
+    fs::create_directories(folder / "build" / "runs");
+    // a second open file description stands in for another pinch process holding w0
+    std::string lock_path = (folder / "build" / "runs" / "w0.lock").string();
+    int held = ::open(lock_path.c_str(), O_CREAT | O_RDWR, 0644);
+    ASSERT_GE(held, 0);
+    ASSERT_EQ(::flock(held, LOCK_EX | LOCK_NB), 0);
+    {
+        Runner runner(folder / "build", 1);
+        auto results = runner.run({resistor_deck(include, 1000)});
+        EXPECT_NEAR(results.at("only").at("vmid"), 0.5, 1e-9);
+    }
+    EXPECT_FALSE(fs::exists(folder / "build" / "runs" / "w0" / "deck.sp"));
+    EXPECT_TRUE(fs::exists(folder / "build" / "runs" / "w1" / "deck.sp"));
+    ::close(held);
+
+    // once it is free, w0 is taken again
+    Runner runner(folder / "build", 1);
+    runner.run({resistor_deck(include, 2000)});
+    EXPECT_TRUE(fs::exists(folder / "build" / "runs" / "w0" / "deck.sp"));
     fs::remove_all(folder);
 }

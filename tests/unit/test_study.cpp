@@ -47,3 +47,27 @@ TEST(Study, TableGroupsTheThreeModes) {
     std::string text = uncertainty_table(rows);
     EXPECT_NE(text.find(",360,opposite,250,same,110\n"), std::string::npos) << text;
 }
+
+TEST(Study, ArcsOfOneCellKeepTheirOwnUncertainty) {
+    std::vector<StudyRow> rows;
+    for (const std::string arc : {"A->Y", "B->Y"})
+        for (auto [mode, delay] : std::vector<std::pair<std::string, double>>{
+                 {"quiet", 300e-12}, {"same", 250e-12}, {"opposite", arc == "A->Y" ? 360e-12 : 380e-12}}) {
+            StudyRow row;
+            row.cell = "sky130_fd_sc_hdll__nand2_2";
+            row.arc = arc;
+            row.sense = "negative_unate";
+            row.mode = mode;
+            row.victim_edge = "fall";
+            row.delay = delay;
+            row.key = arc + mode;
+            rows.push_back(row);
+        }
+    std::string text = uncertainty_table(rows);
+    EXPECT_NE(text.find("A->Y,negative_unate,0,0,0,fall,,360,opposite,250,same,110\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("B->Y,negative_unate,0,0,0,fall,,380,opposite,250,same,130\n"), std::string::npos) << text;
+
+    // two delays of one mode in a group would hide an arc
+    rows[3].arc = "A->Y";
+    EXPECT_THROW(uncertainty_table(rows), std::runtime_error);
+}
