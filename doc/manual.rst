@@ -190,7 +190,7 @@ Sign-off
 CI time
 -------
 
-``.ci/run`` prints the wall time of every step. The figures below are from its run on a clean clone of commit 2bad3ac, held to two cores by ``taskset`` with an empty HOME. The set-up step found every package installed, so a fresh machine adds the package download to it.
+``.ci/run`` prints the wall time of every step, and after each signoff run the kit median error of every corner from signoff's report (``scripts/kit_medians``). The figures below are from its run on a clean clone of commit 7a438db, held to two cores by ``taskset`` with an empty HOME. The set-up step found every package installed, so a fresh machine adds the package download to it.
 
 .. list-table::
    :header-rows: 1
@@ -198,20 +198,20 @@ CI time
    * - step
      - wall time
    * - set-up
-     - 0.7 s
+     - 0.9 s
    * - build
-     - 67.3 s
-   * - unit tests (151)
-     - 17.5 s
+     - 71.5 s
+   * - unit tests (169)
+     - 19.8 s
    * - kit (Magic on six hd cells)
-     - 8.1 s
-   * - sample (buf_8 at tt_025C_1v80 in both libraries, 108 ngspice runs)
-     - 72.6 s
-   * - study sample (640 coupled-pair points in 16 ngspice runs, then the cached rerun)
-     - 147.1 s
+     - 8.8 s
+   * - sample (buf_8 and nand2_2 at tt_025C_1v80 in both libraries, 480 ngspice runs)
+     - 202.1 s
+   * - study sample (640 buf_8 and 800 nand2_2 coupled-pair points in 36 ngspice runs, then the cached rerun)
+     - 263.5 s
    * - ``signoff run signoff/hd.toml``
-     - 6.1 s
+     - 6.8 s
    * - ``signoff run signoff/hdll.toml``, with the planted fault
-     - 104.7 s
+     - 98.2 s
    * - whole run
-     - 425 s
+     - 672 s

@@ -417,7 +417,8 @@ std::string table_misses(const CellModel& model, const Limits& limits) {
     for (const auto& arc : model.arcs)
         for (const Table* table : {&arc.rise, &arc.fall})
             if (!table->converged || table->worst_midpoint_share > 1)
-                lines += model.name + " " + arc.related + "->" + arc.pin + (table == &arc.rise ? " rise" : " fall") +
+                lines += model.name + " " + arc.related + "->" + arc.pin + (arc.sense.empty() ? "" : " " + arc.sense) +
+                         (table == &arc.rise ? " rise" : " fall") +
                          ": worst midpoint error " + share_text(table->worst_midpoint_share, limits) + " after " +
                          std::to_string(table->rounds) + " rounds, " + std::to_string(table->slews.size()) + "x" +
                          std::to_string(table->loads.size()) + " points\n";

@@ -112,6 +112,7 @@ TEST(DriveRefine, UnsettledTableIsNamedAsAMiss) {
     drive::Arc arc;
     arc.related = "A";
     arc.pin = "X";
+    arc.sense = "positive_unate";
     arc.rise.converged = true;
     arc.rise.worst_midpoint_share = 0.99;
     arc.fall.converged = false;
@@ -119,7 +120,7 @@ TEST(DriveRefine, UnsettledTableIsNamedAsAMiss) {
     model.arcs.push_back(arc);
     std::string lines = drive::table_misses(model, limits);
     EXPECT_EQ(lines.find("rise"), std::string::npos);
-    EXPECT_NE(lines.find("cell A->X fall: worst midpoint error 1.01 of the bound (1% or 0.4 ps)"), std::string::npos);
+    EXPECT_NE(lines.find("cell A->X positive_unate fall: worst midpoint error 1.01 of the bound (1% or 0.4 ps)"), std::string::npos);
     model.arcs[0].fall = model.arcs[0].rise;
     EXPECT_EQ(drive::table_misses(model, limits), "");
 }
