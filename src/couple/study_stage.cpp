@@ -44,12 +44,6 @@ std::string key_word(std::string text) {
     return text;
 }
 
-// one timing group of a cell, with the side states characterised for each output edge
-struct StudyArc {
-    std::string related, sense;
-    drive::Levels rise_side, fall_side;
-};
-
 // one cell of the study at one library and corner
 struct StudyCell {
     std::string library, corner, root, name, flavour;
@@ -61,7 +55,7 @@ struct StudyCell {
     double load = 0;
     std::string function, three_state;
     std::vector<std::string> inputs;
-    std::vector<StudyArc> arcs;
+    std::vector<drive::SummaryArc> arcs;
 };
 
 // the summary that pinch drive wrote beside the flavour's Liberty
@@ -69,37 +63,6 @@ fs::path summary_path(const std::string& library, const std::string& corner, con
     if (flavour == "hd_plain")
         return "build/models/hd_plain/pinch_couple_hd_plain__" + corner + ".summary";
     return "liberty/pinch_couple_" + library + "__" + corner + ".summary";
-}
-
-std::vector<StudyArc> characterised_arcs(const fs::path& summary, const std::string& cell) {
-    std::vector<StudyArc> arcs;
-    std::vector<std::pair<bool, bool>> edges;
-    for (const auto& row : drive::read_summary(summary)) {
-        if (row.cell != cell)
-            continue;
-        auto found = std::find_if(arcs.begin(), arcs.end(), [&](const StudyArc& arc) {
-            return arc.related == row.related && arc.sense == row.sense;
-        });
-        if (found == arcs.end()) {
-            arcs.push_back({row.related, row.sense, {}, {}});
-            edges.emplace_back(false, false);
-            found = arcs.end() - 1;
-        }
-        auto& seen = edges[found - arcs.begin()];
-        bool& edge_seen = row.edge == "rise" ? seen.first : seen.second;
-        if (edge_seen)
-            throw std::runtime_error(summary.string() + " gives the " + row.edge + " table of " + cell + " " +
-                                     row.related + " " + row.sense + " twice");
-        edge_seen = true;
-        (row.edge == "rise" ? found->rise_side : found->fall_side) = row.side;
-    }
-    if (arcs.empty())
-        throw std::runtime_error(summary.string() + " holds no arc of " + cell + "; make models writes it");
-    for (size_t i = 0; i < arcs.size(); ++i)
-        if (!edges[i].first || !edges[i].second)
-            throw std::runtime_error(summary.string() + " lacks an edge of " + cell + " " + arcs[i].related + " " +
-                                     arcs[i].sense);
-    return arcs;
 }
 
 // the driver of one line: the arc's related pin moves or sits at its level, every other input is held
@@ -213,12 +176,13 @@ StudyCell study_cell(spice::Runner& runner, const StudyOptions& options, const s
     cell.function = output->function;
     cell.three_state = output->three_state;
     cell.inputs = inputs;
-    cell.arcs = characterised_arcs(summary_path(library, corner, flavour), name);
+    fs::path summary = summary_path(library, corner, flavour);
+    cell.arcs = drive::summary_arcs(drive::read_summary(summary), name, summary.string());
     cell.resistance = driver_resistance_estimate(library, corner, name);
 
     // the receiver is the cell's own first input, in the state that pinch drive measures it in
     auto first = std::find_if(cell.arcs.begin(), cell.arcs.end(),
-                              [&](const StudyArc& arc) { return arc.related == inputs[0]; });
+                              [&](const drive::SummaryArc& arc) { return arc.related == inputs[0]; });
     if (first == cell.arcs.end())
         throw std::runtime_error(name + ": the summary has no arc from " + inputs[0]);
     cell.load = 0.5 * (drive::input_capacitance(runner, cell.setup, inputs[0], first->rise_side, true, 100e-12, 5e-15) +

@@ -236,4 +236,36 @@ std::vector<SummaryRow> read_summary(const std::filesystem::path& path) {
     return rows;
 }
 
+std::vector<SummaryArc> summary_arcs(const std::vector<SummaryRow>& rows, const std::string& cell,
+                                     const std::string& where) {
+    std::vector<SummaryArc> arcs;
+    std::vector<std::pair<bool, bool>> edges;
+    for (const auto& row : rows) {
+        if (row.cell != cell)
+            continue;
+        auto found = std::find_if(arcs.begin(), arcs.end(), [&](const SummaryArc& arc) {
+            return arc.related == row.related && arc.sense == row.sense;
+        });
+        if (found == arcs.end()) {
+            arcs.push_back({row.related, row.sense, {}, {}});
+            edges.emplace_back(false, false);
+            found = arcs.end() - 1;
+        }
+        auto& seen = edges[found - arcs.begin()];
+        bool& edge_seen = row.edge == "rise" ? seen.first : seen.second;
+        if (edge_seen)
+            throw std::runtime_error(where + " gives the " + row.edge + " table of " + cell + " " + row.related +
+                                     " " + row.sense + " twice");
+        edge_seen = true;
+        (row.edge == "rise" ? found->rise_side : found->fall_side) = row.side;
+    }
+    if (arcs.empty())
+        throw std::runtime_error(where + " holds no arc of " + cell + "; make models writes it");
+    for (size_t i = 0; i < arcs.size(); ++i)
+        if (!edges[i].first || !edges[i].second)
+            throw std::runtime_error(where + " lacks the " + (edges[i].first ? "fall" : "rise") + " table of " + cell +
+                                     " " + arcs[i].related + " " + arcs[i].sense);
+    return arcs;
+}
+
 }

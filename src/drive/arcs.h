@@ -77,4 +77,14 @@ std::string summary_lines(const std::string& library, const std::string& corner,
 // throws naming the file and line on a missing file, a garbled line or a side state that is not PIN=0 or PIN=1
 std::vector<SummaryRow> read_summary(const std::filesystem::path& path);
 
+// one timing group of a cell, with the side state characterised for each output edge
+struct SummaryArc {
+    std::string related, sense;
+    Levels rise_side, fall_side;
+};
+// the groups of one cell in the order of the summary; throws naming where on a cell with no group and on a
+// group that lacks an edge or gives one twice
+std::vector<SummaryArc> summary_arcs(const std::vector<SummaryRow>& rows, const std::string& cell,
+                                     const std::string& where);
+
 }

@@ -211,6 +211,29 @@ TEST(ArcSummary, MissingOrGarbledFails) {
     }
 }
 
+TEST(ArcSummary, GroupsOfOneCellWithTheirEdges) {
+    auto rows = drive::read_summary(summary_file(
+        "groups.summary",
+        "hdll tt_025C_1v80 mux S->Y negative_unate rise 2 11 11 0.7 1 0 0 0 A0=0,A1=1\n"
+        "hdll tt_025C_1v80 mux S->Y negative_unate fall 2 11 11 0.7 1 0 0 0 A0=0,A1=1\n"
+        "hdll tt_025C_1v80 other A->Y negative_unate rise 2 11 11 0.7 1 0 0 0 B=1\n"
+        "hdll tt_025C_1v80 mux S->Y positive_unate rise 2 11 11 0.7 1 0 0 0 A0=1,A1=0\n"
+        "hdll tt_025C_1v80 mux S->Y positive_unate fall 2 11 11 0.7 1 0 0 0 A0=1,A1=0\n"));
+    auto arcs = drive::summary_arcs(rows, "mux", "groups.summary");
+    ASSERT_EQ(arcs.size(), 2u);
+    EXPECT_EQ(arcs[0].sense, "negative_unate");
+    EXPECT_EQ(arcs[0].fall_side, (Levels{{"A0", 0}, {"A1", 1}}));
+    EXPECT_EQ(arcs[1].sense, "positive_unate");
+    EXPECT_EQ(arcs[1].rise_side, (Levels{{"A0", 1}, {"A1", 0}}));
+
+    std::string message = message_of([&] { drive::summary_arcs(rows, "other", "groups.summary"); });
+    EXPECT_NE(message.find("lacks the fall table of other A"), std::string::npos) << message;
+    message = message_of([&] { drive::summary_arcs(rows, "absent", "groups.summary"); });
+    EXPECT_NE(message.find("holds no arc of absent"), std::string::npos) << message;
+    rows.push_back(rows.front());
+    EXPECT_THROW(drive::summary_arcs(rows, "mux", "groups.summary"), std::runtime_error);
+}
+
 namespace {
 
 // B1 rising into o21ai_2 with A1 and A2 held, one point in a deck of its own
