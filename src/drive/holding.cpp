@@ -11,6 +11,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "drive/arcs.h"
 #include "spice/render.h"
 
 namespace fs = std::filesystem;
@@ -224,10 +225,7 @@ std::vector<double> sweep(const std::string& level, double vdd, int points) {
 }
 
 std::string HoldingState::name() const {
-    std::string text;
-    for (const auto& [pin, level] : inputs)
-        text += (text.empty() ? "" : " ") + pin + "=" + std::to_string(level);
-    return text;
+    return levels_name(inputs);
 }
 
 int evaluate_function(const std::string& expression, const std::vector<std::pair<std::string, int>>& levels) {

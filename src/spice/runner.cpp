@@ -10,7 +10,9 @@
 #include <chrono>
 #include <cmath>
 #include <cstdio>
+#include <cerrno>
 #include <cstdlib>
+#include <cstring>
 #include <fstream>
 #include <future>
 #include <iomanip>
@@ -160,7 +162,11 @@ int Runner::take_folder() {
             locks[i] = descriptor;
             return static_cast<int>(i);
         }
+        // only a lock held elsewhere passes the folder over; any other failure would pass over every folder
+        int error = errno;
         ::close(descriptor);
+        if (error != EWOULDBLOCK)
+            throw std::runtime_error("cannot lock the run folder " + path + ": " + std::strerror(error));
     }
 }
 
