@@ -3,7 +3,7 @@ PINCH := $(BUILD)/cmake/pinch
 WORKERS ?= $(shell nproc)
 TIMED := scripts/timed
 CORNERS := tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95
-MODEL_CELLS := clkbuf_4,buf_8,nand2_2,o21ai_2,mux2i_1
+MODEL_CELLS := clkbuf_4,buf_8,nand2_2,o21ai_2,mux2i_1,einvp_2
 SAMPLE_CELLS := buf_8,nand2_2
 
 .PHONY: all setup build kit sample models model-sets study-sample study test signoff check clean
@@ -51,15 +51,18 @@ models: kit
 model-sets: kit
 	$(PINCH) model-sets --libraries hd,hdll --cell buf_8 --workers $(WORKERS) --out reports/ss_model_sets.md
 
-# buf_8 at tt in both libraries on cases 1 and 4, and nand2_2 on case 1, every arc, ratio, slew and mode;
-# the rerun must find every deck in the cache
+# buf_8 at tt in both libraries on cases 1 and 4, and nand2_2 and einvp_2 (enabled) on case 1, every arc,
+# ratio, slew and mode; the rerun must find every deck in the cache
 STUDY_SAMPLE := --libraries hd,hdll --corners tt_025C_1v80 --cells buf_8 --cases 1,4 --forms distributed
 STUDY_SAMPLE_NAND := --libraries hd,hdll --corners tt_025C_1v80 --cells nand2_2 --cases 1 --forms distributed
+STUDY_SAMPLE_EINV := --libraries hd,hdll --corners tt_025C_1v80 --cells einvp_2 --cases 1 --forms distributed
 study-sample: kit
 	$(PINCH) study $(STUDY_SAMPLE) --workers $(WORKERS) --out $(BUILD)/study/sample.csv
 	$(PINCH) study $(STUDY_SAMPLE_NAND) --workers $(WORKERS) --out $(BUILD)/study/sample_nand2_2.csv
+	$(PINCH) study $(STUDY_SAMPLE_EINV) --workers $(WORKERS) --out $(BUILD)/study/sample_einvp_2.csv
 	$(PINCH) study $(STUDY_SAMPLE) --workers $(WORKERS) --cached-only --out $(BUILD)/study/sample.csv
 	$(PINCH) study $(STUDY_SAMPLE_NAND) --workers $(WORKERS) --cached-only --out $(BUILD)/study/sample_nand2_2.csv
+	$(PINCH) study $(STUDY_SAMPLE_EINV) --workers $(WORKERS) --cached-only --out $(BUILD)/study/sample_einvp_2.csv
 
 study: kit
 	$(PINCH) study --libraries hd,hdll --corners tt_025C_1v80,ss_n40C_1v44,ff_100C_1v95 --cells $(MODEL_CELLS) \

@@ -41,7 +41,7 @@ The first architecture was reviewed against the specification before any design 
      - high
      - einvp_2 disabled on a capacitor never crosses a threshold, and an enable run from the operating point starts near its final rail.
      - Enable runs start Z at the other rail by ``.ic``, and disable is measured on a resistor toward the other rail to a 10% move.
-     - not covered yet
+     - Unit tests ``DisableBench.StandInMatchesHandCalculation`` (both disable edges of a switch stand-in within 1% of the hand calculation), ``DisableBench.MoveJustShortOfTheShareIsNoCrossing`` (a 9.9% move fails with no crossing and 10.1% crosses), ``EnableBench.OutputThatIsNeverOffFails`` and ``DisableBench.DriverTooWeakForThePullFails``. ``make models`` characterises einvp_2's enable and disable groups at every corner of both libraries, and signoff's arcs check simulates the enable tables at tt_025C_1v80 and ff_100C_1v95 with Z started at the other rail. Signoff does not simulate the disable groups.
    * - DR-7
      - high
      - nand2_2 held high with A=B=0 has two pull-up legs while the timing group carries one leg's resistance, which gives 0.35 of VDD against 0.24.

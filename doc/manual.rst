@@ -4,7 +4,7 @@ pinch-couple reference manual
 Design
 ------
 
-pinch-couple characterises sky130 hd and hdll cells with ngspice and writes the result as Liberty. One program, ``pinch``, holds the stages. Each stage reads files and writes files under ``build/``, so a stage can be rerun alone. The stages built so far are ``pinch kit``, ``pinch drive``, ``pinch study`` and ``pinch report``. The cells characterised so far are clkbuf_4, buf_8, nand2_2, o21ai_2 and mux2i_1, and einvp_2 is not built yet.
+pinch-couple characterises sky130 hd and hdll cells with ngspice and writes the result as Liberty. One program, ``pinch``, holds the stages. Each stage reads files and writes files under ``build/``, so a stage can be rerun alone. The stages built so far are ``pinch kit``, ``pinch drive``, ``pinch study`` and ``pinch report``. The cells characterised are clkbuf_4, buf_8, nand2_2, o21ai_2, mux2i_1 and einvp_2.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,34 @@ Timing arcs
 
 Each input gets one timing group per sense, found from the output's function in the kit Liberty. A state of the other inputs (a side state) sensitises an input when the output differs with the input low and high, and the sense is positive where the output follows the input. nand2_2 and o21ai_2 get one group per input, and mux2i_1's S gets two, negative with A0=0 A1=1 and positive with A0=1 A1=0, as both kits lay them out. No group carries a ``when``, because signoff's arcs check simulates the slowest side state that a group's ``when`` allows. An input that no side state sensitises, and a function that does not parse, stop ``pinch drive`` with the cell and pin named.
 
-Where several side states sensitise a group (o21ai_2's B1 by three, mux2i_1's A0 and A1 by two each), every state is run for each output edge at five probe points, the four corners and the middle of the index range. The state whose delays sum largest is characterised, and on a tie the first. The two edges may take different states. The ``.summary`` beside the Liberty gives each table's state (``side``), the number of states run (``side_states``) and the largest delay difference between them at one probe point (``spread_ps``, and ``spread_pct`` of the larger delay magnitude there, since a slow input on a light load can give a delay near or below zero), and how far the characterised state falls short of the slowest state at any probe point (``shortfall_ps``, zero where it is the slowest at every one). A unit test runs hdll o21ai_2 at tt_025C_1v80 with B1 rising into 20 fF at a 100 ps slew in a deck written apart from the NLDM template. It gives 96.5 ps with A1=0 A2=1, 107.1 ps with A1=1 A2=0 and 83.0 ps with both high, and the characterised state, A1=1 A2=0, gives 107.0 ps on the NLDM bench.
+Where several side states sensitise a group (o21ai_2's B1 by three, mux2i_1's A0 and A1 by two each), every state is run for each output edge at five probe points, the four corners and the middle of the index range. The state whose delays sum largest is characterised, and on a tie the first. The two edges may take different states. The ``.summary`` beside the Liberty gives each table's timing type (``type``: combinational, three_state_enable or three_state_disable), its state (``side``), the number of states run (``side_states``) and the largest delay difference between them at one probe point (``spread_ps``, and ``spread_pct`` of the larger delay magnitude there, since a slow input on a light load can give a delay near or below zero), and how far the characterised state falls short of the slowest state at any probe point (``shortfall_ps``, zero where it is the slowest at every one). A unit test runs hdll o21ai_2 at tt_025C_1v80 with B1 rising into 20 fF at a 100 ps slew in a deck written apart from the NLDM template. It gives 96.5 ps with A1=0 A2=1, 107.1 ps with A1=1 A2=0 and 83.0 ps with both high, and the characterised state, A1=1 A2=0, gives 107.0 ps on the NLDM bench.
+
+Three-state outputs
+-------------------
+
+einvp_2 drives Z only while TE is high, and its Liberty carries ``three_state : "!TE"`` on Z. The expression is written from the kit's ``three_state`` as a sum of minterms over the pins that it depends on. An input of the ``three_state`` expression gets a ``three_state_enable`` and a ``three_state_disable`` group after any combinational group of its own, and a side state in which the output is off at either level of the input times no combinational group. A's group is therefore characterised with TE=1, and TE's groups with A held.
+
+.. list-table:: Three-state benches
+   :header-rows: 1
+
+   * - Group
+     - Input edge
+     - Output
+     - Measure
+   * - ``three_state_enable``, positive_unate
+     - TE rises
+     - started by ``.ic`` at the rail it leaves, Z rises with A=0 and falls with A=1
+     - input threshold to the last output threshold crossing, and the slew between the slew thresholds, as for a combinational group
+   * - ``three_state_disable``, negative_unate
+     - TE falls
+     - pulled toward the other rail through 100 kOhm, ``cell_rise`` (0 to Z) with A=1 and ``cell_fall`` (1 to Z) with A=0
+     - input threshold to the instant Z has moved 10% of VDD from the level it stood at just before the ramp
+
+An enable run whose output stands more than 10% of VDD from the rail it should leave when the input ramp starts, and a disable run whose output stands more than 10% of VDD from its driven rail there, stop ``pinch drive`` with the cell, group and point named. The first catches an output that is never off, the second a driver that the pull takes too far off its rail. The pull is the smallest round value that holds einvp_2 within that 10% in both libraries at all three corners: the hd pull-up at ss_n40C_1v44 gives 9% against 100 kOhm and 23% against 50 kOhm. A disabled output never crosses the move when nothing pulls it, which is why the bench has the resistor. The disable delay grows with the load by about a tenth of the pull's time constant (42 ns at 4 pF), so it gives the time to a visible release on that resistor rather than a property of the cell alone. A disable group carries a scalar zero ``rise_transition`` and ``fall_transition``, because a released output makes no edge of its own and OpenSTA warns (1210) on a disable group without them. Signoff neither simulates the disable groups nor compares them with the kit's tables.
+
+The time step of a disable point is a 400th of the ramp plus a tenth of the pull's time constant. At the usual step of a fortieth, the step that straddles the driver's release put 2.5% of error into a 106 ps disable of the stand-in below. Unit tests run two stand-ins with a behavioural switch. One drives Z through 1 kOhm, and each of its disable edges agrees with the hand calculation (the pull's RC time to move 10% of VDD from the divider level) within 1%, and each enable edge with 1 kOhm times the load times ln 2 within 2%. The other holds Z, once off, at 9.9% and at 10.1% of VDD above its driven level, and the bench fails on the first with no crossing and times the second.
+
+Z's capacitance is taken with the driver off, as charge over swing on a 100 ps ramp with nothing else on Z, in both off states (A low and high), and each edge writes the larger as ``rise_capacitance`` and ``fall_capacitance`` on Z, with their mean as ``capacitance``. A unit test charges hdll Z with A=1 and TE=0 from ground by a constant 2 uA on a deck of its own and takes I t over VDD at the instant Z reaches VDD, and holds the ramp bench to it within 5%.
 
 Switching resistance
 --------------------
@@ -139,7 +166,7 @@ Coupled-line study
 
 ``pinch study`` runs two parallel coupled lines at transistor level. Each line has a kit cell as its driver, a wire and a load at the far end equal to the input capacitance of the same cell's first input pin at that corner, measured by the same bench and in the same side state as the Liberty's pin capacitance. Victim and aggressor use the same cell and the same input slew, and both inputs cross their input threshold at the same instant.
 
-A cell is run on every timing group of its Liberty. The switching input of each line is the group's input, with the other inputs in the side state that ``pinch drive`` characterised for the line's output edge, read from the ``.summary`` beside the committed Liberty (for ``--hd-flavour hd_plain``, the one that ``make models`` writes under ``build/models/hd_plain/``). A held line sets every input to its holding state. The results carry the group (``arc`` and ``sense``) and the victim's state, its holding state when it is held and its side state when it switches, and the delay uncertainty is taken within each group.
+A cell is run on every combinational timing group of its Liberty. einvp_2 is studied enabled, as aggressor and as holder: its A group carries TE=1 as its side state, its holding states are those in which Z is on, and its enable and disable groups are not run on a wire. The switching input of each line is the group's input, with the other inputs in the side state that ``pinch drive`` characterised for the line's output edge, read from the ``.summary`` beside the committed Liberty (for ``--hd-flavour hd_plain``, the one that ``make models`` writes under ``build/models/hd_plain/``). A held line sets every input to its holding state. The results carry the group (``arc`` and ``sense``) and the victim's state, its holding state when it is held and its side state when it switches, and the delay uncertainty is taken within each group.
 
 The four wire cases are read from the Simulation Configuration table of the paper's text (Noise and Delay Uncertainty Studies for Coupled RC Interconnects), kept in ``tests/fixtures/`` as it was received. The text runs some rows together (case 2's last value carries case 3's number), and the parser splits a glued number off only where that places every row and value. Each case is swept over the Cc/Cgnd ratios 0.25, 0.55, 1.00, 1.82 and 4.00, keeping Rint and Cgnd + Ccoup, and over the aggressor slews 0, 100, 200 and 400 ps, each the full duration of a straight ramp (0 ps is a 1 fs ramp).
 

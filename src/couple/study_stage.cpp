@@ -159,8 +159,8 @@ StudyCell study_cell(spice::Runner& runner, const StudyOptions& options, const s
             inputs.push_back(pin.name);
         else
             output = &pin;
-    if (inputs.empty() || !output || !output->three_state.empty())
-        throw std::runtime_error(name + ": three-state cells are not studied yet");
+    if (inputs.empty() || !output)
+        throw std::runtime_error(name + ": no input or no output in the catalogue");
     auto netlist = kit::find_netlist(options.kit, name, flavour);
 
     StudyCell cell;
@@ -172,12 +172,16 @@ StudyCell study_cell(spice::Runner& runner, const StudyOptions& options, const s
     cell.header = header;
     cell.process = corner.substr(0, 2);
     cell.setup = drive::Setup{library, corner, cell.process, header, name, netlist.path, netlist.ports};
+    cell.setup.three_state = !output->three_state.empty();
     cell.output = output->name;
     cell.function = output->function;
     cell.three_state = output->three_state;
     cell.inputs = inputs;
     fs::path summary = summary_path(library, corner, flavour);
-    cell.arcs = drive::summary_arcs(drive::read_summary(summary), name, summary.string());
+    // a three-state cell is studied enabled, so its enable and disable groups are not run on a wire
+    for (const auto& arc : drive::summary_arcs(drive::read_summary(summary), name, summary.string()))
+        if (arc.type == "combinational")
+            cell.arcs.push_back(arc);
     cell.resistance = driver_resistance_estimate(library, corner, name);
 
     // the receiver is the cell's own first input, in the state that pinch drive measures it in

@@ -19,14 +19,26 @@ std::string levels_name(const Levels& levels);
 struct ArcPlan {
     std::string related;
     std::string sense;  // positive_unate or negative_unate
-    std::vector<Levels> states;
+    std::vector<Levels> states;  // a combinational group's, for both output edges
+    std::string type = "combinational";
+    // a three-state group's, for each output edge: enable rise is Z to 1, disable rise is 0 to Z
+    std::vector<Levels> rise_states, fall_states;
 };
 
+const std::vector<Levels>& edge_states(const ArcPlan& plan, bool output_rising);
+
 // one group per input and sense, in input order; an input with both senses gets its groups in the order
-// that its states first give them. States count with the first other input most significant. Throws naming
-// the cell and pin when no state lets a pin reach the output, and on a garbled function
+// that its states first give them. States count with the first other input most significant. A state in
+// which three_state is true at either level of the input times nothing. An input that turns the output
+// on and off gets a three_state_enable and a three_state_disable group after its combinational ones.
+// Throws naming the cell and pin when no state lets a pin reach the output, when a three-state group lacks
+// an edge, and on a garbled function
 std::vector<ArcPlan> timing_groups(const std::string& cell, const std::string& function,
-                                   const std::vector<std::string>& inputs);
+                                   const std::vector<std::string>& inputs, const std::string& three_state = "");
+
+// three_state as a sum of minterms over the pins that it depends on, with ! for not ("!TE"); "0" when it
+// is never true and "1" when always. Throws on garbled text
+std::string three_state_text(const std::string& three_state, const std::vector<std::string>& inputs);
 
 // delays[state][probe]: the state whose delays sum largest; the first one wins a tie
 size_t slowest_state(const std::vector<std::vector<double>>& delays);
@@ -63,7 +75,7 @@ namespace pinch::drive {
 
 // one line of the .summary beside a Liberty: a table of one arc and edge
 struct SummaryRow {
-    std::string library, corner, cell, related, pin, sense, edge;
+    std::string library, corner, cell, related, pin, sense, type, edge;
     int rounds = 0;
     size_t slews = 0, loads = 0;
     double worst_midpoint_share = 0;
@@ -79,7 +91,7 @@ std::vector<SummaryRow> read_summary(const std::filesystem::path& path);
 
 // one timing group of a cell, with the side state characterised for each output edge
 struct SummaryArc {
-    std::string related, sense;
+    std::string related, sense, type;
     Levels rise_side, fall_side;
 };
 // the groups of one cell in the order of the summary; throws naming where on a cell with no group and on a

@@ -81,9 +81,13 @@ std::string run_id(const spice::Runner& runner, const Setup& setup) {
                        spice::sha256_hex(kit::read_text(model_init(setup.models))) + "\n";
     for (const auto& path : model_files(setup.process, setup.models))
         data += spice::sha256_hex(kit::read_text(path)) + "\n";
+    std::vector<std::string> names = {"capacitance.sp", "capacitance_point.sp", "holding.sp", "holding_point.sp",
+                                      "nldm.sp", "nldm_point.sp"};
+    if (setup.three_state)
+        names.insert(names.end(), {"enable.sp", "enable_point.sp", "disable.sp", "disable_point.sp",
+                                   "off_capacitance.sp"});
     std::vector<fs::path> templates;
-    for (const char* name : {"capacitance.sp", "capacitance_point.sp", "holding.sp", "holding_point.sp", "nldm.sp",
-                             "nldm_point.sp"})
+    for (const auto& name : names)
         templates.push_back(fs::path(PINCH_ROOT) / "templates" / name);
     for (const auto& path : templates)
         data += path.filename().string() + " " + spice::sha256_hex(kit::read_text(path)) + "\n";
@@ -232,6 +236,14 @@ static spice::Values deck_values(const Setup& setup, const std::string& related,
     return values;
 }
 
+// "A-0.TE-1", for deck names
+static std::string levels_word(const std::vector<std::pair<std::string, int>>& levels) {
+    std::string word;
+    for (const auto& [pin, level] : levels)
+        word += (word.empty() ? "" : ".") + pin + "-" + std::to_string(level);
+    return word;
+}
+
 static std::string point_key(double slew, double load) {
     return "s" + format_number(slew * 1e12) + "_c" + format_number(load * 1e15);
 }
@@ -263,11 +275,49 @@ static void timing_values(spice::Values& values, double ramp, double tau, double
     values["max_step"] = format_number(steps.max_step);
 }
 
+// The move to time takes about a tenth of the pull's time constant. A step of the usual size that straddles
+// the instant the driver lets go puts an error of a good part of that step into the crossing, 2.5% of a
+// 106 ps disable on the switch stand-in at 13.5 ps, so the step is a 400th of the ramp and the move
+static void disable_timing_values(spice::Values& values, double ramp, double tau) {
+    double start = 20e-12;
+    double max_step = std::max(0.1e-12, (ramp + 0.1 * tau) / 400);
+    values["t0"] = format_number(start);
+    values["t1"] = format_number(start + ramp);
+    values["stop"] = format_number(start + ramp + 300e-12 + 0.5 * tau);
+    values["step"] = format_number(std::min(max_step, 1e-12));
+    values["max_step"] = format_number(max_step);
+}
+
 std::string share_text(double share, const Limits& limits) {
     std::ostringstream text;
     text << std::setprecision(3) << share << " of the bound (" << 100 * limits.midpoint_error << "% or "
          << limits.midpoint_floor * 1e12 << " ps)";
     return text.str();
+}
+
+bool three_state_type(const std::string& type) {
+    if (type == "three_state_enable" || type == "three_state_disable")
+        return true;
+    if (type != "combinational")
+        throw std::runtime_error("timing type '" + type + "' is not built");
+    return false;
+}
+
+// the templates of an arc's bench
+static std::pair<std::string, std::string> bench_templates(const Arc& arc) {
+    if (!three_state_type(arc.type))
+        return {"nldm.sp", "nldm_point.sp"};
+    if (arc.type == "three_state_enable")
+        return {"enable.sp", "enable_point.sp"};
+    return {"disable.sp", "disable_point.sp"};
+}
+
+static std::vector<std::string> bench_measures(const Arc& arc) {
+    if (!three_state_type(arc.type))
+        return {"tin", "tout", "tlower", "tupper"};
+    if (arc.type == "three_state_enable")
+        return {"zstart", "tin", "tout", "tlower", "tupper"};
+    return {"zstart", "tin", "tout"};
 }
 
 static std::vector<spice::Deck> timing_decks(const Setup& setup, const Arc& arc, Edge edge,
@@ -285,26 +335,37 @@ static std::vector<spice::Deck> timing_decks(const Setup& setup, const Arc& arc,
     base["vout"] = format_number(header.voltage * (edge.output_rising ? t.output_rise : t.output_fall));
     base["vlower"] = format_number(header.voltage * (edge.output_rising ? t.slew_lower_rise : t.slew_lower_fall));
     base["vupper"] = format_number(header.voltage * (edge.output_rising ? t.slew_upper_rise : t.slew_upper_fall));
+    // an enabled output starts at the rail it leaves; a disabled one is pulled toward the rail it moves to
+    base["start"] = format_number(edge.output_rising ? 0.0 : header.voltage);
+    base["pull"] = format_number(three_state_bench.pull);
+    base["pull_rail"] = edge.output_rising ? "vpwr" : "0";
+    base["move_sign"] = edge.output_rising ? "+" : "-";
+    base["move"] = format_number(three_state_bench.move * header.voltage);
 
-    std::string deck_text = spice::read_template("nldm.sp");
-    std::string point_text = spice::read_template("nldm_point.sp");
+    auto [deck_name, point_name] = bench_templates(arc);
+    std::string deck_text = spice::read_template(deck_name);
+    std::string point_text = spice::read_template(point_name);
     std::vector<spice::Deck> decks;
     for (size_t first : deck_starts(points.size(), limits)) {
         spice::Deck deck;
         deck.name = setup.library + "/" + setup.corner + "/" + setup.cell + "/" + arc.related + "-" + arc.pin + "/" +
-                    base["edge"] + "#" + std::to_string(first / limits.points_per_deck);
+                    (three_state_type(arc.type) ? arc.type + "/" : "") + base["edge"] + "#" +
+                    std::to_string(first / limits.points_per_deck);
         deck.includes = model_files(setup.process, setup.models);
         deck.includes.push_back(setup.netlist);
         deck.init = model_init(setup.models);
-        deck.measures = {"tin", "tout", "tlower", "tupper"};
+        deck.measures = bench_measures(arc);
         std::string body;
         for (size_t k = first; k < std::min(points.size(), first + limits.points_per_deck); ++k) {
             auto [slew, load] = points[k];
             spice::Values values = base;
             values["key"] = point_key(slew, load);
             values["load"] = format_number(load);
-            timing_values(values, ramp_time(header, slew, edge.input_rising), resistance * (load + 5e-15),
-                          least_after_ramp);
+            double ramp = ramp_time(header, slew, edge.input_rising);
+            if (arc.type == "three_state_disable")
+                disable_timing_values(values, ramp, three_state_bench.pull * (load + 5e-15));
+            else
+                timing_values(values, ramp, resistance * (load + 5e-15), least_after_ramp);
             body += spice::render(point_text, values, deck.name);
             deck.points.push_back(values["key"]);
         }
@@ -321,6 +382,12 @@ struct Measured {
     double transition;
 };
 
+static void check_start(const std::string& what, double start, double rail, double vdd, double tolerance) {
+    if (!std::isfinite(start) || std::abs(start - rail) > tolerance * vdd)
+        throw std::runtime_error(what + " starts the output at " + format_number(start) + " V, not within " +
+                                 format_number(100 * tolerance) + "% of VDD of " + format_number(rail) + " V");
+}
+
 static std::map<std::string, Measured> simulate(spice::Runner& runner, const Setup& setup, const Arc& arc, Edge edge,
                                                 const std::vector<std::pair<double, double>>& points,
                                                 double resistance, const Limits& limits,
@@ -329,10 +396,22 @@ static std::map<std::string, Measured> simulate(spice::Runner& runner, const Set
     if (points.empty())
         return found;
     auto results = runner.run(timing_decks(setup, arc, edge, points, resistance, limits, least_after_ramp));
+    double vdd = setup.header.voltage;
     for (const auto& [slew, load] : points) {
-        const auto& m = results.at(point_key(slew, load));
+        std::string key = point_key(slew, load);
+        const auto& m = results.at(key);
+        std::string what = setup.cell + " " + arc.related + "->" + arc.pin + " " + arc.type + " " +
+                           (edge.output_rising ? "rise" : "fall") + " at " + key;
+        if (arc.type == "three_state_enable")
+            check_start(what, m.at("zstart"), edge.output_rising ? 0.0 : vdd, vdd, three_state_bench.start_tolerance);
+        if (arc.type == "three_state_disable") {
+            // the output stands at the level it held, which is the rail away from the pull
+            check_start(what, m.at("zstart"), edge.output_rising ? 0.0 : vdd, vdd, three_state_bench.start_tolerance);
+            found[key] = {m.at("tout") - m.at("tin"), 0.0};
+            continue;
+        }
         double transition = std::abs(m.at("tupper") - m.at("tlower")) / setup.header.slew_derate;
-        found[point_key(slew, load)] = {m.at("tout") - m.at("tin"), transition};
+        found[key] = {m.at("tout") - m.at("tin"), transition};
     }
     return found;
 }
@@ -429,6 +508,9 @@ static Edge arc_edge(const Setup& setup, const Arc& arc, bool output_rising) {
     bool positive = arc.sense == "positive_unate";
     if (!positive && arc.sense != "negative_unate")
         throw std::runtime_error(setup.cell + ": arc sense '" + arc.sense + "' is not built");
+    // a three-state group's input moves one way for both output edges
+    if (three_state_type(arc.type))
+        return {positive, output_rising};
     return {positive ? output_rising : !output_rising, output_rising};
 }
 
@@ -439,6 +521,9 @@ struct Window {
 };
 static Window calibrated_window(spice::Runner& runner, const Setup& setup, const Arc& arc, Edge edge, double slew,
                                 double largest_load, const Limits& limits) {
+    // a disable run's window follows the pull's time constant, so it needs no run to size it
+    if (arc.type == "three_state_disable")
+        return {three_state_bench.pull, 0.0};
     double calibration_resistance = 20e3;
     auto calibration = simulate(runner, setup, arc, edge, {{slew, largest_load}}, calibration_resistance, limits);
     const auto& heavy = calibration.begin()->second;
@@ -544,16 +629,12 @@ Table characterise_table(spice::Runner& runner, const Setup& setup, const Arc& a
     return table;
 }
 
-double input_capacitance(spice::Runner& runner, const Setup& setup, const std::string& pin,
-                         const std::vector<std::pair<std::string, int>>& side, bool rising, double slew, double load) {
+// charge over swing of pin as it ramps, on the deck template given
+static double pin_capacitance(spice::Runner& runner, const Setup& setup, const std::string& pin,
+                              const std::string& output, const std::vector<std::pair<std::string, int>>& side,
+                              bool rising, double slew, double load, const std::string& deck_template,
+                              const std::string& kind) {
     const auto& header = setup.header;
-    std::string output;
-    for (const auto& port : setup.ports)
-        if (port != pin && port != "VGND" && port != "VNB" && port != "VPB" && port != "VPWR" &&
-            std::none_of(side.begin(), side.end(), [&](const auto& s) { return s.first == port; }))
-            output = port;
-    if (output.empty())
-        throw std::runtime_error(setup.cell + ": no output port beside " + pin);
     spice::Values values = deck_values(setup, pin, output, side);
     values["load"] = format_number(load);
     values["v0"] = format_number(rising ? 0.0 : header.voltage);
@@ -567,16 +648,48 @@ double input_capacitance(spice::Runner& runner, const Setup& setup, const std::s
     values["max_step"] = format_number(std::max(1e-12, ramp / 50));
 
     spice::Deck deck;
-    deck.name = setup.library + "/" + setup.corner + "/" + setup.cell + "/capacitance/" + pin + "/" + values["key"];
+    deck.name = setup.library + "/" + setup.corner + "/" + setup.cell + "/" + kind + "/" + pin +
+                (side.empty() ? "" : "/" + levels_word(side)) + "/" + values["key"];
     deck.includes = model_files(setup.process, setup.models);
     deck.includes.push_back(setup.netlist);
     deck.init = model_init(setup.models);
     deck.measures = {"charge"};
     deck.points = {values["key"]};
     values["points"] = spice::render(spice::read_template("capacitance_point.sp"), values, deck.name);
-    deck.text = spice::render(spice::read_template("capacitance.sp"), values, deck.name);
+    deck.text = spice::render(spice::read_template(deck_template), values, deck.name);
     auto results = runner.run({deck});
     return std::abs(results.at(values["key"]).at("charge")) / header.voltage;
+}
+
+double input_capacitance(spice::Runner& runner, const Setup& setup, const std::string& pin,
+                         const std::vector<std::pair<std::string, int>>& side, bool rising, double slew, double load) {
+    std::string output;
+    for (const auto& port : setup.ports)
+        if (port != pin && port != "VGND" && port != "VNB" && port != "VPB" && port != "VPWR" &&
+            std::none_of(side.begin(), side.end(), [&](const auto& s) { return s.first == port; }))
+            output = port;
+    if (output.empty())
+        throw std::runtime_error(setup.cell + ": no output port beside " + pin);
+    return pin_capacitance(runner, setup, pin, output, side, rising, slew, load, "capacitance.sp", "capacitance");
+}
+
+double off_capacitance(spice::Runner& runner, const Setup& setup, const std::string& pin,
+                       const std::vector<std::pair<std::string, int>>& side, bool rising, double slew) {
+    if (std::find(setup.ports.begin(), setup.ports.end(), pin) == setup.ports.end())
+        throw std::runtime_error(setup.cell + ": no port " + pin);
+    return pin_capacitance(runner, setup, pin, pin, side, rising, slew, 0, "off_capacitance.sp", "off_capacitance");
+}
+
+double largest_capacitance(const std::vector<double>& capacitances) {
+    if (capacitances.empty())
+        throw std::runtime_error("no off-state capacitance to pick from");
+    double largest = 0;
+    for (double capacitance : capacitances) {
+        if (!std::isfinite(capacitance) || capacitance < 0)
+            throw std::runtime_error("off-state capacitance " + format_number(capacitance) + " F");
+        largest = std::max(largest, capacitance);
+    }
+    return largest;
 }
 
 }

@@ -21,6 +21,7 @@ struct Setup {
     std::filesystem::path netlist;
     std::vector<std::string> ports;
     ModelSet models = ModelSet::combined;
+    bool three_state = false;  // the cell has a three-state output, so its benches read those templates too
 };
 
 struct Table {
@@ -46,6 +47,7 @@ struct Arc {
     Table fall;
     double rise_resistance = 0;  // ohm, Thevenin, at the middle of the input slew range
     double fall_resistance = 0;
+    std::string type = "combinational";  // Liberty timing_type: combinational, three_state_enable or three_state_disable
 };
 
 struct InputPin {
@@ -60,6 +62,9 @@ struct CellModel {
     std::vector<InputPin> inputs;
     std::string output;
     std::string function;
+    std::string three_state;           // when the output is off, as Liberty's three_state; empty for none
+    double off_rise_capacitance = 0;   // F, a three-state output with the driver off
+    double off_fall_capacitance = 0;
     double max_capacitance = 0;
     double max_transition = 0;  // the largest input slew characterised; a slower input is not modelled
     double steady_state_low = 0;   // ohm, weakest state holding the output low, 10% of VDD from the rail
@@ -75,6 +80,19 @@ struct Limits {
     int most_rounds = 8;
     int points_per_deck = 40;
 };
+
+// three-state benches. Disable runs pull the output toward the other rail through pull and time its move
+// of move (a share of VDD) from where it stood. Enable runs start the output at the other rail by .ic, and
+// a disable run's output must stand near its own rail before the edge; both are held to start_tolerance
+struct ThreeStateBench {
+    double pull = 100e3;
+    double move = 0.1;
+    double start_tolerance = 0.1;  // share of VDD
+};
+inline const ThreeStateBench three_state_bench;
+
+// three_state_enable or three_state_disable; throws on a type that is not built
+bool three_state_type(const std::string& type);
 
 std::string model_includes(const std::string& process, ModelSet set = ModelSet::combined);
 // short hash of what the figures of one setup depend on: netlist, device models, start-up file, the drive
@@ -156,5 +174,10 @@ std::vector<std::pair<double, double>> run_points(spice::Runner& runner, const S
 
 double input_capacitance(spice::Runner& runner, const Setup& setup, const std::string& pin,
                          const std::vector<std::pair<std::string, int>>& side, bool rising, double slew, double load);
+// charge over swing of a pin with nothing else on it, for a three-state output held off by side
+double off_capacitance(spice::Runner& runner, const Setup& setup, const std::string& pin,
+                       const std::vector<std::pair<std::string, int>>& side, bool rising, double slew);
+// the largest of the capacitances measured in each off state; throws on none or one that is not finite
+double largest_capacitance(const std::vector<double>& capacitances);
 
 }

@@ -45,10 +45,11 @@ Characterised characterise_cell(spice::Runner& runner, const Setup& setup, const
         throw std::runtime_error(cell.name + ": cells with " + std::to_string(outputs.size()) +
                                  " outputs are not characterised");
     const auto& output = *outputs[0];
-    if (!output.three_state.empty())
-        throw std::runtime_error(cell.name + ": three-state outputs are not characterised yet");
     model.output = output.name;
     model.function = output.function;
+    bool has_enable = output.three_state.find_first_not_of(" \t") != std::string::npos;
+    if (has_enable)
+        model.three_state = three_state_text(output.three_state, inputs);
 
     double largest_slew = cell.largest_slew;
     double smallest_load = cell.smallest_load;
@@ -64,6 +65,7 @@ Characterised characterise_cell(spice::Runner& runner, const Setup& setup, const
         arc.related = plan.related;
         arc.pin = output.name;
         arc.sense = plan.sense;
+        arc.type = plan.type;
         arc.side = pick.side;
         Table table = characterise_table(runner, setup, arc, rising, largest_slew, smallest_load, largest, limits);
         table.side = pick.side;
@@ -73,7 +75,7 @@ Characterised characterise_cell(spice::Runner& runner, const Setup& setup, const
         table.shortfall_seconds = pick.shortfall;
         return table;
     };
-    auto plans = timing_groups(cell.name, output.function, inputs);
+    auto plans = timing_groups(cell.name, output.function, inputs, output.three_state);
     std::vector<std::future<Table>> rises, falls;
     for (const auto& plan : plans) {
         rises.push_back(std::async(std::launch::async, [&, plan] { return table_for(plan, true); }));
@@ -84,10 +86,13 @@ Characterised characterise_cell(spice::Runner& runner, const Setup& setup, const
         arc.related = plans[i].related;
         arc.pin = output.name;
         arc.sense = plans[i].sense;
+        arc.type = plans[i].type;
         arc.rise = rises[i].get();
         arc.fall = falls[i].get();
-        arc.rise_resistance = switching_resistance(arc.rise, setup.header, true).middle;
-        arc.fall_resistance = switching_resistance(arc.fall, setup.header, false).middle;
+        if (!three_state_type(arc.type)) {
+            arc.rise_resistance = switching_resistance(arc.rise, setup.header, true).middle;
+            arc.fall_resistance = switching_resistance(arc.fall, setup.header, false).middle;
+        }
         model.arcs.push_back(arc);
     }
 
@@ -101,6 +106,17 @@ Characterised characterise_cell(spice::Runner& runner, const Setup& setup, const
         pin.rise_capacitance = input_capacitance(runner, setup, name, first.rise.side, true, slew, load);
         pin.fall_capacitance = input_capacitance(runner, setup, name, first.rise.side, false, slew, load);
         model.inputs.push_back(pin);
+    }
+
+    // a three-state output's own capacitance with the driver off, the largest over the off states
+    if (has_enable) {
+        std::vector<double> rises, falls;
+        for (const auto& state : off_states(output.three_state, inputs)) {
+            rises.push_back(off_capacitance(runner, setup, output.name, state, true, slew));
+            falls.push_back(off_capacitance(runner, setup, output.name, state, false, slew));
+        }
+        model.off_rise_capacitance = largest_capacitance(rises);
+        model.off_fall_capacitance = largest_capacitance(falls);
     }
 
     // holding curves, the weakest state of each level on the pin
@@ -142,6 +158,9 @@ void run_drive(const DriveOptions& options) {
             throw std::runtime_error("no " + name + " in the catalogue");
         auto netlist = kit::find_netlist(options.kit, name, flavour);
         Setup setup{library, corner, corner.substr(0, 2), header, name, netlist.path, netlist.ports};
+        setup.three_state = std::any_of(found->pins.begin(), found->pins.end(), [](const kit::Pin& pin) {
+            return pin.three_state.find_first_not_of(" \t") != std::string::npos;
+        });
         setups.push_back(setup);
         const kit::Cell* cell = &*found;
         jobs.push_back(std::async(std::launch::async, [&runner, setup, cell, &limits] {
@@ -202,6 +221,8 @@ void run_drive(const DriveOptions& options) {
     for (const auto& [result, run] : characterised) {
         for (const auto& arc : result.model.arcs)
             for (bool rising : {true, false}) {
+                if (three_state_type(arc.type))
+                    continue;
                 const auto& side = rising ? arc.rise.side : arc.fall.side;
                 figures.push_back({library, corner, flavour, result.model.name, "switching",
                                    arc.related + "->" + arc.pin + (rising ? " rise" : " fall") +

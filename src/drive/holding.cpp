@@ -266,6 +266,30 @@ std::vector<HoldingState> holding_states(const std::string& function, const std:
     return states;
 }
 
+std::vector<std::vector<std::pair<std::string, int>>> off_states(const std::string& three_state,
+                                                                 const std::vector<std::string>& inputs) {
+    std::vector<std::vector<std::pair<std::string, int>>> states;
+    if (three_state.find_first_not_of(" \t") == std::string::npos)
+        return states;
+    if (inputs.size() > static_cast<size_t>(most_holding_inputs))
+        throw std::runtime_error("three_state '" + three_state + "' has " + std::to_string(inputs.size()) +
+                                 " inputs, more than " + std::to_string(most_holding_inputs));
+    Expression off(three_state, inputs);
+    size_t count = inputs.size();
+    for (unsigned long vector = 0; vector < (1ul << count); ++vector) {
+        std::vector<int> levels(count);
+        for (size_t i = 0; i < count; ++i)
+            levels[i] = (vector >> (count - 1 - i)) & 1;
+        if (!off.value(levels))
+            continue;
+        std::vector<std::pair<std::string, int>> state;
+        for (size_t i = 0; i < count; ++i)
+            state.emplace_back(inputs[i], levels[i]);
+        states.push_back(std::move(state));
+    }
+    return states;
+}
+
 std::vector<HoldingCurve> holding_curves(spice::Runner& runner, const Setup& setup, const std::string& output_pin,
                                          const std::vector<HoldingState>& states, int points) {
     if (points < 2)

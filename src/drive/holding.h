@@ -39,6 +39,10 @@ int evaluate_function(const std::string& expression, const std::vector<std::pair
 std::vector<HoldingState> holding_states(const std::string& function, const std::string& three_state,
                                          const std::vector<std::string>& inputs);
 
+// every input vector that leaves the output off, first input most significant; none without three_state
+std::vector<std::vector<std::pair<std::string, int>>> off_states(const std::string& three_state,
+                                                                 const std::vector<std::string>& inputs);
+
 // sweep points a curve; on hdll buf_8 the current interpolated at 10% of VDD is within 0.15% of a run at
 // that voltage with 49 points, where 25 points miss by 0.9% at ss_n40C_1v44
 inline constexpr int holding_points = 49;

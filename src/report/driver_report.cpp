@@ -153,7 +153,8 @@ std::string driver_report(const std::vector<DriverFigure>& figures, const std::s
         out << "None. Every table above settled within the midpoint limit.\n";
     else {
         out << "These tables stopped at a count limit with a midpoint error past the bound. Their cells are left out "
-               "of the Liberty, and their resistances above come from the unsettled tables.\n\n";
+               "of the Liberty, and a switching resistance above of an arc and edge listed here comes from its unsettled "
+               "table.\n\n";
         for (const auto& line : misses)
             out << "- " << line << "\n";
     }

@@ -138,6 +138,13 @@ std::string liberty_text(const std::string& library, const kit::Header& header,
         out << "        pin (\"" << cell.output << "\") {\n";
         out << "            direction : \"output\";\n";
         out << "            function : \"" << cell.function << "\";\n";
+        if (!cell.three_state.empty()) {
+            out << "            three_state : \"" << cell.three_state << "\";\n";
+            out << "            capacitance : "
+                << number(0.5 * (cell.off_rise_capacitance + cell.off_fall_capacitance) / load_unit) << ";\n";
+            out << "            rise_capacitance : " << number(cell.off_rise_capacitance / load_unit) << ";\n";
+            out << "            fall_capacitance : " << number(cell.off_fall_capacitance / load_unit) << ";\n";
+        }
         out << "            related_ground_pin : \"VGND\";\n";
         out << "            related_power_pin : \"VPWR\";\n";
         out << "            max_capacitance : " << number(cell.max_capacitance / load_unit) << ";\n";
@@ -152,15 +159,24 @@ std::string liberty_text(const std::string& library, const kit::Header& header,
             out << "            timing () {\n";
             out << "                related_pin : \"" << arc.related << "\";\n";
             out << "                timing_sense : \"" << arc.sense << "\";\n";
-            out << "                timing_type : \"combinational\";\n";
+            out << "                timing_type : \"" << arc.type << "\";\n";
             if (arc.rise_resistance > 0 && arc.fall_resistance > 0) {
                 out << "                rise_resistance : " << number(arc.rise_resistance / resistance_unit) << ";\n";
                 out << "                fall_resistance : " << number(arc.fall_resistance / resistance_unit) << ";\n";
             }
+            // A disabled output makes no edge of its own, so its transition is a scalar zero. OpenSTA warns
+            // (1210) on a disable group without one
+            bool disable = arc.type == "three_state_disable";
             write_table(out, "cell_rise", arc.rise, arc.rise.delay, time_unit, load_unit);
-            write_table(out, "rise_transition", arc.rise, arc.rise.transition, time_unit, load_unit);
+            if (disable)
+                out << "                rise_transition (\"scalar\") {\n                    values(\"0\");\n                }\n";
+            else
+                write_table(out, "rise_transition", arc.rise, arc.rise.transition, time_unit, load_unit);
             write_table(out, "cell_fall", arc.fall, arc.fall.delay, time_unit, load_unit);
-            write_table(out, "fall_transition", arc.fall, arc.fall.transition, time_unit, load_unit);
+            if (disable)
+                out << "                fall_transition (\"scalar\") {\n                    values(\"0\");\n                }\n";
+            else
+                write_table(out, "fall_transition", arc.fall, arc.fall.transition, time_unit, load_unit);
             out << "            }\n";
         }
         out << "        }\n";

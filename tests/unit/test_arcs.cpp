@@ -73,6 +73,60 @@ TEST(ArcGroups, PinThatNoStateSensitisesFails) {
     EXPECT_THROW(drive::timing_groups("no_inputs", "(A)", {}), std::runtime_error);
 }
 
+TEST(ArcGroups, EnableOfThreeStateInverter) {
+    auto groups = drive::timing_groups("einvp_2", "(!A)", {"A", "TE"}, "(TE')");
+    ASSERT_EQ(groups.size(), 3u);
+
+    // A times only with the output on
+    EXPECT_EQ(groups[0].related, "A");
+    EXPECT_EQ(groups[0].type, "combinational");
+    EXPECT_EQ(groups[0].sense, "negative_unate");
+    EXPECT_EQ(groups[0].states, (std::vector<Levels>{{{"TE", 1}}}));
+
+    // TE rising turns Z on: high with A low, low with A high
+    EXPECT_EQ(groups[1].related, "TE");
+    EXPECT_EQ(groups[1].type, "three_state_enable");
+    EXPECT_EQ(groups[1].sense, "positive_unate");
+    EXPECT_EQ(drive::edge_states(groups[1], true), (std::vector<Levels>{{{"A", 0}}}));
+    EXPECT_EQ(drive::edge_states(groups[1], false), (std::vector<Levels>{{{"A", 1}}}));
+
+    // TE falling turns it off: 0 to Z (Liberty's rise) with A high, 1 to Z with A low
+    EXPECT_EQ(groups[2].type, "three_state_disable");
+    EXPECT_EQ(groups[2].sense, "negative_unate");
+    EXPECT_EQ(drive::edge_states(groups[2], true), (std::vector<Levels>{{{"A", 1}}}));
+    EXPECT_EQ(drive::edge_states(groups[2], false), (std::vector<Levels>{{{"A", 0}}}));
+}
+
+TEST(ArcGroups, EnableLowGivesTheOtherSenses) {
+    auto groups = drive::timing_groups("einvn", "(!A)", {"A", "TE_B"}, "TE_B");
+    ASSERT_EQ(groups.size(), 3u);
+    EXPECT_EQ(groups[0].states, (std::vector<Levels>{{{"TE_B", 0}}}));
+    EXPECT_EQ(groups[1].sense, "negative_unate");
+    EXPECT_EQ(groups[2].sense, "positive_unate");
+}
+
+TEST(ArcGroups, CombinationalStatesEdgeStatesAreTheSame) {
+    auto groups = drive::timing_groups("nand2_2", "(!A) | (!B)", {"A", "B"});
+    EXPECT_EQ(drive::edge_states(groups[0], true), groups[0].states);
+    EXPECT_EQ(drive::edge_states(groups[0], false), groups[0].states);
+}
+
+TEST(ArcGroups, EnableThatNeverDrivesOneLevelFails) {
+    std::string message = message_of([] { drive::timing_groups("stuck", "1", {"TE", "A"}, "!TE"); });
+    EXPECT_NE(message.find("no state lets pin TE enable the output low"), std::string::npos) << message;
+    EXPECT_THROW(drive::timing_groups("einvp_2", "(!A)", {"A", "TE"}, "(TE"), std::runtime_error);
+}
+
+TEST(ThreeStateText, OverTheSupportOnly) {
+    EXPECT_EQ(drive::three_state_text("(TE')", {"A", "TE"}), "!TE");
+    EXPECT_EQ(drive::three_state_text("TE_B'", {"A", "TE_B"}), "!TE_B");
+    EXPECT_EQ(drive::three_state_text("!E1 | !E2", {"A", "E1", "E2"}), "(!E1&!E2) | (!E1&E2) | (E1&!E2)");
+    EXPECT_EQ(drive::three_state_text("A&!A", {"A"}), "0");
+    EXPECT_EQ(drive::three_state_text("A | !A", {"A"}), "1");
+    EXPECT_THROW(drive::three_state_text("(TE", {"A", "TE"}), std::runtime_error);
+    EXPECT_THROW(drive::three_state_text("!OE", {"A", "TE"}), std::runtime_error);
+}
+
 TEST(ArcGroups, GarbledFunctionFails) {
     EXPECT_THROW(drive::timing_groups("nand2_2", "(!A) | ", {"A", "B"}), std::runtime_error);
     EXPECT_THROW(drive::timing_groups("nand2_2", "(!A) | (!C)", {"A", "B"}), std::runtime_error);
@@ -158,6 +212,10 @@ drive::CellModel summary_model() {
     arc.fall = arc.rise;
     arc.fall.side = {{"A1", 1}, {"A2", 0}};
     model.arcs.push_back(arc);
+    arc.related = "TE";
+    arc.sense = "positive_unate";
+    arc.type = "three_state_enable";
+    model.arcs.push_back(arc);
     return model;
 }
 
@@ -173,8 +231,11 @@ TEST(ArcSummary, WrittenAndReadBack) {
     auto path = summary_file("round_trip.summary", drive::summary_header("pinch drive") +
                                                        drive::summary_lines("hdll", "tt_025C_1v80", summary_model()));
     auto rows = drive::read_summary(path);
-    ASSERT_EQ(rows.size(), 2u);
+    ASSERT_EQ(rows.size(), 4u);
     EXPECT_EQ(rows[0].related, "B1");
+    EXPECT_EQ(rows[0].type, "combinational");
+    EXPECT_EQ(rows[2].related, "TE");
+    EXPECT_EQ(rows[2].type, "three_state_enable");
     EXPECT_EQ(rows[0].pin, "Y");
     EXPECT_EQ(rows[0].edge, "rise");
     EXPECT_EQ(rows[0].side, (Levels{{"A1", 0}, {"A2", 1}}));
@@ -186,7 +247,7 @@ TEST(ArcSummary, WrittenAndReadBack) {
 }
 
 TEST(ArcSummary, BufferHasNoSideState) {
-    auto path = summary_file("buffer.summary", "hd tt_025C_1v80 sky130_fd_sc_hd__buf_8 A->X positive_unate rise 4 19 "
+    auto path = summary_file("buffer.summary", "hd tt_025C_1v80 sky130_fd_sc_hd__buf_8 A->X positive_unate combinational rise 4 19 "
                                                "16 0.95 1 0 0 0 -\n");
     auto rows = drive::read_summary(path);
     ASSERT_EQ(rows.size(), 1u);
@@ -195,17 +256,18 @@ TEST(ArcSummary, BufferHasNoSideState) {
 
 TEST(ArcSummary, MissingOrGarbledFails) {
     EXPECT_THROW(drive::read_summary(scratch("summaries") / "absent.summary"), std::runtime_error);
-    std::string good = "hd tt_025C_1v80 cell A->Y negative_unate rise 4 19 16 0.95 1 0 0 0 B=1\n";
+    std::string good = "hd tt_025C_1v80 cell A->Y negative_unate combinational rise 4 19 16 0.95 1 0 0 0 B=1\n";
     EXPECT_NO_THROW(drive::read_summary(summary_file("good.summary", good)));
     for (const std::string& bad :
-         {std::string("hd tt_025C_1v80 cell A->Y negative_unate rise 4 19 16 0.95 1 0 0\n"),
-          std::string("hd tt_025C_1v80 cell A->Y negative_unate rise 4 19 16 0.95 1 0 0 0 B=1 extra\n"),
-          std::string("hd tt_025C_1v80 cell AY negative_unate rise 4 19 16 0.95 1 0 0 0 B=1\n"),
-          std::string("hd tt_025C_1v80 cell A->Y non_unate rise 4 19 16 0.95 1 0 0 0 B=1\n"),
-          std::string("hd tt_025C_1v80 cell A->Y negative_unate up 4 19 16 0.95 1 0 0 0 B=1\n"),
-          std::string("hd tt_025C_1v80 cell A->Y negative_unate rise four 19 16 0.95 1 0 0 0 B=1\n"),
-          std::string("hd tt_025C_1v80 cell A->Y negative_unate rise 4 19 16 0.95 1 0 0 0 B=2\n"),
-          std::string("hd tt_025C_1v80 cell A->Y negative_unate rise 4 19 16 0.95 1 0 0 0 B=1,\n")}) {
+         {std::string("hd tt_025C_1v80 cell A->Y negative_unate combinational rise 4 19 16 0.95 1 0 0\n"),
+          std::string("hd tt_025C_1v80 cell A->Y negative_unate combinational rise 4 19 16 0.95 1 0 0 0 B=1 extra\n"),
+          std::string("hd tt_025C_1v80 cell AY negative_unate combinational rise 4 19 16 0.95 1 0 0 0 B=1\n"),
+          std::string("hd tt_025C_1v80 cell A->Y non_unate combinational rise 4 19 16 0.95 1 0 0 0 B=1\n"),
+          std::string("hd tt_025C_1v80 cell A->Y negative_unate three_state rise 4 19 16 0.95 1 0 0 0 B=1\n"),
+          std::string("hd tt_025C_1v80 cell A->Y negative_unate combinational up 4 19 16 0.95 1 0 0 0 B=1\n"),
+          std::string("hd tt_025C_1v80 cell A->Y negative_unate combinational rise four 19 16 0.95 1 0 0 0 B=1\n"),
+          std::string("hd tt_025C_1v80 cell A->Y negative_unate combinational rise 4 19 16 0.95 1 0 0 0 B=2\n"),
+          std::string("hd tt_025C_1v80 cell A->Y negative_unate combinational rise 4 19 16 0.95 1 0 0 0 B=1,\n")}) {
         std::string message = message_of([&] { drive::read_summary(summary_file("bad.summary", "# head\n" + bad)); });
         EXPECT_NE(message.find("bad.summary line 2"), std::string::npos) << bad << message;
     }
@@ -214,11 +276,11 @@ TEST(ArcSummary, MissingOrGarbledFails) {
 TEST(ArcSummary, GroupsOfOneCellWithTheirEdges) {
     auto rows = drive::read_summary(summary_file(
         "groups.summary",
-        "hdll tt_025C_1v80 mux S->Y negative_unate rise 2 11 11 0.7 1 0 0 0 A0=0,A1=1\n"
-        "hdll tt_025C_1v80 mux S->Y negative_unate fall 2 11 11 0.7 1 0 0 0 A0=0,A1=1\n"
-        "hdll tt_025C_1v80 other A->Y negative_unate rise 2 11 11 0.7 1 0 0 0 B=1\n"
-        "hdll tt_025C_1v80 mux S->Y positive_unate rise 2 11 11 0.7 1 0 0 0 A0=1,A1=0\n"
-        "hdll tt_025C_1v80 mux S->Y positive_unate fall 2 11 11 0.7 1 0 0 0 A0=1,A1=0\n"));
+        "hdll tt_025C_1v80 mux S->Y negative_unate combinational rise 2 11 11 0.7 1 0 0 0 A0=0,A1=1\n"
+        "hdll tt_025C_1v80 mux S->Y negative_unate combinational fall 2 11 11 0.7 1 0 0 0 A0=0,A1=1\n"
+        "hdll tt_025C_1v80 other A->Y negative_unate combinational rise 2 11 11 0.7 1 0 0 0 B=1\n"
+        "hdll tt_025C_1v80 mux S->Y positive_unate combinational rise 2 11 11 0.7 1 0 0 0 A0=1,A1=0\n"
+        "hdll tt_025C_1v80 mux S->Y positive_unate combinational fall 2 11 11 0.7 1 0 0 0 A0=1,A1=0\n"));
     auto arcs = drive::summary_arcs(rows, "mux", "groups.summary");
     ASSERT_EQ(arcs.size(), 2u);
     EXPECT_EQ(arcs[0].sense, "negative_unate");
@@ -227,7 +289,8 @@ TEST(ArcSummary, GroupsOfOneCellWithTheirEdges) {
     EXPECT_EQ(arcs[1].rise_side, (Levels{{"A0", 1}, {"A1", 0}}));
 
     std::string message = message_of([&] { drive::summary_arcs(rows, "other", "groups.summary"); });
-    EXPECT_NE(message.find("lacks the fall table of other A"), std::string::npos) << message;
+    EXPECT_NE(message.find("lacks the fall table of other A negative_unate combinational"), std::string::npos)
+        << message;
     message = message_of([&] { drive::summary_arcs(rows, "absent", "groups.summary"); });
     EXPECT_NE(message.find("holds no arc of absent"), std::string::npos) << message;
     rows.push_back(rows.front());

@@ -90,3 +90,63 @@ TEST(LibertyWriter, ReadsBackThroughTheHeaderReader) {
     EXPECT_DOUBLE_EQ(again.time_unit, header.time_unit);
     EXPECT_DOUBLE_EQ(again.capacitance_unit, header.capacitance_unit);
 }
+
+static drive::CellModel small_three_state() {
+    drive::CellModel model = small_buffer();
+    model.name = "sky130_fd_sc_hd__einvp_2";
+    model.inputs = {{"A", 2e-15, 4e-15}, {"TE", 3e-15, 3e-15}};
+    model.output = "Z";
+    model.function = "(!A)";
+    model.three_state = "!TE";
+    model.off_rise_capacitance = 3e-15;
+    model.off_fall_capacitance = 5e-15;
+    drive::Arc combinational = model.arcs.front();
+    combinational.pin = "Z";
+    combinational.sense = "negative_unate";
+    drive::Arc enable = combinational;
+    enable.related = "TE";
+    enable.sense = "positive_unate";
+    enable.type = "three_state_enable";
+    enable.rise_resistance = enable.fall_resistance = 0;
+    drive::Arc disable = enable;
+    disable.sense = "negative_unate";
+    disable.type = "three_state_disable";
+    disable.rise.delay = {{11e-12, 12e-12}, {13e-12, 14e-12}};
+    model.arcs = {combinational, enable, disable};
+    return model;
+}
+
+TEST(LibertyWriter, ThreeStateOutput) {
+    kit::Header header = kit::read_header(kit::shipped_liberty("hd", "tt_025C_1v80"));
+    std::string text = write::liberty_text("hd", header, {small_three_state()}, "a test");
+    kit::Group library = kit::parse_liberty(text, "written");
+    const kit::Group* output = library.find("cell", "sky130_fd_sc_hd__einvp_2")->find("pin", "Z");
+    ASSERT_NE(output, nullptr);
+    EXPECT_EQ(*output->attribute("three_state"), "!TE");
+
+    // the off-state capacitance, each edge in its own place, in pF
+    EXPECT_NEAR(output->number("rise_capacitance"), 0.003, 1e-12);
+    EXPECT_NEAR(output->number("fall_capacitance"), 0.005, 1e-12);
+    EXPECT_NEAR(output->number("capacitance"), 0.004, 1e-12);
+
+    auto timings = output->all("timing");
+    ASSERT_EQ(timings.size(), 3u);
+    EXPECT_EQ(*timings[0]->attribute("timing_type"), "combinational");
+    EXPECT_NE(timings[0]->attribute("rise_resistance"), nullptr);
+    EXPECT_EQ(*timings[1]->attribute("timing_type"), "three_state_enable");
+    EXPECT_EQ(*timings[1]->attribute("timing_sense"), "positive_unate");
+    EXPECT_EQ(timings[1]->attribute("rise_resistance"), nullptr);
+    EXPECT_EQ(timings[1]->all("rise_transition").front()->names.front(), "pinch_delay_2x2");
+
+    // a disable group keeps its delays and carries a scalar zero transition
+    EXPECT_EQ(*timings[2]->attribute("timing_type"), "three_state_disable");
+    EXPECT_EQ(*timings[2]->attribute("timing_sense"), "negative_unate");
+    EXPECT_NE(timings[2]->all("cell_rise").front()->arguments("values")->front().find("0.011"), std::string::npos);
+    const kit::Group* transition = timings[2]->all("fall_transition").front();
+    EXPECT_EQ(transition->names.front(), "scalar");
+    EXPECT_EQ(transition->arguments("values")->front(), "0");
+
+    // a two-state cell carries none of it
+    std::string plain = write::liberty_text("hd", header, {small_buffer()}, "a test");
+    EXPECT_EQ(plain.find("three_state"), std::string::npos);
+}

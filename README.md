@@ -9,10 +9,10 @@ Each command does its own set-up on a fresh Debian machine (the missing apt pack
 | command | does |
 |---|---|
 | `make` | the main job on its default: buf_8 and nand2_2 at tt_025C_1v80 in both libraries, characterised into `build/drive/` |
-| `make check` | the unit tests, the fixed sample (buf_8 and nand2_2 at tt_025C_1v80 in both libraries), the study sample (buf_8 on wire cases 1 and 4, nand2_2 on case 1, both libraries at tt_025C_1v80) and both signoff runs; `.ci/run` calls it |
-| `make study` | the coupled-line study of clkbuf_4, buf_8, nand2_2, o21ai_2 and mux2i_1 over both libraries, three corners, four wire cases, every ratio, slew and mode and the three wire forms, into `build/study/` |
+| `make check` | the unit tests, the fixed sample (buf_8 and nand2_2 at tt_025C_1v80 in both libraries), the study sample (buf_8 on wire cases 1 and 4, nand2_2 and einvp_2 on case 1, both libraries at tt_025C_1v80) and both signoff runs; `.ci/run` calls it |
+| `make study` | the coupled-line study of all six cells, einvp_2 enabled, over both libraries, three corners, four wire cases, every ratio, slew and mode and the three wire forms, into `build/study/` |
 | `make model-sets` | buf_8 of both libraries at exact index points of the kit's ss and tt tables, run with the combined and the discrete device models, into `reports/ss_model_sets.md` |
-| `make models` | clkbuf_4, buf_8, nand2_2, o21ai_2 and mux2i_1 of both libraries at the three corners, written to `liberty/` with their driver and holding tables, the sample's committed copy in `liberty/sample/`, and `reports/driver_resistance.md` (with the hd plain flavour beside hd extracted) |
+| `make models` | all six cells of both libraries at the three corners, written to `liberty/` with their driver and holding tables, the sample's committed copy in `liberty/sample/`, and `reports/driver_resistance.md` (with the hd plain flavour beside hd extracted) |
 
 The command line is parsed by CLI11 (Debian `libcli11-dev`, installed by `scripts/setup.sh`). The tools on the machine's PATH that the project needs are ngspice 45, Magic, OpenSTA (`sta`), Yosys and `signoff`. The process kits are read from `$PDK_ROOT` (default `/opt/pdk`).
 
@@ -20,7 +20,7 @@ The command line is parsed by CLI11 (Debian `libcli11-dev`, installed by `script
 
 `signoff` is a tool that the project needs. `make check` runs `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`, each whole. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of parts not built or not met yet, which CI prints at its end.
 
-The committed Liberty holds clkbuf_4, buf_8, nand2_2, o21ai_2 and mux2i_1 at tt_025C_1v80 and ff_100C_1v95, except hd nand2_2, o21ai_2 and mux2i_1 at ff_100C_1v95, which would take the corner's median error against the kit's tables past its bound. einvp_2 is not characterised yet. The ss_n40C_1v44 corner of both libraries is left out, because its median error against the kit's ss tables is past the bound for hd and for the hdll buffers. Each left-out part has its row in `signoff/pending` with the measured figure.
+The committed Liberty holds all six cells at tt_025C_1v80 and ff_100C_1v95, except hd nand2_2, o21ai_2, mux2i_1 and einvp_2 at ff_100C_1v95, each of which would take the corner's median error against the kit's tables past its bound. The ss_n40C_1v44 corner of both libraries is left out, because its median error against the kit's ss tables is past the bound for hd and for the hdll buffers. Each left-out part has its row in `signoff/pending` with the measured figure.
 
 The locked limits `signoff/hd.limits.toml` and `signoff/hdll.limits.toml` are copies of the specification's files and are never edited here.
 

@@ -54,6 +54,10 @@ The switching resistance is the Thevenin resistance of each arc and output edge 
 | sky130_fd_sc_hd__mux2i_1 | holding high A0=1 A1=0 S=1 | 9.19 kOhm (run 9689eff5) | 9.19 kOhm (run 364d077e) | 19.42 kOhm (run 2dde329e) | 19.42 kOhm (run e5001c7b) | 7.43 kOhm (run ce3f5a34) | 7.43 kOhm (run ef2c8e70) |
 | sky130_fd_sc_hd__mux2i_1 | holding low A0=1 A1=1 S=0 | 3.09 kOhm (run 9689eff5) | 3.09 kOhm (run 364d077e) | 4.09 kOhm (run 2dde329e) | 4.09 kOhm (run e5001c7b) | 3.00 kOhm (run ce3f5a34) | 3.00 kOhm (run ef2c8e70) |
 | sky130_fd_sc_hd__mux2i_1 | holding low A0=1 A1=1 S=1 | 3.09 kOhm (run 9689eff5) | 3.09 kOhm (run 364d077e) | 4.09 kOhm (run 2dde329e) | 4.09 kOhm (run e5001c7b) | 3.00 kOhm (run ce3f5a34) | 3.00 kOhm (run ef2c8e70) |
+| sky130_fd_sc_hd__einvp_2 | switching A->Z rise TE=1 | 7.74 kOhm (run 7dd1b3d8) | 7.74 kOhm (run bb11759c) | 25.09 kOhm (run cfaedffb) | 25.09 kOhm (run 6b45dd8c) | 5.81 kOhm (run 486f783a) | 5.81 kOhm (run 90f51faf) |
+| sky130_fd_sc_hd__einvp_2 | switching A->Z fall TE=1 | 2.57 kOhm (run 7dd1b3d8) | 2.57 kOhm (run bb11759c) | 4.09 kOhm (run cfaedffb) | 4.09 kOhm (run 6b45dd8c) | 2.28 kOhm (run 486f783a) | 2.28 kOhm (run 90f51faf) |
+| sky130_fd_sc_hd__einvp_2 | holding high A=0 TE=1 | 4.75 kOhm (run 7dd1b3d8) | 4.75 kOhm (run bb11759c) | 10.04 kOhm (run cfaedffb) | 10.04 kOhm (run 6b45dd8c) | 3.83 kOhm (run 486f783a) | 3.83 kOhm (run 90f51faf) |
+| sky130_fd_sc_hd__einvp_2 | holding low A=1 TE=1 | 1.55 kOhm (run 7dd1b3d8) | 1.55 kOhm (run bb11759c) | 2.04 kOhm (run cfaedffb) | 2.04 kOhm (run 6b45dd8c) | 1.50 kOhm (run 486f783a) | 1.50 kOhm (run 90f51faf) |
 
 ## hdll
 
@@ -105,7 +109,14 @@ The switching resistance is the Thevenin resistance of each arc and output edge 
 | sky130_fd_sc_hdll__mux2i_1 | holding high A0=1 A1=0 S=1 | 9.12 kOhm (run 87345c37) | 17.21 kOhm (run 03e13daa) | 8.21 kOhm (run 1d5f6d57) |
 | sky130_fd_sc_hdll__mux2i_1 | holding low A0=1 A1=1 S=0 | 3.22 kOhm (run 87345c37) | 4.38 kOhm (run 03e13daa) | 3.10 kOhm (run 1d5f6d57) |
 | sky130_fd_sc_hdll__mux2i_1 | holding low A0=1 A1=1 S=1 | 3.22 kOhm (run 87345c37) | 4.38 kOhm (run 03e13daa) | 3.10 kOhm (run 1d5f6d57) |
+| sky130_fd_sc_hdll__einvp_2 | switching A->Z rise TE=1 | 7.48 kOhm (run 72ee932a) | 20.44 kOhm (run 956c3a74) | 5.99 kOhm (run 00fb84fc) |
+| sky130_fd_sc_hdll__einvp_2 | switching A->Z fall TE=1 | 2.73 kOhm (run 72ee932a) | 4.56 kOhm (run 956c3a74) | 2.40 kOhm (run 00fb84fc) |
+| sky130_fd_sc_hdll__einvp_2 | holding high A=0 TE=1 | 4.73 kOhm (run 72ee932a) | 9.00 kOhm (run 956c3a74) | 4.27 kOhm (run 00fb84fc) |
+| sky130_fd_sc_hdll__einvp_2 | holding low A=1 TE=1 | 1.61 kOhm (run 72ee932a) | 2.19 kOhm (run 956c3a74) | 1.55 kOhm (run 00fb84fc) |
 
 ## Tables that missed the midpoint limit
 
-None. Every table above settled within the midpoint limit.
+These tables stopped at a count limit with a midpoint error past the bound. Their cells are left out of the Liberty, and a switching resistance above of an arc and edge listed here comes from its unsettled table.
+
+- pinch_couple_hd_plain__ss_n40C_1v44.misses: sky130_fd_sc_hd__einvp_2 TE->Z negative_unate rise: worst midpoint error 3.37 of the bound (1% or 0.4 ps) after 5 rounds, 32x23 points
+- pinch_couple_hdll__ss_n40C_1v44.misses: sky130_fd_sc_hdll__einvp_2 TE->Z negative_unate rise: worst midpoint error 3.17 of the bound (1% or 0.4 ps) after 4 rounds, 32x24 points
