@@ -125,9 +125,9 @@ einvp_2 drives Z only while TE is high, and its Liberty carries ``three_state : 
      - pulled toward the other rail through 100 kOhm, ``cell_rise`` (0 to Z) with A=1 and ``cell_fall`` (1 to Z) with A=0
      - input threshold to the instant Z has moved 10% of VDD from the level it stood at just before the ramp
 
-An enable run whose output stands more than 10% of VDD from the rail it should leave when the input ramp starts, and a disable run whose output stands more than 10% of VDD from its driven rail there, stop ``pinch drive`` with the cell, group and point named. The first catches an output that is never off, the second a driver that the pull takes too far off its rail. The pull is the smallest round value that holds einvp_2 within that 10% in both libraries at all three corners: the hd pull-up at ss_n40C_1v44 gives 9% against 100 kOhm and 23% against 50 kOhm. A disabled output never crosses the move when nothing pulls it, which is why the bench has the resistor. The disable delay grows with the load by about a tenth of the pull's time constant (42 ns at 4 pF), so it gives the time to a visible release on that resistor rather than a property of the cell alone. A disable group carries a scalar zero ``rise_transition`` and ``fall_transition``, because a released output makes no edge of its own and OpenSTA warns (1210) on a disable group without them. Signoff neither simulates the disable groups nor compares them with the kit's tables.
+An enable run whose output stands more than 10% of VDD from the rail it should leave when the input ramp starts, and a disable run whose output stands more than 10% of VDD from its driven rail there, stop ``pinch drive`` with the cell, group and point named. The first catches an output that is never off, the second a driver that the pull takes too far off its rail. The pull is 100 kOhm, and ``make models`` runs einvp_2 at all three corners of both libraries, and of the hd plain netlists, without a start that far off. The weakest driver is the hd pull-up at ss_n40C_1v44. A disabled output never crosses the move when nothing pulls it, which is why the bench has the resistor. The disable delay grows with the load by about a tenth of the pull's time constant (about 40 ns at 4 pF by that estimate), so it gives the time to a visible release on that resistor rather than a property of the cell alone. A disable group carries a scalar zero ``rise_transition`` and ``fall_transition``, because a released output makes no edge of its own and OpenSTA warns (1210) on a disable group without them. Signoff neither simulates the disable groups nor compares them with the kit's tables.
 
-The time step of a disable point is a 400th of the ramp plus a tenth of the pull's time constant. At the usual step of a fortieth, the step that straddles the driver's release put 2.5% of error into a 106 ps disable of the stand-in below. Unit tests run two stand-ins with a behavioural switch. One drives Z through 1 kOhm, and each of its disable edges agrees with the hand calculation (the pull's RC time to move 10% of VDD from the divider level) within 1%, and each enable edge with 1 kOhm times the load times ln 2 within 2%. The other holds Z, once off, at 9.9% and at 10.1% of VDD above its driven level, and the bench fails on the first with no crossing and times the second.
+The time step of a disable point is a 400th of the ramp plus a tenth of the pull's time constant. With a step of a fortieth of the ramp plus a quarter of that time constant, the step that straddles the driver's release put 2.5% of error into the stand-in's falling disable, 109.2 ps against the hand calculation's 106.5 ps in the unit test ``DisableBench.StandInMatchesHandCalculation``. Unit tests run two stand-ins with a behavioural switch. One drives Z through 1 kOhm, and each of its disable edges agrees with the hand calculation (the pull's RC time to move 10% of VDD from the divider level) within 1%, and each enable edge with 1 kOhm times the load times ln 2 within 2%. The other holds Z, once off, at 9.9% and at 10.1% of VDD above its driven level, and the bench fails on the first with no crossing and times the second.
 
 Z's capacitance is taken with the driver off, as charge over swing on a 100 ps ramp with nothing else on Z, in both off states (A low and high), and each edge writes the larger as ``rise_capacitance`` and ``fall_capacitance`` on Z, with their mean as ``capacitance``. A unit test charges hdll Z with A=1 and TE=0 from ground by a constant 2 uA on a deck of its own and takes I t over VDD at the instant Z reaches VDD, and holds the ramp bench to it within 5%.
 
@@ -217,7 +217,7 @@ Sign-off
 CI time
 -------
 
-``.ci/run`` prints the wall time of every step, and after each signoff run the kit median error of every corner from signoff's report (``scripts/kit_medians``). The figures below are from its run on a clean clone of commit 7a438db, held to two cores by ``taskset`` with an empty HOME. The set-up step found every package installed, so a fresh machine adds the package download to it.
+``.ci/run`` prints the wall time of every step, and after each signoff run the kit median error of every corner from signoff's report (``scripts/kit_medians``). The figures below are from its run on a clean clone of commit ac98880, held to two cores by ``taskset`` with an empty HOME. The set-up step found every package installed, so a fresh machine adds the package download to it.
 
 .. list-table::
    :header-rows: 1
@@ -225,20 +225,20 @@ CI time
    * - step
      - wall time
    * - set-up
-     - 0.9 s
+     - 1.3 s
    * - build
-     - 71.5 s
-   * - unit tests (169)
-     - 19.8 s
+     - 71.4 s
+   * - unit tests (184)
+     - 17.2 s
    * - kit (Magic on six hd cells)
-     - 8.8 s
+     - 7.3 s
    * - sample (buf_8 and nand2_2 at tt_025C_1v80 in both libraries, 480 ngspice runs)
-     - 202.1 s
-   * - study sample (640 buf_8 and 800 nand2_2 coupled-pair points in 36 ngspice runs, then the cached rerun)
-     - 263.5 s
+     - 162.5 s
+   * - study sample (640 buf_8, 800 nand2_2 and 320 einvp_2 coupled-pair points in 48 ngspice runs, then the cached rerun)
+     - 310.4 s
    * - ``signoff run signoff/hd.toml``
-     - 6.8 s
+     - 7.8 s
    * - ``signoff run signoff/hdll.toml``, with the planted fault
-     - 98.2 s
+     - 97.1 s
    * - whole run
-     - 672 s
+     - 676 s

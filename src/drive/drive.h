@@ -81,12 +81,12 @@ struct Limits {
     int points_per_deck = 40;
 };
 
-// three-state benches. Disable runs pull the output toward the other rail through pull and time its move
-// of move (a share of VDD) from where it stood. Enable runs start the output at the other rail by .ic, and
-// a disable run's output must stand near its own rail before the edge; both are held to start_tolerance
+// Disable runs pull the output toward the other rail through pull and time its move from where it stood.
+// Enable runs start the output at the other rail by .ic. Either run fails when the output stands further
+// than start_tolerance from its starting rail as the ramp begins
 struct ThreeStateBench {
-    double pull = 100e3;
-    double move = 0.1;
+    double pull = 100e3;           // ohm
+    double move = 0.1;             // share of VDD
     double start_tolerance = 0.1;  // share of VDD
 };
 inline const ThreeStateBench three_state_bench;
@@ -177,7 +177,8 @@ double input_capacitance(spice::Runner& runner, const Setup& setup, const std::s
 // charge over swing of a pin with nothing else on it, for a three-state output held off by side
 double off_capacitance(spice::Runner& runner, const Setup& setup, const std::string& pin,
                        const std::vector<std::pair<std::string, int>>& side, bool rising, double slew);
-// the largest of the capacitances measured in each off state; throws on none or one that is not finite
+// the largest of the capacitances measured in each off state; throws on none, and on one that is negative or
+// not finite
 double largest_capacitance(const std::vector<double>& capacitances);
 
 }
