@@ -63,8 +63,9 @@ std::vector<ArcPlan> timing_groups(const std::string& cell, const std::string& f
                 int driven = evaluate_function(function, on_level ? high : low);
                 std::string sense = on_level ? "positive_unate" : "negative_unate";
                 std::string opposite = on_level ? "negative_unate" : "positive_unate";
-                if ((!enable.sense.empty() && enable.sense != sense))
-                    throw std::runtime_error(cell + ": pin " + related + " enables the output at both levels");
+                if (!enable.sense.empty() && enable.sense != sense)
+                    throw std::runtime_error(cell + ": pin " + related +
+                                             " turns the output on at either level, by the other inputs");
                 enable.sense = sense;
                 disable.sense = opposite;
                 (driven ? enable.rise_states : enable.fall_states).push_back(side);

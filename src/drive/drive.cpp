@@ -11,6 +11,7 @@
 #include <set>
 #include <stdexcept>
 
+#include "drive/arcs.h"
 #include "kit/kit.h"
 #include "spice/render.h"
 
@@ -234,14 +235,6 @@ static spice::Values deck_values(const Setup& setup, const std::string& related,
     values["related_node"] = node(related);
     values["pin_node"] = node(pin);
     return values;
-}
-
-// "A-0.TE-1", for deck names
-static std::string levels_word(const std::vector<std::pair<std::string, int>>& levels) {
-    std::string word;
-    for (const auto& [pin, level] : levels)
-        word += (word.empty() ? "" : ".") + pin + "-" + std::to_string(level);
-    return word;
 }
 
 static std::string point_key(double slew, double load) {
@@ -649,7 +642,7 @@ static double pin_capacitance(spice::Runner& runner, const Setup& setup, const s
 
     spice::Deck deck;
     deck.name = setup.library + "/" + setup.corner + "/" + setup.cell + "/" + kind + "/" + pin +
-                (side.empty() ? "" : "/" + levels_word(side)) + "/" + values["key"];
+                (side.empty() ? "" : " " + levels_name(side)) + "/" + values["key"];
     deck.includes = model_files(setup.process, setup.models);
     deck.includes.push_back(setup.netlist);
     deck.init = model_init(setup.models);

@@ -115,6 +115,9 @@ TEST(ArcGroups, EnableThatNeverDrivesOneLevelFails) {
     std::string message = message_of([] { drive::timing_groups("stuck", "1", {"TE", "A"}, "!TE"); });
     EXPECT_NE(message.find("no state lets pin TE enable the output low"), std::string::npos) << message;
     EXPECT_THROW(drive::timing_groups("einvp_2", "(!A)", {"A", "TE"}, "(TE"), std::runtime_error);
+    // TE turns Z on high with B low and low with B high
+    message = message_of([] { drive::timing_groups("einv_xor", "(!A)", {"TE", "A", "B"}, "TE ^ B"); });
+    EXPECT_NE(message.find("pin TE turns the output on at either level"), std::string::npos) << message;
 }
 
 TEST(ThreeStateText, OverTheSupportOnly) {
