@@ -125,7 +125,7 @@ einvp_2 drives Z only while TE is high, and its Liberty carries ``three_state : 
      - pulled toward the other rail through 100 kOhm, ``cell_rise`` (0 to Z) with A=1 and ``cell_fall`` (1 to Z) with A=0
      - input threshold to the instant Z has moved 10% of VDD from the level it stood at just before the ramp
 
-An enable run whose output stands more than 10% of VDD from the rail it should leave when the input ramp starts, and a disable run whose output stands more than 10% of VDD from its driven rail there, stop ``pinch drive`` with the cell, group and point named. The first catches an output that is never off, the second a driver that the pull takes too far off its rail. The pull is 100 kOhm, and ``make models`` runs einvp_2 at all three corners of both libraries, and of the hd plain netlists, without a start that far off. The weakest driver is the hd pull-up at ss_n40C_1v44. A disabled output never crosses the move when nothing pulls it, which is why the bench has the resistor. The disable delay grows with the load by about a tenth of the pull's time constant (about 40 ns at 4 pF by that estimate), so it gives the time to a visible release on that resistor rather than a property of the cell alone. A disable group carries a scalar zero ``rise_transition`` and ``fall_transition``, because a released output makes no edge of its own and OpenSTA warns (1210) on a disable group without them. Signoff neither simulates the disable groups nor compares them with the kit's tables.
+An enable run whose output stands more than 10% of VDD from the rail it should leave when the input ramp starts, and a disable run whose output stands more than 10% of VDD from its driven rail there, stop ``pinch drive`` with the cell, group and point named. The first catches an output that is never off, the second a driver that the pull takes too far off its rail. The pull is 100 kOhm, and ``make models`` runs einvp_2 at all three corners of both libraries, and of the hd plain netlists, without a start that far off. The weakest driver among them is the hd pull-up at ss_n40C_1v44, which holds high at 10.04 kOhm 10% of VDD from the rail (run cfaedffb, ``reports/driver_resistance.md``). A disabled output never crosses the move when nothing pulls it, which is why the bench has the resistor. The disable delay grows with the load by about a tenth of the pull's time constant (about 40 ns at 4 pF by that estimate), so it gives the time to a visible release on that resistor rather than a property of the cell alone. A disable group carries a scalar zero ``rise_transition`` and ``fall_transition``, because a released output makes no edge of its own and OpenSTA warns (1210) on a disable group without them. Signoff neither simulates the disable groups nor compares them with the kit's tables.
 
 The time step of a disable point is a 400th of the ramp plus a tenth of the pull's time constant. With a step of a fortieth of the ramp plus a quarter of that time constant, the step that straddles the driver's release put 2.5% of error into the stand-in's falling disable, 109.2 ps against the hand calculation's 106.5 ps in the unit test ``DisableBench.StandInMatchesHandCalculation``. Unit tests run two stand-ins with a behavioural switch. One drives Z through 1 kOhm, and each of its disable edges agrees with the hand calculation (the pull's RC time to move 10% of VDD from the divider level) within 1%, and each enable edge with 1 kOhm times the load times ln 2 within 2%. The other holds Z, once off, at 9.9% and at 10.1% of VDD above its driven level, and the bench fails on the first with no crossing and times the second.
 

@@ -238,6 +238,26 @@ int evaluate_function(const std::string& expression, const std::vector<std::pair
     return Expression(expression, pins).value(values);
 }
 
+// every vector of levels over count inputs, the first input most significant
+static std::vector<std::vector<int>> input_vectors(size_t count) {
+    std::vector<std::vector<int>> vectors;
+    for (unsigned long vector = 0; vector < (1ul << count); ++vector) {
+        std::vector<int> levels(count);
+        for (size_t i = 0; i < count; ++i)
+            levels[i] = (vector >> (count - 1 - i)) & 1;
+        vectors.push_back(levels);
+    }
+    return vectors;
+}
+
+static std::vector<std::pair<std::string, int>> named_levels(const std::vector<std::string>& inputs,
+                                                             const std::vector<int>& levels) {
+    std::vector<std::pair<std::string, int>> named;
+    for (size_t i = 0; i < inputs.size(); ++i)
+        named.emplace_back(inputs[i], levels[i]);
+    return named;
+}
+
 std::vector<HoldingState> holding_states(const std::string& function, const std::string& three_state,
                                          const std::vector<std::string>& inputs) {
     if (inputs.size() > static_cast<size_t>(most_holding_inputs))
@@ -250,16 +270,11 @@ std::vector<HoldingState> holding_states(const std::string& function, const std:
     Expression off(has_enable ? three_state : "0", inputs);
 
     std::vector<HoldingState> states;
-    size_t count = inputs.size();
-    for (unsigned long vector = 0; vector < (1ul << count); ++vector) {
-        std::vector<int> levels(count);
-        for (size_t i = 0; i < count; ++i)
-            levels[i] = (vector >> (count - 1 - i)) & 1;
+    for (const auto& levels : input_vectors(inputs.size())) {
         if (off.value(levels))
             continue;
         HoldingState state;
-        for (size_t i = 0; i < count; ++i)
-            state.inputs.emplace_back(inputs[i], levels[i]);
+        state.inputs = named_levels(inputs, levels);
         state.level = output.value(levels) ? "high" : "low";
         states.push_back(std::move(state));
     }
@@ -275,18 +290,9 @@ std::vector<std::vector<std::pair<std::string, int>>> off_states(const std::stri
         throw std::runtime_error("three_state '" + three_state + "' has " + std::to_string(inputs.size()) +
                                  " inputs, more than " + std::to_string(most_holding_inputs));
     Expression off(three_state, inputs);
-    size_t count = inputs.size();
-    for (unsigned long vector = 0; vector < (1ul << count); ++vector) {
-        std::vector<int> levels(count);
-        for (size_t i = 0; i < count; ++i)
-            levels[i] = (vector >> (count - 1 - i)) & 1;
-        if (!off.value(levels))
-            continue;
-        std::vector<std::pair<std::string, int>> state;
-        for (size_t i = 0; i < count; ++i)
-            state.emplace_back(inputs[i], levels[i]);
-        states.push_back(std::move(state));
-    }
+    for (const auto& levels : input_vectors(inputs.size()))
+        if (off.value(levels))
+            states.push_back(named_levels(inputs, levels));
     return states;
 }
 
