@@ -184,13 +184,11 @@ StudyCell study_cell(spice::Runner& runner, const StudyOptions& options, const s
             cell.arcs.push_back(arc);
     cell.resistance = driver_resistance_estimate(library, corner, name);
 
-    // the receiver is the cell's own first input, in the state that pinch drive measures it in
-    auto first = std::find_if(cell.arcs.begin(), cell.arcs.end(),
-                              [&](const drive::SummaryArc& arc) { return arc.related == inputs[0]; });
-    if (first == cell.arcs.end())
-        throw std::runtime_error(name + ": the summary has no arc from " + inputs[0]);
-    cell.load = 0.5 * (drive::input_capacitance(runner, cell.setup, inputs[0], first->rise_side, true, 100e-12, 5e-15) +
-                       drive::input_capacitance(runner, cell.setup, inputs[0], first->rise_side, false, 100e-12, 5e-15));
+    // the receiver is the cell's own first input, each edge in the state that pinch drive measures it in
+    auto rise_side = drive::capacitance_side(cell.arcs, inputs[0], true);
+    auto fall_side = drive::capacitance_side(cell.arcs, inputs[0], false);
+    cell.load = 0.5 * (drive::input_capacitance(runner, cell.setup, inputs[0], rise_side, true, 100e-12, 5e-15) +
+                       drive::input_capacitance(runner, cell.setup, inputs[0], fall_side, false, 100e-12, 5e-15));
     return cell;
 }
 

@@ -368,4 +368,20 @@ std::vector<SummaryArc> summary_arcs(const std::vector<SummaryRow>& rows, const 
     return arcs;
 }
 
+Levels capacitance_side(const std::vector<SummaryArc>& arcs, const std::string& pin, bool input_rising) {
+    for (const auto& arc : arcs) {
+        if (arc.related != pin)
+            continue;
+        bool positive = arc.sense == "positive_unate";
+        if (!positive && arc.sense != "negative_unate")
+            throw std::runtime_error(pin + ": sense '" + arc.sense + "'");
+        if (three_state_type(arc.type)) {
+            if (positive == input_rising)
+                return arc.rise_side;
+        } else
+            return positive == input_rising ? arc.rise_side : arc.fall_side;
+    }
+    throw std::runtime_error("no timing group of " + pin + " is timed by its " + (input_rising ? "rise" : "fall"));
+}
+
 }

@@ -99,4 +99,9 @@ struct SummaryArc {
 std::vector<SummaryArc> summary_arcs(const std::vector<SummaryRow>& rows, const std::string& cell,
                                      const std::string& where);
 
+// the side inputs of the first table of pin's groups that this input edge times: a combinational group's
+// rise table times the input's rise when positive_unate and its fall when negative_unate, and a three-state
+// group times one input edge on both tables, rise first. Throws when no group of pin times the edge
+Levels capacitance_side(const std::vector<SummaryArc>& arcs, const std::string& pin, bool input_rising);
+
 }

@@ -622,7 +622,8 @@ Table characterise_table(spice::Runner& runner, const Setup& setup, const Arc& a
     return table;
 }
 
-// charge over swing of pin as it ramps, on the deck template given
+// charge drawn while the pin ramps, over the swing, on the deck template given; charge that flows after the
+// ramp (an output still settling through a Miller capacitance) is left out
 static double pin_capacitance(spice::Runner& runner, const Setup& setup, const std::string& pin,
                               const std::string& output, const std::vector<std::pair<std::string, int>>& side,
                               bool rising, double slew, double load, const std::string& deck_template,
@@ -636,7 +637,7 @@ static double pin_capacitance(spice::Runner& runner, const Setup& setup, const s
     double ramp = ramp_time(header, slew, rising);
     values["t0"] = format_number(20e-12);
     values["t1"] = format_number(20e-12 + ramp);
-    values["stop"] = format_number(20e-12 + ramp + 2e-9);
+    values["stop"] = format_number(20e-12 + ramp + 50e-12);
     values["step"] = format_number(1e-12);
     values["max_step"] = format_number(std::max(1e-12, ramp / 50));
 

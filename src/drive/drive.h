@@ -172,9 +172,10 @@ std::vector<std::pair<double, double>> run_points(spice::Runner& runner, const S
                                                   const std::vector<std::pair<double, double>>& points,
                                                   double calibration_load, const Limits& limits);
 
+// charge drawn from ramp start to ramp end over the swing, with side held and load on the output
 double input_capacitance(spice::Runner& runner, const Setup& setup, const std::string& pin,
                          const std::vector<std::pair<std::string, int>>& side, bool rising, double slew, double load);
-// charge over swing of a pin with nothing else on it, for a three-state output held off by side
+// the same charge for a pin with nothing else on it, for a three-state output held off by side
 double off_capacitance(spice::Runner& runner, const Setup& setup, const std::string& pin,
                        const std::vector<std::pair<std::string, int>>& side, bool rising, double slew);
 // the largest of the capacitances measured in each off state; throws on none, and on one that is negative or

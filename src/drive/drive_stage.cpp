@@ -96,15 +96,18 @@ Characterised characterise_cell(spice::Runner& runner, const Setup& setup, const
         model.arcs.push_back(arc);
     }
 
-    // pin capacitance in the state of the pin's first arc
+    // pin capacitance, each edge in the side state of the first table that it times
     double slew = 100e-12, load = 5e-15;
+    std::vector<SummaryArc> groups;
+    for (const auto& arc : model.arcs)
+        groups.push_back({arc.related, arc.sense, arc.type, arc.rise.side, arc.fall.side});
     for (const auto& name : inputs) {
-        const Arc& first = *std::find_if(model.arcs.begin(), model.arcs.end(),
-                                         [&](const Arc& arc) { return arc.related == name; });
         InputPin pin;
         pin.name = name;
-        pin.rise_capacitance = input_capacitance(runner, setup, name, first.rise.side, true, slew, load);
-        pin.fall_capacitance = input_capacitance(runner, setup, name, first.rise.side, false, slew, load);
+        pin.rise_capacitance =
+            input_capacitance(runner, setup, name, capacitance_side(groups, name, true), true, slew, load);
+        pin.fall_capacitance =
+            input_capacitance(runner, setup, name, capacitance_side(groups, name, false), false, slew, load);
         model.inputs.push_back(pin);
     }
 
@@ -114,6 +117,9 @@ Characterised characterise_cell(spice::Runner& runner, const Setup& setup, const
         for (const auto& state : off_states(output.three_state, inputs)) {
             rises.push_back(off_capacitance(runner, setup, output.name, state, true, slew));
             falls.push_back(off_capacitance(runner, setup, output.name, state, false, slew));
+            std::cerr << "  " << setup.library << " " << setup.corner << " " << cell.name << " " << output.name
+                      << " off at " << levels_name(state) << ": " << rises.back() * 1e15 << " fF rise, "
+                      << falls.back() * 1e15 << " fF fall\n";
         }
         model.off_rise_capacitance = largest_capacitance(rises);
         model.off_fall_capacitance = largest_capacitance(falls);

@@ -2,6 +2,7 @@
 
 #include <cmath>
 
+#include "drive/arcs.h"
 #include "drive/drive.h"
 #include "kit/kit.h"
 #include "kit/liberty.h"
@@ -150,16 +151,64 @@ TEST(DriveRamp, FollowsEachLibrarysDerate) {
 }
 
 TEST(DriveCapacitance, CapacitorStandInMatchesHandCalculation) {
-    // 10 fF at A plus the 5 fF load reached through 1 kOhm (5 ps, settled long before the window ends):
-    // the charge over the swing is 15 fF on either edge
+    // 10 fF at A plus the 5 fF load behind 1 kOhm, which lags a ramp of T = 100 ps / 0.6 by RC = 5 ps and so
+    // holds 5 fF (1 - RC / T) of the swing as the ramp ends: 14.85 fF on either edge
     drive::Setup setup{"hd", "tt_025C_1v80", "tt", header_of("hd"), "capacitor_standin",
                        std::string(PINCH_ROOT) + "/tests/cases/capacitor_standin.spice",
                        {"A", "VGND", "VNB", "VPB", "VPWR", "X"}};
     spice::Runner runner(std::filesystem::temp_directory_path() / "pinch_capacitance_test", 1);
     double rise = drive::input_capacitance(runner, setup, "A", {}, true, 100e-12, 5e-15);
     double fall = drive::input_capacitance(runner, setup, "A", {}, false, 100e-12, 5e-15);
-    EXPECT_NEAR(rise, 15e-15, 0.15e-15);
-    EXPECT_NEAR(fall, 15e-15, 0.15e-15);
+    EXPECT_NEAR(rise, 14.85e-15, 0.05e-15);
+    EXPECT_NEAR(fall, 14.85e-15, 0.05e-15);
+}
+
+static double miller_capacitance(const std::string& cell, bool rising) {
+    drive::Setup setup{"hd", "tt_025C_1v80", "tt", header_of("hd"), cell,
+                       std::string(PINCH_ROOT) + "/tests/cases/miller_standin.spice",
+                       {"A", "VGND", "VNB", "VPB", "VPWR", "X"}};
+    spice::Runner runner(std::filesystem::temp_directory_path() / "pinch_capacitance_test", 1);
+    return drive::input_capacitance(runner, setup, "A", {}, rising, 100e-12, 5e-15);
+}
+
+// 10 fF to ground and 5 fF to X, with the 5 fF load on X. On the edge whose pull acts at once, X swings the
+// other way within the ramp: 10 + 2 x 5 = 20 fF. On the other edge X is held for the first half of the ramp
+// and floats on the 5 fF load for the second: 10 + 5 / 2 + (5 x 5 / 10) / 2 = 13.75 fF. Counting the charge
+// that flows once the lagging pull acts, after the ramp, would give 20 fF on both edges
+TEST(DriveCapacitance, MillerRiseAboveFall) {
+    EXPECT_NEAR(miller_capacitance("miller_rise_standin", true), 20e-15, 0.2e-15);
+    EXPECT_NEAR(miller_capacitance("miller_rise_standin", false), 13.75e-15, 0.14e-15);
+}
+
+TEST(DriveCapacitance, MillerFallAboveRise) {
+    EXPECT_NEAR(miller_capacitance("miller_fall_standin", true), 13.75e-15, 0.14e-15);
+    EXPECT_NEAR(miller_capacitance("miller_fall_standin", false), 20e-15, 0.2e-15);
+}
+
+TEST(DriveCapacitance, EachEdgeTakesTheSideStateOfTheTableItTimes) {
+    // einvp_2's groups: A negative_unate, TE enable positive_unate and TE disable negative_unate
+    std::vector<drive::SummaryArc> groups = {
+        {"A", "negative_unate", "combinational", {{"TE", 1}}, {{"TE", 2}}},
+        {"TE", "positive_unate", "three_state_enable", {{"A", 0}}, {{"A", 1}}},
+        {"TE", "negative_unate", "three_state_disable", {{"A", 1}}, {{"A", 0}}}};
+    using Levels = drive::Levels;
+    EXPECT_EQ(drive::capacitance_side(groups, "A", true), (Levels{{"TE", 2}}));
+    EXPECT_EQ(drive::capacitance_side(groups, "A", false), (Levels{{"TE", 1}}));
+    EXPECT_EQ(drive::capacitance_side(groups, "TE", true), (Levels{{"A", 0}}));
+    EXPECT_EQ(drive::capacitance_side(groups, "TE", false), (Levels{{"A", 1}}));
+
+    std::vector<drive::SummaryArc> positive = {{"S", "positive_unate", "combinational", {{"A0", 0}}, {{"A0", 1}}},
+                                               {"S", "negative_unate", "combinational", {{"A0", 2}}, {{"A0", 3}}}};
+    EXPECT_EQ(drive::capacitance_side(positive, "S", true), (Levels{{"A0", 0}}));
+    EXPECT_EQ(drive::capacitance_side(positive, "S", false), (Levels{{"A0", 1}}));
+}
+
+TEST(DriveCapacitance, EdgeThatNoGroupTimesFails) {
+    std::vector<drive::SummaryArc> enable = {{"TE", "positive_unate", "three_state_enable", {{"A", 0}}, {{"A", 1}}}};
+    EXPECT_THROW(drive::capacitance_side(enable, "TE", false), std::runtime_error);
+    EXPECT_THROW(drive::capacitance_side(enable, "B", true), std::runtime_error);
+    std::vector<drive::SummaryArc> garbled = {{"A", "non_unate", "combinational", {}, {}}};
+    EXPECT_THROW(drive::capacitance_side(garbled, "A", true), std::runtime_error);
 }
 
 TEST(DriveLeaveOut, PendingRowsPickCellsAndCorners) {

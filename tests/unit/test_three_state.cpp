@@ -119,16 +119,13 @@ TEST(OffCapacitance, LargestInEitherOrder) {
     EXPECT_THROW(drive::largest_capacitance({-1e-15}), std::runtime_error);
 }
 
-TEST(OffCapacitance, AgreesWithAConstantCurrentCharge) {
-    // the second simulation charges Z from ground with 2 uA and takes C = I t / VDD at the instant Z reaches VDD
-    auto prepared = kit::prepare_plain("hdll", "sky130_fd_sc_hdll__einvp_2", scratch("netlists"));
-    drive::Setup setup{"hdll", "tt_025C_1v80", "tt", tt_header("hdll"), prepared.cell, prepared.path, prepared.ports};
-    spice::Runner runner(scratch("off"), 2);
-    double ramped = drive::off_capacitance(runner, setup, "Z", {{"A", 1}, {"TE", 0}}, true, 100e-12);
-
-    double vdd = setup.header.voltage, current = 2e-6;
+// the second simulation charges Z from ground with a constant current and takes C = I t / VDD at the instant Z
+// reaches VDD; 36 uA brings about 3.3 fF across the swing in the 167 ps of the bench's ramp, so internal nodes
+// behind a transistor that turns on part way lag as much as on the ramp
+static double constant_current_capacitance(spice::Runner& runner, const drive::Setup& setup, int a) {
+    double vdd = setup.header.voltage, current = 36e-6;
     spice::Deck deck;
-    deck.name = "second simulation of the Z capacitance";
+    deck.name = "second simulation of the Z capacitance, A=" + std::to_string(a);
     deck.includes = drive::model_files("tt");
     deck.includes.push_back(setup.netlist);
     deck.init = drive::model_init();
@@ -138,13 +135,25 @@ TEST(OffCapacitance, AgreesWithAConstantCurrentCharge) {
     deck.text = "* Z of einvp_2 charged by a constant current with the driver off\n" + drive::model_includes("tt") +
                 ".temp 25\n.include \"" + fs::absolute(setup.netlist).string() + "\"\nxdut a te vgnd vnb vpb vpwr z " +
                 setup.cell + "\nvvgnd vgnd 0 0\nvvnb vnb 0 0\nvvpb vpb 0 " + v + "\nvvpwr vpwr 0 " + v +
-                "\nva a 0 " + v + "\nvte te 0 0\niz 0 z " + spice::format_number(current) +
-                "\n.ic v(z)=0\n.control\ntran 1p 10n\nmeas tran tfull when v(z)=" + v +
+                "\nva a 0 " + (a ? v : "0") + "\nvte te 0 0\niz 0 z " + spice::format_number(current) +
+                "\n.ic v(z)=0\n.control\ntran 0.1p 1n\nmeas tran tfull when v(z)=" + v +
                 " rise=1\necho \"POINT full tfull=$&tfull\"\nquit\n.endc\n.end\n";
-    double charged = current * runner.run({deck}).at("full").at("tfull") / vdd;
-    std::cout << "  hdll einvp_2 Z off, A=1: ramp " << ramped * 1e15 << " fF, constant current " << charged * 1e15
-              << " fF\n";
-    EXPECT_NEAR(ramped, charged, 0.05 * charged);
+    return current * runner.run({deck}).at("full").at("tfull") / vdd;
+}
+
+TEST(OffCapacitance, WrittenStateAgreesWithAConstantCurrentCharge) {
+    // the larger of the two off states is written; on hdll einvp_2 that is A low
+    auto prepared = kit::prepare_plain("hdll", "sky130_fd_sc_hdll__einvp_2", scratch("netlists"));
+    drive::Setup setup{"hdll", "tt_025C_1v80", "tt", tt_header("hdll"), prepared.cell, prepared.path, prepared.ports};
+    spice::Runner runner(scratch("off"), 2);
+    double low = drive::off_capacitance(runner, setup, "Z", {{"A", 0}, {"TE", 0}}, true, 100e-12);
+    double high = drive::off_capacitance(runner, setup, "Z", {{"A", 1}, {"TE", 0}}, true, 100e-12);
+    ASSERT_EQ(drive::largest_capacitance({low, high}), low);
+
+    double charged = constant_current_capacitance(runner, setup, 0);
+    std::cout << "  hdll einvp_2 Z off, A=0: ramp " << low * 1e15 << " fF, constant current " << charged * 1e15
+              << " fF; A=1: ramp " << high * 1e15 << " fF\n";
+    EXPECT_NEAR(low, charged, 0.05 * charged);
 }
 
 TEST(OffStates, EveryVectorThatTurnsTheOutputOff) {
