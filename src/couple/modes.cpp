@@ -3,6 +3,7 @@
 #include <stdexcept>
 
 #include "drive/holding.h"
+#include "kit/function.h"
 
 namespace pinch::couple {
 
@@ -28,8 +29,8 @@ bool input_edge(const std::string& function, const std::string& related, const L
     Levels low = side, high = side;
     low.emplace_back(related, 0);
     high.emplace_back(related, 1);
-    int out_low = drive::evaluate_function(function, low);
-    int out_high = drive::evaluate_function(function, high);
+    int out_low = kit::evaluate_function(function, low);
+    int out_high = kit::evaluate_function(function, high);
     if (out_low == out_high)
         throw std::runtime_error("input " + related + " does not reach the output of " + function +
                                  " with the other inputs as given");

@@ -13,10 +13,10 @@
 #include "couple/wire.h"
 #include "drive/arcs.h"
 #include "drive/drive.h"
+#include "drive/driver_table.h"
 #include "kit/kit.h"
 #include "kit/kit_stage.h"
 #include "kit/liberty.h"
-#include "report/driver_report.h"
 #include "spice/runner.h"
 
 namespace fs = std::filesystem;
@@ -29,7 +29,7 @@ namespace {
 double driver_resistance_estimate(const std::string& library, const std::string& corner, const std::string& cell) {
     fs::path path = "liberty/pinch_couple_" + library + "__" + corner + ".driver.csv";
     double largest = 0;
-    for (const auto& figure : report::read_driver_table(path))
+    for (const auto& figure : drive::read_driver_table(path))
         if (figure.cell == cell && figure.figure == "switching")
             largest = std::max(largest, figure.ohms);
     if (largest <= 0)

@@ -7,6 +7,7 @@
 #include <stdexcept>
 
 #include "drive/holding.h"
+#include "kit/function.h"
 
 namespace pinch::drive {
 
@@ -54,13 +55,13 @@ std::vector<ArcPlan> timing_groups(const std::string& cell, const std::string& f
             for (size_t i = 0; i < others.size(); ++i)
                 side.emplace_back(others[i], (vector >> (others.size() - 1 - i)) & 1);
             Levels low = with_level(side, related, 0), high = with_level(side, related, 1);
-            int off_low = has_enable ? evaluate_function(three_state, low) : 0;
-            int off_high = has_enable ? evaluate_function(three_state, high) : 0;
+            int off_low = has_enable ? kit::evaluate_function(three_state, low) : 0;
+            int off_high = has_enable ? kit::evaluate_function(three_state, high) : 0;
 
             // the input turns the output on or off
             if (off_low != off_high) {
                 int on_level = off_low ? 1 : 0;
-                int driven = evaluate_function(function, on_level ? high : low);
+                int driven = kit::evaluate_function(function, on_level ? high : low);
                 std::string sense = on_level ? "positive_unate" : "negative_unate";
                 std::string opposite = on_level ? "negative_unate" : "positive_unate";
                 if (!enable.sense.empty() && enable.sense != sense)
@@ -75,8 +76,8 @@ std::vector<ArcPlan> timing_groups(const std::string& cell, const std::string& f
             if (off_low)
                 continue;
 
-            int out_low = evaluate_function(function, low);
-            int out_high = evaluate_function(function, high);
+            int out_low = kit::evaluate_function(function, low);
+            int out_high = kit::evaluate_function(function, high);
             if (out_low == out_high)
                 continue;
             std::string sense = out_high ? "positive_unate" : "negative_unate";
@@ -114,7 +115,7 @@ std::string three_state_text(const std::string& three_state, const std::vector<s
     size_t count = inputs.size();
     std::vector<int> truth;
     for (unsigned long vector = 0; vector < (1ul << count); ++vector)
-        truth.push_back(evaluate_function(three_state, levels_of(vector)));
+        truth.push_back(kit::evaluate_function(three_state, levels_of(vector)));
 
     // the pins whose level changes the value somewhere
     std::vector<size_t> support;

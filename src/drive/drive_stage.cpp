@@ -9,12 +9,12 @@
 
 #include "drive/arcs.h"
 #include "drive/drive.h"
+#include "drive/driver_table.h"
 #include "drive/holding.h"
 #include "drive/thevenin.h"
 #include "kit/kit.h"
 #include "kit/kit_stage.h"
 #include "kit/liberty.h"
-#include "report/driver_report.h"
 #include "spice/runner.h"
 #include "write/liberty_writer.h"
 
@@ -217,7 +217,7 @@ void run_drive(const DriveOptions& options) {
         fs::remove(misses_path);
     else
         std::ofstream(misses_path) << misses.str();
-    std::vector<report::DriverFigure> figures;
+    std::vector<DriverFigure> figures;
     for (const auto& [result, run] : characterised) {
         for (const auto& arc : result.model.arcs)
             for (bool rising : {true, false}) {
@@ -233,7 +233,7 @@ void run_drive(const DriveOptions& options) {
             figures.push_back({library, corner, flavour, result.model.name, "holding", curve.level + " " + curve.state,
                                holding_resistance(curve, header.voltage), run});
     }
-    std::ofstream(beside(out, ".driver.csv")) << report::driver_table_text(figures, "pinch drive (pinch-couple)");
+    std::ofstream(beside(out, ".driver.csv")) << driver_table_text(figures, "pinch drive (pinch-couple)");
 
     fs::path holding_path = beside(out, ".holding.csv");
     if (models.empty())

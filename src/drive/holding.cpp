@@ -1,7 +1,6 @@
 #include "drive/holding.h"
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
@@ -12,6 +11,7 @@
 #include <stdexcept>
 
 #include "drive/arcs.h"
+#include "kit/function.h"
 #include "spice/render.h"
 
 namespace fs = std::filesystem;
@@ -21,152 +21,6 @@ namespace pinch::drive {
 using spice::format_number;
 
 namespace {
-
-enum class Kind { pin, constant, negation, conjunction, exclusion, disjunction };
-
-struct Node {
-    Kind kind;
-    int left = -1;
-    int right = -1;
-    int value = 0;  // pin index or constant
-};
-
-class Parser {
-public:
-    Parser(const std::string& text, const std::vector<std::string>& pins) : text(text), pins(pins) {}
-
-    std::vector<Node> parse(int& root) {
-        if (text.find_first_not_of(" \t") == std::string::npos)
-            fail("is empty");
-        root = disjunction();
-        skip();
-        if (position < text.size())
-            fail(std::string("has '") + text[position] + "' where an operator or the end belongs");
-        return nodes;
-    }
-
-private:
-    [[noreturn]] void fail(const std::string& what) const {
-        throw std::runtime_error("expression '" + text + "' " + what + " (at character " +
-                                 std::to_string(position + 1) + ")");
-    }
-
-    void skip() {
-        while (position < text.size() && (text[position] == ' ' || text[position] == '\t'))
-            ++position;
-    }
-
-    bool take(const char* operators) {
-        skip();
-        if (position < text.size() && std::string(operators).find(text[position]) != std::string::npos) {
-            ++position;
-            return true;
-        }
-        return false;
-    }
-
-    int add(Kind kind, int left, int right = -1, int value = 0) {
-        nodes.push_back({kind, left, right, value});
-        return static_cast<int>(nodes.size()) - 1;
-    }
-
-    int disjunction() {
-        int left = conjunction();
-        while (take("|+"))
-            left = add(Kind::disjunction, left, conjunction());
-        return left;
-    }
-
-    int conjunction() {
-        int left = exclusion();
-        while (take("&*"))
-            left = add(Kind::conjunction, left, exclusion());
-        return left;
-    }
-
-    int exclusion() {
-        int left = unary();
-        while (take("^"))
-            left = add(Kind::exclusion, left, unary());
-        return left;
-    }
-
-    int unary() {
-        if (take("!"))
-            return add(Kind::negation, unary());
-        int operand = primary();
-        while (take("'"))
-            operand = add(Kind::negation, operand);
-        return operand;
-    }
-
-    int primary() {
-        skip();
-        if (position >= text.size())
-            fail("ends where an operand belongs");
-        char c = text[position];
-        if (c == '(') {
-            ++position;
-            int inner = disjunction();
-            if (!take(")"))
-                fail("misses a ')'");
-            return inner;
-        }
-        size_t start = position;
-        while (position < text.size() &&
-               (std::isalnum(static_cast<unsigned char>(text[position])) || text[position] == '_'))
-            ++position;
-        std::string word = text.substr(start, position - start);
-        if (word.empty())
-            fail(std::string("has '") + c + "' where an operand belongs");
-        if (word == "0" || word == "1")
-            return add(Kind::constant, -1, -1, word == "1");
-        if (std::isdigit(static_cast<unsigned char>(word[0])))
-            fail("has '" + word + "', which is neither a pin nor 0 or 1");
-        auto found = std::find(pins.begin(), pins.end(), word);
-        if (found == pins.end()) {
-            position = start;
-            fail("names the unknown pin " + word);
-        }
-        return add(Kind::pin, -1, -1, static_cast<int>(found - pins.begin()));
-    }
-
-    const std::string& text;
-    const std::vector<std::string>& pins;
-    size_t position = 0;
-    std::vector<Node> nodes;
-};
-
-struct Expression {
-    std::vector<Node> nodes;
-    int root = -1;
-
-    Expression(const std::string& text, const std::vector<std::string>& pins) {
-        nodes = Parser(text, pins).parse(root);
-    }
-
-    int value(const std::vector<int>& levels) const { return at(root, levels); }
-
-private:
-    int at(int index, const std::vector<int>& levels) const {
-        const Node& node = nodes[index];
-        switch (node.kind) {
-        case Kind::pin:
-            return levels[node.value];
-        case Kind::constant:
-            return node.value;
-        case Kind::negation:
-            return !at(node.left, levels);
-        case Kind::conjunction:
-            return at(node.left, levels) & at(node.right, levels);
-        case Kind::exclusion:
-            return at(node.left, levels) ^ at(node.right, levels);
-        case Kind::disjunction:
-            return at(node.left, levels) | at(node.right, levels);
-        }
-        throw std::logic_error("unknown expression node");
-    }
-};
 
 bool is_level(const std::string& level) { return level == "low" || level == "high"; }
 
@@ -228,16 +82,6 @@ std::string HoldingState::name() const {
     return levels_name(inputs);
 }
 
-int evaluate_function(const std::string& expression, const std::vector<std::pair<std::string, int>>& levels) {
-    std::vector<std::string> pins;
-    std::vector<int> values;
-    for (const auto& [pin, level] : levels) {
-        pins.push_back(pin);
-        values.push_back(level != 0);
-    }
-    return Expression(expression, pins).value(values);
-}
-
 // every vector of levels over count inputs, the first input most significant
 static std::vector<std::vector<int>> input_vectors(size_t count) {
     std::vector<std::vector<int>> vectors;
@@ -265,9 +109,9 @@ std::vector<HoldingState> holding_states(const std::string& function, const std:
                                  " inputs, more than " + std::to_string(most_holding_inputs));
     if (std::set<std::string>(inputs.begin(), inputs.end()).size() != inputs.size())
         throw std::runtime_error("function '" + function + "' has an input listed twice");
-    Expression output(function, inputs);
+    kit::Function output(function, inputs);
     bool has_enable = three_state.find_first_not_of(" \t") != std::string::npos;
-    Expression off(has_enable ? three_state : "0", inputs);
+    kit::Function off(has_enable ? three_state : "0", inputs);
 
     std::vector<HoldingState> states;
     for (const auto& levels : input_vectors(inputs.size())) {
@@ -289,7 +133,7 @@ std::vector<std::vector<std::pair<std::string, int>>> off_states(const std::stri
     if (inputs.size() > static_cast<size_t>(most_holding_inputs))
         throw std::runtime_error("three_state '" + three_state + "' has " + std::to_string(inputs.size()) +
                                  " inputs, more than " + std::to_string(most_holding_inputs));
-    Expression off(three_state, inputs);
+    kit::Function off(three_state, inputs);
     for (const auto& levels : input_vectors(inputs.size()))
         if (off.value(levels))
             states.push_back(named_levels(inputs, levels));

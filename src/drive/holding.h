@@ -30,10 +30,6 @@ struct HoldingCurve {
 // inputs beyond this make the vector count grow past any cell of the kit
 inline constexpr int most_holding_inputs = 16;
 
-// Liberty logic with ! and postfix ' (not), ^, & or * (and), | or + (or), 0, 1 and parentheses, binding
-// in that order; spaces only separate. Garbled text and pins outside the list throw
-int evaluate_function(const std::string& expression, const std::vector<std::pair<std::string, int>>& levels);
-
 // every input vector that drives the output, first input most significant; a vector where three_state
 // is true leaves the output off and holds nothing
 std::vector<HoldingState> holding_states(const std::string& function, const std::string& three_state,

@@ -5,6 +5,7 @@
 #include <iostream>
 #include <stdexcept>
 
+#include "drive/driver_table.h"
 #include "report/driver_report.h"
 
 namespace fs = std::filesystem;
@@ -42,9 +43,9 @@ void run_report(const ReportOptions& options) {
     if (tables.empty())
         throw std::runtime_error("no driver table (*.driver.csv) in " + listed);
     std::sort(tables.begin(), tables.end());
-    std::vector<DriverFigure> figures;
+    std::vector<drive::DriverFigure> figures;
     for (const auto& table : tables)
-        for (const auto& figure : read_driver_table(table))
+        for (const auto& figure : drive::read_driver_table(table))
             figures.push_back(figure);
     fs::create_directories(options.out.parent_path());
     std::ofstream(options.out) << driver_report(

@@ -2,25 +2,13 @@
 
 #include <string>
 
+#include "drive/driver_table.h"
 #include "report/driver_report.h"
 
 using namespace pinch::report;
+using pinch::drive::read_driver_table;
 
 static std::string case_path(const std::string& name) { return std::string(PINCH_ROOT) + "/tests/cases/" + name; }
-
-TEST(DriverReport, ReadsTheTable) {
-    auto figures = read_driver_table(case_path("driver_table.csv"));
-    ASSERT_EQ(figures.size(), 4u);
-    EXPECT_EQ(figures[1].flavour, "hd_plain");
-    EXPECT_DOUBLE_EQ(figures[1].ohms, 300);
-    EXPECT_EQ(figures[3].item, "low A=0");
-}
-
-TEST(DriverReport, BadTablesFail) {
-    EXPECT_THROW(read_driver_table(case_path("no_such_table.csv")), std::runtime_error);
-    EXPECT_THROW(read_driver_table(case_path("driver_garbled.csv")), std::runtime_error);
-    EXPECT_THROW(read_driver_table(case_path("driver_short.csv")), std::runtime_error);
-}
 
 TEST(DriverReport, PlainBesideExtractedInCornerOrder) {
     std::string text = driver_report(read_driver_table(case_path("driver_table.csv")), "a test");

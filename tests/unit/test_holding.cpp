@@ -63,38 +63,7 @@ fs::path table_file(const std::string& name, const std::string& text) {
 
 }
 
-TEST(HoldingLogic, OperatorsAndPrecedence) {
-    std::vector<std::pair<std::string, int>> levels = {{"A", 1}, {"B", 0}, {"C", 1}};
-    EXPECT_EQ(drive::evaluate_function("!A", levels), 0);
-    EXPECT_EQ(drive::evaluate_function("A'", levels), 0);
-    EXPECT_EQ(drive::evaluate_function("B''", levels), 0);
-    EXPECT_EQ(drive::evaluate_function("A&B", levels), 0);
-    EXPECT_EQ(drive::evaluate_function("A * C", levels), 1);
-    EXPECT_EQ(drive::evaluate_function("A^C", levels), 0);
-    EXPECT_EQ(drive::evaluate_function("B+C", levels), 1);
-    // not before and: !B&C is (!B)&C, not !(B&C)
-    EXPECT_EQ(drive::evaluate_function("!A&B", levels), 0);
-    EXPECT_EQ(drive::evaluate_function("!(A&B)", levels), 1);
-    // and before or, both ways round
-    EXPECT_EQ(drive::evaluate_function("C | A & B", levels), 1);
-    EXPECT_EQ(drive::evaluate_function("A & B | C", levels), 1);
-    EXPECT_EQ(drive::evaluate_function("(C | A) & B", levels), 0);
-    // xor before and, as Liberty binds it
-    EXPECT_EQ(drive::evaluate_function("B & A ^ C", levels), 0);
-    EXPECT_EQ(drive::evaluate_function("A ^ C & B", levels), 0);
-    EXPECT_EQ(drive::evaluate_function("(B & A) ^ C", levels), 1);
-    EXPECT_EQ(drive::evaluate_function(" ( 1 ) & !0 ", levels), 1);
-}
-
-TEST(HoldingLogic, GarbledExpressionsFail) {
-    std::vector<std::pair<std::string, int>> levels = {{"A", 1}, {"B", 0}};
-    for (const char* text : {"", "  ", "(!A", "A)", "A&", "&A", "A B", "A||B", "A#B", "2", "1A", "()", "!", "A'B"})
-        EXPECT_THROW(drive::evaluate_function(text, levels), std::runtime_error) << "'" << text << "'";
-}
-
-TEST(HoldingLogic, UnknownPinFails) {
-    std::string message = message_of([] { drive::evaluate_function("(!A) | (!C)", {{"A", 0}, {"B", 0}}); });
-    EXPECT_NE(message.find("unknown pin C"), std::string::npos) << message;
+TEST(HoldingStates, UnknownPinFails) {
     EXPECT_THROW(drive::holding_states("(!A) | (!b)", "", {"A", "B"}), std::runtime_error);
     EXPECT_THROW(drive::holding_states("(!A)", "(!EN)", {"A", "TE"}), std::runtime_error);
 }
