@@ -1,5 +1,7 @@
 #include "couple/modes.h"
 
+#include <algorithm>
+#include <map>
 #include <stdexcept>
 
 #include "drive/holding.h"
@@ -60,7 +62,8 @@ static LineInput held_line(const drive::HoldingState& state) {
 
 std::vector<ModeLines> mode_lines(Mode mode, const std::string& function, const std::string& three_state,
                                   const std::vector<std::string>& inputs, const std::string& related,
-                                  const Levels& rise_side, const Levels& fall_side, bool victim_rising) {
+                                  const Levels& rise_side, const Levels& fall_side, bool victim_rising,
+                                  const std::string& quiet_state) {
     auto states = drive::holding_states(function, three_state, inputs);
     auto held_at = [&](const std::string& level) {
         std::vector<drive::HoldingState> found;
@@ -85,9 +88,15 @@ std::vector<ModeLines> mode_lines(Mode mode, const std::string& function, const 
             lines.push_back({held_line(state), switching(low)});
         break;
     }
-    case Mode::quiet:
-        lines.push_back({switching(victim_rising), held_line(held_at("low").front())});
+    case Mode::quiet: {
+        auto held = std::find_if(states.begin(), states.end(),
+                                 [&](const drive::HoldingState& state) { return state.name() == quiet_state; });
+        if (held == states.end())
+            throw std::runtime_error("'" + quiet_state + "' is no holding state of " + function +
+                                     ", so it cannot hold the quiet aggressor");
+        lines.push_back({switching(victim_rising), held_line(*held)});
         break;
+    }
     case Mode::same:
     case Mode::opposite: {
         bool aggressor_rising = mode == Mode::same ? victim_rising : !victim_rising;
@@ -96,6 +105,38 @@ std::vector<ModeLines> mode_lines(Mode mode, const std::string& function, const 
     }
     }
     return lines;
+}
+
+drive::HoldingState weakest_holder(const std::string& cell, const std::vector<drive::HoldingState>& states,
+                                   const std::vector<drive::DriverFigure>& figures, const std::string& where) {
+    auto item = [](const drive::HoldingState& state) { return state.level + " " + state.name(); };
+    std::map<std::string, double> ohms;
+    for (const auto& figure : figures) {
+        if (figure.cell != cell || figure.figure != "holding")
+            continue;
+        bool known = std::any_of(states.begin(), states.end(),
+                                 [&](const drive::HoldingState& state) { return item(state) == figure.item; });
+        if (!known)
+            throw std::runtime_error(where + ": holding figure '" + figure.item + "' of " + cell +
+                                     " is no holding state of its function");
+        if (!ohms.emplace(figure.item, figure.ohms).second)
+            throw std::runtime_error(where + ": two holding figures '" + figure.item + "' of " + cell);
+    }
+    if (ohms.empty())
+        throw std::runtime_error(where + " holds no holding resistance of " + cell);
+
+    const drive::HoldingState* weakest = nullptr;
+    double largest = 0;
+    for (const auto& state : states) {
+        auto found = ohms.find(item(state));
+        if (found == ohms.end())
+            throw std::runtime_error(where + " has no holding resistance of " + cell + " " + item(state));
+        if (!weakest || found->second > largest) {
+            weakest = &state;
+            largest = found->second;
+        }
+    }
+    return *weakest;
 }
 
 }

@@ -4,6 +4,9 @@
 #include <utility>
 #include <vector>
 
+#include "drive/driver_table.h"
+#include "drive/holding.h"
+
 namespace pinch::couple {
 
 // what the two wires do; four of the six cells invert, so a mode is never named by input edges
@@ -38,9 +41,21 @@ bool input_edge(const std::string& function, const std::string& related, const L
 // the lines of one mode, from the cell's function and the arc, for a victim wire that rises or falls. A
 // switching line holds the other inputs at rise_side when its wire rises and at fall_side when it falls, the
 // states characterised for the two output edges. Glitch modes give one entry for every holding state of the
-// victim, and a quiet aggressor is held low by its first low state
+// victim. A quiet aggressor is held in quiet_state, named as "A=0 B=1", which must be a holding state of the
+// function; the study passes the weakest holder
 std::vector<ModeLines> mode_lines(Mode mode, const std::string& function, const std::string& three_state,
                                   const std::vector<std::string>& inputs, const std::string& related,
-                                  const Levels& rise_side, const Levels& fall_side, bool victim_rising);
+                                  const Levels& rise_side, const Levels& fall_side, bool victim_rising,
+                                  const std::string& quiet_state);
+
+// the quiet aggressor's holding state: over the holding states of both levels, the one whose holding figure
+// (the driver table's "LEVEL STATE" item) is the largest resistance, the first of states on a tie. A weak
+// holder lets the quiet line follow the victim's edge further and shortens the victim's delay; a neighbour
+// may sit in any of its holding states, so the quiet reference is taken on the weakest rather than on a
+// strong holder that would understate the opposite mode's increase over it. Throws naming the cell and
+// where when the cell has no holding figure, a figure names a state outside states, or a state has no
+// figure or two
+drive::HoldingState weakest_holder(const std::string& cell, const std::vector<drive::HoldingState>& states,
+                                   const std::vector<drive::DriverFigure>& figures, const std::string& where);
 
 }

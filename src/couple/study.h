@@ -20,7 +20,7 @@ struct StudyRow {
     double slew = 0;          // s
     std::string mode;
     std::string victim_edge;  // rise, fall, or the held level
-    std::string state;        // the victim's holding state, or its side state when it switches
+    std::string state;        // the victim's holding or side state; quiet adds "; aggressor LEVEL STATE"
     std::string form;
     int segments = 0;
     bool noise = false;

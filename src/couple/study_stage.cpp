@@ -1,6 +1,7 @@
 #include "couple/study_stage.h"
 
 #include <algorithm>
+#include <cctype>
 #include <fstream>
 #include <iostream>
 #include <map>
@@ -14,6 +15,7 @@
 #include "drive/arcs.h"
 #include "drive/drive.h"
 #include "drive/driver_table.h"
+#include "drive/holding.h"
 #include "kit/kit.h"
 #include "kit/kit_stage.h"
 #include "kit/liberty.h"
@@ -25,12 +27,25 @@ namespace pinch::couple {
 
 namespace {
 
+// a cell's figures in a driver table; a missing or garbled table fails naming the cell
+std::vector<drive::DriverFigure> cell_figures(const fs::path& path, const std::string& cell) {
+    std::vector<drive::DriverFigure> figures;
+    try {
+        for (const auto& figure : drive::read_driver_table(path))
+            if (figure.cell == cell)
+                figures.push_back(figure);
+    } catch (const std::exception& error) {
+        throw std::runtime_error(cell + ": " + error.what());
+    }
+    return figures;
+}
+
 // the largest switching resistance of a cell in the driver table beside the Liberty, to size time windows
 double driver_resistance_estimate(const std::string& library, const std::string& corner, const std::string& cell) {
     fs::path path = "liberty/pinch_couple_" + library + "__" + corner + ".driver.csv";
     double largest = 0;
-    for (const auto& figure : drive::read_driver_table(path))
-        if (figure.cell == cell && figure.figure == "switching")
+    for (const auto& figure : cell_figures(path, cell))
+        if (figure.figure == "switching")
             largest = std::max(largest, figure.ohms);
     if (largest <= 0)
         throw std::runtime_error(path.string() + " holds no switching resistance of " + cell);
@@ -39,7 +54,7 @@ double driver_resistance_estimate(const std::string& library, const std::string&
 
 std::string key_word(std::string text) {
     for (char& c : text)
-        if (c == ' ' || c == '=' || c == ',')
+        if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_')
             c = '_';
     return text;
 }
@@ -56,6 +71,7 @@ struct StudyCell {
     std::string function, three_state;
     std::vector<std::string> inputs;
     std::vector<drive::SummaryArc> arcs;
+    drive::HoldingState quiet_holder;  // set when the study runs quiet points
 };
 
 // the summary that pinch drive wrote beside the flavour's Liberty
@@ -63,6 +79,13 @@ fs::path summary_path(const std::string& library, const std::string& corner, con
     if (flavour == "hd_plain")
         return "build/models/hd_plain/pinch_couple_hd_plain__" + corner + ".summary";
     return "liberty/pinch_couple_" + library + "__" + corner + ".summary";
+}
+
+// the driver table that pinch drive wrote beside the summary
+fs::path driver_table_path(const std::string& library, const std::string& corner, const std::string& flavour) {
+    fs::path path = summary_path(library, corner, flavour);
+    path.replace_extension(".driver.csv");
+    return path;
 }
 
 // the driver of one line: the arc's related pin moves or sits at its level, every other input is held
@@ -97,7 +120,8 @@ void add_points(const StudyCell& cell, const WireCase& wire, double ratio, doubl
             if (glitch && !victim_rising)
                 continue;
             for (const auto& lines : mode_lines(mode, cell.function, cell.three_state, cell.inputs, arc.related,
-                                                arc.rise_side, arc.fall_side, victim_rising)) {
+                                                arc.rise_side, arc.fall_side, victim_rising,
+                                                cell.quiet_holder.name())) {
                 Point point;
                 point.header = cell.header;
                 point.process = cell.process;
@@ -123,6 +147,9 @@ void add_points(const StudyCell& cell, const WireCase& wire, double ratio, doubl
                 row.mode = mode_name(mode);
                 row.victim_edge = glitch ? lines.victim.level : (victim_rising ? "rise" : "fall");
                 row.state = lines.victim.switching ? drive::levels_name(lines.victim.held) : lines.victim.state;
+                if (!lines.aggressor.switching)
+                    row.state += (row.state.empty() ? "" : "; ") + std::string("aggressor ") + lines.aggressor.level +
+                                 " " + lines.aggressor.state;
                 row.form = form_name(form);
                 row.segments = form == Form::distributed ? segments : 1;
                 row.noise = glitch;
@@ -183,6 +210,9 @@ StudyCell study_cell(spice::Runner& runner, const StudyOptions& options, const s
         if (arc.type == "combinational")
             cell.arcs.push_back(arc);
     cell.resistance = driver_resistance_estimate(library, corner, name);
+    if (std::find(options.modes.begin(), options.modes.end(), mode_name(Mode::quiet)) != options.modes.end())
+        cell.quiet_holder = quiet_holder(driver_table_path(library, corner, flavour), library, corner, flavour, name,
+                                         drive::holding_states(cell.function, cell.three_state, inputs));
 
     // the receiver is the cell's own first input, in the state that pinch drive measures it in
     auto first = std::find_if(cell.arcs.begin(), cell.arcs.end(),
@@ -214,6 +244,16 @@ void fill_row(StudyRow& row, const std::map<std::string, const Figures*>& by_key
     }
 }
 
+}
+
+drive::HoldingState quiet_holder(const fs::path& table, const std::string& library, const std::string& corner,
+                                 const std::string& flavour, const std::string& cell,
+                                 const std::vector<drive::HoldingState>& states) {
+    std::vector<drive::DriverFigure> figures;
+    for (const auto& figure : cell_figures(table, cell))
+        if (figure.library == library && figure.corner == corner && figure.flavour == flavour)
+            figures.push_back(figure);
+    return weakest_holder(cell, states, figures, table.string());
 }
 
 void run_study(const StudyOptions& options) {

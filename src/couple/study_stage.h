@@ -4,6 +4,8 @@
 #include <string>
 #include <vector>
 
+#include "drive/holding.h"
+
 namespace pinch::couple {
 
 struct StudyOptions {
@@ -24,6 +26,12 @@ struct StudyOptions {
     std::string hd_flavour = "hd_extracted";
     std::filesystem::path export_list;  // non-empty: write uncached decks as a job list and run nothing
 };
+
+// the holding state of a quiet aggressor, the weakest holder by the holding figures of the library, corner
+// and flavour in the driver table; throws naming the cell and the table when the figures are missing
+drive::HoldingState quiet_holder(const std::filesystem::path& table, const std::string& library,
+                                 const std::string& corner, const std::string& flavour, const std::string& cell,
+                                 const std::vector<drive::HoldingState>& states);
 
 // transistor-level coupled pairs over the grid, written as the results CSV and its uncertainty table
 void run_study(const StudyOptions& options);
