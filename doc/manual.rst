@@ -168,7 +168,7 @@ Coupled-line study
 
 A cell is run on every combinational timing group of its Liberty. einvp_2 is studied enabled, as aggressor and as holder: its A group carries TE=1 as its side state, its holding states are those in which Z is on, and its enable and disable groups are not run on a wire. The switching input of each line is the group's input, with the other inputs in the side state that ``pinch drive`` characterised for the line's output edge, read from the ``.summary`` beside the committed Liberty (for ``--hd-flavour hd_plain``, the one that ``make models`` writes under ``build/models/hd_plain/``). A held line sets every input to its holding state. The results carry the group (``arc`` and ``sense``) and the victim's state, its holding state when it is held and its side state when it switches, and the delay uncertainty is taken within each group. A quiet point's state also names the aggressor's level and holding state after a semicolon (``A2=0 B1=1; aggressor high A1=0 A2=0 B1=1``).
 
-The four wire cases are read from the Simulation Configuration table of the paper's text (Noise and Delay Uncertainty Studies for Coupled RC Interconnects), kept in ``tests/fixtures/`` as it was received. The text runs some rows together (case 2's last value carries case 3's number), and the parser splits a glued number off only where that places every row and value. Each case is swept over the Cc/Cgnd ratios 0.25, 0.55, 1.00, 1.82 and 4.00, keeping Rint and Cgnd + Ccoup, and over the aggressor slews 0, 100, 200 and 400 ps, each the full duration of a straight ramp (0 ps is a 1 fs ramp).
+The four wire cases are read from the Simulation Configuration table of the paper's text (Noise and Delay Uncertainty Studies for Coupled RC Interconnects), kept in ``tests/fixtures/`` as it was received. The text runs some rows together (case 2's last value carries case 3's number), and the parser splits a glued number off only where that places every row and value. Each case is swept over the Cc/Cgnd ratios 0.25, 0.55, 1.00, 1.82 and 4.00, keeping Rint and Cgnd + Ccoup, and over the input slews 0, 100, 200 and 400 ps, each the full duration of a straight ramp (0 ps is a 1 fs ramp).
 
 A wire takes one of three forms. The distributed form has N pi segments (20 by default), the L form puts all capacitance at the far end, and the pi form half of it at each end. Linear drivers (a ramp behind a resistor) use the same decks. The hd cells run their extracted netlists unless ``--hd-flavour hd_plain`` asks for the kit SPICE.
 
@@ -198,7 +198,7 @@ A pair deck holds up to 40 points of one circuit (form, segment count, drivers a
 
 The quiet aggressor is held in the cell's weakest holding state. Over the holding states of both levels, it is the one with the largest holding resistance among the ``holding`` rows of the driver table beside the summary, and on a tie the first in the order of the holding states. hd o21ai_2 at tt_025C_1v80 is held high with A1=0 A2=0 B1=1, at 4.59 kOhm against 1.17 to 2.34 kOhm for its other states (run 6c6cc279). A weak holder lets the quiet line follow the victim's edge further through the coupling capacitance, and the victim's delay is then shorter. A neighbour in a design can sit in any of its holding states, so the quiet delay is taken on the weakest, where a strong holder would understate the opposite mode's increase over it. A driver table that is missing, that has no figure of a holding state or of the cell, or that names a state the function does not give stops ``pinch study`` with the cell and the table named.
 
-Input edges and holding states come from the cell's function in the catalogue. Peak noise is the largest departure of the victim's far end from its held rail, as a fraction of VDD. Victim delay runs from the victim driver's input threshold crossing to the far end's output threshold crossing and is split at the driver's output pin. Worst and best delay are found by comparison over the quiet, same and opposite modes, and the delay uncertainty is their difference. ``pinch study`` writes every point to ``build/study/*.csv`` and the uncertainties to ``*.uncertainty.csv``.
+Input edges and holding states come from the cell's function in the catalogue. Peak noise is the largest departure of the victim's far end from its held rail, as a fraction of VDD. Victim delay runs from the victim driver's input threshold crossing to the far end's output threshold crossing and is split at the driver's output pin. Worst and best delay are found by comparison over the quiet, same and opposite modes, and the delay uncertainty is their difference. ``pinch study`` writes every point to ``build/study/*.csv`` and the uncertainties to ``*.uncertainty.csv``. A run whose ``--modes`` lack any of quiet, same and opposite writes its points but no uncertainty table, removes one that an earlier run left at that path, and prints a line saying that the uncertainty is left out.
 
 ``pinch study --export FILE`` writes every deck that is not cached into ``build/export/KEY/`` and one shell line for each into FILE, which GNU Parallel can run. A later ``pinch study`` takes up each finished run's output into the cache in place of starting ngspice. ``--cached-only`` makes any deck that is not cached fail.
 

@@ -69,7 +69,7 @@ int main(int count, char** words) {
     add_list(study_command, "--ratios", ratios, "Ccoup/Cgnd ratios")
         ->check(above(0.0))
         ->default_str("0.25,0.55,1,1.82,4");
-    add_list(study_command, "--slews", slews_ps, "aggressor input slews, full ramp (ps)")
+    add_list(study_command, "--slews", slews_ps, "input slews of both lines, full ramp (ps)")
         ->check(at_least(0.0))
         ->default_str("0,100,200,400");
     add_list(study_command, "--modes", study_options.modes, "modes")->check(CLI::IsMember(mode_names));

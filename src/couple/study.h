@@ -1,5 +1,6 @@
 #pragma once
 
+#include <filesystem>
 #include <map>
 #include <string>
 #include <vector>
@@ -37,10 +38,18 @@ struct Uncertainty {
 // delays by mode name; needs quiet, same and opposite, and throws on any other set
 Uncertainty delay_uncertainty(const std::map<std::string, double>& delays);
 
+// whether the modes of a run hold quiet, same and opposite, which delay uncertainty needs
+bool takes_uncertainty(const std::vector<std::string>& modes);
+
 std::string results_header();
 std::string results_line(const StudyRow& row);
 
 // one uncertainty line per library, corner, cell, arc, case, ratio, slew, victim edge and form
 std::string uncertainty_table(const std::vector<StudyRow>& rows);
+
+// the uncertainty table at path when the modes take it; otherwise none, and a table that an earlier run left
+// at path is removed so that it is not read with these results. Returns whether a table was written
+bool write_uncertainty(const std::filesystem::path& path, const std::vector<StudyRow>& rows,
+                       const std::vector<std::string>& modes);
 
 }

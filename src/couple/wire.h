@@ -16,7 +16,7 @@ struct WireCase {
 };
 
 inline const std::vector<double> coupling_ratios = {0.25, 0.55, 1.00, 1.82, 4.00};  // Ccoup / Cgnd
-inline const std::vector<double> aggressor_slews = {0.0, 100e-12, 200e-12, 400e-12};  // full ramps
+inline const std::vector<double> input_slews = {0.0, 100e-12, 200e-12, 400e-12};  // full ramps, both lines
 
 // the four cases from the Simulation Configuration table of the paper's text, as extraction left it:
 // rows may run together, so that one case's last value carries the next case's number

@@ -1,5 +1,11 @@
 #include <gtest/gtest.h>
 
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
 #include "couple/study.h"
 
 using namespace pinch::couple;
@@ -70,4 +76,44 @@ TEST(Study, ArcsOfOneCellKeepTheirOwnUncertainty) {
     // two delays of one mode in a group would hide an arc
     rows[3].arc = "A->Y";
     EXPECT_THROW(uncertainty_table(rows), std::runtime_error);
+}
+
+TEST(Study, UncertaintyOnlyWithQuietSameAndOpposite) {
+    EXPECT_TRUE(takes_uncertainty({"glitch_low", "glitch_high", "quiet", "same", "opposite"}));
+    EXPECT_TRUE(takes_uncertainty({"opposite", "same", "quiet"}));
+    EXPECT_FALSE(takes_uncertainty({"same"}));
+    EXPECT_FALSE(takes_uncertainty({"same", "opposite"}));
+    EXPECT_FALSE(takes_uncertainty({"quiet", "opposite"}));
+    EXPECT_FALSE(takes_uncertainty({"quiet", "same", "glitch_low"}));
+    EXPECT_FALSE(takes_uncertainty({}));
+}
+
+TEST(Study, SubsetOfModesLeavesNoUncertaintyTable) {
+    auto folder = std::filesystem::temp_directory_path() / "pinch_study_test";
+    std::filesystem::create_directories(folder);
+    auto path = folder / "subset.uncertainty.csv";
+    std::ofstream(path) << "a table from an earlier run\n";
+
+    StudyRow row;
+    row.cell = "sky130_fd_sc_hdll__buf_8";
+    row.mode = "same";
+    row.victim_edge = "rise";
+    row.delay = 250e-12;
+    EXPECT_FALSE(write_uncertainty(path, {row}, {"same"}));
+    EXPECT_FALSE(std::filesystem::exists(path));
+    EXPECT_FALSE(write_uncertainty(path, {row}, {"same"}));
+
+    std::vector<StudyRow> rows;
+    for (auto [mode, delay] : std::vector<std::pair<std::string, double>>{
+             {"quiet", 300e-12}, {"same", 250e-12}, {"opposite", 360e-12}}) {
+        row.mode = mode;
+        row.delay = delay;
+        rows.push_back(row);
+    }
+    EXPECT_TRUE(write_uncertainty(path, rows, {"quiet", "same", "opposite"}));
+    std::ifstream stream(path);
+    std::stringstream text;
+    text << stream.rdbuf();
+    EXPECT_NE(text.str().find(",360,opposite,250,same,110\n"), std::string::npos) << text.str();
+    std::filesystem::remove(path);
 }
