@@ -12,6 +12,7 @@
 #include "kit/kit_stage.h"
 #include "report/model_sets.h"
 #include "report/report_stage.h"
+#include "write/liberty_stage.h"
 
 using namespace pinch;
 using namespace pinch::cli;
@@ -126,7 +127,7 @@ int main(int count, char** words) {
         if (kit_command->parsed())
             kit::run_kit(kit_options);
         if (drive_command->parsed())
-            drive::run_drive(drive_options);
+            write::run_drive(drive_options);
         if (study_command->parsed()) {
             study_options.ratios = ratios;
             for (double slew : slews_ps)

@@ -16,7 +16,6 @@
 #include "kit/kit_stage.h"
 #include "kit/liberty.h"
 #include "spice/runner.h"
-#include "write/liberty_writer.h"
 
 namespace fs = std::filesystem;
 
@@ -117,9 +116,11 @@ Characterised characterise_cell(spice::Runner& runner, const Setup& setup, const
         for (const auto& state : off_states(output.three_state, inputs)) {
             rises.push_back(off_capacitance(runner, setup, output.name, state, true, slew));
             falls.push_back(off_capacitance(runner, setup, output.name, state, false, slew));
-            std::cerr << "  " << setup.library << " " << setup.corner << " " << cell.name << " " << output.name
-                      << " off at " << levels_name(state) << ": " << rises.back() * 1e15 << " fF rise, "
-                      << falls.back() * 1e15 << " fF fall\n";
+            std::ostringstream line;
+            line << "  " << setup.library << " " << setup.corner << " " << cell.name << " " << output.name
+                 << " off at " << levels_name(state) << ": " << rises.back() * 1e15 << " fF rise, "
+                 << falls.back() * 1e15 << " fF fall\n";
+            std::cerr << line.str();
         }
         model.off_rise_capacitance = largest_capacitance(rises);
         model.off_fall_capacitance = largest_capacitance(falls);
@@ -142,7 +143,7 @@ fs::path beside(const fs::path& liberty, const std::string& extension) {
 
 }
 
-void run_drive(const DriveOptions& options) {
+DriveResult characterise_library(const DriveOptions& options) {
     const std::string& library = options.library;
     const std::string& corner = options.corner;
     fs::path out = options.out.empty() ? fs::path("build/drive/" + library + "__" + corner + ".lib") : options.out;
@@ -211,13 +212,6 @@ void run_drive(const DriveOptions& options) {
     }
 
     fs::create_directories(out.parent_path());
-    if (models.empty()) {
-        fs::remove(out);
-        std::cerr << "pinch drive: no cell is left for " << out.string() << ", so none is written\n";
-    } else {
-        std::ofstream stream(out);
-        stream << write::liberty_text(library, header, models, "pinch drive (pinch-couple)");
-    }
     fs::path misses_path = beside(out, ".misses");
     if (misses.str().empty())
         fs::remove(misses_path);
@@ -249,9 +243,7 @@ void run_drive(const DriveOptions& options) {
 
     std::ofstream(beside(out, ".summary")) << summary.str();
     std::cerr << misses.str();
-    if (!models.empty())
-        std::cerr << "pinch drive: wrote " << out.string() << " with " << models.size() << " of "
-                  << options.cells.size() << " cells, " << runner.started() << " ngspice runs\n";
+    return {out, header, models, runner.started()};
 }
 
 }

@@ -4,6 +4,9 @@
 #include <string>
 #include <vector>
 
+#include "drive/drive.h"
+#include "kit/liberty.h"
+
 namespace pinch::drive {
 
 struct DriveOptions {
@@ -17,8 +20,15 @@ struct DriveOptions {
     std::filesystem::path leave_out;  // signoff/pending, or empty
 };
 
-// characterises the cells of one library and corner and writes the Liberty with its driver, holding,
-// summary and misses files beside it
-void run_drive(const DriveOptions& options);
+struct DriveResult {
+    std::filesystem::path out;  // the Liberty's path
+    kit::Header header;
+    std::vector<CellModel> models;  // the cells to write: neither missed nor listed to leave out
+    int runs = 0;                   // ngspice runs started
+};
+
+// characterises the cells of one library and corner and writes the driver, holding, summary and misses files
+// beside the Liberty's path; the Liberty itself is the writer's
+DriveResult characterise_library(const DriveOptions& options);
 
 }
