@@ -129,7 +129,7 @@ An enable run whose output stands more than 10% of VDD from the rail it should l
 
 The time step of a disable point is a 400th of the ramp plus a tenth of the pull's time constant. With a step of a fortieth of the ramp plus a quarter of that time constant, the step that straddles the driver's release put 2.5% of error into the stand-in's falling disable, 109.2 ps against the hand calculation's 106.5 ps in the unit test ``DisableBench.StandInMatchesHandCalculation``. Unit tests run two stand-ins with a behavioural switch. One drives Z through 1 kOhm, and each of its disable edges agrees with the hand calculation (the pull's RC time to move 10% of VDD from the divider level) within 1%, and each enable edge with 1 kOhm times the load times ln 2 within 2%. The other holds Z, once off, at 9.9% and at 10.1% of VDD above its driven level, and the bench fails on the first with no crossing and times the second.
 
-Z's capacitance is taken with the driver off, as charge over swing on a 100 ps ramp with nothing else on Z, in both off states (A low and high), and each edge writes the larger as ``rise_capacitance`` and ``fall_capacitance`` on Z, with their mean as ``capacitance``. A unit test charges hdll Z with A=1 and TE=0 from ground by a constant 2 uA on a deck of its own and takes I t over VDD at the instant Z reaches VDD, and holds the ramp bench to it within 5%.
+Z's capacitance is taken with the driver off in both off states (A low and high), and each edge writes the larger as ``rise_capacitance`` and ``fall_capacitance`` on Z, with their mean as ``capacitance`` (see Pin capacitance).
 
 Switching resistance
 --------------------
@@ -159,7 +159,67 @@ The holding resistance of a state is its secant resistance 10% of VDD away from 
 Pin capacitance
 ---------------
 
-Input capacitance is the charge drawn from the input source over the swing, on a 100 ps ramp with 5 fF on the output, with the other inputs in the side state of the input's first timing group for a rising output. It is measured on both edges and written as ``rise_capacitance``, ``fall_capacitance`` and their mean as ``capacitance``. A unit test holds the bench to a 10 fF capacitor with 5 fF behind 1 kOhm (15 fF).
+Input capacitance is the charge drawn from the input source while the input ramps, from the start of the ramp to its end, divided by the swing. The ramp is 100 ps (slew) with 5 fF on the output. Each edge is measured on its own, with the other inputs in the side state of the first table that the edge times: a combinational group's rise table for a positive_unate rising input or a negative_unate falling one, and a three-state group's rise table for the input edge that the group times. einvp_2's TE is therefore measured rising with A=0 (enable, Z rising) and falling with A=1 (disable, 0 to Z). The edges are written as ``rise_capacitance`` and ``fall_capacitance``, and their mean as ``capacitance``.
+
+The window ends with the ramp because the charge that flows afterwards, while the output settles through the Miller capacitance, does not load the driver during its edge. A window that runs on until the cell settles measures the difference of stored charge between the two settled states, which is the same on both edges. Unit tests hold the bench to three stand-ins within 1% or less. A 10 fF capacitor with 5 fF behind 1 kOhm gives 14.85 fF, because the load lags the 167 ps ramp by 5 ps. Two Miller stand-ins carry 10 fF to ground and 5 fF to an inverted output, which one edge pulls over during the ramp and the other only after it. The first edge gives 20 fF and the second 13.75 fF, in both orders (``DriveCapacitance.MillerRiseAboveFall`` and ``MillerFallAboveRise``). A window running 2 ns past the ramp gave 20.0 fF on both edges of each.
+
+.. list-table:: Pin capacitance at tt_025C_1v80 (fF, rise / fall)
+   :header-rows: 1
+
+   * - pin
+     - kit
+     - window to 2 ns after the ramp (b86ad22)
+     - ramp only
+   * - hd einvp_2 A
+     - 4.529 / 4.105
+     - 4.826 / 4.826
+     - 4.648 / 3.883
+   * - hd nand2_2 B
+     - 4.621 / 4.215
+     - 4.698 / 4.638
+     - 4.566 / 4.137
+   * - hd buf_8 A
+     - 7.337 / 6.676
+     - 7.342 / 7.342
+     - 7.080 / 6.255
+   * - hdll einvp_2 A
+     - 4.660 / 4.093
+     - 4.512 / 4.512
+     - 4.145 / 3.468
+   * - hdll buf_8 A
+     - 7.391 / 6.349
+     - 6.769 / 6.766
+     - 6.388 / 5.740
+
+Over the 24 rise and fall values of the hd input pins, the ramp-only charge is 3.6% from the kit's tables on average, against 8.9% for the longer window (``make models``, runs 95540661 for einvp_2, 060794a9 for nand2_2 and fc374860 for buf_8). The hdll values are 15.1% from the kit on average, and below it on all 24, because the hdll netlist is the kit's CDL, which carries no junction or wiring capacitance (runs 90f8c2b0 for einvp_2 and b8fa34d2 for buf_8). That is a difference of the netlist and is not corrected.
+
+Z of einvp_2 is measured the same way with the driver off and nothing else on Z, in both off states, and each edge writes the larger. The larger state is the worst load on a bus. A unit test charges hdll Z with A=0 and TE=0 from ground by a constant 36 uA, which crosses the swing in about the bench's ramp time, on a deck of its own, takes I t over VDD at the instant Z reaches VDD, and holds the written state to it within 5% (3.31 fF against 3.47 fF).
+
+.. list-table:: Z with the driver off at tt_025C_1v80 (fF, rise / fall)
+   :header-rows: 1
+
+   * - netlist
+     - A=0 TE=0
+     - A=1 TE=0
+     - written
+     - kit
+   * - hd extracted (run 95540661)
+     - 4.458 / 4.074
+     - 3.768 / 4.215
+     - 4.458 / 4.215
+     - 2.437
+   * - hd kit SPICE, ``hd_plain`` (run 01d18558)
+     - 3.034 / 2.814
+     - 2.451 / 2.674
+     - 3.034 / 2.814
+     - 2.437
+   * - hdll kit CDL (run 90f8c2b0)
+     - 3.309 / 3.119
+     - 2.396 / 2.623
+     - 3.309 / 3.119
+     - 2.564
+
+The kit gives Z a single ``capacitance``. On hdll, the state accounts for most of the difference: with A=1 the bench gives 2.51 fF on average against the kit's 2.56 fF. No netlist reproduces the hd kit's 2.437 fF. The kit's own SPICE comes closest with A=1 (2.56 fF on average), and the capacitance-only extraction that the hd Liberty is built from gives 3.8 to 4.5 fF.
 
 Coupled-line study
 ------------------

@@ -467,8 +467,11 @@ std::vector<std::string> listed_leave_outs(const std::string& pending, const std
             throw std::runtime_error("pending line " + std::to_string(number) + ": row " + key + " gives no reason");
         std::string prefix = library + ":liberty:";
         std::string suffix = "/present";
-        if (key.rfind(prefix, 0) != 0 || key.size() < prefix.size() + suffix.size() ||
-            key.compare(key.size() - suffix.size(), suffix.size(), suffix) != 0)
+        bool present = key.size() > suffix.size() && key.compare(key.size() - suffix.size(), suffix.size(), suffix) == 0;
+        if (key.find(":liberty:") != std::string::npos && !present)
+            throw std::runtime_error("pending line " + std::to_string(number) + ": liberty row " + key +
+                                     " does not end in /present");
+        if (key.rfind(prefix, 0) != 0 || key.size() < prefix.size() + suffix.size() || !present)
             continue;
         std::string item = key.substr(prefix.size(), key.size() - prefix.size() - suffix.size());
         if (item == corner) {

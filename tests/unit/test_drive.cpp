@@ -227,6 +227,13 @@ TEST(DriveLeaveOut, PendingRowsPickCellsAndCorners) {
                  std::runtime_error);
 }
 
+TEST(DriveLeaveOut, LibertyRowRunIntoItsReasonFails) {
+    std::vector<std::string> cells = {"sky130_fd_sc_hdll__clkbuf_4"};
+    std::string glued = "hdll:liberty:sky130_fd_sc_hdll__clkbuf_4/ss_n40C_1v44/presentleft out: 27.7%\n";
+    EXPECT_THROW(drive::listed_leave_outs(glued, "hdll", "ss_n40C_1v44", cells), std::runtime_error);
+    EXPECT_THROW(drive::listed_leave_outs(glued, "hd", "ss_n40C_1v44", cells), std::runtime_error);
+}
+
 TEST(DriveAxes, LoadsEndAtTheLargerOfKitAndStudy) {
     EXPECT_DOUBLE_EQ(drive::largest_load(5e-12), 5e-12);
     EXPECT_DOUBLE_EQ(drive::largest_load(0.67e-12), 4e-12);

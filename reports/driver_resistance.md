@@ -8,111 +8,111 @@ The switching resistance is the Thevenin resistance of each arc and output edge 
 
 | cell | figure | tt_025C_1v80 hd_extracted | tt_025C_1v80 hd_plain | ss_n40C_1v44 hd_extracted | ss_n40C_1v44 hd_plain | ff_100C_1v95 hd_extracted | ff_100C_1v95 hd_plain |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkbuf_4 | switching A->X rise | 1.89 kOhm (run 1638d073) | 1.89 kOhm (run cf974027) | 5.45 kOhm (run 3bc2aac2) | 5.45 kOhm (run 50c62a5b) | 1.63 kOhm (run 7458ef52) | 1.63 kOhm (run 90b88c7f) |
-| sky130_fd_sc_hd__clkbuf_4 | switching A->X fall | 1.22 kOhm (run 1638d073) | 1.22 kOhm (run cf974027) | 2.08 kOhm (run 3bc2aac2) | 2.08 kOhm (run 50c62a5b) | 1.03 kOhm (run 7458ef52) | 1.03 kOhm (run 90b88c7f) |
-| sky130_fd_sc_hd__clkbuf_4 | holding low A=0 | 652 Ohm (run 1638d073) | 652 Ohm (run cf974027) | 933 Ohm (run 3bc2aac2) | 933 Ohm (run 50c62a5b) | 610 Ohm (run 7458ef52) | 610 Ohm (run 90b88c7f) |
-| sky130_fd_sc_hd__clkbuf_4 | holding high A=1 | 1.17 kOhm (run 1638d073) | 1.17 kOhm (run cf974027) | 2.42 kOhm (run 3bc2aac2) | 2.42 kOhm (run 50c62a5b) | 959 Ohm (run 7458ef52) | 959 Ohm (run 90b88c7f) |
-| sky130_fd_sc_hd__buf_8 | switching A->X rise | 943 Ohm (run ce4a9448) | 943 Ohm (run ca56c0eb) | 2.72 kOhm (run 4c9f5750) | 2.72 kOhm (run b3c1c04a) | 809 Ohm (run e7867895) | 809 Ohm (run c87740e5) |
-| sky130_fd_sc_hd__buf_8 | switching A->X fall | 376 Ohm (run ce4a9448) | 376 Ohm (run ca56c0eb) | 575 Ohm (run 4c9f5750) | 576 Ohm (run b3c1c04a) | 331 Ohm (run e7867895) | 331 Ohm (run c87740e5) |
-| sky130_fd_sc_hd__buf_8 | holding low A=0 | 200 Ohm (run ce4a9448) | 200 Ohm (run ca56c0eb) | 264 Ohm (run 4c9f5750) | 264 Ohm (run b3c1c04a) | 193 Ohm (run e7867895) | 193 Ohm (run c87740e5) |
-| sky130_fd_sc_hd__buf_8 | holding high A=1 | 584 Ohm (run ce4a9448) | 584 Ohm (run ca56c0eb) | 1.21 kOhm (run 4c9f5750) | 1.21 kOhm (run b3c1c04a) | 480 Ohm (run e7867895) | 480 Ohm (run c87740e5) |
-| sky130_fd_sc_hd__nand2_2 | switching A->Y rise B=1 | 3.77 kOhm (run ee9c6a5a) | 3.77 kOhm (run b57817bc) | 10.88 kOhm (run ef1c1582) | 10.88 kOhm (run 43542e1b) | 3.24 kOhm (run 2d786f79) | 3.24 kOhm (run dcaf6eb9) |
-| sky130_fd_sc_hd__nand2_2 | switching A->Y fall B=1 | 2.57 kOhm (run ee9c6a5a) | 2.57 kOhm (run b57817bc) | 4.09 kOhm (run ef1c1582) | 4.09 kOhm (run 43542e1b) | 2.28 kOhm (run 2d786f79) | 2.28 kOhm (run dcaf6eb9) |
-| sky130_fd_sc_hd__nand2_2 | switching B->Y rise A=1 | 3.78 kOhm (run ee9c6a5a) | 3.77 kOhm (run b57817bc) | 10.88 kOhm (run ef1c1582) | 10.88 kOhm (run 43542e1b) | 3.24 kOhm (run 2d786f79) | 3.24 kOhm (run dcaf6eb9) |
-| sky130_fd_sc_hd__nand2_2 | switching B->Y fall A=1 | 2.57 kOhm (run ee9c6a5a) | 2.57 kOhm (run b57817bc) | 4.10 kOhm (run ef1c1582) | 4.10 kOhm (run 43542e1b) | 2.28 kOhm (run 2d786f79) | 2.28 kOhm (run dcaf6eb9) |
-| sky130_fd_sc_hd__nand2_2 | holding high A=0 B=0 | 1.17 kOhm (run ee9c6a5a) | 1.17 kOhm (run b57817bc) | 2.42 kOhm (run ef1c1582) | 2.42 kOhm (run 43542e1b) | 959 Ohm (run 2d786f79) | 959 Ohm (run dcaf6eb9) |
-| sky130_fd_sc_hd__nand2_2 | holding high A=0 B=1 | 2.34 kOhm (run ee9c6a5a) | 2.34 kOhm (run b57817bc) | 4.83 kOhm (run ef1c1582) | 4.83 kOhm (run 43542e1b) | 1.92 kOhm (run 2d786f79) | 1.92 kOhm (run dcaf6eb9) |
-| sky130_fd_sc_hd__nand2_2 | holding high A=1 B=0 | 2.34 kOhm (run ee9c6a5a) | 2.34 kOhm (run b57817bc) | 4.83 kOhm (run ef1c1582) | 4.83 kOhm (run 43542e1b) | 1.92 kOhm (run 2d786f79) | 1.92 kOhm (run dcaf6eb9) |
-| sky130_fd_sc_hd__nand2_2 | holding low A=1 B=1 | 1.55 kOhm (run ee9c6a5a) | 1.55 kOhm (run b57817bc) | 2.04 kOhm (run ef1c1582) | 2.04 kOhm (run 43542e1b) | 1.50 kOhm (run 2d786f79) | 1.50 kOhm (run dcaf6eb9) |
-| sky130_fd_sc_hd__o21ai_2 | switching A1->Y rise A2=0 B1=1 | 7.49 kOhm (run 6c6cc279) | 7.49 kOhm (run 6fb2dcef) | 24.18 kOhm (run 5f34c4f2) | 24.18 kOhm (run 499742a8) | 5.65 kOhm (run e46b724c) | 5.65 kOhm (run 544b2a1e) |
-| sky130_fd_sc_hd__o21ai_2 | switching A1->Y fall A2=0 B1=1 | 2.57 kOhm (run 6c6cc279) | 2.57 kOhm (run 6fb2dcef) | 4.11 kOhm (run 5f34c4f2) | 4.11 kOhm (run 499742a8) | 2.28 kOhm (run e46b724c) | 2.28 kOhm (run 544b2a1e) |
-| sky130_fd_sc_hd__o21ai_2 | switching A2->Y rise A1=0 B1=1 | 7.49 kOhm (run 6c6cc279) | 7.48 kOhm (run 6fb2dcef) | 24.19 kOhm (run 5f34c4f2) | 24.18 kOhm (run 499742a8) | 5.65 kOhm (run e46b724c) | 5.65 kOhm (run 544b2a1e) |
-| sky130_fd_sc_hd__o21ai_2 | switching A2->Y fall A1=0 B1=1 | 2.57 kOhm (run 6c6cc279) | 2.57 kOhm (run 6fb2dcef) | 4.11 kOhm (run 5f34c4f2) | 4.10 kOhm (run 499742a8) | 2.28 kOhm (run e46b724c) | 2.28 kOhm (run 544b2a1e) |
-| sky130_fd_sc_hd__o21ai_2 | switching B1->Y rise A1=1 A2=0 | 3.77 kOhm (run 6c6cc279) | 3.77 kOhm (run 6fb2dcef) | 10.89 kOhm (run 5f34c4f2) | 10.88 kOhm (run 499742a8) | 3.24 kOhm (run e46b724c) | 3.24 kOhm (run 544b2a1e) |
-| sky130_fd_sc_hd__o21ai_2 | switching B1->Y fall A1=1 A2=0 | 2.57 kOhm (run 6c6cc279) | 2.57 kOhm (run 6fb2dcef) | 4.09 kOhm (run 5f34c4f2) | 4.09 kOhm (run 499742a8) | 2.28 kOhm (run e46b724c) | 2.28 kOhm (run 544b2a1e) |
-| sky130_fd_sc_hd__o21ai_2 | holding high A1=0 A2=0 B1=0 | 1.55 kOhm (run 6c6cc279) | 1.55 kOhm (run 6fb2dcef) | 3.23 kOhm (run 5f34c4f2) | 3.23 kOhm (run 499742a8) | 1.27 kOhm (run e46b724c) | 1.27 kOhm (run 544b2a1e) |
-| sky130_fd_sc_hd__o21ai_2 | holding high A1=0 A2=0 B1=1 | 4.59 kOhm (run 6c6cc279) | 4.59 kOhm (run 6fb2dcef) | 9.71 kOhm (run 5f34c4f2) | 9.71 kOhm (run 499742a8) | 3.72 kOhm (run e46b724c) | 3.72 kOhm (run 544b2a1e) |
-| sky130_fd_sc_hd__o21ai_2 | holding high A1=0 A2=1 B1=0 | 2.34 kOhm (run 6c6cc279) | 2.34 kOhm (run 6fb2dcef) | 4.83 kOhm (run 5f34c4f2) | 4.83 kOhm (run 499742a8) | 1.92 kOhm (run e46b724c) | 1.92 kOhm (run 544b2a1e) |
-| sky130_fd_sc_hd__o21ai_2 | holding low A1=0 A2=1 B1=1 | 1.55 kOhm (run 6c6cc279) | 1.55 kOhm (run 6fb2dcef) | 2.04 kOhm (run 5f34c4f2) | 2.04 kOhm (run 499742a8) | 1.50 kOhm (run e46b724c) | 1.50 kOhm (run 544b2a1e) |
-| sky130_fd_sc_hd__o21ai_2 | holding high A1=1 A2=0 B1=0 | 2.34 kOhm (run 6c6cc279) | 2.34 kOhm (run 6fb2dcef) | 4.83 kOhm (run 5f34c4f2) | 4.83 kOhm (run 499742a8) | 1.92 kOhm (run e46b724c) | 1.92 kOhm (run 544b2a1e) |
-| sky130_fd_sc_hd__o21ai_2 | holding low A1=1 A2=0 B1=1 | 1.55 kOhm (run 6c6cc279) | 1.55 kOhm (run 6fb2dcef) | 2.04 kOhm (run 5f34c4f2) | 2.04 kOhm (run 499742a8) | 1.50 kOhm (run e46b724c) | 1.50 kOhm (run 544b2a1e) |
-| sky130_fd_sc_hd__o21ai_2 | holding high A1=1 A2=1 B1=0 | 2.34 kOhm (run 6c6cc279) | 2.34 kOhm (run 6fb2dcef) | 4.83 kOhm (run 5f34c4f2) | 4.83 kOhm (run 499742a8) | 1.92 kOhm (run e46b724c) | 1.92 kOhm (run 544b2a1e) |
-| sky130_fd_sc_hd__o21ai_2 | holding low A1=1 A2=1 B1=1 | 1.17 kOhm (run 6c6cc279) | 1.17 kOhm (run 6fb2dcef) | 1.54 kOhm (run 5f34c4f2) | 1.54 kOhm (run 499742a8) | 1.13 kOhm (run e46b724c) | 1.13 kOhm (run 544b2a1e) |
-| sky130_fd_sc_hd__mux2i_1 | switching A0->Y rise A1=1 S=0 | 14.98 kOhm (run 9689eff5) | 14.98 kOhm (run 364d077e) | 48.37 kOhm (run 2dde329e) | 48.37 kOhm (run e5001c7b) | 11.31 kOhm (run ce3f5a34) | 11.31 kOhm (run ef2c8e70) |
-| sky130_fd_sc_hd__mux2i_1 | switching A0->Y fall A1=0 S=0 | 5.15 kOhm (run 9689eff5) | 5.15 kOhm (run 364d077e) | 8.23 kOhm (run 2dde329e) | 8.23 kOhm (run e5001c7b) | 4.57 kOhm (run ce3f5a34) | 4.57 kOhm (run ef2c8e70) |
-| sky130_fd_sc_hd__mux2i_1 | switching A1->Y rise A0=1 S=1 | 14.98 kOhm (run 9689eff5) | 14.98 kOhm (run 364d077e) | 48.37 kOhm (run 2dde329e) | 48.36 kOhm (run e5001c7b) | 11.31 kOhm (run ce3f5a34) | 11.31 kOhm (run ef2c8e70) |
-| sky130_fd_sc_hd__mux2i_1 | switching A1->Y fall A0=0 S=1 | 5.15 kOhm (run 9689eff5) | 5.15 kOhm (run 364d077e) | 8.23 kOhm (run 2dde329e) | 8.23 kOhm (run e5001c7b) | 4.57 kOhm (run ce3f5a34) | 4.57 kOhm (run ef2c8e70) |
-| sky130_fd_sc_hd__mux2i_1 | switching S->Y rise A0=0 A1=1 | 14.98 kOhm (run 9689eff5) | 14.98 kOhm (run 364d077e) | 48.38 kOhm (run 2dde329e) | 48.37 kOhm (run e5001c7b) | 11.31 kOhm (run ce3f5a34) | 11.31 kOhm (run ef2c8e70) |
-| sky130_fd_sc_hd__mux2i_1 | switching S->Y fall A0=0 A1=1 | 5.16 kOhm (run 9689eff5) | 5.15 kOhm (run 364d077e) | 8.24 kOhm (run 2dde329e) | 8.24 kOhm (run e5001c7b) | 4.58 kOhm (run ce3f5a34) | 4.58 kOhm (run ef2c8e70) |
-| sky130_fd_sc_hd__mux2i_1 | switching S->Y rise A0=1 A1=0 | 14.99 kOhm (run 9689eff5) | 14.99 kOhm (run 364d077e) | 48.38 kOhm (run 2dde329e) | 48.38 kOhm (run e5001c7b) | 11.32 kOhm (run ce3f5a34) | 11.32 kOhm (run ef2c8e70) |
-| sky130_fd_sc_hd__mux2i_1 | switching S->Y fall A0=1 A1=0 | 5.16 kOhm (run 9689eff5) | 5.16 kOhm (run 364d077e) | 8.26 kOhm (run 2dde329e) | 8.26 kOhm (run e5001c7b) | 4.59 kOhm (run ce3f5a34) | 4.59 kOhm (run ef2c8e70) |
-| sky130_fd_sc_hd__mux2i_1 | holding high A0=0 A1=0 S=0 | 9.19 kOhm (run 9689eff5) | 9.19 kOhm (run 364d077e) | 19.42 kOhm (run 2dde329e) | 19.42 kOhm (run e5001c7b) | 7.43 kOhm (run ce3f5a34) | 7.43 kOhm (run ef2c8e70) |
-| sky130_fd_sc_hd__mux2i_1 | holding high A0=0 A1=0 S=1 | 9.19 kOhm (run 9689eff5) | 9.19 kOhm (run 364d077e) | 19.42 kOhm (run 2dde329e) | 19.42 kOhm (run e5001c7b) | 7.43 kOhm (run ce3f5a34) | 7.43 kOhm (run ef2c8e70) |
-| sky130_fd_sc_hd__mux2i_1 | holding high A0=0 A1=1 S=0 | 9.19 kOhm (run 9689eff5) | 9.19 kOhm (run 364d077e) | 19.42 kOhm (run 2dde329e) | 19.42 kOhm (run e5001c7b) | 7.43 kOhm (run ce3f5a34) | 7.43 kOhm (run ef2c8e70) |
-| sky130_fd_sc_hd__mux2i_1 | holding low A0=0 A1=1 S=1 | 3.09 kOhm (run 9689eff5) | 3.09 kOhm (run 364d077e) | 4.09 kOhm (run 2dde329e) | 4.09 kOhm (run e5001c7b) | 3.00 kOhm (run ce3f5a34) | 3.00 kOhm (run ef2c8e70) |
-| sky130_fd_sc_hd__mux2i_1 | holding low A0=1 A1=0 S=0 | 3.09 kOhm (run 9689eff5) | 3.09 kOhm (run 364d077e) | 4.09 kOhm (run 2dde329e) | 4.09 kOhm (run e5001c7b) | 3.00 kOhm (run ce3f5a34) | 3.00 kOhm (run ef2c8e70) |
-| sky130_fd_sc_hd__mux2i_1 | holding high A0=1 A1=0 S=1 | 9.19 kOhm (run 9689eff5) | 9.19 kOhm (run 364d077e) | 19.42 kOhm (run 2dde329e) | 19.42 kOhm (run e5001c7b) | 7.43 kOhm (run ce3f5a34) | 7.43 kOhm (run ef2c8e70) |
-| sky130_fd_sc_hd__mux2i_1 | holding low A0=1 A1=1 S=0 | 3.09 kOhm (run 9689eff5) | 3.09 kOhm (run 364d077e) | 4.09 kOhm (run 2dde329e) | 4.09 kOhm (run e5001c7b) | 3.00 kOhm (run ce3f5a34) | 3.00 kOhm (run ef2c8e70) |
-| sky130_fd_sc_hd__mux2i_1 | holding low A0=1 A1=1 S=1 | 3.09 kOhm (run 9689eff5) | 3.09 kOhm (run 364d077e) | 4.09 kOhm (run 2dde329e) | 4.09 kOhm (run e5001c7b) | 3.00 kOhm (run ce3f5a34) | 3.00 kOhm (run ef2c8e70) |
-| sky130_fd_sc_hd__einvp_2 | switching A->Z rise TE=1 | 7.74 kOhm (run 7dd1b3d8) | 7.74 kOhm (run bb11759c) | 25.09 kOhm (run cfaedffb) | 25.09 kOhm (run 6b45dd8c) | 5.81 kOhm (run 486f783a) | 5.81 kOhm (run 90f51faf) |
-| sky130_fd_sc_hd__einvp_2 | switching A->Z fall TE=1 | 2.57 kOhm (run 7dd1b3d8) | 2.57 kOhm (run bb11759c) | 4.09 kOhm (run cfaedffb) | 4.09 kOhm (run 6b45dd8c) | 2.28 kOhm (run 486f783a) | 2.28 kOhm (run 90f51faf) |
-| sky130_fd_sc_hd__einvp_2 | holding high A=0 TE=1 | 4.75 kOhm (run 7dd1b3d8) | 4.75 kOhm (run bb11759c) | 10.04 kOhm (run cfaedffb) | 10.04 kOhm (run 6b45dd8c) | 3.83 kOhm (run 486f783a) | 3.83 kOhm (run 90f51faf) |
-| sky130_fd_sc_hd__einvp_2 | holding low A=1 TE=1 | 1.55 kOhm (run 7dd1b3d8) | 1.55 kOhm (run bb11759c) | 2.04 kOhm (run cfaedffb) | 2.04 kOhm (run 6b45dd8c) | 1.50 kOhm (run 486f783a) | 1.50 kOhm (run 90f51faf) |
+| sky130_fd_sc_hd__clkbuf_4 | switching A->X rise | 1.89 kOhm (run 23638cba) | 1.89 kOhm (run 1fdf69e3) | 5.45 kOhm (run 258eaa3e) | 5.45 kOhm (run 554b0444) | 1.63 kOhm (run 53594317) | 1.63 kOhm (run d6d9d1dc) |
+| sky130_fd_sc_hd__clkbuf_4 | switching A->X fall | 1.22 kOhm (run 23638cba) | 1.22 kOhm (run 1fdf69e3) | 2.08 kOhm (run 258eaa3e) | 2.08 kOhm (run 554b0444) | 1.03 kOhm (run 53594317) | 1.03 kOhm (run d6d9d1dc) |
+| sky130_fd_sc_hd__clkbuf_4 | holding low A=0 | 652 Ohm (run 23638cba) | 652 Ohm (run 1fdf69e3) | 933 Ohm (run 258eaa3e) | 933 Ohm (run 554b0444) | 610 Ohm (run 53594317) | 610 Ohm (run d6d9d1dc) |
+| sky130_fd_sc_hd__clkbuf_4 | holding high A=1 | 1.17 kOhm (run 23638cba) | 1.17 kOhm (run 1fdf69e3) | 2.42 kOhm (run 258eaa3e) | 2.42 kOhm (run 554b0444) | 959 Ohm (run 53594317) | 959 Ohm (run d6d9d1dc) |
+| sky130_fd_sc_hd__buf_8 | switching A->X rise | 943 Ohm (run fc374860) | 943 Ohm (run cd9de747) | 2.72 kOhm (run e2c0f123) | 2.72 kOhm (run da5382a0) | 809 Ohm (run 954e0d36) | 809 Ohm (run 6e95b7c6) |
+| sky130_fd_sc_hd__buf_8 | switching A->X fall | 376 Ohm (run fc374860) | 376 Ohm (run cd9de747) | 575 Ohm (run e2c0f123) | 576 Ohm (run da5382a0) | 331 Ohm (run 954e0d36) | 331 Ohm (run 6e95b7c6) |
+| sky130_fd_sc_hd__buf_8 | holding low A=0 | 200 Ohm (run fc374860) | 200 Ohm (run cd9de747) | 264 Ohm (run e2c0f123) | 264 Ohm (run da5382a0) | 193 Ohm (run 954e0d36) | 193 Ohm (run 6e95b7c6) |
+| sky130_fd_sc_hd__buf_8 | holding high A=1 | 584 Ohm (run fc374860) | 584 Ohm (run cd9de747) | 1.21 kOhm (run e2c0f123) | 1.21 kOhm (run da5382a0) | 480 Ohm (run 954e0d36) | 480 Ohm (run 6e95b7c6) |
+| sky130_fd_sc_hd__nand2_2 | switching A->Y rise B=1 | 3.77 kOhm (run 060794a9) | 3.77 kOhm (run cf70c78b) | 10.88 kOhm (run 285b8597) | 10.88 kOhm (run 9c9f9646) | 3.24 kOhm (run 35b8bc7c) | 3.24 kOhm (run 3aebd8d8) |
+| sky130_fd_sc_hd__nand2_2 | switching A->Y fall B=1 | 2.57 kOhm (run 060794a9) | 2.57 kOhm (run cf70c78b) | 4.09 kOhm (run 285b8597) | 4.09 kOhm (run 9c9f9646) | 2.28 kOhm (run 35b8bc7c) | 2.28 kOhm (run 3aebd8d8) |
+| sky130_fd_sc_hd__nand2_2 | switching B->Y rise A=1 | 3.78 kOhm (run 060794a9) | 3.77 kOhm (run cf70c78b) | 10.88 kOhm (run 285b8597) | 10.88 kOhm (run 9c9f9646) | 3.24 kOhm (run 35b8bc7c) | 3.24 kOhm (run 3aebd8d8) |
+| sky130_fd_sc_hd__nand2_2 | switching B->Y fall A=1 | 2.57 kOhm (run 060794a9) | 2.57 kOhm (run cf70c78b) | 4.10 kOhm (run 285b8597) | 4.10 kOhm (run 9c9f9646) | 2.28 kOhm (run 35b8bc7c) | 2.28 kOhm (run 3aebd8d8) |
+| sky130_fd_sc_hd__nand2_2 | holding high A=0 B=0 | 1.17 kOhm (run 060794a9) | 1.17 kOhm (run cf70c78b) | 2.42 kOhm (run 285b8597) | 2.42 kOhm (run 9c9f9646) | 959 Ohm (run 35b8bc7c) | 959 Ohm (run 3aebd8d8) |
+| sky130_fd_sc_hd__nand2_2 | holding high A=0 B=1 | 2.34 kOhm (run 060794a9) | 2.34 kOhm (run cf70c78b) | 4.83 kOhm (run 285b8597) | 4.83 kOhm (run 9c9f9646) | 1.92 kOhm (run 35b8bc7c) | 1.92 kOhm (run 3aebd8d8) |
+| sky130_fd_sc_hd__nand2_2 | holding high A=1 B=0 | 2.34 kOhm (run 060794a9) | 2.34 kOhm (run cf70c78b) | 4.83 kOhm (run 285b8597) | 4.83 kOhm (run 9c9f9646) | 1.92 kOhm (run 35b8bc7c) | 1.92 kOhm (run 3aebd8d8) |
+| sky130_fd_sc_hd__nand2_2 | holding low A=1 B=1 | 1.55 kOhm (run 060794a9) | 1.55 kOhm (run cf70c78b) | 2.04 kOhm (run 285b8597) | 2.04 kOhm (run 9c9f9646) | 1.50 kOhm (run 35b8bc7c) | 1.50 kOhm (run 3aebd8d8) |
+| sky130_fd_sc_hd__o21ai_2 | switching A1->Y rise A2=0 B1=1 | 7.49 kOhm (run 02b0a9f2) | 7.49 kOhm (run 2d521aa1) | 24.18 kOhm (run 5360e879) | 24.18 kOhm (run b3871a76) | 5.65 kOhm (run 548b9b4e) | 5.65 kOhm (run 2e620e7a) |
+| sky130_fd_sc_hd__o21ai_2 | switching A1->Y fall A2=0 B1=1 | 2.57 kOhm (run 02b0a9f2) | 2.57 kOhm (run 2d521aa1) | 4.11 kOhm (run 5360e879) | 4.11 kOhm (run b3871a76) | 2.28 kOhm (run 548b9b4e) | 2.28 kOhm (run 2e620e7a) |
+| sky130_fd_sc_hd__o21ai_2 | switching A2->Y rise A1=0 B1=1 | 7.49 kOhm (run 02b0a9f2) | 7.48 kOhm (run 2d521aa1) | 24.19 kOhm (run 5360e879) | 24.18 kOhm (run b3871a76) | 5.65 kOhm (run 548b9b4e) | 5.65 kOhm (run 2e620e7a) |
+| sky130_fd_sc_hd__o21ai_2 | switching A2->Y fall A1=0 B1=1 | 2.57 kOhm (run 02b0a9f2) | 2.57 kOhm (run 2d521aa1) | 4.11 kOhm (run 5360e879) | 4.10 kOhm (run b3871a76) | 2.28 kOhm (run 548b9b4e) | 2.28 kOhm (run 2e620e7a) |
+| sky130_fd_sc_hd__o21ai_2 | switching B1->Y rise A1=1 A2=0 | 3.77 kOhm (run 02b0a9f2) | 3.77 kOhm (run 2d521aa1) | 10.89 kOhm (run 5360e879) | 10.88 kOhm (run b3871a76) | 3.24 kOhm (run 548b9b4e) | 3.24 kOhm (run 2e620e7a) |
+| sky130_fd_sc_hd__o21ai_2 | switching B1->Y fall A1=1 A2=0 | 2.57 kOhm (run 02b0a9f2) | 2.57 kOhm (run 2d521aa1) | 4.09 kOhm (run 5360e879) | 4.09 kOhm (run b3871a76) | 2.28 kOhm (run 548b9b4e) | 2.28 kOhm (run 2e620e7a) |
+| sky130_fd_sc_hd__o21ai_2 | holding high A1=0 A2=0 B1=0 | 1.55 kOhm (run 02b0a9f2) | 1.55 kOhm (run 2d521aa1) | 3.23 kOhm (run 5360e879) | 3.23 kOhm (run b3871a76) | 1.27 kOhm (run 548b9b4e) | 1.27 kOhm (run 2e620e7a) |
+| sky130_fd_sc_hd__o21ai_2 | holding high A1=0 A2=0 B1=1 | 4.59 kOhm (run 02b0a9f2) | 4.59 kOhm (run 2d521aa1) | 9.71 kOhm (run 5360e879) | 9.71 kOhm (run b3871a76) | 3.72 kOhm (run 548b9b4e) | 3.72 kOhm (run 2e620e7a) |
+| sky130_fd_sc_hd__o21ai_2 | holding high A1=0 A2=1 B1=0 | 2.34 kOhm (run 02b0a9f2) | 2.34 kOhm (run 2d521aa1) | 4.83 kOhm (run 5360e879) | 4.83 kOhm (run b3871a76) | 1.92 kOhm (run 548b9b4e) | 1.92 kOhm (run 2e620e7a) |
+| sky130_fd_sc_hd__o21ai_2 | holding low A1=0 A2=1 B1=1 | 1.55 kOhm (run 02b0a9f2) | 1.55 kOhm (run 2d521aa1) | 2.04 kOhm (run 5360e879) | 2.04 kOhm (run b3871a76) | 1.50 kOhm (run 548b9b4e) | 1.50 kOhm (run 2e620e7a) |
+| sky130_fd_sc_hd__o21ai_2 | holding high A1=1 A2=0 B1=0 | 2.34 kOhm (run 02b0a9f2) | 2.34 kOhm (run 2d521aa1) | 4.83 kOhm (run 5360e879) | 4.83 kOhm (run b3871a76) | 1.92 kOhm (run 548b9b4e) | 1.92 kOhm (run 2e620e7a) |
+| sky130_fd_sc_hd__o21ai_2 | holding low A1=1 A2=0 B1=1 | 1.55 kOhm (run 02b0a9f2) | 1.55 kOhm (run 2d521aa1) | 2.04 kOhm (run 5360e879) | 2.04 kOhm (run b3871a76) | 1.50 kOhm (run 548b9b4e) | 1.50 kOhm (run 2e620e7a) |
+| sky130_fd_sc_hd__o21ai_2 | holding high A1=1 A2=1 B1=0 | 2.34 kOhm (run 02b0a9f2) | 2.34 kOhm (run 2d521aa1) | 4.83 kOhm (run 5360e879) | 4.83 kOhm (run b3871a76) | 1.92 kOhm (run 548b9b4e) | 1.92 kOhm (run 2e620e7a) |
+| sky130_fd_sc_hd__o21ai_2 | holding low A1=1 A2=1 B1=1 | 1.17 kOhm (run 02b0a9f2) | 1.17 kOhm (run 2d521aa1) | 1.54 kOhm (run 5360e879) | 1.54 kOhm (run b3871a76) | 1.13 kOhm (run 548b9b4e) | 1.13 kOhm (run 2e620e7a) |
+| sky130_fd_sc_hd__mux2i_1 | switching A0->Y rise A1=1 S=0 | 14.98 kOhm (run 3bc547ea) | 14.98 kOhm (run 3c9529ec) | 48.37 kOhm (run d1b1495c) | 48.37 kOhm (run 7e32d51f) | 11.31 kOhm (run 812ada69) | 11.31 kOhm (run cd40987a) |
+| sky130_fd_sc_hd__mux2i_1 | switching A0->Y fall A1=0 S=0 | 5.15 kOhm (run 3bc547ea) | 5.15 kOhm (run 3c9529ec) | 8.23 kOhm (run d1b1495c) | 8.23 kOhm (run 7e32d51f) | 4.57 kOhm (run 812ada69) | 4.57 kOhm (run cd40987a) |
+| sky130_fd_sc_hd__mux2i_1 | switching A1->Y rise A0=1 S=1 | 14.98 kOhm (run 3bc547ea) | 14.98 kOhm (run 3c9529ec) | 48.37 kOhm (run d1b1495c) | 48.36 kOhm (run 7e32d51f) | 11.31 kOhm (run 812ada69) | 11.31 kOhm (run cd40987a) |
+| sky130_fd_sc_hd__mux2i_1 | switching A1->Y fall A0=0 S=1 | 5.15 kOhm (run 3bc547ea) | 5.15 kOhm (run 3c9529ec) | 8.23 kOhm (run d1b1495c) | 8.23 kOhm (run 7e32d51f) | 4.57 kOhm (run 812ada69) | 4.57 kOhm (run cd40987a) |
+| sky130_fd_sc_hd__mux2i_1 | switching S->Y rise A0=0 A1=1 | 14.98 kOhm (run 3bc547ea) | 14.98 kOhm (run 3c9529ec) | 48.38 kOhm (run d1b1495c) | 48.37 kOhm (run 7e32d51f) | 11.31 kOhm (run 812ada69) | 11.31 kOhm (run cd40987a) |
+| sky130_fd_sc_hd__mux2i_1 | switching S->Y fall A0=0 A1=1 | 5.16 kOhm (run 3bc547ea) | 5.15 kOhm (run 3c9529ec) | 8.24 kOhm (run d1b1495c) | 8.24 kOhm (run 7e32d51f) | 4.58 kOhm (run 812ada69) | 4.58 kOhm (run cd40987a) |
+| sky130_fd_sc_hd__mux2i_1 | switching S->Y rise A0=1 A1=0 | 14.99 kOhm (run 3bc547ea) | 14.99 kOhm (run 3c9529ec) | 48.38 kOhm (run d1b1495c) | 48.38 kOhm (run 7e32d51f) | 11.32 kOhm (run 812ada69) | 11.32 kOhm (run cd40987a) |
+| sky130_fd_sc_hd__mux2i_1 | switching S->Y fall A0=1 A1=0 | 5.16 kOhm (run 3bc547ea) | 5.16 kOhm (run 3c9529ec) | 8.26 kOhm (run d1b1495c) | 8.26 kOhm (run 7e32d51f) | 4.59 kOhm (run 812ada69) | 4.59 kOhm (run cd40987a) |
+| sky130_fd_sc_hd__mux2i_1 | holding high A0=0 A1=0 S=0 | 9.19 kOhm (run 3bc547ea) | 9.19 kOhm (run 3c9529ec) | 19.42 kOhm (run d1b1495c) | 19.42 kOhm (run 7e32d51f) | 7.43 kOhm (run 812ada69) | 7.43 kOhm (run cd40987a) |
+| sky130_fd_sc_hd__mux2i_1 | holding high A0=0 A1=0 S=1 | 9.19 kOhm (run 3bc547ea) | 9.19 kOhm (run 3c9529ec) | 19.42 kOhm (run d1b1495c) | 19.42 kOhm (run 7e32d51f) | 7.43 kOhm (run 812ada69) | 7.43 kOhm (run cd40987a) |
+| sky130_fd_sc_hd__mux2i_1 | holding high A0=0 A1=1 S=0 | 9.19 kOhm (run 3bc547ea) | 9.19 kOhm (run 3c9529ec) | 19.42 kOhm (run d1b1495c) | 19.42 kOhm (run 7e32d51f) | 7.43 kOhm (run 812ada69) | 7.43 kOhm (run cd40987a) |
+| sky130_fd_sc_hd__mux2i_1 | holding low A0=0 A1=1 S=1 | 3.09 kOhm (run 3bc547ea) | 3.09 kOhm (run 3c9529ec) | 4.09 kOhm (run d1b1495c) | 4.09 kOhm (run 7e32d51f) | 3.00 kOhm (run 812ada69) | 3.00 kOhm (run cd40987a) |
+| sky130_fd_sc_hd__mux2i_1 | holding low A0=1 A1=0 S=0 | 3.09 kOhm (run 3bc547ea) | 3.09 kOhm (run 3c9529ec) | 4.09 kOhm (run d1b1495c) | 4.09 kOhm (run 7e32d51f) | 3.00 kOhm (run 812ada69) | 3.00 kOhm (run cd40987a) |
+| sky130_fd_sc_hd__mux2i_1 | holding high A0=1 A1=0 S=1 | 9.19 kOhm (run 3bc547ea) | 9.19 kOhm (run 3c9529ec) | 19.42 kOhm (run d1b1495c) | 19.42 kOhm (run 7e32d51f) | 7.43 kOhm (run 812ada69) | 7.43 kOhm (run cd40987a) |
+| sky130_fd_sc_hd__mux2i_1 | holding low A0=1 A1=1 S=0 | 3.09 kOhm (run 3bc547ea) | 3.09 kOhm (run 3c9529ec) | 4.09 kOhm (run d1b1495c) | 4.09 kOhm (run 7e32d51f) | 3.00 kOhm (run 812ada69) | 3.00 kOhm (run cd40987a) |
+| sky130_fd_sc_hd__mux2i_1 | holding low A0=1 A1=1 S=1 | 3.09 kOhm (run 3bc547ea) | 3.09 kOhm (run 3c9529ec) | 4.09 kOhm (run d1b1495c) | 4.09 kOhm (run 7e32d51f) | 3.00 kOhm (run 812ada69) | 3.00 kOhm (run cd40987a) |
+| sky130_fd_sc_hd__einvp_2 | switching A->Z rise TE=1 | 7.74 kOhm (run 95540661) | 7.74 kOhm (run 01d18558) | 25.09 kOhm (run e1298a7b) | 25.09 kOhm (run 2a40260f) | 5.81 kOhm (run ea89feac) | 5.81 kOhm (run ad78aa52) |
+| sky130_fd_sc_hd__einvp_2 | switching A->Z fall TE=1 | 2.57 kOhm (run 95540661) | 2.57 kOhm (run 01d18558) | 4.09 kOhm (run e1298a7b) | 4.09 kOhm (run 2a40260f) | 2.28 kOhm (run ea89feac) | 2.28 kOhm (run ad78aa52) |
+| sky130_fd_sc_hd__einvp_2 | holding high A=0 TE=1 | 4.75 kOhm (run 95540661) | 4.75 kOhm (run 01d18558) | 10.04 kOhm (run e1298a7b) | 10.04 kOhm (run 2a40260f) | 3.83 kOhm (run ea89feac) | 3.83 kOhm (run ad78aa52) |
+| sky130_fd_sc_hd__einvp_2 | holding low A=1 TE=1 | 1.55 kOhm (run 95540661) | 1.55 kOhm (run 01d18558) | 2.04 kOhm (run e1298a7b) | 2.04 kOhm (run 2a40260f) | 1.50 kOhm (run ea89feac) | 1.50 kOhm (run ad78aa52) |
 
 ## hdll
 
 | cell | figure | tt_025C_1v80 hdll_plain | ss_n40C_1v44 hdll_plain | ff_100C_1v95 hdll_plain |
 |---|---|---|---|---|
-| sky130_fd_sc_hdll__clkbuf_4 | switching A->X rise | 1.75 kOhm (run 1c5f669e) | 4.44 kOhm (run f2357ed4) | 1.42 kOhm (run d5af370a) |
-| sky130_fd_sc_hdll__clkbuf_4 | switching A->X fall | 1.28 kOhm (run 1c5f669e) | 2.26 kOhm (run f2357ed4) | 1.08 kOhm (run d5af370a) |
-| sky130_fd_sc_hdll__clkbuf_4 | holding low A=0 | 674 Ohm (run 1c5f669e) | 990 Ohm (run f2357ed4) | 628 Ohm (run d5af370a) |
-| sky130_fd_sc_hdll__clkbuf_4 | holding high A=1 | 1.14 kOhm (run 1c5f669e) | 2.13 kOhm (run f2357ed4) | 1.03 kOhm (run d5af370a) |
-| sky130_fd_sc_hdll__buf_8 | switching A->X rise | 875 Ohm (run adce9c7f) | 2.22 kOhm (run ba2ccf60) | 709 Ohm (run 3ea45d38) |
-| sky130_fd_sc_hdll__buf_8 | switching A->X fall | 403 Ohm (run adce9c7f) | 634 Ohm (run ba2ccf60) | 352 Ohm (run 3ea45d38) |
-| sky130_fd_sc_hdll__buf_8 | holding low A=0 | 208 Ohm (run adce9c7f) | 283 Ohm (run ba2ccf60) | 200 Ohm (run 3ea45d38) |
-| sky130_fd_sc_hdll__buf_8 | holding high A=1 | 572 Ohm (run adce9c7f) | 1.07 kOhm (run ba2ccf60) | 515 Ohm (run 3ea45d38) |
-| sky130_fd_sc_hdll__nand2_2 | switching A->Y rise B=1 | 3.49 kOhm (run 8fb80853) | 8.87 kOhm (run 76ccc50e) | 2.83 kOhm (run 5c193c95) |
-| sky130_fd_sc_hdll__nand2_2 | switching A->Y fall B=1 | 2.73 kOhm (run 8fb80853) | 4.56 kOhm (run 76ccc50e) | 2.40 kOhm (run 5c193c95) |
-| sky130_fd_sc_hdll__nand2_2 | switching B->Y rise A=1 | 3.50 kOhm (run 8fb80853) | 8.88 kOhm (run 76ccc50e) | 2.83 kOhm (run 5c193c95) |
-| sky130_fd_sc_hdll__nand2_2 | switching B->Y fall A=1 | 2.74 kOhm (run 8fb80853) | 4.56 kOhm (run 76ccc50e) | 2.41 kOhm (run 5c193c95) |
-| sky130_fd_sc_hdll__nand2_2 | holding high A=0 B=0 | 1.14 kOhm (run 8fb80853) | 2.13 kOhm (run 76ccc50e) | 1.03 kOhm (run 5c193c95) |
-| sky130_fd_sc_hdll__nand2_2 | holding high A=0 B=1 | 2.29 kOhm (run 8fb80853) | 4.26 kOhm (run 76ccc50e) | 2.06 kOhm (run 5c193c95) |
-| sky130_fd_sc_hdll__nand2_2 | holding high A=1 B=0 | 2.29 kOhm (run 8fb80853) | 4.26 kOhm (run 76ccc50e) | 2.06 kOhm (run 5c193c95) |
-| sky130_fd_sc_hdll__nand2_2 | holding low A=1 B=1 | 1.61 kOhm (run 8fb80853) | 2.19 kOhm (run 76ccc50e) | 1.55 kOhm (run 5c193c95) |
-| sky130_fd_sc_hdll__o21ai_2 | switching A1->Y rise A2=0 B1=1 | 7.21 kOhm (run a89d564a) | 19.45 kOhm (run 0d09b2b5) | 5.75 kOhm (run 4c89b41f) |
-| sky130_fd_sc_hdll__o21ai_2 | switching A1->Y fall A2=0 B1=1 | 2.74 kOhm (run a89d564a) | 4.56 kOhm (run 0d09b2b5) | 2.41 kOhm (run 4c89b41f) |
-| sky130_fd_sc_hdll__o21ai_2 | switching A2->Y rise A1=0 B1=1 | 7.21 kOhm (run a89d564a) | 19.45 kOhm (run 0d09b2b5) | 5.75 kOhm (run 4c89b41f) |
-| sky130_fd_sc_hdll__o21ai_2 | switching A2->Y fall A1=0 B1=1 | 2.74 kOhm (run a89d564a) | 4.56 kOhm (run 0d09b2b5) | 2.41 kOhm (run 4c89b41f) |
-| sky130_fd_sc_hdll__o21ai_2 | switching B1->Y rise A1=1 A2=0 | 3.50 kOhm (run a89d564a) | 8.88 kOhm (run 0d09b2b5) | 2.83 kOhm (run 4c89b41f) |
-| sky130_fd_sc_hdll__o21ai_2 | switching B1->Y fall A1=1 A2=0 | 2.74 kOhm (run a89d564a) | 4.56 kOhm (run 0d09b2b5) | 2.40 kOhm (run 4c89b41f) |
-| sky130_fd_sc_hdll__o21ai_2 | holding high A1=0 A2=0 B1=0 | 1.52 kOhm (run a89d564a) | 2.85 kOhm (run 0d09b2b5) | 1.37 kOhm (run 4c89b41f) |
-| sky130_fd_sc_hdll__o21ai_2 | holding high A1=0 A2=0 B1=1 | 4.56 kOhm (run a89d564a) | 8.60 kOhm (run 0d09b2b5) | 4.11 kOhm (run 4c89b41f) |
-| sky130_fd_sc_hdll__o21ai_2 | holding high A1=0 A2=1 B1=0 | 2.29 kOhm (run a89d564a) | 4.26 kOhm (run 0d09b2b5) | 2.06 kOhm (run 4c89b41f) |
-| sky130_fd_sc_hdll__o21ai_2 | holding low A1=0 A2=1 B1=1 | 1.61 kOhm (run a89d564a) | 2.19 kOhm (run 0d09b2b5) | 1.55 kOhm (run 4c89b41f) |
-| sky130_fd_sc_hdll__o21ai_2 | holding high A1=1 A2=0 B1=0 | 2.29 kOhm (run a89d564a) | 4.26 kOhm (run 0d09b2b5) | 2.06 kOhm (run 4c89b41f) |
-| sky130_fd_sc_hdll__o21ai_2 | holding low A1=1 A2=0 B1=1 | 1.61 kOhm (run a89d564a) | 2.19 kOhm (run 0d09b2b5) | 1.55 kOhm (run 4c89b41f) |
-| sky130_fd_sc_hdll__o21ai_2 | holding high A1=1 A2=1 B1=0 | 2.29 kOhm (run a89d564a) | 4.26 kOhm (run 0d09b2b5) | 2.06 kOhm (run 4c89b41f) |
-| sky130_fd_sc_hdll__o21ai_2 | holding low A1=1 A2=1 B1=1 | 1.21 kOhm (run a89d564a) | 1.65 kOhm (run 0d09b2b5) | 1.17 kOhm (run 4c89b41f) |
-| sky130_fd_sc_hdll__mux2i_1 | switching A0->Y rise A1=1 S=0 | 14.42 kOhm (run 87345c37) | 38.90 kOhm (run 03e13daa) | 11.50 kOhm (run 1d5f6d57) |
-| sky130_fd_sc_hdll__mux2i_1 | switching A0->Y fall A1=0 S=0 | 5.48 kOhm (run 87345c37) | 9.15 kOhm (run 03e13daa) | 4.82 kOhm (run 1d5f6d57) |
-| sky130_fd_sc_hdll__mux2i_1 | switching A1->Y rise A0=1 S=1 | 14.42 kOhm (run 87345c37) | 38.90 kOhm (run 03e13daa) | 11.50 kOhm (run 1d5f6d57) |
-| sky130_fd_sc_hdll__mux2i_1 | switching A1->Y fall A0=0 S=1 | 5.48 kOhm (run 87345c37) | 9.15 kOhm (run 03e13daa) | 4.82 kOhm (run 1d5f6d57) |
-| sky130_fd_sc_hdll__mux2i_1 | switching S->Y rise A0=0 A1=1 | 14.42 kOhm (run 87345c37) | 38.91 kOhm (run 03e13daa) | 11.51 kOhm (run 1d5f6d57) |
-| sky130_fd_sc_hdll__mux2i_1 | switching S->Y fall A0=0 A1=1 | 5.48 kOhm (run 87345c37) | 9.16 kOhm (run 03e13daa) | 4.82 kOhm (run 1d5f6d57) |
-| sky130_fd_sc_hdll__mux2i_1 | switching S->Y rise A0=1 A1=0 | 14.43 kOhm (run 87345c37) | 38.91 kOhm (run 03e13daa) | 11.51 kOhm (run 1d5f6d57) |
-| sky130_fd_sc_hdll__mux2i_1 | switching S->Y fall A0=1 A1=0 | 5.49 kOhm (run 87345c37) | 9.17 kOhm (run 03e13daa) | 4.83 kOhm (run 1d5f6d57) |
-| sky130_fd_sc_hdll__mux2i_1 | holding high A0=0 A1=0 S=0 | 9.12 kOhm (run 87345c37) | 17.21 kOhm (run 03e13daa) | 8.21 kOhm (run 1d5f6d57) |
-| sky130_fd_sc_hdll__mux2i_1 | holding high A0=0 A1=0 S=1 | 9.12 kOhm (run 87345c37) | 17.21 kOhm (run 03e13daa) | 8.21 kOhm (run 1d5f6d57) |
-| sky130_fd_sc_hdll__mux2i_1 | holding high A0=0 A1=1 S=0 | 9.12 kOhm (run 87345c37) | 17.21 kOhm (run 03e13daa) | 8.21 kOhm (run 1d5f6d57) |
-| sky130_fd_sc_hdll__mux2i_1 | holding low A0=0 A1=1 S=1 | 3.22 kOhm (run 87345c37) | 4.38 kOhm (run 03e13daa) | 3.10 kOhm (run 1d5f6d57) |
-| sky130_fd_sc_hdll__mux2i_1 | holding low A0=1 A1=0 S=0 | 3.22 kOhm (run 87345c37) | 4.38 kOhm (run 03e13daa) | 3.10 kOhm (run 1d5f6d57) |
-| sky130_fd_sc_hdll__mux2i_1 | holding high A0=1 A1=0 S=1 | 9.12 kOhm (run 87345c37) | 17.21 kOhm (run 03e13daa) | 8.21 kOhm (run 1d5f6d57) |
-| sky130_fd_sc_hdll__mux2i_1 | holding low A0=1 A1=1 S=0 | 3.22 kOhm (run 87345c37) | 4.38 kOhm (run 03e13daa) | 3.10 kOhm (run 1d5f6d57) |
-| sky130_fd_sc_hdll__mux2i_1 | holding low A0=1 A1=1 S=1 | 3.22 kOhm (run 87345c37) | 4.38 kOhm (run 03e13daa) | 3.10 kOhm (run 1d5f6d57) |
-| sky130_fd_sc_hdll__einvp_2 | switching A->Z rise TE=1 | 7.48 kOhm (run 72ee932a) | 20.44 kOhm (run 956c3a74) | 5.99 kOhm (run 00fb84fc) |
-| sky130_fd_sc_hdll__einvp_2 | switching A->Z fall TE=1 | 2.73 kOhm (run 72ee932a) | 4.56 kOhm (run 956c3a74) | 2.40 kOhm (run 00fb84fc) |
-| sky130_fd_sc_hdll__einvp_2 | holding high A=0 TE=1 | 4.73 kOhm (run 72ee932a) | 9.00 kOhm (run 956c3a74) | 4.27 kOhm (run 00fb84fc) |
-| sky130_fd_sc_hdll__einvp_2 | holding low A=1 TE=1 | 1.61 kOhm (run 72ee932a) | 2.19 kOhm (run 956c3a74) | 1.55 kOhm (run 00fb84fc) |
+| sky130_fd_sc_hdll__clkbuf_4 | switching A->X rise | 1.75 kOhm (run 06f2cbc3) | 4.44 kOhm (run 32448c62) | 1.42 kOhm (run 407c48d4) |
+| sky130_fd_sc_hdll__clkbuf_4 | switching A->X fall | 1.28 kOhm (run 06f2cbc3) | 2.26 kOhm (run 32448c62) | 1.08 kOhm (run 407c48d4) |
+| sky130_fd_sc_hdll__clkbuf_4 | holding low A=0 | 674 Ohm (run 06f2cbc3) | 990 Ohm (run 32448c62) | 628 Ohm (run 407c48d4) |
+| sky130_fd_sc_hdll__clkbuf_4 | holding high A=1 | 1.14 kOhm (run 06f2cbc3) | 2.13 kOhm (run 32448c62) | 1.03 kOhm (run 407c48d4) |
+| sky130_fd_sc_hdll__buf_8 | switching A->X rise | 875 Ohm (run b8fa34d2) | 2.22 kOhm (run 790d1394) | 709 Ohm (run ff9b46c7) |
+| sky130_fd_sc_hdll__buf_8 | switching A->X fall | 403 Ohm (run b8fa34d2) | 634 Ohm (run 790d1394) | 352 Ohm (run ff9b46c7) |
+| sky130_fd_sc_hdll__buf_8 | holding low A=0 | 208 Ohm (run b8fa34d2) | 283 Ohm (run 790d1394) | 200 Ohm (run ff9b46c7) |
+| sky130_fd_sc_hdll__buf_8 | holding high A=1 | 572 Ohm (run b8fa34d2) | 1.07 kOhm (run 790d1394) | 515 Ohm (run ff9b46c7) |
+| sky130_fd_sc_hdll__nand2_2 | switching A->Y rise B=1 | 3.49 kOhm (run 932cceb3) | 8.87 kOhm (run 2e669dcd) | 2.83 kOhm (run 1e3fa2a5) |
+| sky130_fd_sc_hdll__nand2_2 | switching A->Y fall B=1 | 2.73 kOhm (run 932cceb3) | 4.56 kOhm (run 2e669dcd) | 2.40 kOhm (run 1e3fa2a5) |
+| sky130_fd_sc_hdll__nand2_2 | switching B->Y rise A=1 | 3.50 kOhm (run 932cceb3) | 8.88 kOhm (run 2e669dcd) | 2.83 kOhm (run 1e3fa2a5) |
+| sky130_fd_sc_hdll__nand2_2 | switching B->Y fall A=1 | 2.74 kOhm (run 932cceb3) | 4.56 kOhm (run 2e669dcd) | 2.41 kOhm (run 1e3fa2a5) |
+| sky130_fd_sc_hdll__nand2_2 | holding high A=0 B=0 | 1.14 kOhm (run 932cceb3) | 2.13 kOhm (run 2e669dcd) | 1.03 kOhm (run 1e3fa2a5) |
+| sky130_fd_sc_hdll__nand2_2 | holding high A=0 B=1 | 2.29 kOhm (run 932cceb3) | 4.26 kOhm (run 2e669dcd) | 2.06 kOhm (run 1e3fa2a5) |
+| sky130_fd_sc_hdll__nand2_2 | holding high A=1 B=0 | 2.29 kOhm (run 932cceb3) | 4.26 kOhm (run 2e669dcd) | 2.06 kOhm (run 1e3fa2a5) |
+| sky130_fd_sc_hdll__nand2_2 | holding low A=1 B=1 | 1.61 kOhm (run 932cceb3) | 2.19 kOhm (run 2e669dcd) | 1.55 kOhm (run 1e3fa2a5) |
+| sky130_fd_sc_hdll__o21ai_2 | switching A1->Y rise A2=0 B1=1 | 7.21 kOhm (run aad2ccbb) | 19.45 kOhm (run c0974c2c) | 5.75 kOhm (run 3f9dbd70) |
+| sky130_fd_sc_hdll__o21ai_2 | switching A1->Y fall A2=0 B1=1 | 2.74 kOhm (run aad2ccbb) | 4.56 kOhm (run c0974c2c) | 2.41 kOhm (run 3f9dbd70) |
+| sky130_fd_sc_hdll__o21ai_2 | switching A2->Y rise A1=0 B1=1 | 7.21 kOhm (run aad2ccbb) | 19.45 kOhm (run c0974c2c) | 5.75 kOhm (run 3f9dbd70) |
+| sky130_fd_sc_hdll__o21ai_2 | switching A2->Y fall A1=0 B1=1 | 2.74 kOhm (run aad2ccbb) | 4.56 kOhm (run c0974c2c) | 2.41 kOhm (run 3f9dbd70) |
+| sky130_fd_sc_hdll__o21ai_2 | switching B1->Y rise A1=1 A2=0 | 3.50 kOhm (run aad2ccbb) | 8.88 kOhm (run c0974c2c) | 2.83 kOhm (run 3f9dbd70) |
+| sky130_fd_sc_hdll__o21ai_2 | switching B1->Y fall A1=1 A2=0 | 2.74 kOhm (run aad2ccbb) | 4.56 kOhm (run c0974c2c) | 2.40 kOhm (run 3f9dbd70) |
+| sky130_fd_sc_hdll__o21ai_2 | holding high A1=0 A2=0 B1=0 | 1.52 kOhm (run aad2ccbb) | 2.85 kOhm (run c0974c2c) | 1.37 kOhm (run 3f9dbd70) |
+| sky130_fd_sc_hdll__o21ai_2 | holding high A1=0 A2=0 B1=1 | 4.56 kOhm (run aad2ccbb) | 8.60 kOhm (run c0974c2c) | 4.11 kOhm (run 3f9dbd70) |
+| sky130_fd_sc_hdll__o21ai_2 | holding high A1=0 A2=1 B1=0 | 2.29 kOhm (run aad2ccbb) | 4.26 kOhm (run c0974c2c) | 2.06 kOhm (run 3f9dbd70) |
+| sky130_fd_sc_hdll__o21ai_2 | holding low A1=0 A2=1 B1=1 | 1.61 kOhm (run aad2ccbb) | 2.19 kOhm (run c0974c2c) | 1.55 kOhm (run 3f9dbd70) |
+| sky130_fd_sc_hdll__o21ai_2 | holding high A1=1 A2=0 B1=0 | 2.29 kOhm (run aad2ccbb) | 4.26 kOhm (run c0974c2c) | 2.06 kOhm (run 3f9dbd70) |
+| sky130_fd_sc_hdll__o21ai_2 | holding low A1=1 A2=0 B1=1 | 1.61 kOhm (run aad2ccbb) | 2.19 kOhm (run c0974c2c) | 1.55 kOhm (run 3f9dbd70) |
+| sky130_fd_sc_hdll__o21ai_2 | holding high A1=1 A2=1 B1=0 | 2.29 kOhm (run aad2ccbb) | 4.26 kOhm (run c0974c2c) | 2.06 kOhm (run 3f9dbd70) |
+| sky130_fd_sc_hdll__o21ai_2 | holding low A1=1 A2=1 B1=1 | 1.21 kOhm (run aad2ccbb) | 1.65 kOhm (run c0974c2c) | 1.17 kOhm (run 3f9dbd70) |
+| sky130_fd_sc_hdll__mux2i_1 | switching A0->Y rise A1=1 S=0 | 14.42 kOhm (run 3466137c) | 38.90 kOhm (run 5a1ae66e) | 11.50 kOhm (run b8fb7907) |
+| sky130_fd_sc_hdll__mux2i_1 | switching A0->Y fall A1=0 S=0 | 5.48 kOhm (run 3466137c) | 9.15 kOhm (run 5a1ae66e) | 4.82 kOhm (run b8fb7907) |
+| sky130_fd_sc_hdll__mux2i_1 | switching A1->Y rise A0=1 S=1 | 14.42 kOhm (run 3466137c) | 38.90 kOhm (run 5a1ae66e) | 11.50 kOhm (run b8fb7907) |
+| sky130_fd_sc_hdll__mux2i_1 | switching A1->Y fall A0=0 S=1 | 5.48 kOhm (run 3466137c) | 9.15 kOhm (run 5a1ae66e) | 4.82 kOhm (run b8fb7907) |
+| sky130_fd_sc_hdll__mux2i_1 | switching S->Y rise A0=0 A1=1 | 14.42 kOhm (run 3466137c) | 38.91 kOhm (run 5a1ae66e) | 11.51 kOhm (run b8fb7907) |
+| sky130_fd_sc_hdll__mux2i_1 | switching S->Y fall A0=0 A1=1 | 5.48 kOhm (run 3466137c) | 9.16 kOhm (run 5a1ae66e) | 4.82 kOhm (run b8fb7907) |
+| sky130_fd_sc_hdll__mux2i_1 | switching S->Y rise A0=1 A1=0 | 14.43 kOhm (run 3466137c) | 38.91 kOhm (run 5a1ae66e) | 11.51 kOhm (run b8fb7907) |
+| sky130_fd_sc_hdll__mux2i_1 | switching S->Y fall A0=1 A1=0 | 5.49 kOhm (run 3466137c) | 9.17 kOhm (run 5a1ae66e) | 4.83 kOhm (run b8fb7907) |
+| sky130_fd_sc_hdll__mux2i_1 | holding high A0=0 A1=0 S=0 | 9.12 kOhm (run 3466137c) | 17.21 kOhm (run 5a1ae66e) | 8.21 kOhm (run b8fb7907) |
+| sky130_fd_sc_hdll__mux2i_1 | holding high A0=0 A1=0 S=1 | 9.12 kOhm (run 3466137c) | 17.21 kOhm (run 5a1ae66e) | 8.21 kOhm (run b8fb7907) |
+| sky130_fd_sc_hdll__mux2i_1 | holding high A0=0 A1=1 S=0 | 9.12 kOhm (run 3466137c) | 17.21 kOhm (run 5a1ae66e) | 8.21 kOhm (run b8fb7907) |
+| sky130_fd_sc_hdll__mux2i_1 | holding low A0=0 A1=1 S=1 | 3.22 kOhm (run 3466137c) | 4.38 kOhm (run 5a1ae66e) | 3.10 kOhm (run b8fb7907) |
+| sky130_fd_sc_hdll__mux2i_1 | holding low A0=1 A1=0 S=0 | 3.22 kOhm (run 3466137c) | 4.38 kOhm (run 5a1ae66e) | 3.10 kOhm (run b8fb7907) |
+| sky130_fd_sc_hdll__mux2i_1 | holding high A0=1 A1=0 S=1 | 9.12 kOhm (run 3466137c) | 17.21 kOhm (run 5a1ae66e) | 8.21 kOhm (run b8fb7907) |
+| sky130_fd_sc_hdll__mux2i_1 | holding low A0=1 A1=1 S=0 | 3.22 kOhm (run 3466137c) | 4.38 kOhm (run 5a1ae66e) | 3.10 kOhm (run b8fb7907) |
+| sky130_fd_sc_hdll__mux2i_1 | holding low A0=1 A1=1 S=1 | 3.22 kOhm (run 3466137c) | 4.38 kOhm (run 5a1ae66e) | 3.10 kOhm (run b8fb7907) |
+| sky130_fd_sc_hdll__einvp_2 | switching A->Z rise TE=1 | 7.48 kOhm (run 90f8c2b0) | 20.44 kOhm (run ca8dcc3e) | 5.99 kOhm (run 95f4f270) |
+| sky130_fd_sc_hdll__einvp_2 | switching A->Z fall TE=1 | 2.73 kOhm (run 90f8c2b0) | 4.56 kOhm (run ca8dcc3e) | 2.40 kOhm (run 95f4f270) |
+| sky130_fd_sc_hdll__einvp_2 | holding high A=0 TE=1 | 4.73 kOhm (run 90f8c2b0) | 9.00 kOhm (run ca8dcc3e) | 4.27 kOhm (run 95f4f270) |
+| sky130_fd_sc_hdll__einvp_2 | holding low A=1 TE=1 | 1.61 kOhm (run 90f8c2b0) | 2.19 kOhm (run ca8dcc3e) | 1.55 kOhm (run 95f4f270) |
 
 ## Tables that missed the midpoint limit
 
