@@ -125,7 +125,7 @@ einvp_2 drives Z only while TE is high, and its Liberty carries ``three_state : 
      - pulled toward the other rail through 100 kOhm, ``cell_rise`` (0 to Z) with A=1 and ``cell_fall`` (1 to Z) with A=0
      - input threshold to the instant Z has moved 10% of VDD from the level it stood at just before the ramp
 
-An enable run whose output stands more than 10% of VDD from the rail it should leave when the input ramp starts, and a disable run whose output stands more than 10% of VDD from its driven rail there, stop ``pinch drive`` with the cell, group and point named. The first catches an output that is never off, the second a driver that the pull takes too far off its rail. The pull is 100 kOhm, and ``make models`` runs einvp_2 at all three corners of both libraries, and of the hd plain netlists, without a start that far off. The weakest driver among them is the hd pull-up at ss_n40C_1v44, which holds high at 10.04 kOhm 10% of VDD from the rail (run cfaedffb, ``reports/driver_resistance.md``). A disabled output never crosses the move when nothing pulls it, which is why the bench has the resistor. The disable delay grows with the load by about a tenth of the pull's time constant (about 40 ns at 4 pF by that estimate), so it gives the time to a visible release on that resistor rather than a property of the cell alone. A disable group carries a scalar zero ``rise_transition`` and ``fall_transition``, because a released output makes no edge of its own and OpenSTA warns (1210) on a disable group without them. Signoff neither simulates the disable groups nor compares them with the kit's tables.
+An enable run whose output stands more than 10% of VDD from the rail it should leave when the input ramp starts, and a disable run whose output stands more than 10% of VDD from its driven rail there, stop ``pinch drive`` with the cell, group and point named. The first catches an output that is never off, the second a driver that the pull takes too far off its rail. The pull is 100 kOhm, and ``make models`` runs einvp_2 at all three corners of both libraries, and of the hd plain netlists, without a start that far off. The weakest driver among them is the hd pull-up at ss_n40C_1v44, which holds high at 10.04 kOhm 10% of VDD from the rail (run e1298a7b, ``reports/driver_resistance.md``). A disabled output never crosses the move when nothing pulls it, which is why the bench has the resistor. The disable delay grows with the load by about a tenth of the pull's time constant (about 40 ns at 4 pF by that estimate), so it gives the time to a visible release on that resistor rather than a property of the cell alone. A disable group carries a scalar zero ``rise_transition`` and ``fall_transition``, because a released output makes no edge of its own and OpenSTA warns (1210) on a disable group without them. Signoff neither simulates the disable groups nor compares them with the kit's tables.
 
 The time step of a disable point is a 400th of the ramp plus a tenth of the pull's time constant. With a step of a fortieth of the ramp plus a quarter of that time constant, the step that straddles the driver's release put 2.5% of error into the stand-in's falling disable, 109.2 ps against the hand calculation's 106.5 ps in the unit test ``DisableBench.StandInMatchesHandCalculation``. Unit tests run two stand-ins with a behavioural switch. One drives Z through 1 kOhm, and each of its disable edges agrees with the hand calculation (the pull's RC time to move 10% of VDD from the divider level) within 1%, and each enable edge with 1 kOhm times the load times ln 2 within 2%. The other holds Z, once off, at 9.9% and at 10.1% of VDD above its driven level, and the bench fails on the first with no crossing and times the second.
 
@@ -224,7 +224,7 @@ The kit gives Z a single ``capacitance``. On hdll, the state accounts for most o
 Coupled-line study
 ------------------
 
-``pinch study`` runs two parallel coupled lines at transistor level. Each line has a kit cell as its driver, a wire and a load at the far end equal to the input capacitance of the same cell's first input pin at that corner, measured by the same bench and in the same side state as the Liberty's pin capacitance. Victim and aggressor use the same cell and the same input slew, and both inputs cross their input threshold at the same instant.
+``pinch study`` runs two parallel coupled lines at transistor level. Each line has a kit cell as its driver, a wire and a load at the far end equal to the mean ``capacitance`` of the same cell's first input pin at that corner, measured by the same bench and with each edge in the same side state as the Liberty's pin capacitance (see Pin capacitance). Victim and aggressor use the same cell and the same input slew, and both inputs cross their input threshold at the same instant.
 
 A cell is run on every combinational timing group of its Liberty. einvp_2 is studied enabled, as aggressor and as holder: its A group carries TE=1 as its side state, its holding states are those in which Z is on, and its enable and disable groups are not run on a wire. The switching input of each line is the group's input, with the other inputs in the side state that ``pinch drive`` characterised for the line's output edge, read from the ``.summary`` beside the committed Liberty (for ``--hd-flavour hd_plain``, the one that ``make models`` writes under ``build/models/hd_plain/``). A held line sets every input to its holding state. The results carry the group (``arc`` and ``sense``) and the victim's state, its holding state when it is held and its side state when it switches, and the delay uncertainty is taken within each group. A quiet point's state also names the aggressor's level and holding state after a semicolon (``A2=0 B1=1; aggressor high A1=0 A2=0 B1=1``).
 
@@ -256,9 +256,27 @@ A pair deck holds up to 40 points of one circuit (form, segment count, drivers a
      - rises or falls
      - moves the other way
 
-The quiet aggressor is held in the cell's weakest holding state. Over the holding states of both levels, it is the one with the largest holding resistance among the ``holding`` rows of the driver table beside the summary, and on a tie the first in the order of the holding states. hd o21ai_2 at tt_025C_1v80 is held high with A1=0 A2=0 B1=1, at 4.59 kOhm against 1.17 to 2.34 kOhm for its other states (run 6c6cc279). A weak holder lets the quiet line follow the victim's edge further through the coupling capacitance, and the victim's delay is then shorter. A neighbour in a design can sit in any of its holding states, so the quiet delay is taken on the weakest, where a strong holder would understate the opposite mode's increase over it. A driver table that is missing, that has no figure of a holding state or of the cell, or that names a state the function does not give stops ``pinch study`` with the cell and the table named.
+The quiet aggressor is held in the cell's weakest holding state. Over the holding states of both levels, it is the one with the largest holding resistance among the ``holding`` rows of the driver table beside the summary, and on a tie the first in the order of the holding states. hd o21ai_2 at tt_025C_1v80 is held high with A1=0 A2=0 B1=1, at 4.59 kOhm against 1.17 to 2.34 kOhm for its other states (run 02b0a9f2). A weak holder lets the quiet line follow the victim's edge further through the coupling capacitance, and the victim's delay is then shorter. A neighbour in a design can sit in any of its holding states, so the quiet delay is taken on the weakest, where a strong holder would understate the opposite mode's increase over it. A driver table that is missing, that has no figure of a holding state or of the cell, or that names a state the function does not give stops ``pinch study`` with the cell and the table named.
 
-Input edges and holding states come from the cell's function in the catalogue. Peak noise is the largest departure of the victim's far end from its held rail, as a fraction of VDD. Victim delay runs from the victim driver's input threshold crossing to the far end's output threshold crossing and is split at the driver's output pin. Worst and best delay are found by comparison over the quiet, same and opposite modes, and the delay uncertainty is their difference. ``pinch study`` writes every point to ``build/study/*.csv`` and the uncertainties to ``*.uncertainty.csv``. A run whose ``--modes`` lack any of quiet, same and opposite writes its points but no uncertainty table, removes one that an earlier run left at that path, and prints a line saying that the uncertainty is left out.
+Input edges and holding states come from the cell's function in the catalogue. A point is one transient run of one pair deck, and fixes the library, corner, cell, timing group, wire case, form and segment count, Cc/Cgnd ratio, input slew, mode and victim edge (or, in a glitch mode, the victim's holding state). Its figures are defined as follows.
+
+.. list-table:: Figures of a point
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - peak noise (``peak_vdd``)
+     - the sample of the victim's far end furthest from its held rail, over the whole run, divided by VDD and signed: positive toward the other rail, negative past the held rail (below ground when held low)
+   * - victim delay (``delay_ps``)
+     - from the victim driver input's first crossing of the library's input threshold to the far end's last crossing of the output threshold on the victim's edge, so a far end that crosses back and again is timed at its final crossing
+   * - cell and wire delay
+     - the same delay split at the driver's output pin, whose last crossing is taken the same way
+   * - far-end slew (``far_slew_ps``)
+     - between the last crossings of the library's lower and upper slew thresholds at the far end
+
+A run starts its ramps 20 ps in and stops the ramp plus ten time constants after the input threshold crossing, where the time constant is the slower line's driver resistance plus wire resistance times its ground, twice its coupling and its load capacitance. The largest time step is the ramp plus that time constant over 400, and no less than 10 fs. On the 3.7 ns wire of the segment test, 1/400 keeps the peak within 0.01% of a run at 0.5 ps. The driver resistance is the largest switching resistance of the cell in the driver table beside the committed Liberty.
+
+The netlists are those of ``pinch drive``. The hdll cells run the kit's CDL converted for ngspice, which drops only the layout-only instance parameters (``topography``, ``area`` and ``perim``) and keeps every other one, among them ``sa``, ``sb``, ``sd`` and ``mult``, which set the devices' stress and multiplicity in the kit's models. Worst and best delay are found by comparison over the quiet, same and opposite modes, and the delay uncertainty is their difference. ``pinch study`` writes every point to ``build/study/*.csv`` and the uncertainties to ``*.uncertainty.csv``. A run whose ``--modes`` lack any of quiet, same and opposite writes its points but no uncertainty table, removes one that an earlier run left at that path, and prints a line saying that the uncertainty is left out.
 
 ``pinch study --export FILE`` writes every deck that is not cached into ``build/export/KEY/`` and one shell line for each into FILE, which GNU Parallel can run. A later ``pinch study`` takes up each finished run's output into the cache in place of starting ngspice. ``--cached-only`` makes any deck that is not cached fail.
 
@@ -267,7 +285,27 @@ The change from ``alterparam`` and ``reset`` (commit 2f3010c) to ``alter`` (comm
 Parts left out
 --------------
 
-A cell or corner whose model misses a sign-off figure is left out of the committed Liberty and stands in ``signoff/pending`` with its measured error, as ``NAME:liberty:CELL/CORNER/present`` or ``NAME:liberty:CORNER/present``. ``make models`` passes that file to ``pinch drive --leave-out``, which still characterises every cell and writes its tables to the ``.summary``, but writes only the cells that are not listed. A corner with no cell left gets no Liberty file, and its ``lib`` is dropped from the signoff configuration.
+A cell or corner whose model misses a sign-off figure is left out of the committed Liberty and stands in ``signoff/pending`` with its measured error, as ``NAME:liberty:CELL/CORNER/present`` or ``NAME:liberty:CORNER/present``. ``make models`` passes that file to ``pinch drive --leave-out``, which still characterises every cell and writes its tables to the ``.summary``, but writes only the cells that are not listed. A corner with no cell left gets no Liberty file, and its ``lib`` is dropped from the signoff configuration. A liberty row that does not end in ``/present`` (a key run into its reason, for example) stops ``pinch drive``.
+
+The rule is applied per cell at every corner: a cell whose own entries are within the reference bound of the kit's tables at that corner (10% for the hd extraction, 25% for the hdll plain netlists) is written, and one that is not is left out. Each cell's figure is the median of its own entries in signoff's reference table, from a run on a Liberty written with every cell that has no table miss at the corner. The cells written at each corner are:
+
+.. list-table:: Cells written
+   :header-rows: 1
+
+   * - corner
+     - hd
+     - hdll
+   * - tt_025C_1v80
+     - all six
+     - all six
+   * - ss_n40C_1v44
+     - nand2_2 (6.9%)
+     - nand2_2 (19.2%), o21ai_2 (19.3%), mux2i_1 (22.9%)
+   * - ff_100C_1v95
+     - clkbuf_4, buf_8
+     - all six
+
+The figures are from the signoff runs of 2026-12-23 on the models of commit 11b1a36. hdll einvp_2 is left out at ss_n40C_1v44 for its disable table's midpoint miss, and the other left-out cells stand in ``signoff/pending`` with their figures.
 
 Sign-off
 --------
