@@ -46,10 +46,13 @@ models: kit
 	done
 	$(PINCH) report --folders liberty,$(BUILD)/models/hd_plain --out reports/driver_resistance.md
 
-# buf_8 of both libraries at exact index points of the kit's ss and tt tables, with the combined and the
-# discrete device models; outside make check
+# buf_8 of both libraries at exact index points of the kit's ss and tt tables, and the hd cells' output slew
+# per unit load at tt and ff, with the combined and the discrete device models; outside make check
+SLOPE_CELLS := buf_8,nand2_2,o21ai_2,mux2i_1,einvp_2
 model-sets: kit
 	$(PINCH) model-sets --libraries hd,hdll --cell buf_8 --workers $(WORKERS) --out reports/ss_model_sets.md
+	$(PINCH) model-sets --slopes --libraries hd --cells $(SLOPE_CELLS) --workers $(WORKERS) \
+	  --out reports/ff_slew_slopes.md
 
 # buf_8 at tt in both libraries on cases 1 and 4, and nand2_2 and einvp_2 (enabled) on case 1, every arc,
 # ratio, slew and mode; the rerun must find every deck in the cache

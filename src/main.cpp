@@ -97,19 +97,24 @@ int main(int count, char** words) {
     report_command->add_option("--out", report_options.out, "Markdown file")->capture_default_str();
 
     report::ModelSetsRequest model_sets;
-    std::string setups = report::setups_text(model_sets.setups);
-    auto* model_sets_command =
-        app.add_subcommand("model-sets", "a cell at exact index points of the kit's tables, by device model set");
+    std::string setups;
+    auto* model_sets_command = app.add_subcommand(
+        "model-sets", "cells at exact index points of the kit's tables, by device model set");
     add_list(model_sets_command, "--libraries", model_sets.libraries, "libraries")
         ->check(CLI::IsMember(kit::library_names));
-    model_sets_command->add_option("--cell", model_sets.cell, "single-input cell, without the library prefix")
-        ->check(CLI::IsMember(std::vector<std::string>{"clkbuf_4", "buf_8"}))
-        ->capture_default_str();
+    add_list(model_sets_command, "--cell,--cells", model_sets.cells,
+             "cells, without the library prefix; the points report takes one")
+        ->check(CLI::IsMember(kit::cell_roots));
+    model_sets_command->add_flag("--slopes", model_sets.slopes,
+                                 "output slew per unit load at tt and ff in place of the points report");
     model_sets_command->add_option("--setups", setups, "CORNER:combined|discrete[:SUPPLY in V], comma-separated")
         ->check(read_by(report::parse_setups, "SETUPS"))
-        ->capture_default_str();
+        ->default_str(report::setups_text(report::default_setups(false)) + " (with --slopes " +
+                      report::setups_text(report::default_setups(true)) + ")");
     model_sets_command->add_option("--kit", model_sets.kit, "folder of pinch kit")->capture_default_str();
-    model_sets_command->add_option("--out", model_sets.out, "Markdown report")->capture_default_str();
+    model_sets_command->add_option("--out", model_sets.out, "Markdown report")
+        ->default_str(report::default_out(false).string() + " (with --slopes " + report::default_out(true).string() +
+                      ")");
     add_workers(model_sets_command, model_sets.workers);
 
     try {
@@ -136,7 +141,8 @@ int main(int count, char** words) {
         if (report_command->parsed())
             report::run_report(report_options);
         if (model_sets_command->parsed()) {
-            model_sets.setups = report::parse_setups(setups);
+            model_sets.setups =
+                setups.empty() ? report::default_setups(model_sets.slopes) : report::parse_setups(setups);
             report::run_model_sets(model_sets);
         }
     } catch (const std::exception& error) {

@@ -44,7 +44,7 @@ TEST(CommandLine, HelpListsEveryOption) {
                    "--segments", "--kit", "--fixture", "--out", "--workers", "--hd-flavour", "--cached-only",
                    "--export"}},
         {"report", {"--folders", "--out"}},
-        {"model-sets", {"--libraries", "--cell", "--setups", "--kit", "--out", "--workers"}}};
+        {"model-sets", {"--libraries", "--cell", "--cells", "--slopes", "--setups", "--kit", "--out", "--workers"}}};
     for (const auto& [command, options] : commands) {
         Outcome outcome = run_pinch(command + " --help");
         EXPECT_EQ(outcome.status, 0) << command;
@@ -105,7 +105,9 @@ TEST(CommandLine, UnknownNamesAreNamed) {
     expect_failure_naming("study --forms T", {"--forms", "T"});
     expect_failure_naming("drive --flavour hd_flat", {"--flavour", "hd_flat"});
     expect_failure_naming("drive --library hdll --flavour hd_plain", {"hd_plain", "hdll"});
-    expect_failure_naming("model-sets --cell nand2_2", {"--cell", "nand2_2"});
+    expect_failure_naming("model-sets --cell nocell", {"--cell", "nocell"});
+    expect_failure_naming("model-sets --cells buf_8,nand2_2", {"one cell", "2"});
+    expect_failure_naming("model-sets --slopes --setups ss_n40C_1v44:combined", {"ss_n40C_1v44:combined"});
     expect_failure_naming("model-sets --setups ss_n40C_1v44:nomodels", {"--setups", "nomodels"});
     expect_failure_naming("model-sets --setups ss_n40C_1v44:discrete:1.4x", {"--setups", "1.4x"});
     expect_failure_naming("model-sets --corner ss_n40C_1v44", {"--corner"});

@@ -272,3 +272,221 @@ TEST(ModelSetsDiscrete, OneDeckHonoursTheDeviceMultiplier) {
     EXPECT_GT(measures.at("double"), 50e-6);
     EXPECT_NEAR(measures.at("double"), measures.at("pair"), 1e-6 * measures.at("pair"));
 }
+
+static std::string joined_sides(const report::KitArc& arc) {
+    std::string text;
+    for (const auto& side : arc.sides)
+        text += (text.empty() ? "" : "; ") + drive::levels_name(side);
+    return text;
+}
+
+// rise at 100 ps: (1050 - 250) ps over (250 - 50) fF; fall: (230 - 110) ps over (100 - 40) fF
+TEST(ModelSetsSlopes, KitSlopeAtExactIndexPoints) {
+    fs::path path = case_file("model_sets_slopes.lib");
+    kit::Group library = kit::read_liberty(path);
+    kit::Header header = kit::read_header(path);
+    auto arc = report::kit_arc(library, "small_nand", path.string());
+    double slew = report::slope_slew(library, header, "small_nand", arc, path.string());
+    EXPECT_DOUBLE_EQ(slew, 100e-12);
+
+    auto rise = report::kit_slope(library, header, "small_nand", arc, "rise", slew, path.string());
+    EXPECT_EQ(rise.edge, "rise");
+    EXPECT_DOUBLE_EQ(rise.low_load, 50e-15);
+    EXPECT_DOUBLE_EQ(rise.high_load, 250e-15);
+    EXPECT_DOUBLE_EQ(rise.low, 250e-12);
+    EXPECT_DOUBLE_EQ(rise.high, 1050e-12);
+    EXPECT_NEAR(rise.slope(), 4.0e3, 1e-9);
+
+    auto fall = report::kit_slope(library, header, "small_nand", arc, "fall", slew, path.string());
+    EXPECT_DOUBLE_EQ(fall.low_load, 40e-15);
+    EXPECT_DOUBLE_EQ(fall.high_load, 100e-15);
+    EXPECT_NEAR(fall.slope(), 2.0e3, 1e-9);
+
+    // other rows: (1200 - 300) / 200 and (215 - 100) / 60
+    EXPECT_NEAR(report::kit_slope(library, header, "small_nand", arc, "rise", 1000e-12, path.string()).slope(), 4.5e3,
+                1e-9);
+    EXPECT_NEAR(report::kit_slope(library, header, "small_nand", arc, "fall", 10e-12, path.string()).slope(),
+                115.0 / 60 * 1e3, 1e-9);
+
+    // a slew is matched to one part in a million
+    EXPECT_NEAR(report::kit_slope(library, header, "small_nand", arc, "rise", 100.00009e-12, path.string()).slope(),
+                4.0e3, 1e-9);
+    EXPECT_THROW(report::kit_slope(library, header, "small_nand", arc, "rise", 100.00011e-12, path.string()),
+                 std::runtime_error);
+}
+
+TEST(ModelSetsSlopes, MissingTableOrIndexPointFails) {
+    fs::path path = case_file("model_sets_slopes.lib");
+    kit::Group library = kit::read_liberty(path);
+    kit::Header header = kit::read_header(path);
+    auto arc = report::kit_arc(library, "small_nand", path.string());
+
+    std::string message =
+        message_of([&] { report::kit_slope(library, header, "small_nand", arc, "rise", 200e-12, path.string()); });
+    EXPECT_NE(message.find("model_sets_slopes.lib"), std::string::npos) << message;
+    EXPECT_NE(message.find("rise_transition has no index point at slew 200"), std::string::npos) << message;
+
+    auto no_fall = report::kit_arc(library, "small_nand_no_fall", path.string());
+    message = message_of(
+        [&] { report::kit_slope(library, header, "small_nand_no_fall", no_fall, "fall", 100e-12, path.string()); });
+    EXPECT_NE(message.find("0 fall_transition tables"), std::string::npos) << message;
+    EXPECT_NO_THROW(report::kit_slope(library, header, "small_nand_no_fall", no_fall, "rise", 100e-12, path.string()));
+
+    auto one_load = report::kit_arc(library, "small_nand_one_load", path.string());
+    message = message_of(
+        [&] { report::kit_slope(library, header, "small_nand_one_load", one_load, "rise", 100e-12, path.string()); });
+    EXPECT_NE(message.find("no two rising loads"), std::string::npos) << message;
+
+    message = message_of([&] { report::kit_slope(library, header, "small_inv", arc, "rise", 100e-12, path.string()); });
+    EXPECT_NE(message.find("no cell small_inv"), std::string::npos) << message;
+}
+
+TEST(ModelSetsSlopes, SideInputsFollowTheWhenOrTheFunction) {
+    fs::path path = case_file("model_sets_slopes.lib");
+    std::string where = path.string();
+    kit::Group library = kit::read_liberty(path);
+
+    // the when picks one of the two states that sensitise A0
+    auto mux = report::kit_arc(library, "small_mux2i", where);
+    EXPECT_EQ(mux.related, "A0");
+    EXPECT_EQ(mux.pin, "Y");
+    EXPECT_EQ(mux.sense, "negative_unate");
+    EXPECT_EQ(mux.when, "(A1&!S)");
+    EXPECT_EQ(joined_sides(mux), "A1=1 S=0");
+    auto open = report::kit_arc(library, "small_mux2i_open", where);
+    EXPECT_EQ(joined_sides(open), "A1=0 S=0; A1=1 S=0");
+
+    // the corners and middle of the cell_rise index, whose middle of four loads is the third
+    auto probes = report::kit_probes(library, kit::read_header(path), "small_mux2i_open", open, where);
+    ASSERT_EQ(probes.size(), 5u);
+    std::vector<std::pair<double, double>> expected = {
+        {10e-12, 1e-15}, {10e-12, 250e-15}, {100e-12, 50e-15}, {1000e-12, 1e-15}, {1000e-12, 250e-15}};
+    for (size_t i = 0; i < expected.size(); ++i) {
+        EXPECT_DOUBLE_EQ(probes[i].first, expected[i].first) << i;
+        EXPECT_DOUBLE_EQ(probes[i].second, expected[i].second) << i;
+    }
+
+    EXPECT_EQ(joined_sides(report::kit_arc(library, "small_nand", where)), "B=1");
+    auto einv = report::kit_arc(library, "small_einv", where);
+    EXPECT_EQ(einv.related, "A");
+    EXPECT_EQ(joined_sides(einv), "TE=1");
+    EXPECT_TRUE(einv.three_state);
+    auto buffer = report::kit_arc(library, "small_buf", where);
+    ASSERT_EQ(buffer.sides.size(), 1u);
+    EXPECT_TRUE(buffer.sides.front().empty());
+    EXPECT_FALSE(buffer.three_state);
+
+    std::string message = message_of([&] { report::kit_arc(library, "small_mux2i_blocked", where); });
+    EXPECT_NE(message.find("model_sets_slopes.lib"), std::string::npos) << message;
+    EXPECT_NE(message.find("meets when \"(A1&S)\""), std::string::npos) << message;
+    message = message_of([&] { report::kit_arc(library, "small_mux2i_garbled", where); });
+    EXPECT_NE(message.find("model_sets_slopes.lib"), std::string::npos) << message;
+    EXPECT_NE(message.find("Q"), std::string::npos) << message;
+    message = message_of([&] { report::kit_arc(library, "small_mux2i_twice", where); });
+    EXPECT_NE(message.find("2 combinational groups from A0"), std::string::npos) << message;
+}
+
+// the kit's hd einvp_2 has enable and disable groups on Z and no when on A
+TEST(ModelSetsSlopes, KitEinvpIsTimedEnabled) {
+    fs::path path = kit::shipped_liberty("hd", "ff_100C_1v95");
+    kit::Group library = kit::read_liberty(path);
+    auto arc = report::kit_arc(library, "sky130_fd_sc_hd__einvp_2", path.string());
+    EXPECT_EQ(arc.related, "A");
+    EXPECT_EQ(arc.pin, "Z");
+    EXPECT_EQ(arc.when, "");
+    EXPECT_EQ(joined_sides(arc), "TE=1");
+    EXPECT_EQ(joined_sides(report::kit_arc(library, "sky130_fd_sc_hd__o21ai_2", path.string())), "A2=0 B1=1");
+    EXPECT_EQ(joined_sides(report::kit_arc(library, "sky130_fd_sc_hd__mux2i_1", path.string())),
+              "A1=0 S=0; A1=1 S=0");
+}
+
+static report::SlopeRun slope_row(const std::string& corner, const std::string& models, double kit_high,
+                                  double run_high) {
+    report::SlopeRun row;
+    row.library = "hd";
+    row.cell = "small_nand";
+    row.arc = "A->Y";
+    row.setup = report::parse_setups(corner + ":" + models).front();
+    row.kit = {"rise", 100e-12, 50e-15, 250e-15, 250e-12, kit_high};
+    row.low = 200e-12;
+    row.high = run_high;
+    return row;
+}
+
+// kit 800 / 400 ps over 200 fF gives 2; runs 600 / 500 ps give 1.2
+TEST(ModelSetsSlopes, RatioOfTypicalOverFast) {
+    std::vector<report::SlopeRun> rows = {slope_row("tt_025C_1v80", "combined", 1050e-12, 800e-12),
+                                          slope_row("ff_100C_1v95", "combined", 650e-12, 700e-12)};
+    for (const auto& row : rows) {
+        auto ratio = report::slope_ratio(rows, row);
+        EXPECT_NEAR(ratio.kit, 2.0, 1e-12);
+        EXPECT_NEAR(ratio.run, 1.2, 1e-12);
+    }
+    // the same in the other order, and a faster ff kit table gives a ratio below one
+    std::vector<report::SlopeRun> swapped = {rows[1], rows[0]};
+    EXPECT_NEAR(report::slope_ratio(swapped, swapped[0]).kit, 2.0, 1e-12);
+    std::vector<report::SlopeRun> slower = {slope_row("tt_025C_1v80", "combined", 650e-12, 800e-12),
+                                            slope_row("ff_100C_1v95", "combined", 1050e-12, 800e-12)};
+    EXPECT_NEAR(report::slope_ratio(slower, slower[0]).kit, 0.5, 1e-12);
+    EXPECT_NEAR(report::slope_ratio(slower, slower[0]).run, 1.0, 1e-12);
+
+    std::string message = message_of([&] { report::slope_ratio({rows[0]}, rows[0]); });
+    EXPECT_NE(message.find("no row at ff_100C_1v95"), std::string::npos) << message;
+    message = message_of([&] { report::slope_ratio({rows[0], rows[1], rows[1]}, rows[0]); });
+    EXPECT_NE(message.find("twice at ff_100C_1v95"), std::string::npos) << message;
+    auto discrete = slope_row("ff_100C_1v95", "discrete", 650e-12, 700e-12);
+    message = message_of([&] { report::slope_ratio({rows[0], discrete}, rows[0]); });
+    EXPECT_NE(message.find("no row at ff_100C_1v95"), std::string::npos) << message;
+    auto flat = slope_row("ff_100C_1v95", "combined", 650e-12, 200e-12);
+    message = message_of([&] { report::slope_ratio({rows[0], flat}, rows[0]); });
+    EXPECT_NE(message.find("above zero"), std::string::npos) << message;
+
+    std::string text = report::slopes_report(rows, "pinch model-sets --slopes");
+    EXPECT_NE(text.find("| hd | small_nand | A->Y | rise | 2.00 | 1.20 |"), std::string::npos) << text;
+    EXPECT_NE(text.find("| 4.000 | 3.000 | 2.00 | 1.20 |"), std::string::npos) << text;
+}
+
+TEST(ModelSetsSlopes, SetupsAtBothCornersOnce) {
+    EXPECT_NO_THROW(report::check_slope_setups(report::default_setups(true)));
+    EXPECT_NO_THROW(report::check_slope_setups(report::parse_setups("ff_100C_1v95:discrete,tt_025C_1v80:discrete")));
+    std::string message =
+        message_of([] { report::check_slope_setups(report::parse_setups("tt_025C_1v80:combined")); });
+    EXPECT_NE(message.find("0 times at ff_100C_1v95"), std::string::npos) << message;
+    message = message_of([] {
+        report::check_slope_setups(
+            report::parse_setups("tt_025C_1v80:combined,ff_100C_1v95:combined,ff_100C_1v95:combined"));
+    });
+    EXPECT_NE(message.find("2 times at ff_100C_1v95"), std::string::npos) << message;
+    message = message_of([] {
+        report::check_slope_setups(report::parse_setups("tt_025C_1v80:combined,ss_n40C_1v44:combined"));
+    });
+    EXPECT_NE(message.find("ss_n40C_1v44:combined"), std::string::npos) << message;
+    message = message_of([] {
+        report::check_slope_setups(report::parse_setups("tt_025C_1v80:combined,ff_100C_1v95:combined:1.80"));
+    });
+    EXPECT_NE(message.find("sets a supply"), std::string::npos) << message;
+}
+
+// a multi-input cell's side inputs get columns of their own; a single-input cell's table keeps its layout
+TEST(ModelSetsReport, SideInputColumnsOnlyWhereACellHasThem) {
+    report::Comparison comparison;
+    comparison.library = "hd";
+    comparison.cell = "small_nand";
+    comparison.setup = report::parse_setups("tt_025C_1v80:combined").front();
+    comparison.voltage = 1.8;
+    comparison.run = "0123abcd";
+    comparison.points.push_back({{"rise", 10e-12, 1e-15, 100e-12, 100e-12}, 90e-12, 90e-12});
+    comparison.points.push_back({{"fall", 10e-12, 1e-15, 100e-12, 100e-12}, 90e-12, 90e-12});
+    std::string plain = report::model_sets_report({comparison}, "pinch model-sets");
+    EXPECT_NE(plain.find("| library | corner | models | supply (V) | run | median absolute error |"), std::string::npos)
+        << plain;
+    EXPECT_NE(plain.find("| hd | tt_025C_1v80 | combined | 1.80 | 0123abcd | 10.0% |"), std::string::npos) << plain;
+
+    comparison.rise_side = {{"B", 1}};
+    comparison.fall_side = {{"B", 1}};
+    std::string sided = report::model_sets_report({comparison}, "pinch model-sets");
+    EXPECT_NE(sided.find("| run | side inputs, rise | side inputs, fall | median absolute error |"),
+              std::string::npos)
+        << sided;
+    EXPECT_NE(sided.find("| 0123abcd | B=1 | B=1 | 10.0% |"), std::string::npos) << sided;
+}

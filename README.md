@@ -11,7 +11,7 @@ Each command does its own set-up on a fresh Debian machine (the missing apt pack
 | `make` | the main job on its default: buf_8 and nand2_2 at tt_025C_1v80 in both libraries, characterised into `build/drive/` |
 | `make check` | the unit tests, the fixed sample (buf_8 and nand2_2 at tt_025C_1v80 in both libraries), the study sample (buf_8 on wire cases 1 and 4, nand2_2 and einvp_2 on case 1, both libraries at tt_025C_1v80) and both signoff runs; `.ci/run` calls it |
 | `make study` | the coupled-line study of all six cells, einvp_2 enabled, over both libraries, three corners, four wire cases, every ratio, slew and mode and the three wire forms, into `build/study/` |
-| `make model-sets` | buf_8 of both libraries at exact index points of the kit's ss and tt tables, run with the combined and the discrete device models, into `reports/ss_model_sets.md` |
+| `make model-sets` | buf_8 of both libraries at exact index points of the kit's ss and tt tables, run with the combined and the discrete device models, into `reports/ss_model_sets.md`, and the output slew per unit load of five hd cells at tt and ff into `reports/ff_slew_slopes.md` |
 | `make models` | all six cells of both libraries at the three corners, written to `liberty/` with their driver and holding tables, the sample's committed copy in `liberty/sample/`, and `reports/driver_resistance.md` (with the hd plain flavour beside hd extracted) |
 
 The command line is parsed by CLI11 (Debian `libcli11-dev`, installed by `scripts/setup.sh`). The tools on the machine's PATH that the project needs are ngspice 45, Magic, OpenSTA (`sta`), Yosys and `signoff`. The process kits are read from `$PDK_ROOT` (default `/opt/pdk`).
