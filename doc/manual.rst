@@ -145,11 +145,11 @@ Device model sets
 
 ``pinch model-sets`` runs the NLDM bench on one cell at exact index points of the kit's own delay and transition tables (the first, middle and last slew and load, on both edges), and writes each point's error against the kit, with the medians of each library and setup, into ``reports/ss_model_sets.md``. A setup is a corner, a device model set and, where given, a supply other than the header's (``--setups ss_n40C_1v44:discrete:1.40``). The thresholds stay fractions of the supply. The combined set is the kit's continuous models in ``libs.tech/combined``, which ``pinch drive`` and signoff simulate. The discrete set is the kit's older binned models, selected by the process section of ``libs.tech/ngspice/sky130.lib.spice``. Every file that the section reaches through ``.lib`` and ``.include`` lines is among the deck's includes, so it enters the cache key and the run id.
 
-Each window is sized by one run at the smallest slew into the largest load, and lasts at least that run's delay after the ramp. The step that ``pinch drive`` uses for this run fails to converge with the discrete ss models at 1.40 V, and the hd buf_8 fall delay there (362 ps at 10 ps and 0.5 fF, run acf0f41e) is longer than the 300 ps margin of the drive window.
+Each window is sized by one run at the smallest slew into the largest load, and lasts at least that run's delay after the ramp. The step that ``pinch drive`` uses for this run fails to converge with the discrete ss models at 1.40 V, and the hd buf_8 fall delay there (362 ps at 10 ps and 0.5 fF, run 9df72ffd) is longer than the 300 ps margin of the drive window.
 
 ``pinch model-sets --slopes`` writes ``reports/ff_slew_slopes.md`` (report "Output slew per unit load, tt against ff"). Each slope is taken between the two largest load index points of the kit's transition table at its middle input slew, and the NLDM bench is run at the same points with each model set at tt_025C_1v80 and ff_100C_1v95. Each corner keeps its own loads, because the kit's hd tt and ff tables index most cells at different loads. In either report a multi-input cell is timed from its first input that has a combinational group in the kit's Liberty, with the other inputs at the group's ``when`` or, where it has none, at the state that sensitises the arc. Where several states do (A1 of hd mux2i_1), the slowest at five of the kit's index points is kept, as ``pinch drive`` keeps it. The probes of ``pinch drive`` are not used, since they start at a zero slew on which the discrete tt models fail to converge.
 
-The slopes account for the four hd ff_100C_1v95 cells that ``signoff/pending`` leaves out (report "Output slew per unit load, tt against ff", section Ratios, with each figure's run in section Slopes). From tt to ff the kit's rise slope falls 1.41 to 1.52 times over buf_8, nand2_2, o21ai_2, mux2i_1 and einvp_2, against 1.16 to 1.33 with the combined models and 1.53 to 1.63 with the discrete models. The fall slope falls 1.14 to 1.23 times in the kit and 1.12 to 1.13 with the combined models. At the largest ff loads the combined rise slope of the four multi-input cells is therefore 14% to 31% above the kit's, while their fall slope is within 10%. buf_8 passes only because its combined rise slope at tt is already 14% below the kit's (runs 44afed32 at tt and 860d8d4f at ff). The discrete models follow the kit's fall ratios (1.15 to 1.23) but not its rise ratios, and at tt they are 3% to 28% below the kit's slopes, so neither model set matches the kit at both corners. Other netlist flavours and temperatures were not run.
+The slopes account for the four hd ff_100C_1v95 cells that ``signoff/pending`` leaves out (report "Output slew per unit load, tt against ff", section Ratios, with each figure's run in section Slopes). From tt to ff the kit's rise slope falls 1.41 to 1.52 times over buf_8, nand2_2, o21ai_2, mux2i_1 and einvp_2, against 1.16 to 1.33 with the combined models and 1.53 to 1.63 with the discrete models. The fall slope falls 1.14 to 1.23 times in the kit and 1.12 to 1.13 with the combined models. At the largest ff loads the combined rise slope of the four multi-input cells is therefore 14% to 31% above the kit's, while their fall slope is within 10%. buf_8 passes only because its combined rise slope at tt is already 14% below the kit's (runs 05571167 at tt and 840a8f32 at ff). The discrete models follow the kit's fall ratios (1.15 to 1.23) but not its rise ratios, and at tt they are 3% to 28% below the kit's slopes, so neither model set matches the kit at both corners. Other netlist flavours and temperatures were not run.
 
 The combined set's corner and resistor files include further files (``corners/ss.spice`` includes ``corners/all.spice`` and special device models of ``libs.ref``). Every file reached that way, in both sets, is in the cache key of every deck and in the run id of ``pinch drive``, so an edit to any of them runs the decks again.
 

@@ -10,16 +10,16 @@ An error is (kit - run) / kit, so a positive error means that the kit's table is
 
 | library | corner | models | supply (V) | run | median absolute error | median signed error | delays, signed | slews, signed |
 |---|---|---|---|---|---|---|---|---|
-| hd | ss_n40C_1v44 | combined | 1.44 | 69140978 | 22.6% | +22.6% | +22.9% | +22.5% |
-| hd | ss_n40C_1v44 | discrete | 1.44 | d03e7186 | 12.0% | +12.0% | +8.9% | +12.6% |
-| hd | ss_n40C_1v44 | discrete | 1.40 | acf0f41e | 3.5% | +1.2% | +0.5% | +1.3% |
-| hd | tt_025C_1v80 | combined | 1.80 | 44afed32 | 10.8% | +8.6% | +7.0% | +12.5% |
-| hd | tt_025C_1v80 | discrete | 1.80 | e25bed71 | 21.0% | +21.0% | +15.1% | +22.2% |
-| hdll | ss_n40C_1v44 | combined | 1.44 | 2151bbf1 | 35.6% | +35.6% | +31.6% | +38.6% |
-| hdll | ss_n40C_1v44 | discrete | 1.44 | 4a1f3781 | 32.7% | +32.7% | +26.2% | +37.5% |
-| hdll | ss_n40C_1v44 | discrete | 1.40 | 64e6bf93 | 26.7% | +26.7% | +20.8% | +29.0% |
-| hdll | tt_025C_1v80 | combined | 1.80 | a9d3aae5 | 25.6% | +25.6% | +19.9% | +27.9% |
-| hdll | tt_025C_1v80 | discrete | 1.80 | 69af2413 | 28.7% | +28.7% | +25.8% | +34.6% |
+| hd | ss_n40C_1v44 | combined | 1.44 | fddc7f08 | 22.6% | +22.6% | +22.9% | +22.5% |
+| hd | ss_n40C_1v44 | discrete | 1.44 | 4c77e6f8 | 12.0% | +12.0% | +8.9% | +12.6% |
+| hd | ss_n40C_1v44 | discrete | 1.40 | 9df72ffd | 3.5% | +1.2% | +0.5% | +1.3% |
+| hd | tt_025C_1v80 | combined | 1.80 | 05571167 | 10.8% | +8.6% | +7.0% | +12.5% |
+| hd | tt_025C_1v80 | discrete | 1.80 | 298fc782 | 21.0% | +21.0% | +15.1% | +22.2% |
+| hdll | ss_n40C_1v44 | combined | 1.44 | c1a59d72 | 35.6% | +35.6% | +31.6% | +38.6% |
+| hdll | ss_n40C_1v44 | discrete | 1.44 | 1674565c | 32.7% | +32.7% | +26.2% | +37.5% |
+| hdll | ss_n40C_1v44 | discrete | 1.40 | caf00da9 | 26.7% | +26.7% | +20.8% | +29.0% |
+| hdll | tt_025C_1v80 | combined | 1.80 | 350fc62d | 25.6% | +25.6% | +19.9% | +27.9% |
+| hdll | tt_025C_1v80 | discrete | 1.80 | 67d95adf | 28.7% | +28.7% | +25.8% | +34.6% |
 
 ## Points at ss_n40C_1v44
 
