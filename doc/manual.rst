@@ -321,7 +321,7 @@ Sign-off
 CI time
 -------
 
-``.ci/run`` prints the wall time of every step, and after each signoff run the kit median error of every corner from signoff's report (``scripts/kit_medians``). The figures below are from its run on a clean clone of commit ac98880, held to two cores by ``taskset`` with an empty HOME. The set-up step found every package installed, so a fresh machine adds the package download to it.
+``.ci/run`` prints the wall time of every step, and after each signoff run the kit median error of every corner from signoff's report (``scripts/kit_medians``). The figures below are from its run on a clean clone of commit 9b517bd, held to two cores by ``taskset`` with an empty HOME, while other runs used the machine's remaining cores. The set-up step found every package installed, so a fresh machine adds the package download to it.
 
 .. list-table::
    :header-rows: 1
@@ -329,20 +329,20 @@ CI time
    * - step
      - wall time
    * - set-up
-     - 1.3 s
+     - 1.1 s
    * - build
-     - 71.4 s
-   * - unit tests (184)
-     - 17.2 s
+     - 80.2 s
+   * - unit tests (201)
+     - 19.1 s
    * - kit (Magic on six hd cells)
-     - 7.3 s
+     - 8.2 s
    * - sample (buf_8 and nand2_2 at tt_025C_1v80 in both libraries, 480 ngspice runs)
-     - 162.5 s
+     - 178.2 s
    * - study sample (640 buf_8, 800 nand2_2 and 320 einvp_2 coupled-pair points in 48 ngspice runs, then the cached rerun)
-     - 310.4 s
+     - 336.7 s
    * - ``signoff run signoff/hd.toml``
-     - 7.8 s
+     - 10.9 s
    * - ``signoff run signoff/hdll.toml``, with the planted fault
-     - 97.1 s
+     - 118.5 s
    * - whole run
-     - 676 s
+     - 754 s
