@@ -165,7 +165,7 @@ Pin capacitance
 
 Input capacitance is the charge drawn from the input source while the input ramps, from the start of the ramp to its end, divided by the swing. The ramp is 100 ps (slew) with 5 fF on the output. Each edge is measured on its own, with the other inputs in the side state of the first table that the edge times: a combinational group's rise table for a positive_unate rising input or a negative_unate falling one, and a three-state group's rise table for the input edge that the group times. einvp_2's TE is therefore measured rising with A=0 (enable, Z rising) and falling with A=1 (disable, 0 to Z). The edges are written as ``rise_capacitance`` and ``fall_capacitance``, and their mean as ``capacitance``.
 
-The window ends with the ramp because the charge that flows afterwards, while the output settles through the Miller capacitance, does not load the driver during its edge. A window that runs on until the cell settles measures the difference of stored charge between the two settled states, which is the same on both edges. Unit tests hold the bench to three stand-ins within 1% or less. A 10 fF capacitor with 5 fF behind 1 kOhm gives 14.85 fF, because the load lags the 167 ps ramp by 5 ps. Two Miller stand-ins carry 10 fF to ground and 5 fF to an inverted output, which one edge pulls over during the ramp and the other only after it. The first edge gives 20 fF and the second 13.75 fF, in both orders (``DriveCapacitance.MillerRiseAboveFall`` and ``MillerFallAboveRise``). A window running 2 ns past the ramp gave 20.0 fF on both edges of each.
+The window ends with the ramp because the charge that flows afterwards, while the output settles through the Miller capacitance, does not load the driver during its edge. A window that runs on until the cell settles measures the difference of stored charge between the two settled states, which is the same on both edges. Unit tests hold the bench to three stand-ins within 1% or less. A 10 fF capacitor with 5 fF behind 1 kOhm gives 14.85 fF, because the load lags the 167 ps ramp by 5 ps. Two Miller stand-ins carry 10 fF to ground and 5 fF to an inverted output, which one edge pulls over during the ramp and the other only after it. The first edge gives 20 fF and the second 13.75 fF, in both orders (``DriveCapacitance.MillerRiseAboveFall`` and ``MillerFallAboveRise``). A window that runs on until the lagging pull has acted would count 20 fF on both edges of each, and the unit tests fail with the window that ran 2 ns past the ramp before commit 1fa8cc5.
 
 .. list-table:: Pin capacitance at tt_025C_1v80 (fF, rise / fall)
    :header-rows: 1
