@@ -289,7 +289,7 @@ The change from ``alterparam`` and ``reset`` (commit 2f3010c) to ``alter`` (comm
 Parts left out
 --------------
 
-A cell or corner whose model misses a sign-off figure is left out of the committed Liberty and stands in ``signoff/pending`` with its measured error, as ``NAME:liberty:CELL/CORNER/present`` or ``NAME:liberty:CORNER/present``. ``make models`` passes that file to ``pinch drive --leave-out``, which still characterises every cell and writes its tables to the ``.summary``, but writes only the cells that are not listed. A corner with no cell left gets no Liberty file, and its ``lib`` is dropped from the signoff configuration. A liberty row that does not end in ``/present`` (a key run into its reason, for example) stops ``pinch drive``.
+A cell or corner whose model misses a sign-off figure is left out of the committed Liberty and stands in ``signoff/pending`` with its measured error, as ``NAME:liberty:CELL/CORNER/present`` or ``NAME:liberty:CORNER/present``. ``make models`` passes that file to ``pinch drive --leave-out``, which still characterises every cell and writes its tables to the ``.summary``, but writes only the cells that are not listed. A corner with no cell left gets no Liberty file, and its ``lib`` is dropped from the signoff configuration. A liberty row whose key holds ``/present`` anywhere but at its end (a key run into its reason) stops ``pinch drive``.
 
 The rule is applied per cell at every corner: a cell whose own entries are within the reference bound of the kit's tables at that corner (10% for the hd extraction, 25% for the hdll plain netlists) is written, and one that is not is left out. Each cell's figure is the median of its own entries in signoff's reference table, from a run on a Liberty written with every cell that has no table miss at the corner. The cells written at each corner are:
 

@@ -468,7 +468,8 @@ std::vector<std::string> listed_leave_outs(const std::string& pending, const std
         std::string prefix = library + ":liberty:";
         std::string suffix = "/present";
         bool present = key.size() > suffix.size() && key.compare(key.size() - suffix.size(), suffix.size(), suffix) == 0;
-        if (key.find(":liberty:") != std::string::npos && !present)
+        // another item of the liberty check may stand here, but not one with /present run into its reason
+        if (key.find(":liberty:") != std::string::npos && key.find(suffix) != std::string::npos && !present)
             throw std::runtime_error("pending line " + std::to_string(number) + ": liberty row " + key +
                                      " does not end in /present");
         if (key.rfind(prefix, 0) != 0 || key.size() < prefix.size() + suffix.size() || !present)

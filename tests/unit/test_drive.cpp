@@ -232,6 +232,9 @@ TEST(DriveLeaveOut, LibertyRowRunIntoItsReasonFails) {
     std::string glued = "hdll:liberty:sky130_fd_sc_hdll__clkbuf_4/ss_n40C_1v44/presentleft out: 27.7%\n";
     EXPECT_THROW(drive::listed_leave_outs(glued, "hdll", "ss_n40C_1v44", cells), std::runtime_error);
     EXPECT_THROW(drive::listed_leave_outs(glued, "hd", "ss_n40C_1v44", cells), std::runtime_error);
+    // a liberty item of another kind leaves nothing out
+    std::string other = "hdll:liberty:sky130_fd_sc_hdll__clkbuf_4/ss_n40C_1v44/area   the kit's area\n";
+    EXPECT_TRUE(drive::listed_leave_outs(other, "hdll", "ss_n40C_1v44", cells).empty());
 }
 
 TEST(DriveAxes, LoadsEndAtTheLargerOfKitAndStudy) {
