@@ -4,6 +4,7 @@
 #include <CLI/CLI.hpp>
 
 #include "cli/options.h"
+#include "couple/linear_bench.h"
 #include "couple/modes.h"
 #include "couple/pair.h"
 #include "couple/study_stage.h"
@@ -118,13 +119,30 @@ int main(int count, char** words) {
                       ")");
     add_workers(model_sets_command, model_sets.workers);
 
+    couple::LinearBenchOptions linear_options;
+    std::string bench_name;
+    auto* bench_command = app.add_subcommand("bench", "a signoff bench: figures printed as name = value");
+    bench_command->add_option("bench", bench_name, "the bench")
+        ->required()
+        ->check(CLI::IsMember(std::vector<std::string>{"linear"}));
+    bench_command->add_option("--liberty", linear_options.liberty, "linear: folder of Liberty files whose driver "
+                                                                   "resistances and pin capacitances set the range")
+        ->check(CLI::ExistingDirectory)
+        ->capture_default_str();
+    bench_command->add_option("--fixture", linear_options.fixture, "linear: the paper's text with the wire cases")
+        ->check(CLI::ExistingFile)
+        ->capture_default_str();
+    bench_command->add_option("--out", linear_options.out, "linear: CSV of every point's error")
+        ->capture_default_str();
+    add_workers(bench_command, linear_options.workers);
+
     try {
         app.parse(count, words);
     } catch (const CLI::ParseError& error) {
         return app.exit(error);
     }
     if (app.get_subcommands().empty()) {
-        std::cerr << "pinch: a subcommand is required (kit, drive, study, report or model-sets); see pinch --help\n";
+        std::cerr << "pinch: a subcommand is required (kit, drive, study, report, model-sets or bench); see pinch --help\n";
         return 2;
     }
 
@@ -146,6 +164,8 @@ int main(int count, char** words) {
                 setups.empty() ? report::default_setups(model_sets.slopes) : report::parse_setups(setups);
             report::run_model_sets(model_sets);
         }
+        if (bench_command->parsed())
+            couple::run_linear_bench(linear_options);
     } catch (const std::exception& error) {
         std::cerr << "pinch: " << error.what() << "\n";
         return 1;

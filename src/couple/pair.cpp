@@ -131,6 +131,8 @@ static void check(const Point& point) {
     need(std::isfinite(point.aggressor_load) && point.aggressor_load >= 0, point,
          "aggressor load must be zero or more");
     need(std::isfinite(point.slew) && point.slew >= 0, point, "slew must be zero or more");
+    need(std::isfinite(point.reltol) && point.reltol > 0 && point.reltol < 1, point,
+         "the relative tolerance must lie between zero and one");
     need(point.form != Form::distributed || point.segments >= 1, point, "a distributed wire needs a segment or more");
     check_driver(point, point.victim, "victim");
     check_driver(point, point.aggressor, "aggressor");
@@ -146,8 +148,7 @@ double slowest_time_constant(const Point& point) {
     return std::max(line(point.victim, point.victim_load), line(point.aggressor, point.aggressor_load));
 }
 
-// share of the ramp gone when an input crosses its threshold
-static double threshold_share(const kit::Header& header, Input input) {
+double threshold_share(const kit::Header& header, Input input) {
     if (input == Input::rise)
         return header.thresholds.input_rise;
     if (input == Input::fall)
@@ -196,7 +197,7 @@ static std::string topology(const Point& point) {
             text += " side " + pin;
     }
     text += "|" + point.header.corner + " " + format_number(point.header.voltage) + " " +
-            format_number(point.header.temperature);
+            format_number(point.header.temperature) + " reltol " + format_number(point.reltol);
     if (cells)
         text += " " + point.process;
     return text;
@@ -340,6 +341,7 @@ static spice::Values deck_values(const Point& point) {
                                                                              : "");
     values["corner"] = point.header.corner;
     values["temperature"] = format_number(point.header.temperature);
+    values["reltol"] = format_number(point.reltol);
     values["far"] = std::to_string(far_index(point));
 
     bool cells = !point.victim.linear() || !point.aggressor.linear();

@@ -61,6 +61,7 @@ struct Point {
     double slew = 0;  // s, 0 to 100% of the straight input ramp; 0 is a 1 fs ramp
     double victim_load = 0;     // F
     double aggressor_load = 0;  // F
+    double reltol = 1e-4;       // ngspice's relative tolerance, one per deck
 };
 
 bool held(Input input);
@@ -70,6 +71,9 @@ bool victim_rising(const Point& point);
 
 // largest of (driver + wire resistance) x (ground + twice the coupling + load) over the two lines
 double slowest_time_constant(const Point& point);
+
+// share of the ramp gone when an input crosses its threshold; 0 for a held input
+double threshold_share(const kit::Header& header, Input input);
 
 // both switching inputs cross their input threshold at crossing
 struct Window {

@@ -44,7 +44,8 @@ TEST(CommandLine, HelpListsEveryOption) {
                    "--segments", "--kit", "--fixture", "--out", "--workers", "--hd-flavour", "--cached-only",
                    "--export"}},
         {"report", {"--folders", "--out"}},
-        {"model-sets", {"--libraries", "--cell", "--cells", "--slopes", "--setups", "--kit", "--out", "--workers"}}};
+        {"model-sets", {"--libraries", "--cell", "--cells", "--slopes", "--setups", "--kit", "--out", "--workers"}},
+        {"bench", {"--liberty", "--fixture", "--out", "--workers", "linear"}}};
     for (const auto& [command, options] : commands) {
         Outcome outcome = run_pinch(command + " --help");
         EXPECT_EQ(outcome.status, 0) << command;
@@ -53,7 +54,7 @@ TEST(CommandLine, HelpListsEveryOption) {
     }
     Outcome top = run_pinch("--help");
     EXPECT_EQ(top.status, 0);
-    for (const char* command : {"kit", "drive", "study", "report", "model-sets"})
+    for (const char* command : {"kit", "drive", "study", "report", "model-sets", "bench"})
         EXPECT_NE(top.text.find(command), std::string::npos) << command;
 }
 
@@ -89,6 +90,7 @@ TEST(CommandLine, ValuesJustPastTheirLimitsFail) {
     expect_failure_naming("study --ratios 0", {"--ratios"});
     expect_failure_naming("study --cases 5", {"--cases", "5"});
     expect_failure_naming("study --cases 0", {"--cases", "0"});
+    expect_failure_naming("bench linear --workers 0", {"--workers", "0"});
 }
 
 TEST(CommandLine, UnknownNamesAreNamed) {
@@ -112,6 +114,8 @@ TEST(CommandLine, UnknownNamesAreNamed) {
     expect_failure_naming("model-sets --setups ss_n40C_1v44:discrete:1.4x", {"--setups", "1.4x"});
     expect_failure_naming("model-sets --corner ss_n40C_1v44", {"--corner"});
     expect_failure_naming("nostage", {"nostage"});
+    expect_failure_naming("bench nobench", {"bench", "nobench"});
+    expect_failure_naming("bench", {"bench", "required"});
 }
 
 TEST(CommandLine, MissingFilesAreNamed) {
@@ -119,6 +123,8 @@ TEST(CommandLine, MissingFilesAreNamed) {
     expect_failure_naming("study --fixture tests/fixtures/no_such_paper.txt", {"--fixture", "no_such_paper.txt"});
     expect_failure_naming("drive --kit build/no_such_kit", {"no_such_kit"});
     expect_failure_naming("report --folders build/no_such_folder", {"no_such_folder"});
+    expect_failure_naming("bench linear --liberty build/no_such_liberty", {"--liberty", "no_such_liberty"});
+    expect_failure_naming("bench linear --fixture tests/fixtures/no_such_paper.txt", {"--fixture", "no_such_paper"});
 }
 
 TEST(CommandLine, SubcommandIsRequired) {

@@ -344,6 +344,19 @@ TEST(PairDecks, GroupedByCircuitWithinTheLimit) {
     EXPECT_THROW(couple::pair_decks(points, 0), std::runtime_error);
 }
 
+TEST(PairDecks, RelativeToleranceIsOneADeck) {
+    auto usual = linear_point("usual", short_wire, couple::Form::l, 500, 500, couple::Input::low,
+                              couple::Input::rise, 100e-12, 2e-15);
+    auto tight = usual;
+    tight.key = "tight";
+    tight.reltol = 1e-6;
+    auto decks = couple::pair_decks({usual, tight}, 4);
+    ASSERT_EQ(decks.size(), 2u);
+    EXPECT_NE(decks[0].text.find(" reltol=0.0001 "), std::string::npos);
+    EXPECT_NE(decks[1].text.find(" reltol=1e-06 "), std::string::npos);
+    EXPECT_EQ(decks[1].points, std::vector<std::string>{"tight"});
+}
+
 TEST(PairDecks, GarbledPointsFail) {
     auto good = linear_point("p", short_wire, couple::Form::distributed, 500, 500, couple::Input::low,
                              couple::Input::rise, 100e-12, 2e-15);
@@ -356,6 +369,8 @@ TEST(PairDecks, GarbledPointsFail) {
         {"segment", [](couple::Point& p) { p.segments = 0; }},
         {"victim driver resistance", [](couple::Point& p) { p.victim.resistance = 0; }},
         {"key", [](couple::Point& p) { p.key = "two words"; }},
+        {"relative tolerance", [](couple::Point& p) { p.reltol = 0; }},
+        {"relative tolerance", [](couple::Point& p) { p.reltol = 1; }},
     };
     for (const auto& [what, change] : faults) {
         auto point = good;

@@ -1,0 +1,139 @@
+#include "couple/linear.h"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <map>
+#include <memory>
+#include <stdexcept>
+
+#include "couple/modal.h"
+#include "couple/paper.h"
+#include "couple/roots.h"
+
+namespace pinch::couple {
+
+std::string solver_name(Solver solver) {
+    return solver == Solver::l_model ? "L model" : "modal";
+}
+
+PairValues pair_values(const Point& point) {
+    if (!point.victim.linear() || !point.aggressor.linear())
+        throw std::runtime_error("pair point " + point.key + ": the linear evaluators take resistor drivers only");
+    PairValues values;
+    values.wire = point.wire;
+    values.form = point.form;
+    values.segments = point.segments;
+    values.victim_resistance = point.victim.resistance;
+    values.aggressor_resistance = point.aggressor.resistance;
+    values.victim_load = point.victim_load;
+    values.aggressor_load = point.aggressor_load;
+    return values;
+}
+
+Ramp input_ramp(const Point& point, Input input) {
+    const double vdd = point.header.voltage;
+    Ramp ramp;
+    ramp.from = (input == Input::fall || input == Input::high) ? vdd : 0.0;
+    ramp.to = (input == Input::rise || input == Input::high) ? vdd : 0.0;
+    ramp.duration = point.slew;
+    ramp.start = window(point).crossing - point.slew * threshold_share(point.header, input);
+    return ramp;
+}
+
+namespace {
+
+// the far end's waveform and the rates that set the search grid
+struct FarEnd {
+    TimeFunction value, slope;
+    double fastest_rate;
+    double start;
+};
+
+}
+
+LinearFigure linear_figure(const Point& point, Solver solver) {
+    std::string where = "pair point " + point.key + " (" + solver_name(solver) + ")";
+    PairValues values = pair_values(point);
+    if (!std::isfinite(point.slew) || point.slew < 0)
+        throw std::runtime_error(where + ": the slew must be zero or more");
+    if (!(point.header.voltage > 0))
+        throw std::runtime_error(where + ": VDD must be above zero");
+    Ramp victim_in = input_ramp(point, point.victim_input);
+    Ramp aggressor_in = input_ramp(point, point.aggressor_input);
+    Window times = window(point);
+
+    LinearFigure figure;
+    figure.key = point.key;
+    figure.noise = held(point.victim_input);
+
+    // the victim far end by the chosen solver
+    std::unique_ptr<LModel> l_model;
+    std::unique_ptr<ModalSolution> modal;
+    FarEnd far;
+    if (solver == Solver::l_model) {
+        l_model = std::make_unique<LModel>(values, where);
+        const LModel& model = *l_model;
+        far.value = [&model, victim_in, aggressor_in](double t) { return model.victim(victim_in, aggressor_in, t); };
+        far.slope = [&model, victim_in, aggressor_in](double t) {
+            return model.victim_slope(victim_in, aggressor_in, t);
+        };
+        far.fastest_rate = -model.s2;
+    } else {
+        Network network = pair_network(values, where);
+        int node = network.node(far_node(values, "victim"));
+        modal = std::make_unique<ModalSolution>(network, std::vector<Ramp>{victim_in, aggressor_in});
+        const ModalSolution& solution = *modal;
+        far.value = [&solution, node](double t) { return solution.value(node, t); };
+        far.slope = [&solution, node](double t) { return solution.slope(node, t); };
+        far.fastest_rate = solution.rates().maxCoeff();
+    }
+    far.start = std::min(victim_in.start, aggressor_in.start);
+    double shortest = 1 / far.fastest_rate;
+    if (point.slew > 0)
+        shortest = std::min(shortest, point.slew);
+    auto grid = [&] { return search_times(far.start, times.stop, shortest); };
+
+    if (figure.noise) {
+        double rail = held_rail(point);
+        double toward = rail > 0 ? -1.0 : 1.0;
+        Extremum peak;
+        if (solver == Solver::l_model) {
+            if (held(point.aggressor_input))
+                throw std::runtime_error(where + ": neither line switches, so there is no peak");
+            double time = aggressor_in.start + l_model->peak_time(point.slew);
+            peak = {time, far.value(time)};
+        } else {
+            peak = peak_departure(far.value, far.slope, rail, grid(), root_iteration_limit, where);
+        }
+        figure.value = toward * (peak.value - rail) / point.header.voltage;
+        figure.time = peak.time - times.crossing;
+        return figure;
+    }
+
+    const auto& t = point.header.thresholds;
+    bool rising = victim_rising(point);
+    double level = point.header.voltage * (rising ? t.output_rise : t.output_fall);
+    double crossing = last_crossing(far.value, level, rising, grid(), root_iteration_limit, where);
+    figure.value = crossing - times.crossing;
+    figure.time = figure.value;
+    return figure;
+}
+
+Uncertainty linear_uncertainty(const Point& point, bool victim_rising, Solver solver) {
+    Input edge = victim_rising ? Input::rise : Input::fall;
+    Input other = victim_rising ? Input::fall : Input::rise;
+    Input rail = victim_rising ? Input::low : Input::high;
+    std::map<std::string, double> delays;
+    for (auto [mode, aggressor] : {std::make_pair(Mode::quiet, rail), std::make_pair(Mode::same, edge),
+                                   std::make_pair(Mode::opposite, other)}) {
+        Point switching = point;
+        switching.key = point.key + "_" + mode_name(mode);
+        switching.victim_input = edge;
+        switching.aggressor_input = aggressor;
+        delays[mode_name(mode)] = linear_figure(switching, solver).value;
+    }
+    return delay_uncertainty(delays);
+}
+
+}

@@ -1,0 +1,61 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "couple/linear.h"
+#include "couple/pair.h"
+#include "couple/wire.h"
+#include "kit/liberty.h"
+
+namespace pinch::couple {
+
+struct LinearBenchOptions {
+    std::filesystem::path liberty = "liberty";
+    std::filesystem::path fixture = "tests/fixtures/coupled_rc_noise_and_delay_paper.txt";
+    std::filesystem::path out = "build/bench/linear.csv";
+    int workers = 1;
+};
+
+// the span of the written libraries' drivers and receivers: every rise_resistance, fall_resistance and
+// steady_state_resistance of the Liberty files in a folder, and every input pin's capacitance
+struct DriverRange {
+    double smallest_resistance = 0, largest_resistance = 0;  // ohm
+    double smallest_load = 0, largest_load = 0;              // F
+    int libraries = 0;
+};
+// throws naming the folder when it holds no Liberty or no figure, and naming the file when one is garbled
+DriverRange driver_range(const std::filesystem::path& folder);
+
+struct BenchPoint {
+    Point point;
+    int wire_case = 0;
+    double ratio = 0;  // Ccoup / Cgnd
+};
+
+// ngspice's relative tolerance in the bench's decks. A victim that crosses its threshold on the plateau
+// that the coupling leaves (case 1 at ratio 1.00, a 38.9 kohm victim beside a 193 ohm aggressor, a step,
+// same mode) came out 1.3% early at the study's 1e-4, and 0.07% early at 1e-6, against a run at 1e-7 with
+// 0.1 ps steps
+inline constexpr double linear_reltol = 1e-6;
+
+// the bench's points: every wire case, ratio and slew, the L and pi forms, five pairs of victim and
+// aggressor resistances over the range (both least, both greatest, one of each, both at the geometric
+// middle), both glitch directions and the three switching modes on both victim edges. The victim's load is
+// the least pin capacitance and the aggressor's the greatest
+std::vector<BenchPoint> linear_points(const std::vector<WireCase>& cases, const DriverRange& range,
+                                 const kit::Header& header);
+
+// the error of model against reference as a share of 1% of the reference; throws naming where when the
+// reference is zero or either is not a number
+double share_of_bound(double model, double reference, const std::string& where);
+
+// the index of the greatest share, the first on a tie; throws on none
+size_t worst_index(const std::vector<double>& shares);
+
+// runs the points in ngspice and through the evaluators, writes every point's error to the CSV, prints the
+// point that sets the worst share of each form, then worst_share
+void run_linear_bench(const LinearBenchOptions& options);
+
+}

@@ -1,0 +1,126 @@
+#include "couple/modal.h"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include <Eigen/Eigenvalues>
+
+namespace pinch::couple {
+
+// x + expm1(-x), which cancels for small x
+static double ramp_part(double x) {
+    if (x < 1e-4)
+        return x * x * (0.5 - x * (1.0 / 6 - x * (1.0 / 24 - x / 120)));
+    return x + std::expm1(-x);
+}
+
+double ramp_response(double rate, double time, double duration) {
+    if (time <= 0)
+        return 0;
+    if (duration <= 0)
+        return -std::expm1(-rate * time) / rate;
+    if (time <= duration)
+        return ramp_part(rate * time) / (rate * rate * duration);
+    return 1 / rate - std::exp(-rate * (time - duration)) * -std::expm1(-rate * duration) / (rate * rate * duration);
+}
+
+double ramp_response_slope(double rate, double time, double duration) {
+    if (time < 0 || (time == 0 && duration > 0))
+        return 0;
+    if (duration <= 0)
+        return std::exp(-rate * time);
+    if (time <= duration)
+        return -std::expm1(-rate * time) / (rate * duration);
+    return std::exp(-rate * (time - duration)) * -std::expm1(-rate * duration) / (rate * duration);
+}
+
+ModalSolution::ModalSolution(const Network& network, std::vector<Ramp> inputs)
+    : where(network.where()), ramps(std::move(inputs)) {
+    const auto& nodes = network.nodes();
+    if (nodes.empty())
+        throw std::runtime_error(where + ": the network has no node");
+    if (ramps.size() != network.sources().size())
+        throw std::runtime_error(where + ": " + std::to_string(ramps.size()) + " ramps for " +
+                                 std::to_string(network.sources().size()) + " sources");
+    for (size_t k = 0; k < ramps.size(); ++k) {
+        const Ramp& ramp = ramps[k];
+        if (!std::isfinite(ramp.from) || !std::isfinite(ramp.to) || !std::isfinite(ramp.start) ||
+            !std::isfinite(ramp.duration) || ramp.duration < 0)
+            throw std::runtime_error(where + ": the ramp of source " + network.sources()[k] + " is garbled");
+    }
+
+    Eigen::MatrixXd capacitance = network.capacitance();
+    Eigen::MatrixXd conductance = network.conductance();
+    Eigen::MatrixXd drive = network.drive();
+    for (Eigen::Index i = 0; i < capacitance.rows(); ++i)
+        if (!(capacitance(i, i) > 0))
+            throw std::runtime_error(where + ": node " + nodes[static_cast<size_t>(i)] + " has no capacitance");
+    for (Eigen::Index i = 0; i < conductance.rows(); ++i)
+        if (!(conductance(i, i) > 0))
+            throw std::runtime_error(where + ": node " + nodes[static_cast<size_t>(i)] + " has no resistor");
+    if (capacitance.llt().info() != Eigen::Success)
+        throw std::runtime_error(where + ": the capacitance matrix is not positive definite");
+
+    Eigen::GeneralizedSelfAdjointEigenSolver<Eigen::MatrixXd> solver(conductance, capacitance);
+    if (solver.info() != Eigen::Success)
+        throw std::runtime_error(where + ": the generalised eigenproblem did not converge");
+    lambda = solver.eigenvalues();
+    vectors = solver.eigenvectors();
+    // a rate at or below zero is a node group with no path to a source
+    if (!(lambda.minCoeff() > lambda.maxCoeff() * 1e-14))
+        throw std::runtime_error(where + ": a node has no resistive path to a source");
+
+    Eigen::VectorXd first(static_cast<Eigen::Index>(ramps.size()));
+    Eigen::VectorXd swing(static_cast<Eigen::Index>(ramps.size()));
+    for (size_t k = 0; k < ramps.size(); ++k) {
+        first(static_cast<Eigen::Index>(k)) = ramps[k].from;
+        swing(static_cast<Eigen::Index>(k)) = ramps[k].to - ramps[k].from;
+    }
+    initial = conductance.ldlt().solve(drive * first);
+    projection = (vectors.transpose() * drive) * swing.asDiagonal();
+}
+
+double ModalSolution::value(int node, double time) const {
+    double sum = initial(node);
+    for (Eigen::Index i = 0; i < lambda.size(); ++i) {
+        double mode = 0;
+        for (size_t k = 0; k < ramps.size(); ++k) {
+            double weight = projection(i, static_cast<Eigen::Index>(k));
+            if (weight != 0)
+                mode += weight * ramp_response(lambda(i), time - ramps[k].start, ramps[k].duration);
+        }
+        sum += vectors(node, i) * mode;
+    }
+    return sum;
+}
+
+double ModalSolution::slope(int node, double time) const {
+    double sum = 0;
+    for (Eigen::Index i = 0; i < lambda.size(); ++i) {
+        double mode = 0;
+        for (size_t k = 0; k < ramps.size(); ++k) {
+            double weight = projection(i, static_cast<Eigen::Index>(k));
+            if (weight != 0)
+                mode += weight * ramp_response_slope(lambda(i), time - ramps[k].start, ramps[k].duration);
+        }
+        sum += vectors(node, i) * mode;
+    }
+    return sum;
+}
+
+double ModalSolution::start() const {
+    double first = ramps.front().start;
+    for (const auto& ramp : ramps)
+        first = std::min(first, ramp.start);
+    return first;
+}
+
+double ModalSolution::end() const {
+    double last = ramps.front().start + ramps.front().duration;
+    for (const auto& ramp : ramps)
+        last = std::max(last, ramp.start + ramp.duration);
+    return last;
+}
+
+}
