@@ -286,6 +286,125 @@ The netlists are those of ``pinch drive``. The hdll cells run the kit's CDL conv
 
 The change from ``alterparam`` and ``reset`` (commit 2f3010c) to ``alter`` (commit 3129303) left the study sample byte for byte equal (``make study-sample``, 640 points). Both CSV files and ngspice's ``echo`` of each measure keep 6 significant digits, so a change of one unit in the sixth digit would have shown. Each 40-point deck of hd buf_8 on case 1 at tt_025C_1v80 was run with ``ngspice -b`` pinned to one core, 5 runs of each version in turn on an otherwise idle machine. The glitch deck took 25.33 s before and 25.10 s after (median of the run-by-run ratios 0.956), and the quiet deck 26.49 s and 24.94 s (0.965). The same decks with their transient runs left out, 10 runs of each version in turn while other runs shared the machine, took 2.44 s and 0.64 s (glitch) and 1.93 s and 0.46 s (quiet), so the set-up of a point fell from 41 to 54 ms to 4 to 9 ms, and a deck takes 1.01 to 1.02 times its transient time against 1.07 to 1.09 before. The 16 decks of the study sample, exported by ``pinch study --export`` from both commits and run two at a time on two cores, took 130.0 s and 130.2 s before and 119.2 s and 115.3 s after, in two rounds.
 
+Linear evaluators
+-----------------
+
+The evaluators solve a coupled pair whose drivers are linear: each line is a source behind a resistance, ramping when the line switches and at a level when it is held, with the wire in the L, pi or distributed form and a capacitor load at each far end. ``pair_network`` builds the network with the node names of the pair decks (``victim_0`` at the driver to ``victim_N`` at the far end), so a node of the equations is the node of the same name in ngspice. The L form has no near-end node, because no capacitance sits there, and its driver and wire resistances are one resistor. A wire value that is zero, negative or not a number stops the evaluation with the part named, as does a node with no capacitance or with no resistive path to a source. A load of zero is no load.
+
+The modal evaluator writes the network as C dv/dt + G v = B u(t), with u the source voltages. Eigen's ``GeneralizedSelfAdjointEigenSolver`` separates G x = λ C x into C-orthonormal modes, and each mode's response to each ramp is summed in closed form. Every node starts at the DC solution of the sources' first levels. A mode of rate λ driven by a unit ramp of duration T that starts at time 0 responds as follows.
+
+.. list-table:: Mode response to a unit ramp
+   :header-rows: 1
+
+   * - time
+     - response
+   * - during the ramp
+     - (λt − 1 + e\ :sup:`−λt`) / (λ²T)
+   * - after the ramp
+     - 1/λ − e\ :sup:`−λ(t−T)` (1 − e\ :sup:`−λT`) / (λ²T)
+   * - step (T = 0)
+     - (1 − e\ :sup:`−λt`) / λ
+
+A slew of 0 ps is a step in the equations and a 1 fs ramp in the decks. Peak and crossing times are roots found by Boost.Math ``toms748_solve`` to 40 bits of the time, in at most 100 iterations. The bracket comes from samples of the waveform on an even grid of 4000 intervals from the first ramp's start to the deck's stop time, merged with a geometric grid of 4000 points that begins at a twentieth of the fastest time constant (or of the ramp, when that is shorter). tpeak is the zero of dv/dt beside the sample furthest from the held rail, and the victim's delay ends at the last crossing of the output threshold in the victim's direction, as the deck's ``LAST`` measure takes it. A root that no two samples bracket, a peak at either end of the window and a root finder that reaches its iteration limit each stop the evaluation with the point named.
+
+The charge-sharing peak noise is the paper's (Noise and Delay Uncertainty Studies for Coupled RC Interconnects, section Noise Analysis For Charge Sharing Model). Without resistance, a step of Vs on the aggressor divides between the coupling capacitance and the victim's capacitance to ground, so Vpeak = Vs Cc1 / (Cc1 + C'1 + CL2). The formula in the text shows C'1 alone, and the load CL2 is added because the model's figure places it on the victim's node. It bounds the L model's peak from above, and the L model reaches it when the victim's holder opens.
+
+The L model is the paper's Lumped L Model. The aggressor's source Vs1 drives node B through Rd1 and R1, with C1 and CL1 to ground, the victim's source Vs2 drives node C through Rd2 and R'1, with C'1 and CL2, and Cc1 joins B and C. The nodal equations at B and C give
+
+   VC(s) = [(1 + b1 s) Vs2 + a2 s Vs1] / (M2 s² + M1 s + 1)
+
+   VB(s) = [(1 + a1 s) Vs1 + b2 s Vs2] / (M2 s² + M1 s + 1)
+
+.. list-table:: Symbols of the L model
+   :header-rows: 1
+
+   * - symbol
+     - value
+   * - M1
+     - (Rd1 + R1)(C1 + CL1 + Cc1) + (Rd2 + R'1)(C'1 + CL2 + Cc1)
+   * - M2
+     - (Rd1 + R1)(Rd2 + R'1)[(C1 + CL1)(C'1 + CL2 + Cc1) + Cc1 (C'1 + CL2)]
+   * - a1, a2
+     - (Rd2 + R'1)(C'1 + CL2 + Cc1), (Rd2 + R'1) Cc1
+   * - b1, b2
+     - (Rd1 + R1)(C1 + CL1 + Cc1), (Rd1 + R1) Cc1
+   * - s1, s2
+     - the roots of M2 s² + M1 s + 1, s1 the slower
+
+The discriminant M1² − 4 M2 is a square plus 4 (Rd1 + R1)(Rd2 + R'1) Cc1², so the poles are real and distinct whenever Cc1 is above zero. For a ramp of v0 over Ts on Vs1 with the victim quiet, the victim's far end follows
+
+   vc(t) = v0 a2 / (M2 Ts) [1/(s1 s2) + e\ :sup:`s1 t` / (s1 (s1 − s2)) + e\ :sup:`s2 t` / (s2 (s2 − s1))]
+
+during the ramp, and the same expression at t less its value at t − Ts after it. The glitch rises through the whole ramp, and the zero of its slope after the ramp is
+
+   tpeak = ln[(1 − e\ :sup:`−s2 Ts`) / (1 − e\ :sup:`−s1 Ts`)] / (s1 − s2)
+
+which for a step becomes ln(s2/s1) / (s1 − s2). The peak noise is vc(tpeak). The victim's own source enters through 1 + b1 s in the same way, so the L model also gives the victim's delay in each mode. On an L pair whose values all differ, the modal evaluator agrees with the L model's waveforms to 1 nV and finds the same tpeak by root finding to 1e-9 (unit tests ``Modal.MatchesTheLModelOnAnUnevenPair`` and ``Modal.RootFoundPeakMatchesTheClosedFormTpeak``).
+
+The victim's delay runs from its input's threshold crossing to the far end's last output-threshold crossing, with the aggressor quiet (held at the rail that the victim leaves), switching the same way and switching the opposite way, on the same slew and threshold instant. Worst and best delay are found by comparing the three delays, and the delay uncertainty is worst minus best. The paper's own pi-model forms are not built yet and stand in ``signoff/pending``. The exact pi solution is the modal evaluator on the pi network.
+
+Linear check
+------------
+
+``pinch bench linear`` is signoff's bench ``linear``, defined in ``signoff/hd.toml`` with ``no_corners`` and judged by the row ``linear_check`` of ``signoff/linear.limits.toml``. It renders the points as pair decks from ``templates/pair.sp`` with linear drivers, runs them through the runner, and evaluates each point with the L model (L form) or the modal evaluator (pi form). A held victim's figure is its peak noise and a switching victim's is its delay, each defined as in the study. A point's share is the evaluator's error divided by 1% of the ngspice value, and the bench prints the greatest as ``worst_share``, with the point that set the worst of each form. Every point's figures go to ``build/bench/linear.csv``.
+
+.. list-table:: Points of the linear check
+   :header-rows: 1
+
+   * - axis
+     - values
+   * - wire case
+     - 1 to 4, from the paper's fixture
+   * - Cc/Cgnd
+     - 0.25, 0.55, 1.00, 1.82, 4.00
+   * - input slew
+     - 0, 100, 200, 400 ps, on both lines
+   * - form
+     - L, pi
+   * - victim and aggressor resistance
+     - least and least, least and greatest, greatest and least, greatest and greatest, middle and middle
+   * - kind
+     - glitch_low, glitch_high, and quiet, same and opposite on a rising and on a falling victim
+   * - loads
+     - the least input pin capacitance on the victim, the greatest on the aggressor
+
+The least and greatest resistance are taken over every ``rise_resistance``, ``fall_resistance`` and ``steady_state_resistance`` of the Liberty files in ``liberty/``, the middle is their geometric mean, and the loads come from every input pin's ``capacitance``. With the committed Liberty these are 193.4 ohm and 38.91 kOhm, and 1.578 fF and 7.222 fF. VDD and the thresholds are those of the shipped hd header at tt_025C_1v80. The grid gives 6400 points in 128 decks.
+
+The bench's decks run ngspice with ``reltol=1e-6``, where the study keeps ``1e-4``. At 1e-4 the worst point was 1.48 of the bound, a victim behind 38.9 kOhm beside a 193 ohm aggressor at ratio 1.00, step input, same mode. The coupling carries the victim's far end to 0.48 of VDD, and its own driver takes it across the threshold slowly from there, so a small error in voltage is a large one in time. On case 1 with the L form, ngspice gave 165.70 ps at 1e-4, 167.74 ps at 1e-6 (both at the study's largest time step, 26 ps there) and 167.86 ps at 1e-7 with 0.1 ps steps, and the L model gives 167.86 ps.
+
+.. list-table:: Linear check, run on commit 9fbebbc
+   :header-rows: 1
+
+   * - form and figure
+     - points
+     - worst share
+     - point
+     - median share
+   * - L, peak noise
+     - 800
+     - 0.183
+     - case 4, ratio 0.25, step, 193.4 ohm holder, 38.91 kOhm aggressor, glitch_high
+     - 0.0022
+   * - L, delay
+     - 2400
+     - 0.068
+     - case 4, ratio 1.00, 100 ps, 38.91 kOhm victim, 193.4 ohm aggressor, same, rising
+     - 0.0005
+   * - pi, peak noise
+     - 800
+     - 0.179
+     - case 1, ratio 0.25, 100 ps, 193.4 ohm holder, 38.91 kOhm aggressor, glitch_high
+     - 0.0026
+   * - pi, delay
+     - 2400
+     - 0.071
+     - case 4, ratio 1.00, step, 38.91 kOhm victim, 193.4 ohm aggressor, same, rising
+     - 0.0006
+
+The worst peak noise points are glitches of 0.0012 to 0.0015 of VDD. ngspice prints a measure to six digits, which is 10 µV of a level near 1.8 V, so a glitch measured down from VDD is read to 0.4 to 0.5% of itself. The same points held low are read from 0 V and are at most 0.0073 of the bound. From an empty cache, the bench of commit 9fbebbc took 25.4 s on six workers, of which 22.9 s were the ngspice runs.
+
+Signoff starts the command once for each of the three corners, at the same time, although no corner bears on it, and notes the bench as one that simulates no corner. The bench holds a lock on ``build/bench/linear.lock`` while it runs, so the three runs follow one another and the second and third find every deck in the cache.
+
 Parts left out
 --------------
 
@@ -314,7 +433,7 @@ The figures are from the signoff runs of 2026-12-23 on the models of commit 11b1
 Sign-off
 --------
 
-``signoff/hd.toml`` and ``signoff/hdll.toml`` each include their locked limits file and list the committed Liberty of the three corners. hd sets ``parasitics = "c"``. Each configuration has a ``[[rebuilt]]`` entry that holds the CI sample to the committed file. The sample is buf_8 and nand2_2 at tt_025C_1v80, built by ``make sample``. ``make models`` writes its committed copy to ``liberty/sample/`` from the same runs as the full library, so it adds no runs. Parts of the specification that are not built stand in ``signoff/pending``.
+``signoff/hd.toml`` and ``signoff/hdll.toml`` each include their locked limits file and list the committed Liberty of the three corners. ``signoff/hd.toml`` also includes ``signoff/linear.limits.toml`` and defines the bench ``linear`` that its row judges (see Linear check). hd sets ``parasitics = "c"``. Each configuration has a ``[[rebuilt]]`` entry that holds the CI sample to the committed file. The sample is buf_8 and nand2_2 at tt_025C_1v80, built by ``make sample``. ``make models`` writes its committed copy to ``liberty/sample/`` from the same runs as the full library, so it adds no runs. Parts of the specification that are not built stand in ``signoff/pending``.
 
 ``signoff/hdll.toml`` lists one planted fault, ``tests/faults/pulldown_length.patch``. It doubles the channel length of hdll buf_8's n-channel devices in the netlist preparation. Signoff applies it to a copy of the project, builds the program afresh there, characterises hdll clkbuf_4 and buf_8 at tt_025C_1v80 again into that copy's committed Liberty, and requires the arcs item of buf_8's fall delay to fail, since signoff simulates the kit's own netlist.
 
