@@ -346,7 +346,7 @@ The victim's delay runs from its input's threshold crossing to the far end's las
 Linear check
 ------------
 
-``pinch bench linear`` is signoff's bench ``linear``, defined in ``signoff/hd.toml`` with ``no_corners`` and judged by the row ``linear_check`` of ``signoff/linear.limits.toml``. It renders the points as pair decks from ``templates/pair.sp`` with linear drivers, runs them through the runner, and evaluates each point with the L model (L form) or the modal evaluator (pi form). A held victim's figure is its peak noise and a switching victim's is its delay, each defined as in the study. A point's share is the evaluator's error divided by 1% of the ngspice value, and the bench prints the greatest as ``worst_share``, with the point that set the worst of each form. Every point's figures go to ``build/bench/linear.csv``.
+``pinch bench linear`` is signoff's bench ``linear``, defined in ``signoff/hd.toml`` and ``signoff/hdll.toml`` with ``no_corners`` and judged by the row ``linear_check`` of ``signoff/linear.limits.toml``. It renders the points as pair decks from ``templates/pair.sp`` with linear drivers, runs them through the runner, and evaluates each point with the L model (L form) or the modal evaluator (pi form). A held victim's figure is its peak noise and a switching victim's is its delay, each defined as in the study. A point's share is the evaluator's error divided by 1% of the ngspice value, and the bench prints the greatest as ``worst_share``, with the point that set the worst of each form. Every point's figures go to ``build/bench/linear.csv``.
 
 .. list-table:: Points of the linear check
    :header-rows: 1
@@ -433,7 +433,7 @@ The figures are from the signoff runs of 2026-12-23 on the models of commit 11b1
 Sign-off
 --------
 
-``signoff/hd.toml`` and ``signoff/hdll.toml`` each include their locked limits file and list the committed Liberty of the three corners. ``signoff/hd.toml`` also includes ``signoff/linear.limits.toml`` and defines the bench ``linear`` that its row judges (see Linear check). hd sets ``parasitics = "c"``. Each configuration has a ``[[rebuilt]]`` entry that holds the CI sample to the committed file. The sample is buf_8 and nand2_2 at tt_025C_1v80, built by ``make sample``. ``make models`` writes its committed copy to ``liberty/sample/`` from the same runs as the full library, so it adds no runs. Parts of the specification that are not built stand in ``signoff/pending``.
+``signoff/hd.toml`` and ``signoff/hdll.toml`` each include their locked limits file and list the committed Liberty of the three corners. Both also include ``signoff/linear.limits.toml`` and define the bench ``linear`` that its row judges (see Linear check). The bench does not depend on the library, so the second run finds every deck in the cache. hd sets ``parasitics = "c"``. Each configuration has a ``[[rebuilt]]`` entry that holds the CI sample to the committed file. The sample is buf_8 and nand2_2 at tt_025C_1v80, built by ``make sample``. ``make models`` writes its committed copy to ``liberty/sample/`` from the same runs as the full library, so it adds no runs. Parts of the specification that are not built stand in ``signoff/pending``.
 
 ``signoff/hdll.toml`` lists one planted fault, ``tests/faults/pulldown_length.patch``. It doubles the channel length of hdll buf_8's n-channel devices in the netlist preparation. Signoff applies it to a copy of the project, builds the program afresh there, characterises hdll clkbuf_4 and buf_8 at tt_025C_1v80 again into that copy's committed Liberty, and requires the arcs item of buf_8's fall delay to fail, since signoff simulates the kit's own netlist.
 
