@@ -81,32 +81,26 @@ ModalSolution::ModalSolution(const Network& network, std::vector<Ramp> inputs)
     projection = (vectors.transpose() * drive) * swing.asDiagonal();
 }
 
-double ModalSolution::value(int node, double time) const {
-    double sum = initial(node);
+double ModalSolution::sum(int node, double time, double (*response)(double, double, double)) const {
+    double total = 0;
     for (Eigen::Index i = 0; i < lambda.size(); ++i) {
         double mode = 0;
         for (size_t k = 0; k < ramps.size(); ++k) {
             double weight = projection(i, static_cast<Eigen::Index>(k));
             if (weight != 0)
-                mode += weight * ramp_response(lambda(i), time - ramps[k].start, ramps[k].duration);
+                mode += weight * response(lambda(i), time - ramps[k].start, ramps[k].duration);
         }
-        sum += vectors(node, i) * mode;
+        total += vectors(node, i) * mode;
     }
-    return sum;
+    return total;
+}
+
+double ModalSolution::value(int node, double time) const {
+    return initial(node) + sum(node, time, ramp_response);
 }
 
 double ModalSolution::slope(int node, double time) const {
-    double sum = 0;
-    for (Eigen::Index i = 0; i < lambda.size(); ++i) {
-        double mode = 0;
-        for (size_t k = 0; k < ramps.size(); ++k) {
-            double weight = projection(i, static_cast<Eigen::Index>(k));
-            if (weight != 0)
-                mode += weight * ramp_response_slope(lambda(i), time - ramps[k].start, ramps[k].duration);
-        }
-        sum += vectors(node, i) * mode;
-    }
-    return sum;
+    return sum(node, time, ramp_response_slope);
 }
 
 double ModalSolution::start() const {

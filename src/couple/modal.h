@@ -25,6 +25,9 @@ public:
     double end() const;    // s, the last ramp's end
 
 private:
+    // the modes' responses to the ramps, weighted for one node
+    double sum(int node, double time, double (*response)(double, double, double)) const;
+
     std::string where;
     std::vector<Ramp> ramps;
     Eigen::VectorXd lambda;

@@ -52,24 +52,23 @@ static void check_value(const std::string& where, const std::string& part, doubl
                                  " " + unit);
 }
 
-void Network::add_capacitor(const std::string& part, int a, int b, double farads) {
-    check_value(place, part, farads, "F");
+Network::Element Network::two_terminal(const std::string& part, int a, int b, double value,
+                                       const std::string& unit) const {
+    check_value(place, part, value, unit);
     check_node(part, a);
     if (b != ground)
         check_node(part, b);
     if (a == b)
         throw std::runtime_error(place + ": " + part + " joins a node to itself");
-    capacitors.push_back({part, a, b, farads});
+    return {part, a, b, value};
+}
+
+void Network::add_capacitor(const std::string& part, int a, int b, double farads) {
+    capacitors.push_back(two_terminal(part, a, b, farads, "F"));
 }
 
 void Network::add_resistor(const std::string& part, int a, int b, double ohms) {
-    check_value(place, part, ohms, "ohm");
-    check_node(part, a);
-    if (b != ground)
-        check_node(part, b);
-    if (a == b)
-        throw std::runtime_error(place + ": " + part + " joins a node to itself");
-    resistors.push_back({part, a, b, ohms});
+    resistors.push_back(two_terminal(part, a, b, ohms, "ohm"));
 }
 
 void Network::add_source_resistor(const std::string& part, int node, int source, double ohms) {

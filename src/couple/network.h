@@ -47,6 +47,7 @@ private:
         double value;
     };
     void check_node(const std::string& part, int node) const;
+    Element two_terminal(const std::string& part, int a, int b, double value, const std::string& unit) const;
 
     std::string place;
     std::vector<std::string> node_names, source_names;
