@@ -440,7 +440,7 @@ Sign-off
 CI time
 -------
 
-``.ci/run`` prints the wall time of every step, and after each signoff run the kit median error of every corner from signoff's report (``scripts/kit_medians``). The figures below are from its run on a clean clone of commit 9b517bd, held to two cores by ``taskset`` with an empty HOME, while other runs used the machine's remaining cores. The set-up step found every package installed, so a fresh machine adds the package download to it.
+``.ci/run`` prints the wall time of every step, and after each signoff run the kit median error of every corner from signoff's report (``scripts/kit_medians``). The figures below are from its run on a clean clone of commit 9fbebbc, held to two cores by ``taskset`` with an empty HOME, while other runs used the machine's remaining cores. The set-up step found every package installed, so a fresh machine adds the package download to it. In that commit only ``signoff/hd.toml`` carried the linear check. Its three starts took 88.5 s from an empty cache (81.3 s of ngspice runs) and 7.3 s and 7.8 s from the cache, The hdll configuration carries the check from a later commit on, and its starts run the same decks, which the hd run has left in the cache.
 
 .. list-table::
    :header-rows: 1
@@ -448,20 +448,20 @@ CI time
    * - step
      - wall time
    * - set-up
-     - 1.1 s
+     - 1.2 s
    * - build
-     - 80.2 s
-   * - unit tests (201)
-     - 19.1 s
+     - 121.4 s
+   * - unit tests (234)
+     - 27.5 s
    * - kit (Magic on six hd cells)
-     - 8.2 s
+     - 10.2 s
    * - sample (buf_8 and nand2_2 at tt_025C_1v80 in both libraries, 480 ngspice runs)
-     - 178.2 s
+     - 195.1 s
    * - study sample (640 buf_8, 800 nand2_2 and 320 einvp_2 coupled-pair points in 48 ngspice runs, then the cached rerun)
-     - 336.7 s
-   * - ``signoff run signoff/hd.toml``
-     - 10.9 s
+     - 361.5 s
+   * - ``signoff run signoff/hd.toml``, with the linear check (6400 points in 128 ngspice runs)
+     - 107.0 s
    * - ``signoff run signoff/hdll.toml``, with the planted fault
-     - 118.5 s
+     - 157.9 s
    * - whole run
-     - 754 s
+     - 982 s
