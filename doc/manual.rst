@@ -368,9 +368,9 @@ Linear check
    * - loads
      - the least input pin capacitance on the victim, the greatest on the aggressor
 
-The least and greatest resistance are taken over every ``rise_resistance``, ``fall_resistance`` and ``steady_state_resistance`` of the Liberty files in ``liberty/``, the middle is their geometric mean, and the loads come from every input pin's ``capacitance``. With the committed Liberty these are 193.4 ohm and 38.91 kOhm, and 1.578 fF and 7.222 fF. VDD and the thresholds are those of the shipped hd header at tt_025C_1v80. The grid gives 6400 points in 128 decks.
+The least and greatest resistance are taken over every ``rise_resistance``, ``fall_resistance`` and ``steady_state_resistance`` of the Liberty files in ``liberty/``, the middle is their geometric mean, and the loads come from every input pin's ``capacitance``. In the bench run of commit 9fbebbc on the committed Liberty these are 193.4 ohm and 38.91 kOhm, and 1.578 fF and 7.222 fF. VDD and the thresholds are those of the shipped hd header at tt_025C_1v80. The grid gives 6400 points in 128 decks.
 
-The bench's decks run ngspice with ``reltol=1e-6``, where the study keeps ``1e-4``. At 1e-4 the worst point was 1.48 of the bound, a victim behind 38.9 kOhm beside a 193 ohm aggressor at ratio 1.00, step input, same mode. The coupling carries the victim's far end to 0.48 of VDD, and its own driver takes it across the threshold slowly from there, so a small error in voltage is a large one in time. On case 1 with the L form, ngspice gave 165.70 ps at 1e-4, 167.74 ps at 1e-6 (both at the study's largest time step, 26 ps there) and 167.86 ps at 1e-7 with 0.1 ps steps, and the L model gives 167.86 ps.
+The bench's decks run ngspice with ``reltol=1e-6``, where the study keeps ``1e-4``. In a run of the bench with its decks at 1e-4 (the code of commit 9fbebbc before the tolerance was set), the worst point was 1.48 of the bound, a victim behind 38.9 kOhm beside a 193 ohm aggressor at ratio 1.00, step input, same mode. The coupling carries the victim's far end to 0.48 of VDD, and its own driver takes it across the threshold slowly from there, so a small error in voltage is a large one in time. The deck of the L-form point on case 1 (``linear_L_case1_ratio2_slew0_victim2_aggressor0_same_rise``), rendered by the bench and run with ``ngspice -b`` at each setting, gave 165.70 ps at 1e-4, 167.74 ps at 1e-6 (both at the study's largest time step, 26 ps there) and 167.86 ps at 1e-7 with 0.1 ps steps, and the L model gives 167.86 ps.
 
 .. list-table:: Linear check, run on commit 9fbebbc
    :header-rows: 1

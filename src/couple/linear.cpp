@@ -2,9 +2,8 @@
 
 #include <algorithm>
 #include <cmath>
-#include <limits>
 #include <map>
-#include <memory>
+#include <optional>
 #include <stdexcept>
 
 #include "couple/modal.h"
@@ -68,12 +67,11 @@ LinearFigure linear_figure(const Point& point, Solver solver) {
     figure.noise = held(point.victim_input);
 
     // the victim far end by the chosen solver
-    std::unique_ptr<LModel> l_model;
-    std::unique_ptr<ModalSolution> modal;
+    std::optional<LModel> l_model;
+    std::optional<ModalSolution> modal;
     FarEnd far;
     if (solver == Solver::l_model) {
-        l_model = std::make_unique<LModel>(values, where);
-        const LModel& model = *l_model;
+        const LModel& model = l_model.emplace(values, where);
         far.value = [&model, victim_in, aggressor_in](double t) { return model.victim(victim_in, aggressor_in, t); };
         far.slope = [&model, victim_in, aggressor_in](double t) {
             return model.victim_slope(victim_in, aggressor_in, t);
@@ -82,8 +80,7 @@ LinearFigure linear_figure(const Point& point, Solver solver) {
     } else {
         Network network = pair_network(values, where);
         int node = network.node(far_node(values, "victim"));
-        modal = std::make_unique<ModalSolution>(network, std::vector<Ramp>{victim_in, aggressor_in});
-        const ModalSolution& solution = *modal;
+        const ModalSolution& solution = modal.emplace(network, std::vector<Ramp>{victim_in, aggressor_in});
         far.value = [&solution, node](double t) { return solution.value(node, t); };
         far.slope = [&solution, node](double t) { return solution.slope(node, t); };
         far.fastest_rate = solution.rates().maxCoeff();

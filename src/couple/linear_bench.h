@@ -34,10 +34,9 @@ struct BenchPoint {
     double ratio = 0;  // Ccoup / Cgnd
 };
 
-// ngspice's relative tolerance in the bench's decks. A victim that crosses its threshold on the plateau
-// that the coupling leaves (case 1 at ratio 1.00, a 38.9 kohm victim beside a 193 ohm aggressor, a step,
-// same mode) came out 1.3% early at the study's 1e-4, and 0.07% early at 1e-6, against a run at 1e-7 with
-// 0.1 ps steps
+// ngspice's relative tolerance in the bench's decks. The study's 1e-4 puts a weak victim that crosses its
+// threshold slowly from the plateau that a strong aggressor's coupling leaves over 1% early, which is the
+// whole bound, so the reference is run tighter
 inline constexpr double linear_reltol = 1e-6;
 
 // the bench's points: every wire case, ratio and slew, the L and pi forms, five pairs of victim and

@@ -1,6 +1,5 @@
 #include "couple/modal.h"
 
-#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -101,20 +100,6 @@ double ModalSolution::value(int node, double time) const {
 
 double ModalSolution::slope(int node, double time) const {
     return sum(node, time, ramp_response_slope);
-}
-
-double ModalSolution::start() const {
-    double first = ramps.front().start;
-    for (const auto& ramp : ramps)
-        first = std::min(first, ramp.start);
-    return first;
-}
-
-double ModalSolution::end() const {
-    double last = ramps.front().start + ramps.front().duration;
-    for (const auto& ramp : ramps)
-        last = std::max(last, ramp.start + ramp.duration);
-    return last;
 }
 
 }

@@ -21,8 +21,6 @@ public:
     double value(int node, double time) const;
     double slope(int node, double time) const;  // V/s
     const Eigen::VectorXd& rates() const { return lambda; }  // 1/s, ascending
-    double start() const;  // s, the first ramp's start
-    double end() const;    // s, the last ramp's end
 
 private:
     // the modes' responses to the ramps, weighted for one node

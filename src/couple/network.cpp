@@ -8,14 +8,6 @@
 
 namespace pinch::couple {
 
-double Ramp::at(double time) const {
-    if (time <= start)
-        return time < start || duration > 0 ? from : to;
-    if (duration <= 0 || time >= start + duration)
-        return to;
-    return from + (to - from) * (time - start) / duration;
-}
-
 Network::Network(std::string where) : place(std::move(where)) {}
 
 int Network::add_node(const std::string& name) {

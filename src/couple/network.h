@@ -14,7 +14,6 @@ struct Ramp {
     double from = 0, to = 0;  // V
     double start = 0;         // s
     double duration = 0;      // s
-    double at(double time) const;
 };
 
 inline constexpr int ground = -1;

@@ -25,10 +25,8 @@ double charge_sharing_peak(double swing, double coupling, double victim_ground, 
 LModel::LModel(const PairValues& values, const std::string& where) : where(where) {
     if (values.form != Form::l)
         throw std::runtime_error(where + ": the L model takes the L form, not " + form_name(values.form));
-    // the network's own checks name any part that is not above zero
+    // the network's own checks name any part, drivers included, that is not above zero
     pair_network(values, where);
-    need_above_zero(where, "victim driver resistance", values.victim_resistance);
-    need_above_zero(where, "aggressor driver resistance", values.aggressor_resistance);
 
     Rd1 = values.aggressor_resistance;
     R1 = values.wire.resistance;
