@@ -5,5 +5,9 @@ meas tran zstart find v({{pin_node}}) at={{t0}}
 let ztarget = zstart {{move_sign}} {{move}}
 meas tran tin when v({{related_node}})={{vin}} {{in_edge}}=1
 meas tran tout when v({{pin_node}})=$&ztarget {{out_edge}}=1
-echo "POINT {{key}} zstart=$&zstart tin=$&tin tout=$&tout"
+echo "POINT {{key}}"
+print zstart
+print tin
+print tout
+echo "END {{key}}"
 destroy all

@@ -14,6 +14,7 @@ cload {{pin_node}} 0 1f
 .ic v({{pin_node}})={{start}}
 .option noinit klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1 abstol=1e-12
 .control
+set numdgt=17
 save v({{related_node}}) v({{pin_node}})
 {{points}}
 quit

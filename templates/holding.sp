@@ -12,6 +12,7 @@ vvpwr vpwr 0 {{vdd}}
 vout {{pin}} 0 {{rail}}
 .option noinit klu reltol=1e-5 abstol=1e-14
 .control
+set numdgt=17
 {{points}}
 quit
 .endc

@@ -2,5 +2,8 @@ alter vout dc = {{voltage}}
 op
 let voltage = v({{pin}})
 let current = -i(vout)
-echo "POINT {{key}} voltage=$&voltage current=$&current"
+echo "POINT {{key}}"
+print voltage
+print current
+echo "END {{key}}"
 destroy all

@@ -5,5 +5,10 @@ meas tran tin when v({{related_node}})={{vin}} {{in_edge}}=1
 meas tran tout when v({{pin_node}})={{vout}} {{out_edge}}=LAST
 meas tran tlower when v({{pin_node}})={{vlower}} {{out_edge}}=LAST
 meas tran tupper when v({{pin_node}})={{vupper}} {{out_edge}}=LAST
-echo "POINT {{key}} tin=$&tin tout=$&tout tlower=$&tlower tupper=$&tupper"
+echo "POINT {{key}}"
+print tin
+print tout
+print tlower
+print tupper
+echo "END {{key}}"
 destroy all

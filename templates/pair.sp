@@ -11,6 +11,7 @@ vaggressor_in aggressor_in 0 pwl({{aggressor_pwl}})
 {{loads}}
 .option noinit klu method=gear reltol={{reltol}} chgtol=1e-16 trtol=1 abstol=1e-12
 .control
+set numdgt=17
 {{points}}
 quit
 .endc

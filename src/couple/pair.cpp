@@ -294,7 +294,7 @@ static std::string input_wave(const Point& point, Input input) {
 
 static std::vector<std::string> measure_names(bool victim_held) {
     if (victim_held)
-        return {"vmax", "tmax", "vmin", "tmin"};
+        return {"dmax", "tmax", "dmin", "tmin"};
     return {"tin", "tnear", "tfar", "tlower", "tupper"};
 }
 
@@ -320,6 +320,8 @@ static spice::Values point_values(const Point& point) {
     // the measures of the other victim kind are written as comments
     values["if_held"] = victim_held ? "" : "* ";
     values["if_switching"] = victim_held ? "* " : "";
+    // a glitch is measured as its departure from the held rail, so that microvolts on a 1.8 V rail survive
+    values["rail"] = victim_held ? format_full(held_rail(point)) : "0";
     values["saved"] = victim_held ? "v(victim_" + far + ")" : "v(victim_in) v(victim_0) v(victim_" + far + ")";
     bool input_rising = point.victim_input == Input::rise;
     bool output_rising = !victim_held && victim_rising(point);
@@ -437,12 +439,12 @@ std::vector<Figures> pair_figures(const std::vector<Point>& points, const spice:
         figures.key = point.key;
         if (held(point.victim_input)) {
             double rail = held_rail(point);
-            Waveform extremes = {{at("tmax"), at("vmax")}, {at("tmin"), at("vmin")}};
+            Waveform extremes = {{at("tmax"), at("dmax")}, {at("tmin"), at("dmin")}};
             std::sort(extremes.begin(), extremes.end(),
                       [](const Sample& a, const Sample& b) { return a.time < b.time; });
-            Sample peak = greatest_departure(extremes, rail, "pair point " + point.key);
+            Sample peak = greatest_departure(extremes, 0, "pair point " + point.key);
             double toward = rail > 0 ? -1.0 : 1.0;
-            figures.noise = Noise{toward * (peak.value - rail) / point.header.voltage, peak.time - times.crossing};
+            figures.noise = Noise{toward * peak.value / point.header.voltage, peak.time - times.crossing};
         } else {
             double cell = at("tnear") - at("tin");
             double wire = at("tfar") - at("tnear");

@@ -43,7 +43,7 @@ std::vector<std::vector<std::pair<std::string, int>>> off_states(const std::stri
 // that voltage with 49 points, where 25 points miss by 0.9% at ss_n40C_1v44
 inline constexpr int holding_points = 49;
 
-// whether the voltage ngspice printed for a point, to six digits, is the one the sweep set
+// whether the voltage ngspice printed for a point is the one the sweep set, within 1e-5 of VDD
 bool source_followed(double printed, double wanted, double vdd);
 
 // DC sweep of the output from the held rail to the other one in points equal steps, inputs at the state's

@@ -72,11 +72,40 @@ static bool read_number(const std::string& word, double& value) {
     return end && *end == '\0' && std::isfinite(value);
 }
 
+static void add_measure(Measures& measures, const std::string& name, const std::string& text, const Deck& deck,
+                        const std::string& key) {
+    double value;
+    if (!read_number(text, value))
+        throw std::runtime_error(deck.name + ": point " + key + ": measure " + name + " failed ('" + text + "')");
+    if (!measures.emplace(name, value).second)
+        throw std::runtime_error(deck.name + ": point " + key + ": measure " + name + " printed twice");
+}
+
 Results parse_measures(const std::string& output, const Deck& deck) {
     Results results;
     std::istringstream lines(output);
     std::string line;
+    std::string open;  // key of a block whose END is still to come
+    Measures block;
     while (std::getline(lines, line)) {
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        if (!open.empty()) {
+            if (line == "END " + open) {
+                if (!results.emplace(open, block).second)
+                    throw std::runtime_error(deck.name + ": point " + open + " printed twice");
+                open.clear();
+                continue;
+            }
+            if (line.rfind("POINT ", 0) == 0 || line.rfind("END ", 0) == 0)
+                throw std::runtime_error(deck.name + ": point " + open + " has no END before '" + line + "'");
+            // print's own form, "name = value"; anything else in a block is ngspice's chatter
+            std::istringstream words(line);
+            std::string name, equals, value, extra;
+            if (words >> name >> equals >> value && equals == "=" && !(words >> extra))
+                add_measure(block, name, value, deck, open);
+            continue;
+        }
         if (line.rfind("POINT ", 0) != 0)
             continue;
         std::istringstream words(line.substr(6));
@@ -85,26 +114,31 @@ Results parse_measures(const std::string& output, const Deck& deck) {
         if (key.empty())
             throw std::runtime_error(deck.name + ": garbled line '" + line + "'");
         Measures measures;
+        bool any = false;
         while (words >> word) {
+            any = true;
             size_t equals = word.find('=');
             if (equals == std::string::npos || equals == 0)
                 throw std::runtime_error(deck.name + ": point " + key + ": garbled measure '" + word + "'");
-            double value;
-            std::string name = word.substr(0, equals);
-            if (!read_number(word.substr(equals + 1), value))
-                throw std::runtime_error(deck.name + ": point " + key + ": measure " + name + " failed ('" +
-                                         word.substr(equals + 1) + "')");
-            measures[name] = value;
+            add_measure(measures, word.substr(0, equals), word.substr(equals + 1), deck, key);
         }
-        results[key] = measures;
+        if (!any) {
+            open = key;
+            block.clear();
+            continue;
+        }
+        if (!results.emplace(key, measures).second)
+            throw std::runtime_error(deck.name + ": point " + key + " printed twice");
     }
+    if (!open.empty())
+        throw std::runtime_error(deck.name + ": point " + open + " has no END line");
     for (const auto& key : deck.points) {
         auto found = results.find(key);
         if (found == results.end())
             throw std::runtime_error(deck.name + ": point " + key + " printed no measures");
         for (const auto& name : deck.measures)
             if (!found->second.count(name))
-                throw std::runtime_error(deck.name + ": point " + key + ": measure " + name + " missing");
+                throw std::runtime_error(deck.name + ": point " + key + ": measure " + name + " failed, no value printed");
     }
     return results;
 }

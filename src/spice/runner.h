@@ -22,7 +22,9 @@ struct Deck {
     std::vector<std::string> measures;  // names every point must print
 };
 
-// lines "POINT key name=value ..."; a missing, failed or non-numeric measure throws naming deck and point
+// lines "POINT key name=value ...", or a block of print's "name = value" lines between "POINT key" and
+// "END key", which keeps every digit that ngspice holds; a missing, failed or non-numeric measure throws
+// naming deck and point
 Results parse_measures(const std::string& output, const Deck& deck);
 
 std::string sha256_hex(const std::string& data);

@@ -13,6 +13,7 @@
 #include <string>
 #include <vector>
 
+#include "couple/linear.h"
 #include "couple/pair.h"
 #include "drive/drive.h"
 #include "kit/kit.h"
@@ -214,8 +215,8 @@ TEST(PairMeasure, FiguresFromMeasures) {
     double crossing = couple::window(low).crossing;
     // the earlier 0.5 V bump wins on the low rail, the later 0.3 V dip on the high rail
     spice::Results results = {
-        {"low", {{"vmax", 0.5}, {"tmax", 200e-12}, {"vmin", -0.1}, {"tmin", 600e-12}}},
-        {"high", {{"vmax", 1.9}, {"tmax", 300e-12}, {"vmin", 1.5}, {"tmin", 500e-12}}},
+        {"low", {{"dmax", 0.5}, {"tmax", 200e-12}, {"dmin", -0.1}, {"tmin", 600e-12}}},
+        {"high", {{"dmax", 0.1}, {"tmax", 300e-12}, {"dmin", -0.3}, {"tmin", 500e-12}}},
         {"rising", {{"tin", 70e-12}, {"tnear", 120e-12}, {"tfar", 150e-12}, {"tlower", 140e-12}, {"tupper", 110e-12}}}};
     auto figures = couple::pair_figures({low, high, rising}, results);
     EXPECT_NEAR(figures[0].noise->peak, 0.5 / 1.8, 1e-12);
@@ -338,7 +339,7 @@ TEST(PairDecks, GroupedByCircuitWithinTheLimit) {
     EXPECT_EQ(decks[0].points, (std::vector<std::string>{"glitch0", "glitch1"}));
     EXPECT_EQ(decks[2].points, (std::vector<std::string>{"glitch4"}));
     EXPECT_EQ(decks[3].points, (std::vector<std::string>{"delay0", "delay1"}));
-    EXPECT_EQ(decks[0].measures, (std::vector<std::string>{"vmax", "tmax", "vmin", "tmin"}));
+    EXPECT_EQ(decks[0].measures, (std::vector<std::string>{"dmax", "tmax", "dmin", "tmin"}));
     EXPECT_EQ(decks[3].measures, (std::vector<std::string>{"tin", "tnear", "tfar", "tlower", "tupper"}));
     EXPECT_EQ(decks[0].text, couple::pair_decks(points, 2)[0].text);
     EXPECT_THROW(couple::pair_decks(points, 0), std::runtime_error);
@@ -535,10 +536,10 @@ TEST(PairLinear, FollowingPointMatchesItsOwnDeck) {
     auto own = runner.run(alone_decks);
     for (const std::string key : {"glitch", "quiet"})
         for (const auto& [name, value] : own.at(key)) {
-            // within the last of the six digits that ngspice prints
+            // within 1e-5 of each other
             EXPECT_NEAR(following.at(key).at(name), value, 1e-5 * std::abs(value)) << key << " " << name;
         }
-    EXPECT_NE(own.at("glitch").at("vmax"), following.at("glitch_lead").at("vmax"));
+    EXPECT_NE(own.at("glitch").at("dmax"), following.at("glitch_lead").at("dmax"));
 }
 
 TEST(PairCell, HdllBufferAgreesWithAHundredSegmentReference) {
@@ -629,4 +630,22 @@ TEST(PairCell, VictimThatNeverCrossesFailsNamingThePoint) {
                            "tnear failed"),
               std::string::npos)
         << message;
+}
+
+TEST(PairMeasure, MicrovoltBelowTheRailIsReadBack) {
+    // ran: one L-form deck, victim held high behind 500 ohm, a coupling so small that the L model's glitch is
+    // 1 uV below the 1.8 V rail; a level printed to six digits reads it as 0 or 10 uV
+    auto point = linear_point("microvolt", couple::Wire{122.9, 63.2e-15, 1e-18}, couple::Form::l, 500, 500,
+                              couple::Input::high, couple::Input::fall, 100e-12, 2e-15);
+    const double vdd = point.header.voltage;
+    double trial = couple::linear_figure(point, couple::Solver::l_model).value;
+    point.wire.coupling *= 1e-6 / (trial * vdd);
+    double expected = couple::linear_figure(point, couple::Solver::l_model).value * vdd;
+    ASSERT_NEAR(expected, 1e-6, 0.01e-6);
+
+    spice::Runner runner(fresh("microvolt"), 1);
+    auto figures = couple::pair_figures({point}, runner.run(couple::pair_decks({point}, 4)));
+    double read = figures.at(0).noise->peak * vdd;
+    std::cout << "glitch " << read * 1e6 << " uV in ngspice, " << expected * 1e6 << " uV by the L model\n";
+    EXPECT_NEAR(read, expected, 0.01 * expected);
 }

@@ -13,6 +13,18 @@
 using namespace pinch::spice;
 namespace fs = std::filesystem;
 
+static Deck two_points();
+
+// the message of the error that parsing output throws, or empty when it parses
+static std::string message_of_parse(const std::string& output) {
+    try {
+        parse_measures(output, two_points());
+    } catch (const std::runtime_error& error) {
+        return error.what();
+    }
+    return "";
+}
+
 static Deck two_points() {
     Deck deck;
     deck.name = "test deck";
@@ -48,6 +60,37 @@ TEST(Measures, GarbledLineFails) {
                  std::runtime_error);
     EXPECT_THROW(parse_measures("POINT p1 tin=1e-9 tout=2e-9x\nPOINT p2 tin=3e-9 tout=4e-9\n", two_points()),
                  std::runtime_error);
+}
+
+TEST(Measures, BlockKeepsEveryPrintedDigit) {
+    std::string output = "noise\nPOINT p1\ntin = 1.00000000000000006e-09\nWarning: chatter\n"
+                         "tout = 1.79999899999999990e+00\nEND p1\nPOINT p2 tin=3e-9 tout=4e-9\n";
+    auto results = parse_measures(output, two_points());
+    EXPECT_EQ(results.at("p1").at("tout"), 1.7999989999999999);
+    EXPECT_EQ(results.at("p1").at("tout") - 1.8, 1.7999989999999999 - 1.8);
+    EXPECT_DOUBLE_EQ(results.at("p2").at("tout"), 4e-9);
+}
+
+TEST(Measures, BrokenBlockFails) {
+    const std::string second = "POINT p2 tin=3e-9 tout=4e-9\n";
+    // no END, an END of another point, a point inside a block
+    EXPECT_NE(message_of_parse("POINT p1\ntin = 1e-9\ntout = 2e-9\n" + second).find("p1 has no END"),
+              std::string::npos);
+    EXPECT_NE(message_of_parse("POINT p1\ntin = 1e-9\ntout = 2e-9\nEND p2\n" + second).find("p1 has no END"),
+              std::string::npos);
+    EXPECT_NE(message_of_parse("POINT p1\ntin = 1e-9\n" + second + "END p1\n").find("p1 has no END"),
+              std::string::npos);
+    // a value that is no number, a measure or a point printed twice, a measure that printed nothing
+    EXPECT_NE(message_of_parse("POINT p1\ntin = nan\ntout = 2e-9\nEND p1\n" + second).find("measure tin failed"),
+              std::string::npos);
+    EXPECT_NE(message_of_parse("POINT p1\ntin = 1e-9\ntin = 1e-9\ntout = 2e-9\nEND p1\n" + second)
+                  .find("tin printed twice"),
+              std::string::npos);
+    EXPECT_NE(message_of_parse("POINT p1\ntin = 1e-9\ntout = 2e-9\nEND p1\n" + second + second)
+                  .find("p2 printed twice"),
+              std::string::npos);
+    EXPECT_NE(message_of_parse("POINT p1\ntin = 1e-9\nEND p1\n" + second).find("measure tout failed, no value"),
+              std::string::npos);
 }
 
 TEST(Cache, HashIsSha256) {
