@@ -11,6 +11,7 @@
 #include "drive/drive_stage.h"
 #include "kit/kit.h"
 #include "kit/kit_stage.h"
+#include "report/deck_tolerance.h"
 #include "report/model_sets.h"
 #include "report/paper_report.h"
 #include "report/report_stage.h"
@@ -152,13 +153,26 @@ int main(int count, char** words) {
         ->capture_default_str();
     add_workers(bench_command, linear_options.workers);
 
+    report::ToleranceOptions tolerance_options;
+    auto* tolerance_command = app.add_subcommand(
+        "tolerance", "points of each deck kind at its own options and at a tight setting, with the moves reported");
+    tolerance_command->add_option("--points", tolerance_options.points, "CSV list of points")
+        ->check(CLI::ExistingFile)
+        ->capture_default_str();
+    tolerance_command->add_option("--kit", tolerance_options.kit, "folder of pinch kit")->capture_default_str();
+    tolerance_command->add_option("--fixture", tolerance_options.fixture, "the paper's text with the wire cases")
+        ->check(CLI::ExistingFile)
+        ->capture_default_str();
+    tolerance_command->add_option("--out", tolerance_options.out, "Markdown report")->capture_default_str();
+    add_workers(tolerance_command, tolerance_options.workers);
+
     try {
         app.parse(count, words);
     } catch (const CLI::ParseError& error) {
         return app.exit(error);
     }
     if (app.get_subcommands().empty()) {
-        std::cerr << "pinch: a subcommand is required (kit, drive, study, report, model-sets or bench); see pinch --help\n";
+        std::cerr << "pinch: a subcommand is required (kit, drive, study, report, model-sets, bench or tolerance); see pinch --help\n";
         return 2;
     }
 
@@ -187,6 +201,8 @@ int main(int count, char** words) {
         }
         if (bench_command->parsed())
             couple::run_linear_bench(linear_options);
+        if (tolerance_command->parsed())
+            report::run_tolerance(tolerance_options);
     } catch (const std::exception& error) {
         std::cerr << "pinch: " << error.what() << "\n";
         return 1;

@@ -10,7 +10,7 @@ vvpb vpb 0 {{vdd}}
 vvpwr vpwr 0 {{vdd}}
 {{input_sources}}
 vout {{pin}} 0 {{rail}}
-.option noinit klu reltol=1e-5 abstol=1e-14
+.option noinit klu reltol={{reltol}} abstol=1e-14
 .control
 set numdgt=17
 {{points}}

@@ -7,6 +7,7 @@
 #include <set>
 #include <stdexcept>
 
+#include "spice/accuracy.h"
 #include "spice/render.h"
 
 namespace fs = std::filesystem;
@@ -168,8 +169,14 @@ Window window(const Point& point) {
     // a glitch peak is flat, so the measured maximum needs steps well below the network's fast response;
     // on the 3.7 ns wire of the segment test 1/400 keeps the peak within 0.01% of a run at 0.5 ps
     result.max_step = std::max((result.ramp + tau) / 400, 10e-15);
+    if (point.tight)
+        result.max_step = spice::tight_max_step(result.stop);
     result.step = std::min(result.max_step, 1e-12);
     return result;
+}
+
+static double deck_reltol(const Point& point) {
+    return point.tight ? spice::tight_reltol : point.reltol;
 }
 
 static int far_index(const Point& point) {
@@ -197,7 +204,7 @@ static std::string topology(const Point& point) {
             text += " side " + pin;
     }
     text += "|" + point.header.corner + " " + format_number(point.header.voltage) + " " +
-            format_number(point.header.temperature) + " reltol " + format_number(point.reltol);
+            format_number(point.header.temperature) + " reltol " + format_number(deck_reltol(point));
     if (cells)
         text += " " + point.process;
     return text;
@@ -343,7 +350,7 @@ static spice::Values deck_values(const Point& point) {
                                                                              : "");
     values["corner"] = point.header.corner;
     values["temperature"] = format_number(point.header.temperature);
-    values["reltol"] = format_number(point.reltol);
+    values["reltol"] = format_number(deck_reltol(point));
     values["far"] = std::to_string(far_index(point));
 
     bool cells = !point.victim.linear() || !point.aggressor.linear();

@@ -62,6 +62,7 @@ struct Point {
     double victim_load = 0;     // F
     double aggressor_load = 0;  // F
     double reltol = 1e-4;       // ngspice's relative tolerance, one per deck
+    bool tight = false;         // the tolerance study's tight setting in place of reltol and the window's step
 };
 
 bool held(Input input);

@@ -254,6 +254,20 @@ drive::HoldingState quiet_holder(const fs::path& table, const std::string& libra
     return weakest_holder(cell, states, figures, table.string());
 }
 
+CellPoints cell_points(spice::Runner& runner, const StudyOptions& options, const std::string& library,
+                       const std::string& corner, const std::string& root, int wire_case, double ratio, double slew,
+                       Mode mode, Form form) {
+    auto wire_cases = read_wire_cases(options.fixture);
+    auto found = std::find_if(wire_cases.begin(), wire_cases.end(),
+                              [&](const WireCase& w) { return w.number == wire_case; });
+    if (found == wire_cases.end())
+        throw std::runtime_error("no wire case " + std::to_string(wire_case));
+    StudyCell cell = study_cell(runner, options, library, corner, root);
+    CellPoints out;
+    add_points(cell, split_by_ratio(*found, ratio), ratio, slew, mode, form, options.segments, out.points, out.rows);
+    return out;
+}
+
 void run_study(const StudyOptions& options) {
     std::vector<double> ratios = options.ratios.empty() ? coupling_ratios : options.ratios;
     std::vector<double> slews = options.slews.empty() ? input_slews : options.slews;

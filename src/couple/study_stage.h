@@ -4,7 +4,11 @@
 #include <string>
 #include <vector>
 
+#include "couple/modes.h"
+#include "couple/pair.h"
+#include "couple/study.h"
 #include "drive/holding.h"
+#include "spice/runner.h"
 
 namespace pinch::couple {
 
@@ -35,5 +39,15 @@ drive::HoldingState quiet_holder(const std::filesystem::path& table, const std::
 
 // transistor-level coupled pairs over the grid, written as the results CSV and its uncertainty table
 void run_study(const StudyOptions& options);
+
+// the study's points of one cell on one wire case, ratio, slew, mode and form, each with its results row
+// (its figures not filled); the runner measures the receivers' pin capacitance
+struct CellPoints {
+    std::vector<Point> points;
+    std::vector<StudyRow> rows;
+};
+CellPoints cell_points(spice::Runner& runner, const StudyOptions& options, const std::string& library,
+                       const std::string& corner, const std::string& root, int wire_case, double ratio, double slew,
+                       Mode mode, Form form);
 
 }

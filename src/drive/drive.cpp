@@ -13,6 +13,7 @@
 
 #include "drive/arcs.h"
 #include "kit/kit.h"
+#include "spice/accuracy.h"
 #include "spice/render.h"
 
 namespace fs = std::filesystem;
@@ -92,6 +93,10 @@ std::string run_id(const spice::Runner& runner, const Setup& setup) {
         templates.push_back(fs::path(PINCH_ROOT) / "templates" / name);
     for (const auto& path : templates)
         data += path.filename().string() + " " + spice::sha256_hex(kit::read_text(path)) + "\n";
+    // the options that the code fills into the templates
+    data += "reltol " + format_number(spice::nldm_options.reltol) + " " +
+            format_number(spice::three_state_options.reltol) + " " + format_number(spice::capacitance_options.reltol) +
+            " " + format_number(spice::holding_options.reltol) + (setup.tight ? " tight" : "") + "\n";
     return spice::sha256_hex(data).substr(0, 8);
 }
 
@@ -258,9 +263,13 @@ TimeSteps time_steps(double ramp, double tau) {
 }
 
 // least_after_ramp: the window runs at least this long after the ramp ends
-static void timing_values(spice::Values& values, double ramp, double tau, double least_after_ramp) {
+static void timing_values(spice::Values& values, double ramp, double tau, double least_after_ramp, bool tight) {
     TimeSteps steps = time_steps(ramp, tau);
     steps.stop = std::max(steps.stop, steps.start + ramp + least_after_ramp);
+    if (tight) {
+        steps.max_step = spice::tight_max_step(steps.stop);
+        steps.step = std::min(steps.max_step, 1e-12);
+    }
     values["t0"] = format_number(steps.start);
     values["t1"] = format_number(steps.start + ramp);
     values["stop"] = format_number(steps.stop);
@@ -271,12 +280,13 @@ static void timing_values(spice::Values& values, double ramp, double tau, double
 // The move to time takes about a tenth of the pull's time constant. A step of the usual size that straddles
 // the instant the driver lets go puts an error of a good part of that step into the crossing, 2.5% of a
 // 106 ps disable on the switch stand-in at 13.5 ps, so the step is a 400th of the ramp and the move
-static void disable_timing_values(spice::Values& values, double ramp, double tau) {
+static void disable_timing_values(spice::Values& values, double ramp, double tau, bool tight) {
     double start = 20e-12;
-    double max_step = std::max(0.1e-12, (ramp + 0.1 * tau) / 400);
+    double stop = start + ramp + 300e-12 + 0.5 * tau;
+    double max_step = tight ? spice::tight_max_step(stop) : std::max(0.1e-12, (ramp + 0.1 * tau) / 400);
     values["t0"] = format_number(start);
     values["t1"] = format_number(start + ramp);
-    values["stop"] = format_number(start + ramp + 300e-12 + 0.5 * tau);
+    values["stop"] = format_number(stop);
     values["step"] = format_number(std::min(max_step, 1e-12));
     values["max_step"] = format_number(max_step);
 }
@@ -334,6 +344,8 @@ static std::vector<spice::Deck> timing_decks(const Setup& setup, const Arc& arc,
     base["pull_rail"] = edge.output_rising ? "vpwr" : "0";
     base["move_sign"] = edge.output_rising ? "+" : "-";
     base["move"] = format_number(three_state_bench.move * header.voltage);
+    spice::DeckOptions options = three_state_type(arc.type) ? spice::three_state_options : spice::nldm_options;
+    base["reltol"] = format_number(setup.tight ? spice::tight_reltol : options.reltol);
 
     auto [deck_name, point_name] = bench_templates(arc);
     std::string deck_text = spice::read_template(deck_name);
@@ -356,9 +368,9 @@ static std::vector<spice::Deck> timing_decks(const Setup& setup, const Arc& arc,
             values["load"] = format_number(load);
             double ramp = ramp_time(header, slew, edge.input_rising);
             if (arc.type == "three_state_disable")
-                disable_timing_values(values, ramp, three_state_bench.pull * (load + 5e-15));
+                disable_timing_values(values, ramp, three_state_bench.pull * (load + 5e-15), setup.tight);
             else
-                timing_values(values, ramp, resistance * (load + 5e-15), least_after_ramp);
+                timing_values(values, ramp, resistance * (load + 5e-15), least_after_ramp, setup.tight);
             body += spice::render(point_text, values, deck.name);
             deck.points.push_back(values["key"]);
         }
@@ -641,9 +653,12 @@ static double pin_capacitance(spice::Runner& runner, const Setup& setup, const s
     double ramp = ramp_time(header, slew, rising);
     values["t0"] = format_number(20e-12);
     values["t1"] = format_number(20e-12 + ramp);
-    values["stop"] = format_number(20e-12 + ramp + 50e-12);
-    values["step"] = format_number(1e-12);
-    values["max_step"] = format_number(std::max(1e-12, ramp / 50));
+    double stop = 20e-12 + ramp + 50e-12;
+    double max_step = setup.tight ? spice::tight_max_step(stop) : std::max(1e-12, ramp / 50);
+    values["stop"] = format_number(stop);
+    values["step"] = format_number(std::min(1e-12, max_step));
+    values["max_step"] = format_number(max_step);
+    values["reltol"] = format_number(setup.tight ? spice::tight_reltol : spice::capacitance_options.reltol);
 
     spice::Deck deck;
     deck.name = setup.library + "/" + setup.corner + "/" + setup.cell + "/" + kind + "/" + pin +

@@ -22,6 +22,7 @@ struct Setup {
     std::vector<std::string> ports;
     ModelSet models = ModelSet::combined;
     bool three_state = false;  // the cell has a three-state output, so its benches read those templates too
+    bool tight = false;        // decks run at the tolerance study's tight setting, not the kind's own options
 };
 
 struct Table {

@@ -12,6 +12,7 @@
 
 #include "drive/arcs.h"
 #include "kit/function.h"
+#include "spice/accuracy.h"
 #include "spice/render.h"
 
 namespace fs = std::filesystem;
@@ -159,6 +160,7 @@ std::vector<HoldingCurve> holding_curves(spice::Runner& runner, const Setup& set
     base["temperature"] = format_number(setup.header.temperature);
     base["netlist"] = fs::absolute(setup.netlist).string();
     base["vdd"] = format_number(vdd);
+    base["reltol"] = format_number(setup.tight ? spice::tight_reltol : spice::holding_options.reltol);
     std::string connections;
     for (const auto& port : setup.ports)
         connections += (connections.empty() ? "" : " ") + port;

@@ -1,0 +1,604 @@
+#include "report/deck_tolerance.h"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <fstream>
+#include <future>
+#include <iomanip>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+
+#include "couple/modes.h"
+#include "couple/pair.h"
+#include "couple/study.h"
+#include "couple/study_stage.h"
+#include "drive/arcs.h"
+#include "drive/drive.h"
+#include "drive/holding.h"
+#include "kit/kit.h"
+#include "kit/kit_stage.h"
+#include "kit/liberty.h"
+#include "spice/accuracy.h"
+#include "spice/render.h"
+#include "spice/runner.h"
+
+namespace fs = std::filesystem;
+
+namespace pinch::report {
+
+using spice::format_number;
+
+namespace {
+
+const std::vector<std::string> columns = {"kind", "library", "corner", "cell", "pin", "edge", "state",
+                                          "slew_ps", "load_ff", "aggressor", "case", "ratio", "mode", "form"};
+const std::vector<std::string> kinds = {"nldm", "enable", "disable", "capacitance", "off_capacitance", "holding",
+                                        "pair"};
+
+bool member(const std::vector<std::string>& list, const std::string& name) {
+    return std::find(list.begin(), list.end(), name) != list.end();
+}
+
+std::vector<std::string> split(const std::string& line) {
+    std::vector<std::string> fields;
+    std::string field;
+    std::istringstream stream(line);
+    while (std::getline(stream, field, ','))
+        fields.push_back(field);
+    if (!line.empty() && line.back() == ',')
+        fields.push_back("");
+    return fields;
+}
+
+bool number_of(const std::string& text, double& value) {
+    if (text.empty())
+        return false;
+    char* end = nullptr;
+    value = std::strtod(text.c_str(), &end);
+    return end && *end == '\0' && std::isfinite(value);
+}
+
+// a slew or load field: a number of zero or more, or an end of the index when ends are allowed
+bool index_value(const std::string& text, bool ends) {
+    double value;
+    if (ends && (text == "least" || text == "greatest"))
+        return true;
+    return number_of(text, value) && value >= 0;
+}
+
+drive::Levels parse_levels(const std::string& text, const std::string& where) {
+    drive::Levels levels;
+    std::istringstream words(text);
+    std::string word;
+    while (words >> word) {
+        size_t equals = word.find('=');
+        if (equals == std::string::npos || equals == 0 || (word.substr(equals + 1) != "0" && word.substr(equals + 1) != "1"))
+            throw std::runtime_error(where + ": state '" + text + "' is not of the form PIN=0 PIN=1");
+        levels.emplace_back(word.substr(0, equals), word.substr(equals + 1) == "1" ? 1 : 0);
+    }
+    if (levels.empty())
+        throw std::runtime_error(where + ": the state is empty");
+    return levels;
+}
+
+void check_point(const TolerancePoint& point, const std::string& where) {
+    auto need = [&](bool condition, const std::string& what) {
+        if (!condition)
+            throw std::runtime_error(where + ": " + what);
+    };
+    need(member(kinds, point.kind), "no deck kind '" + point.kind + "'");
+    need(member(kit::library_names, point.library), "no library '" + point.library + "'");
+    need(member(kit::corner_names, point.corner), "no corner '" + point.corner + "'");
+    need(member(kit::cell_roots, point.cell), "no cell '" + point.cell + "'");
+    bool timing = point.kind == "nldm" || point.kind == "enable" || point.kind == "disable";
+    if (timing || point.kind == "capacitance" || point.kind == "off_capacitance") {
+        need(!point.pin.empty(), "a " + point.kind + " point needs a pin");
+        need(point.edge == "rise" || point.edge == "fall", "edge '" + point.edge + "' is not rise or fall");
+        need(index_value(point.slew, timing), "slew '" + point.slew + "' is not a slew");
+    }
+    if (timing || point.kind == "capacitance")
+        need(index_value(point.load, timing), "load '" + point.load + "' is not a load");
+    if (point.kind == "off_capacitance" || point.kind == "holding")
+        need(!point.state.empty(), "a " + point.kind + " point needs a state");
+    if (point.kind == "holding")
+        need(point.edge == "low" || point.edge == "high", "level '" + point.edge + "' is not low or high");
+    if (point.kind != "pair")
+        return;
+    need(!point.pin.empty(), "a pair point needs the victim's arc");
+    need(point.wire_case >= 1 && point.wire_case <= 4, "no wire case " + std::to_string(point.wire_case));
+    need(point.ratio > 0, "the ratio must be above zero");
+    need(index_value(point.slew, false), "slew '" + point.slew + "' is not a slew");
+    need(point.aggressor.empty() || member(kit::cell_roots, point.aggressor),
+         "no aggressor cell '" + point.aggressor + "'");
+    bool found = false;
+    for (auto mode : couple::all_modes)
+        found = found || couple::mode_name(mode) == point.mode;
+    need(found, "no mode '" + point.mode + "'");
+    bool glitch = point.mode == "glitch_low" || point.mode == "glitch_high";
+    need(glitch ? point.edge == (point.mode == "glitch_low" ? "low" : "high") : point.edge == "rise" || point.edge == "fall",
+         "edge '" + point.edge + "' does not fit mode " + point.mode);
+    need(!glitch || !point.state.empty(), "a glitch point needs the victim's holding state");
+    couple::form_from_name(point.form);
+}
+
+double ps(const std::string& text) {
+    return std::stod(text) * 1e-12;
+}
+
+std::string fixed(double value, int digits) {
+    std::ostringstream text;
+    text << std::setprecision(digits) << value;
+    return text.str();
+}
+
+// a figure's value in the report's unit
+std::string shown(const std::string& figure, double value) {
+    if (figure == "peak noise")
+        return fixed(value, 6) + " of VDD";
+    if (figure == "capacitance")
+        return fixed(value * 1e15, 6) + " fF";
+    if (figure == "holding current")
+        return fixed(value * 1e6, 6) + " uA";
+    if (figure == "holding resistance")
+        return fixed(value, 6) + " ohm";
+    return fixed(value * 1e12, 6) + " ps";
+}
+
+struct Figure {
+    std::string name;
+    double value;
+    double bound;
+    std::string where;  // within the point, when a point has several figures of one kind
+};
+
+struct CellDeck {
+    drive::Setup setup;
+    kit::Cell cell;
+    std::vector<drive::SummaryArc> arcs;
+    std::string output;
+};
+
+CellDeck cell_deck(const ToleranceOptions& options, const TolerancePoint& point) {
+    CellDeck deck;
+    std::string name = kit::cell_name(point.library, point.cell);
+    auto catalogue = kit::read_catalogue(point.library, point.corner);
+    auto found = std::find_if(catalogue.begin(), catalogue.end(), [&](const kit::Cell& c) { return c.name == name; });
+    if (found == catalogue.end())
+        throw std::runtime_error("no " + name + " in the catalogue");
+    deck.cell = *found;
+    const kit::Pin* output = nullptr;
+    for (const auto& pin : found->pins)
+        if (pin.direction != "input")
+            output = &pin;
+    if (!output)
+        throw std::runtime_error(name + ": no output in the catalogue");
+    deck.output = output->name;
+    auto netlist = kit::find_netlist(options.kit, name, kit::default_flavour(point.library));
+    kit::Header header = kit::read_header(kit::shipped_liberty(point.library, point.corner));
+    deck.setup = drive::Setup{point.library, point.corner, point.corner.substr(0, 2), header, name, netlist.path,
+                              netlist.ports};
+    deck.setup.three_state = !output->three_state.empty();
+    fs::path summary = "liberty/pinch_couple_" + point.library + "__" + point.corner + ".summary";
+    deck.arcs = drive::summary_arcs(drive::read_summary(summary), name, summary.string());
+    return deck;
+}
+
+double index_end(const std::string& text, double least, double greatest, double unit) {
+    if (text == "least")
+        return least;
+    if (text == "greatest")
+        return greatest;
+    return std::stod(text) * unit;
+}
+
+// the figures of a point that is no pair, at one setting
+std::vector<Figure> cell_figures(spice::Runner& runner, const CellDeck& deck, const TolerancePoint& point,
+                                 bool tight) {
+    drive::Setup setup = deck.setup;
+    setup.tight = tight;
+    const std::string where = "tolerance point " + point.name();
+    double vdd = setup.header.voltage;
+    if (point.kind == "holding") {
+        drive::HoldingState state{parse_levels(point.state, where), point.edge};
+        auto curve = drive::holding_curve(runner, setup, deck.output, state, drive::holding_points);
+        std::vector<Figure> figures;
+        // the held rail itself draws next to no current, so its point has no bound of its own
+        for (size_t k = 1; k < curve.voltages.size(); ++k)
+            figures.push_back({"holding current", curve.currents[k], resistance_bound(curve.currents[k]),
+                               "at " + fixed(curve.voltages[k], 4) + " V"});
+        double resistance = drive::holding_resistance(curve, vdd);
+        figures.push_back({"holding resistance", resistance, resistance_bound(resistance), ""});
+        return figures;
+    }
+    bool rising = point.edge == "rise";
+    if (point.kind == "capacitance" || point.kind == "off_capacitance") {
+        double slew = ps(point.slew);
+        double value =
+            point.kind == "capacitance"
+                ? drive::input_capacitance(runner, setup, point.pin, drive::capacitance_side(deck.arcs, point.pin, rising),
+                                           rising, slew, std::stod(point.load) * 1e-15)
+                : drive::off_capacitance(runner, setup, point.pin, parse_levels(point.state, where), rising, slew);
+        return {{"capacitance", value, capacitance_bound(value), ""}};
+    }
+
+    std::string type = point.kind == "nldm" ? "combinational" : "three_state_" + point.kind;
+    auto arc_found = std::find_if(deck.arcs.begin(), deck.arcs.end(), [&](const drive::SummaryArc& arc) {
+        return arc.related == point.pin && arc.type == type;
+    });
+    if (arc_found == deck.arcs.end())
+        throw std::runtime_error(where + ": " + setup.cell + " has no " + type + " group of " + point.pin);
+    drive::Arc arc;
+    arc.related = arc_found->related;
+    arc.pin = deck.output;
+    arc.sense = arc_found->sense;
+    arc.type = arc_found->type;
+    arc.side = rising ? arc_found->rise_side : arc_found->fall_side;
+    double largest = drive::largest_load(deck.cell.largest_load);
+    double slew = index_end(point.slew, 0.0, deck.cell.largest_slew, 1e-12);
+    double load = index_end(point.load, deck.cell.smallest_load, largest, 1e-15);
+    auto measured = drive::run_points(runner, setup, arc, rising, {{slew, load}}, largest, drive::Limits{}).at(0);
+    std::vector<Figure> figures = {{"delay", measured.first, delay_bound(measured.first), ""}};
+    if (point.kind != "disable")
+        figures.push_back({"transition", measured.second, delay_bound(measured.second), ""});
+    return figures;
+}
+
+// the study's point that a pair line names, with its results row
+std::pair<couple::Point, couple::StudyRow> pair_point(spice::Runner& runner, const ToleranceOptions& options,
+                                                      const TolerancePoint& point) {
+    const std::string where = "tolerance point " + point.name();
+    couple::StudyOptions study;
+    study.kit = options.kit;
+    study.fixture = options.fixture;
+    couple::Mode mode = couple::mode_from_name(point.mode);
+    couple::Form form = couple::form_from_name(point.form);
+    double slew = ps(point.slew);
+    auto victim = couple::cell_points(runner, study, point.library, point.corner, point.cell, point.wire_case,
+                                      point.ratio, slew, mode, form);
+    std::vector<size_t> matches;
+    for (size_t i = 0; i < victim.rows.size(); ++i) {
+        const auto& row = victim.rows[i];
+        std::string own_state = row.state.substr(0, row.state.find(';'));
+        if (row.arc.rfind(point.pin + "->", 0) == 0 && row.victim_edge == point.edge &&
+            (point.state.empty() || own_state == point.state))
+            matches.push_back(i);
+    }
+    if (matches.size() != 1)
+        throw std::runtime_error(where + ": " + std::to_string(matches.size()) +
+                                 " study points fit its arc, edge and state, where one must");
+    couple::Point chosen = victim.points[matches[0]];
+    couple::StudyRow row = victim.rows[matches[0]];
+    if (!point.aggressor.empty() && point.aggressor != point.cell) {
+        auto beside = couple::cell_points(runner, study, point.library, point.corner, point.aggressor,
+                                          point.wire_case, point.ratio, slew, mode, form);
+        auto fits = std::find_if(beside.rows.begin(), beside.rows.end(),
+                                 [&](const couple::StudyRow& other) { return other.victim_edge == point.edge; });
+        if (fits == beside.rows.end())
+            throw std::runtime_error(where + ": aggressor " + point.aggressor + " has no point of edge " + point.edge);
+        const couple::Point& other = beside.points[static_cast<size_t>(fits - beside.rows.begin())];
+        chosen.aggressor = other.aggressor;
+        chosen.aggressor_input = other.aggressor_input;
+        chosen.aggressor_load = other.aggressor_load;
+    }
+    chosen.key = "tolerance_line" + std::to_string(point.line);
+    return {chosen, row};
+}
+
+std::string markdown_row(const std::vector<std::string>& cells) {
+    std::string line = "|";
+    for (const auto& cell : cells)
+        line += " " + cell + " |";
+    return line + "\n";
+}
+
+}
+
+std::string TolerancePoint::name() const {
+    return "line " + std::to_string(line) + " (" + kind + " " + library + " " + corner + " " + cell +
+           (pin.empty() ? "" : " " + pin) + (edge.empty() ? "" : " " + edge) +
+           (state.empty() ? "" : " " + state) + (mode.empty() ? "" : " " + mode) +
+           (form.empty() ? "" : " " + form) + (wire_case ? " case " + std::to_string(wire_case) : "") +
+           (ratio > 0 ? " ratio " + fixed(ratio, 4) : "") + (slew.empty() ? "" : " slew " + slew) +
+           (load.empty() ? "" : " load " + load) + (aggressor.empty() ? "" : " beside " + aggressor) + ")";
+}
+
+std::vector<TolerancePoint> read_tolerance_points(const fs::path& path) {
+    std::ifstream stream(path);
+    if (!stream)
+        throw std::runtime_error("cannot read the tolerance points " + path.string());
+    std::vector<TolerancePoint> points;
+    std::string line;
+    int number = 0;
+    bool header = false;
+    while (std::getline(stream, line)) {
+        ++number;
+        std::string where = path.string() + " line " + std::to_string(number);
+        if (line.empty() || line[0] == '#')
+            continue;
+        auto fields = split(line);
+        if (!header) {
+            if (fields != columns)
+                throw std::runtime_error(where + ": the header is not " + line);
+            header = true;
+            continue;
+        }
+        if (fields.size() != columns.size())
+            throw std::runtime_error(where + ": " + std::to_string(fields.size()) + " fields where " +
+                                     std::to_string(columns.size()) + " belong");
+        TolerancePoint point;
+        point.line = number;
+        point.kind = fields[0];
+        point.library = fields[1];
+        point.corner = fields[2];
+        point.cell = fields[3];
+        point.pin = fields[4];
+        point.edge = fields[5];
+        point.state = fields[6];
+        point.slew = fields[7];
+        point.load = fields[8];
+        point.aggressor = fields[9];
+        double value;
+        if (!fields[10].empty()) {
+            if (!number_of(fields[10], value) || value != std::floor(value))
+                throw std::runtime_error(where + ": case '" + fields[10] + "' is not a whole number");
+            point.wire_case = static_cast<int>(value);
+        }
+        if (!fields[11].empty() && !number_of(fields[11], point.ratio))
+            throw std::runtime_error(where + ": ratio '" + fields[11] + "' is not a number");
+        point.mode = fields[12];
+        point.form = fields[13];
+        try {
+            check_point(point, where);
+        } catch (const std::runtime_error&) {
+            throw;
+        } catch (const std::exception& error) {
+            throw std::runtime_error(where + ": " + error.what());
+        }
+        points.push_back(point);
+    }
+    if (!header)
+        throw std::runtime_error(path.string() + " has no header");
+    if (points.empty())
+        throw std::runtime_error(path.string() + " lists no point");
+    return points;
+}
+
+double delay_bound(double value) {
+    return std::max(2e-12, 0.05 * std::abs(value));
+}
+
+double noise_bound(double vdd) {
+    return 0.02 * vdd;
+}
+
+double uncertainty_bound(double uncertainty) {
+    return std::max(2e-12, 0.05 * std::abs(uncertainty));
+}
+
+double capacitance_bound(double value) {
+    return 0.35 * std::abs(value);
+}
+
+double resistance_bound(double value) {
+    return 0.05 * std::abs(value);
+}
+
+double Move::share() const {
+    if (!std::isfinite(own) || !std::isfinite(tight) || !std::isfinite(bound))
+        throw std::runtime_error(point + ": " + figure + " is not a number at one setting");
+    if (!(bound > 0))
+        throw std::runtime_error(point + ": " + figure + " has no bound above zero");
+    return std::abs(tight - own) / bound;
+}
+
+size_t largest_move(const std::vector<Move>& moves) {
+    if (moves.empty())
+        throw std::runtime_error("no move to take the largest of");
+    size_t largest = 0;
+    double largest_share = moves[0].share();
+    for (size_t i = 1; i < moves.size(); ++i) {
+        double share = moves[i].share();
+        if (share > largest_share) {
+            largest = i;
+            largest_share = share;
+        }
+    }
+    return largest;
+}
+
+void run_tolerance(const ToleranceOptions& options) {
+    auto begin = std::chrono::steady_clock::now();
+    auto points = read_tolerance_points(options.points);
+    spice::Runner runner("build", options.workers);
+    std::vector<Move> moves;
+
+    // cell decks, each point at both settings at once
+    struct CellRun {
+        const TolerancePoint* point;
+        std::future<std::pair<std::vector<Figure>, std::vector<Figure>>> figures;
+        std::string run;
+    };
+    std::vector<CellRun> cell_runs;
+    for (const auto& point : points) {
+        if (point.kind == "pair")
+            continue;
+        CellDeck deck = cell_deck(options, point);
+        std::string run = drive::run_id(runner, deck.setup);
+        cell_runs.push_back({&point, std::async(std::launch::async,
+                                                [&runner, deck, &point] {
+                                                    auto own = std::async(std::launch::async, [&] {
+                                                        return cell_figures(runner, deck, point, false);
+                                                    });
+                                                    auto tight = cell_figures(runner, deck, point, true);
+                                                    return std::make_pair(own.get(), tight);
+                                                }),
+                             run});
+    }
+
+    // pair decks, one batch at each setting
+    std::vector<couple::Point> own_points, tight_points;
+    std::vector<couple::StudyRow> rows;
+    std::vector<const TolerancePoint*> pair_lines;
+    for (const auto& point : points) {
+        if (point.kind != "pair")
+            continue;
+        auto [chosen, row] = pair_point(runner, options, point);
+        own_points.push_back(chosen);
+        chosen.key += "_tight";
+        chosen.tight = true;
+        tight_points.push_back(chosen);
+        rows.push_back(row);
+        pair_lines.push_back(&point);
+    }
+    std::vector<couple::Figures> own_figures, tight_figures;
+    std::map<std::string, std::string> pair_runs;
+    if (!own_points.empty()) {
+        auto own_decks = couple::pair_decks(own_points, 40);
+        auto tight_decks = couple::pair_decks(tight_points, 40);
+        std::map<std::string, std::string> keys;
+        for (const auto* decks : {&own_decks, &tight_decks})
+            for (const auto& deck : *decks) {
+                std::string key = runner.cache_key(deck);
+                for (const auto& name : deck.points)
+                    keys[name.substr(0, name.rfind("_tight") == std::string::npos ? name.size() : name.rfind("_tight"))] +=
+                        key;
+            }
+        for (const auto& [name, key] : keys)
+            pair_runs[name] = spice::sha256_hex(key).substr(0, 8);
+        auto tight_batch = std::async(std::launch::async, [&] { return runner.run(tight_decks); });
+        own_figures = couple::pair_figures(own_points, runner.run(own_decks));
+        tight_figures = couple::pair_figures(tight_points, tight_batch.get());
+    }
+
+    for (auto& run : cell_runs) {
+        auto [own, tight] = run.figures.get();
+        const TolerancePoint& point = *run.point;
+        if (own.size() != tight.size())
+            throw std::runtime_error("tolerance point " + point.name() + " gave unlike figures at the two settings");
+        for (size_t i = 0; i < own.size(); ++i)
+            moves.push_back({point.kind, own[i].name,
+                             point.name() + (own[i].where.empty() ? "" : " " + own[i].where), point.library,
+                             point.corner, point.cell, run.run, own[i].value, tight[i].value, tight[i].bound});
+    }
+
+    // pair figures, and the uncertainty of each configuration that holds the three switching modes
+    std::map<std::string, std::map<std::string, std::pair<double, double>>> groups;
+    std::map<std::string, const TolerancePoint*> group_lines;
+    for (size_t i = 0; i < own_points.size(); ++i) {
+        const TolerancePoint& point = *pair_lines[i];
+        double vdd = own_points[i].header.voltage;
+        std::string run = pair_runs.at(own_points[i].key);
+        auto add = [&](const std::string& figure, double own, double tight, double bound) {
+            moves.push_back({"pair", figure, point.name(), point.library, point.corner,
+                             point.cell + (point.aggressor.empty() ? "" : " beside " + point.aggressor), run, own,
+                             tight, bound});
+        };
+        if (own_figures[i].noise) {
+            add("peak noise", own_figures[i].noise->peak, tight_figures[i].noise.value().peak, noise_bound(vdd) / vdd);
+            continue;
+        }
+        const auto& own = own_figures[i].delay.value();
+        const auto& tight = tight_figures[i].delay.value();
+        add("victim delay", own.total, tight.total, delay_bound(tight.total));
+        add("cell delay", own.cell, tight.cell, delay_bound(tight.cell));
+        add("wire delay", own.wire, tight.wire, delay_bound(tight.wire));
+        add("far-end slew", own.slew, tight.slew, delay_bound(tight.slew));
+        std::string group = point.library + " " + point.corner + " " + point.cell + " " + point.aggressor + " " +
+                            point.pin + " " + point.edge + " " + std::to_string(point.wire_case) + " " +
+                            fixed(point.ratio, 6) + " " + point.slew + " " + point.form;
+        groups[group][point.mode] = {own.total, tight.total};
+        group_lines[group] = &point;
+    }
+    for (const auto& [group, delays] : groups) {
+        if (delays.size() != 3 || !delays.count("quiet") || !delays.count("same") || !delays.count("opposite"))
+            continue;
+        std::map<std::string, double> own, tight;
+        for (const auto& [mode, pair] : delays) {
+            own[mode] = pair.first;
+            tight[mode] = pair.second;
+        }
+        double own_uncertainty = couple::delay_uncertainty(own).uncertainty;
+        double tight_uncertainty = couple::delay_uncertainty(tight).uncertainty;
+        const TolerancePoint& point = *group_lines.at(group);
+        moves.push_back({"pair", "uncertainty", "the quiet, same and opposite lines of " + point.name(),
+                         point.library, point.corner, point.cell, pair_runs.at("tolerance_line" + std::to_string(point.line)),
+                         own_uncertainty, tight_uncertainty, uncertainty_bound(tight_uncertainty)});
+    }
+
+    // the report
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
+    std::vector<std::pair<std::string, std::string>> order;
+    for (const auto& move : moves)
+        if (std::find(order.begin(), order.end(), std::make_pair(move.deck, move.figure)) == order.end())
+            order.emplace_back(move.deck, move.figure);
+    std::ostringstream text;
+    text << "# Deck tolerance\n\n"
+         << "Generated by `pinch tolerance` (`make tolerance`) from `" << options.points.string()
+         << "`; do not edit.\n\n"
+         << "Each point of the list ran at the options of its deck kind and again at the tight setting, reltol "
+         << format_number(spice::tight_reltol) << " and a largest step of "
+         << format_number(spice::tight_largest_step * 1e12) << " ps, or the window over "
+         << spice::tight_window_steps
+         << " where that is smaller. A move is the difference between the two runs, and its share is the move "
+            "over the tightest bound that judges the figure, taken at the tight run's value. The options hold "
+            "where every share is at most 0.1. The runs used " << runner.version() << ".\n\n";
+    text << "## Options in use\n\n"
+         << markdown_row({"deck kind", "reltol", "largest step"}) << markdown_row({"---", "---", "---"})
+         << markdown_row({"pair", format_number(couple::Point{}.reltol), "(ramp + slower line's time constant) / 400"})
+         << markdown_row({"nldm, enable", format_number(spice::nldm_options.reltol),
+                          "(ramp + 2 time constants) / 40, at least 0.2 ps"})
+         << markdown_row({"disable", format_number(spice::three_state_options.reltol),
+                          "(ramp + a tenth of the pull's time constant) / 400, at least 0.1 ps"})
+         << markdown_row({"capacitance, off_capacitance", format_number(spice::capacitance_options.reltol),
+                          "ramp / 50, at least 1 ps"})
+         << markdown_row({"holding", format_number(spice::holding_options.reltol), "DC"}) << "\n";
+    text << "## Largest moves\n\n"
+         << markdown_row({"deck kind", "figure", "points", "largest move", "share of the bound", "verdict", "bound",
+                          "point", "run"})
+         << markdown_row({"---", "---", "---", "---", "---", "---", "---", "---", "---"});
+    std::vector<std::string> misses;
+    for (const auto& [deck, figure] : order) {
+        std::vector<Move> kind;
+        for (const auto& move : moves)
+            if (move.deck == deck && move.figure == figure)
+                kind.push_back(move);
+        const Move& worst = kind.at(largest_move(kind));
+        double share = worst.share();
+        bool holds = share <= 0.1;
+        if (!holds)
+            misses.push_back(deck + " " + figure + ": " + shown(figure, std::abs(worst.tight - worst.own)) + ", " +
+                             fixed(share, 3) + " of the bound at " + worst.point);
+        text << markdown_row({deck, figure, std::to_string(kind.size()),
+                              shown(figure, std::abs(worst.tight - worst.own)), fixed(share, 3),
+                              holds ? "holds" : "misses", shown(figure, worst.bound), worst.point, worst.run});
+    }
+    text << "\n## Misses\n\n";
+    if (misses.empty())
+        text << "None: every figure kind moves by at most 0.1 of its bound.\n";
+    for (const auto& miss : misses)
+        text << "- " << miss << "\n";
+    text << "\n## Points\n\nA holding run's currents at the 48 voltages off its rail appear in the largest moves "
+            "only.\n\n"
+         << markdown_row({"point", "library", "corner", "cell", "figure", "own options", "tight", "share", "run"})
+         << markdown_row({"---", "---", "---", "---", "---", "---", "---", "---", "---"});
+    for (const auto& move : moves)
+        if (move.figure != "holding current")
+            text << markdown_row({move.point, move.library, move.corner, move.cell, move.figure,
+                                  shown(move.figure, move.own), shown(move.figure, move.tight),
+                                  fixed(move.share(), 3), move.run});
+
+    fs::create_directories(fs::absolute(options.out).parent_path());
+    std::ofstream stream(options.out);
+    stream << text.str();
+    stream.close();
+    if (!stream)
+        throw std::runtime_error("cannot write " + options.out.string());
+    std::cout << "pinch tolerance: " << points.size() << " points, " << moves.size() << " figures, "
+              << runner.started() << " ngspice runs, " << fixed(seconds, 4) << " s; " << misses.size()
+              << " figure kinds past 0.1 of their bound; " << options.out.string() << "\n";
+}
+
+}

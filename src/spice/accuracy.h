@@ -1,0 +1,27 @@
+#pragma once
+
+#include <algorithm>
+
+namespace pinch::spice {
+
+// ngspice's relative tolerance and largest time step of each deck kind, chosen by the deck tolerance study
+// (pinch tolerance, reports/deck_tolerance.md); each step is a share of the kind's own window or time constant
+struct DeckOptions {
+    double reltol;
+};
+inline constexpr DeckOptions nldm_options{1e-4};
+inline constexpr DeckOptions capacitance_options{1e-4};
+inline constexpr DeckOptions three_state_options{1e-4};
+inline constexpr DeckOptions holding_options{1e-5};
+
+// the tight setting that the study reruns its points at: reltol 1e-7 and a largest step of 0.1 ps, or the
+// window over 4000 where that is smaller
+inline constexpr double tight_reltol = 1e-7;
+inline constexpr double tight_largest_step = 0.1e-12;
+inline constexpr int tight_window_steps = 4000;
+
+inline double tight_max_step(double window) {
+    return std::min(tight_largest_step, window / tight_window_steps);
+}
+
+}
