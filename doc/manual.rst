@@ -498,7 +498,7 @@ In the same report run, with the drivers fitted on case 2, ngspice on the 20-seg
 Parts left out
 --------------
 
-A cell or corner whose model misses a sign-off figure is left out of the committed Liberty and stands in ``signoff/pending`` with its measured error, as ``NAME:liberty:CELL/CORNER/present`` or ``NAME:liberty:CORNER/present``. ``make models`` passes that file to ``pinch drive --leave-out``, which still characterises every cell and writes its tables to the ``.summary``, but writes only the cells that are not listed. A corner with no cell left gets no Liberty file, and its ``lib`` is dropped from the signoff configuration. A liberty row whose key holds ``/present`` anywhere but at its end (a key run into its reason) stops ``pinch drive``.
+A cell or corner whose model misses a sign-off figure is left out of the committed Liberty and stands in ``signoff/pending`` with its measured error, as ``NAME:liberty:CELL/CORNER/present`` or ``NAME:liberty:CORNER/present``. ``make models`` passes that file to ``pinch drive --leave-out``, which still characterises every cell and writes its tables to the ``.summary``, but writes only the cells that are not listed. A corner with no cell left gets no Liberty file, and its ``lib`` is dropped from the signoff configuration. ``pinch drive`` reads the whole list before its first ngspice run. Every line that is neither blank nor a comment (``#``) must be a row, a key ``NAME:CHECK`` or ``NAME:CHECK:ITEM``, then white space and a reason. A liberty row must name hd or hdll as NAME, and a ``/present`` row must name a corner of the project and, where it names a cell, one of the six cells of that library by its kit name (``sky130_fd_sc_hd__buf_8``). A line that breaks any of these rules, and a liberty key that holds ``/present`` anywhere but at its end (a key run into its reason), stop ``pinch drive`` with the line's number and text, so a mistyped row cannot leave a cell in the written Liberty unnoticed (``DriveLeaveOut`` unit tests).
 
 The rule is applied per cell at every corner: a cell whose own entries are within the reference bound of the kit's tables at that corner (10% for the hd extraction, 25% for the hdll plain netlists) is written, and one that is not is left out. Each cell's figure is the median of its own entries in signoff's reference table, from a run on a Liberty written with every cell that has no table miss at the corner. The cells written at each corner are:
 

@@ -1,6 +1,7 @@
 #include "drive/drive.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <fstream>
 #include <iomanip>
@@ -450,39 +451,88 @@ Assessment assess_midpoints(const std::vector<double>& slews, const std::vector<
     return result;
 }
 
-std::vector<std::string> listed_leave_outs(const std::string& pending, const std::string& library,
-                                           const std::string& corner, const std::vector<std::string>& cells) {
-    std::vector<std::string> out;
+namespace {
+
+bool made_of(const std::string& text, const std::string& extra) {
+    return !text.empty() && std::all_of(text.begin(), text.end(), [&](char c) {
+        return std::isalnum(static_cast<unsigned char>(c)) || extra.find(c) != std::string::npos;
+    });
+}
+
+bool known(const std::vector<std::string>& names, const std::string& name) {
+    return std::find(names.begin(), names.end(), name) != names.end();
+}
+
+}
+
+std::vector<LeaveOut> read_leave_outs(const std::string& pending) {
+    std::vector<LeaveOut> out;
     std::istringstream lines(pending);
     std::string line;
     int number = 0;
     while (std::getline(lines, line)) {
         ++number;
+        auto fail = [&](const std::string& fault) {
+            std::string shown = line.size() > 120 ? line.substr(0, 120) + "..." : line;
+            throw std::runtime_error("pending line " + std::to_string(number) + ": " + fault + ": \"" + shown + "\"");
+        };
         std::istringstream words(line);
         std::string key, reason;
         if (!(words >> key) || key[0] == '#')
             continue;
         std::getline(words, reason);
-        if (reason.find_first_not_of(" \t") == std::string::npos)
-            throw std::runtime_error("pending line " + std::to_string(number) + ": row " + key + " gives no reason");
-        std::string prefix = library + ":liberty:";
-        std::string suffix = "/present";
-        bool present = key.size() > suffix.size() && key.compare(key.size() - suffix.size(), suffix.size(), suffix) == 0;
-        // another item of the liberty check may stand here, but not one with /present run into its reason
-        if (key.find(":liberty:") != std::string::npos && key.find(suffix) != std::string::npos && !present)
-            throw std::runtime_error("pending line " + std::to_string(number) + ": liberty row " + key +
-                                     " does not end in /present");
-        if (key.rfind(prefix, 0) != 0 || key.size() < prefix.size() + suffix.size() || !present)
+        if (reason.find_first_not_of(" \t\r") == std::string::npos)
+            fail("row " + key + " gives no reason");
+
+        // NAME:CHECK or NAME:CHECK:ITEM, the item free to hold further colons
+        size_t first = key.find(':');
+        size_t second = first == std::string::npos ? std::string::npos : key.find(':', first + 1);
+        std::string name = key.substr(0, first);
+        std::string check = first == std::string::npos ? "" : key.substr(first + 1, second - first - 1);
+        bool has_item = second != std::string::npos;
+        std::string item = has_item ? key.substr(second + 1) : "";
+        if (!made_of(name, "_-.*/") || !made_of(check, "_-*") || (has_item && item.empty()))
+            fail("not a row, a key NAME:CHECK or NAME:CHECK:ITEM, white space and a reason");
+        if (check != "liberty")
             continue;
-        std::string item = key.substr(prefix.size(), key.size() - prefix.size() - suffix.size());
-        if (item == corner) {
-            for (const auto& cell : cells)
-                if (std::find(out.begin(), out.end(), cell) == out.end())
-                    out.push_back(cell);
+
+        if (!known(kit::library_names, name))
+            fail("liberty row of " + name + ", which is no library of the project");
+        const std::string suffix = "/present";
+        size_t present = item.find(suffix);
+        if (present == std::string::npos)
             continue;
+        // /present anywhere but at the end is a key run into its reason
+        if (present + suffix.size() != item.size())
+            fail("liberty row " + key + " does not end in /present");
+        std::string part = item.substr(0, present);
+        size_t slash = part.find('/');
+        LeaveOut leave_out{name, part.substr(slash == std::string::npos ? 0 : slash + 1), ""};
+        if (slash != std::string::npos)
+            leave_out.cell = part.substr(0, slash);
+        if (!known(kit::corner_names, leave_out.corner))
+            fail("liberty row names the corner " + leave_out.corner + ", which is not one of the project's");
+        if (slash != std::string::npos) {
+            std::vector<std::string> cells;
+            for (const auto& root : kit::cell_roots)
+                cells.push_back(kit::cell_name(name, root));
+            if (!known(cells, leave_out.cell))
+                fail("liberty row names the cell " + leave_out.cell + ", which is not one of the project's " + name +
+                     " cells");
         }
+        out.push_back(leave_out);
+    }
+    return out;
+}
+
+std::vector<std::string> listed_leave_outs(const std::string& pending, const std::string& library,
+                                           const std::string& corner, const std::vector<std::string>& cells) {
+    std::vector<std::string> out;
+    for (const auto& leave_out : read_leave_outs(pending)) {
+        if (leave_out.library != library || leave_out.corner != corner)
+            continue;
         for (const auto& cell : cells)
-            if (item == cell + "/" + corner && std::find(out.begin(), out.end(), cell) == out.end())
+            if ((leave_out.cell.empty() || leave_out.cell == cell) && !known(out, cell))
                 out.push_back(cell);
     }
     return out;

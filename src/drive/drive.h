@@ -151,9 +151,21 @@ std::vector<double> initial_loads(double smallest, double largest);
 
 std::string share_text(double share, const Limits& limits);
 
-// cells of one library and corner that signoff/pending lists as left out, as NAME:liberty:CELL/CORNER/present;
-// a row NAME:liberty:CORNER/present leaves out every cell. Rows of other keys are skipped; a row without
-// a reason fails, since the list must say why
+// a part that the pending list leaves out of the Liberty: one cell of a library at a corner, or the corner whole
+struct LeaveOut {
+    std::string library;
+    std::string corner;
+    std::string cell;  // kit name; empty for every cell
+};
+
+// the rows NAME:liberty:CELL/CORNER/present and NAME:liberty:CORNER/present of signoff/pending. Every line
+// that is neither blank nor a comment must be a row, a key NAME:CHECK or NAME:CHECK:ITEM, white space and a
+// reason. A liberty row must name a library of the project as NAME, and a /present row a corner and a cell of
+// that library that the project knows. Anything else throws naming the line's number and text, so a
+// mistyped row cannot leave a cell in the release unnoticed
+std::vector<LeaveOut> read_leave_outs(const std::string& pending);
+
+// the cells among cells that the pending list leaves out at one library and corner; throws as read_leave_outs
 std::vector<std::string> listed_leave_outs(const std::string& pending, const std::string& library,
                                            const std::string& corner, const std::vector<std::string>& cells);
 

@@ -151,6 +151,24 @@ DriveResult characterise_library(const DriveOptions& options) {
     if (flavour.rfind(library + "_", 0) != 0)
         throw std::runtime_error("flavour " + flavour + " does not belong to library " + library);
 
+    // the pending list, before the first ngspice run
+    std::vector<std::string> names;
+    for (const auto& root : options.cells)
+        names.push_back(kit::cell_name(library, root));
+    std::vector<std::string> left_out;
+    if (!options.leave_out.empty()) {
+        std::ifstream pending(options.leave_out);
+        if (!pending)
+            throw std::runtime_error("cannot read " + options.leave_out.string());
+        std::stringstream text;
+        text << pending.rdbuf();
+        try {
+            left_out = listed_leave_outs(text.str(), library, corner, names);
+        } catch (const std::exception& error) {
+            throw std::runtime_error(options.leave_out.string() + ": " + error.what());
+        }
+    }
+
     spice::Runner runner("build", options.workers);
     kit::Header header = kit::read_header(kit::shipped_liberty(library, corner));
     auto catalogue = kit::read_catalogue(library, corner);
@@ -175,19 +193,6 @@ DriveResult characterise_library(const DriveOptions& options) {
         }));
     }
     // a cell whose table misses the midpoint limit stays out of the Liberty and is named in the misses file
-    std::vector<std::string> names;
-    for (const auto& root : options.cells)
-        names.push_back(kit::cell_name(library, root));
-    std::vector<std::string> left_out;
-    if (!options.leave_out.empty()) {
-        std::ifstream pending(options.leave_out);
-        if (!pending)
-            throw std::runtime_error("cannot read " + options.leave_out.string());
-        std::stringstream text;
-        text << pending.rdbuf();
-        left_out = listed_leave_outs(text.str(), library, corner, names);
-    }
-
     std::vector<CellModel> models;
     std::ostringstream misses, summary;
     summary << summary_header("pinch drive (pinch-couple)");

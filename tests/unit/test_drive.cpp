@@ -1,12 +1,14 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <sstream>
 
 #include "drive/arcs.h"
 #include "drive/drive.h"
 #include "kit/kit.h"
 #include "kit/liberty.h"
 #include "spice/runner.h"
+#include "helpers.h"
 
 using namespace pinch;
 
@@ -235,6 +237,85 @@ TEST(DriveLeaveOut, LibertyRowRunIntoItsReasonFails) {
     // a liberty item of another kind leaves nothing out
     std::string other = "hdll:liberty:sky130_fd_sc_hdll__clkbuf_4/ss_n40C_1v44/area   the kit's area\n";
     EXPECT_TRUE(drive::listed_leave_outs(other, "hdll", "ss_n40C_1v44", cells).empty());
+}
+
+TEST(DriveLeaveOut, RealPendingListIsAccepted) {
+    std::string pending = kit::read_text("signoff/pending");
+    std::vector<drive::LeaveOut> leave_outs;
+    ASSERT_NO_THROW(leave_outs = drive::read_leave_outs(pending));
+
+    // one part for each liberty row that ends in /present, as the list stands
+    std::istringstream lines(pending);
+    std::string line;
+    size_t rows = 0;
+    while (std::getline(lines, line)) {
+        std::string key = line.substr(0, line.find_first_of(" \t"));
+        if (key.find(":liberty:") != std::string::npos && key.size() > 8 && key.substr(key.size() - 8) == "/present")
+            ++rows;
+    }
+    EXPECT_GT(rows, 0u);
+    EXPECT_EQ(leave_outs.size(), rows);
+    for (const auto& part : leave_outs) {
+        std::string key = part.library + ":liberty:" + (part.cell.empty() ? "" : part.cell + "/") + part.corner +
+                          "/present";
+        EXPECT_NE(pending.find(key + " "), std::string::npos) << key;
+    }
+}
+
+// a good row first, so that the fault must be found on line 2
+static std::string after_good_row(const std::string& line) {
+    return "hd:liberty:sky130_fd_sc_hd__buf_8/ss_n40C_1v44/present   left out: 22.2% from the kit\n" + line + "\n";
+}
+
+static void expect_line_two_fails(const std::string& line, const std::string& named) {
+    std::string message = test_support::message_of([&] { drive::read_leave_outs(after_good_row(line)); });
+    EXPECT_NE(message.find("line 2"), std::string::npos) << line << " gave: " << message;
+    EXPECT_NE(message.find(line.substr(0, 40)), std::string::npos) << line << " gave: " << message;
+    EXPECT_NE(message.find(named), std::string::npos) << line << " gave: " << message;
+    std::vector<std::string> cells = {"sky130_fd_sc_hd__buf_8"};
+    EXPECT_THROW(drive::listed_leave_outs(after_good_row(line), "hd", "tt_025C_1v80", cells), std::runtime_error);
+}
+
+TEST(DriveLeaveOut, MistypedLibertyRowsFail) {
+    expect_line_two_fails("hd:liberty:sky130_fd_sc_hd__buf_9/ss_n40C_1v44/present   left out", "sky130_fd_sc_hd__buf_9");
+    expect_line_two_fails("hd:liberty:buf_8/ss_n40C_1v44/present   left out without its prefix", "buf_8");
+    // a cell of the other library
+    expect_line_two_fails("hd:liberty:sky130_fd_sc_hdll__buf_8/ss_n40C_1v44/present   left out",
+                          "sky130_fd_sc_hdll__buf_8");
+    expect_line_two_fails("hdll:liberty:sky130_fd_sc_hd__buf_8/ff_100C_1v95/present   left out",
+                          "sky130_fd_sc_hd__buf_8");
+    expect_line_two_fails("hd:liberty:sky130_fd_sc_hd__buf_8/ss_n40C_1v40/present   left out", "ss_n40C_1v40");
+    expect_line_two_fails("hd:liberty:tt_025C_1v8/present   the whole corner", "tt_025C_1v8");
+    expect_line_two_fails("hd:liberty:/present   no corner", "corner");
+    expect_line_two_fails("hd:liberty:sky130_fd_sc_hd__buf_8/tt_025C_1v80/ss_n40C_1v44/present   two corners",
+                          "corner");
+    expect_line_two_fails("nokit:liberty:sky130_fd_sc_hd__buf_8/ss_n40C_1v44/present   left out", "nokit");
+    expect_line_two_fails("nokit:liberty:ss_n40C_1v44/present   the whole corner", "nokit");
+    expect_line_two_fails("hd_:liberty:ss_n40C_1v44/present   the whole corner", "hd_");
+    expect_line_two_fails("hd:liberty:sky130_fd_sc_hd__buf_8/ss_n40C_1v44/present/   a slash too many", "/present");
+
+    // the same rows with the names spelt right pass
+    std::vector<std::string> good = {"hd:liberty:sky130_fd_sc_hd__buf_8/ss_n40C_1v44/present   left out",
+                                     "hdll:liberty:sky130_fd_sc_hdll__buf_8/ff_100C_1v95/present   left out",
+                                     "hd:liberty:tt_025C_1v80/present   the whole corner"};
+    for (const auto& line : good)
+        EXPECT_NO_THROW(drive::read_leave_outs(after_good_row(line))) << line;
+}
+
+TEST(DriveLeaveOut, JunkLinesFail) {
+    expect_line_two_fails("left out: its 27.7% from the kit's ss tables", "not a row");
+    expect_line_two_fails("pinch   a name and no check", "not a row");
+    expect_line_two_fails("pinch:   an empty check", "not a row");
+    expect_line_two_fails(":drive:power   no name", "not a row");
+    expect_line_two_fails("pinch:drive:   an empty item", "not a row");
+    expect_line_two_fails("pinch:dr?ve:power   a check that is no word", "not a row");
+    expect_line_two_fails("pinch:drive:power", "no reason");
+    expect_line_two_fails("hd:liberty:sky130_fd_sc_hd__buf_8/ss_n40C_1v44/present", "no reason");
+
+    // blank lines, comments and rows of other checks pass
+    std::string pending = after_good_row("\n   \n# a comment\n  # an indented comment\npinch:drive:power   not built "
+                                         "yet\npinch:write:spef\tnot built yet\r");
+    EXPECT_EQ(drive::read_leave_outs(pending).size(), 1u);
 }
 
 TEST(DriveAxes, LoadsEndAtTheLargerOfKitAndStudy) {
