@@ -42,6 +42,8 @@ Command line
 
 Lists are comma-separated (``--cells clkbuf_4,buf_8``). Libraries, corners, cells, wire cases, modes, forms and flavours are checked against the names that the project knows, and counts and slews against their least values, before any stage starts. An unknown option, a missing or malformed value and an unknown name each end the program with a non-zero status and a message that names the option and the value. Slews on the command line are in ps, as the help says.
 
+Every stage checks its outputs before its first ngspice run, and ``pinch kit`` before it starts Magic. The folder of each output file is made and a trial file is written in it and removed, and an output that already exists must be a file that can be opened for writing. A folder that cannot be made (one under a regular file, for instance) or written ends the program with the path named. The check is ``check_output`` in ``src/cli/outputs.cpp``, shared by the stages. ``pinch drive`` reads its ``--leave-out`` list before this check (see Parts left out).
+
 Netlists
 --------
 

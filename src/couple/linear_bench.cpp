@@ -14,6 +14,7 @@
 #include <sys/file.h>
 #include <unistd.h>
 
+#include "cli/outputs.h"
 #include "kit/kit.h"
 #include "spice/render.h"
 #include "spice/runner.h"
@@ -207,6 +208,7 @@ private:
 }
 
 void run_linear_bench(const LinearBenchOptions& options) {
+    cli::check_output(options.out);
     fs::path lock_path = options.out;
     lock_path.replace_extension(".lock");
     BenchLock lock(lock_path);

@@ -8,6 +8,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "cli/outputs.h"
 #include "couple/modes.h"
 #include "couple/pair.h"
 #include "couple/study.h"
@@ -255,6 +256,16 @@ drive::HoldingState quiet_holder(const fs::path& table, const std::string& libra
 }
 
 void run_study(const StudyOptions& options) {
+    if (options.export_list.empty()) {
+        fs::path uncertainty = options.out;
+        uncertainty.replace_extension(".uncertainty.csv");
+        cli::check_output(options.out);
+        cli::check_output(uncertainty);
+    } else {
+        cli::check_output(options.export_list);
+        cli::check_output_folder("build/export");
+    }
+
     std::vector<double> ratios = options.ratios.empty() ? coupling_ratios : options.ratios;
     std::vector<double> slews = options.slews.empty() ? input_slews : options.slews;
     std::vector<Mode> modes;

@@ -7,6 +7,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "cli/outputs.h"
 #include "drive/arcs.h"
 #include "drive/drive.h"
 #include "drive/driver_table.h"
@@ -151,7 +152,7 @@ DriveResult characterise_library(const DriveOptions& options) {
     if (flavour.rfind(library + "_", 0) != 0)
         throw std::runtime_error("flavour " + flavour + " does not belong to library " + library);
 
-    // the pending list, before the first ngspice run
+    // the pending list and the outputs, before the first ngspice run
     std::vector<std::string> names;
     for (const auto& root : options.cells)
         names.push_back(kit::cell_name(library, root));
@@ -168,6 +169,9 @@ DriveResult characterise_library(const DriveOptions& options) {
             throw std::runtime_error(options.leave_out.string() + ": " + error.what());
         }
     }
+    cli::check_output(out);
+    for (const char* extension : {".misses", ".driver.csv", ".holding.csv", ".summary"})
+        cli::check_output(beside(out, extension));
 
     spice::Runner runner("build", options.workers);
     kit::Header header = kit::read_header(kit::shipped_liberty(library, corner));

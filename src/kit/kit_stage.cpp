@@ -6,6 +6,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "cli/outputs.h"
 #include "kit/kit.h"
 #include "kit/liberty.h"
 #include "kit/netlist.h"
@@ -30,7 +31,14 @@ std::string default_flavour(const std::string& library) {
 
 void run_kit(const KitOptions& options) {
     const fs::path& out = options.out;
-    fs::create_directories(out);
+    for (const char* name : {"corners.csv", "catalogue.csv", "netlists.csv"})
+        cli::check_output(out / name);
+    for (const auto& library : options.libraries) {
+        if (library == "hdll" || options.hd_plain)
+            cli::check_output_folder(out / "netlists" / (library + "_plain"));
+        if (library == "hd")
+            cli::check_output_folder(out / "netlists" / "hd_extracted");
+    }
 
     std::ofstream table(out / "corners.csv");
     table << "library,corner,voltage,temperature,slew_derate,input_rise,output_rise,slew_lower_rise,slew_upper_rise\n";

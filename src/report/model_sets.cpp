@@ -11,6 +11,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "cli/outputs.h"
 #include "drive/holding.h"
 #include "kit/function.h"
 #include "kit/kit.h"
@@ -765,6 +766,7 @@ int run_model_sets(const ModelSetsRequest& request) {
         throw std::runtime_error("the points report takes one cell, " + std::to_string(request.cells.size()) +
                                  " are given");
     fs::path out = request.out.empty() ? default_out(request.slopes) : request.out;
+    cli::check_output(out);
 
     // every input is read before the first ngspice run
     std::vector<Job> jobs = read_jobs(request);

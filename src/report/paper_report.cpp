@@ -12,6 +12,7 @@
 #include <stdexcept>
 #include <thread>
 
+#include "cli/outputs.h"
 #include "couple/linear.h"
 #include "couple/linear_bench.h"
 #include "couple/paper.h"
@@ -413,6 +414,7 @@ double measured(const couple::Figures& figures, const std::string& key) {
 }
 
 void run_paper_report(const PaperReportOptions& options) {
+    cli::check_output(options.out);
     kit::Header header = kit::read_header(kit::shipped_liberty("hd", "tt_025C_1v80"));
     auto tables = couple::read_paper_tables(options.fixture);
     auto cases = couple::read_wire_cases(options.fixture);

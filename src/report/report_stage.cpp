@@ -5,6 +5,7 @@
 #include <iostream>
 #include <stdexcept>
 
+#include "cli/outputs.h"
 #include "drive/driver_table.h"
 #include "report/driver_report.h"
 
@@ -17,6 +18,7 @@ static bool ends_with(const std::string& name, const std::string& end) {
 }
 
 void run_report(const ReportOptions& options) {
+    cli::check_output(options.out);
     std::vector<fs::path> tables, miss_files;
     std::string listed;
     for (const auto& folder : options.folders) {

@@ -31,7 +31,7 @@ The locked limits `signoff/hd.limits.toml`, `signoff/hdll.limits.toml` and `sign
 
 | path | holds |
 |---|---|
-| `src/main.cpp`, `src/cli/` | the command table of `pinch` (CLI11); `pinch STAGE --help` lists a stage's options |
+| `src/main.cpp`, `src/cli/` | the command table of `pinch` (CLI11) and the output check that every stage makes before its work; `pinch STAGE --help` lists a stage's options |
 | `src/kit/` | Liberty header reader, Liberty function parser, cell catalogue, netlist preparation, Magic extraction and the kit stage |
 | `src/spice/` | deck renderer, runner, cache and measure parser |
 | `src/drive/` | NLDM, pin capacitance and holding benches, switching resistance fit, Thevenin lookup, driver table and the characterisation of the drive stage |
