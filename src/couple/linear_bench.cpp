@@ -185,7 +185,8 @@ std::vector<LinearFigure> evaluate_all(const std::vector<Point>& points, int wor
 }
 
 // signoff starts the bench once for each corner, at once; the lock runs them one after another, so the
-// later ones find every deck in the cache and no two write the CSV together
+// later ones find every deck in the cache and no two write the CSV together. The file stays, because
+// removing a lock file that another run waits on would let a third run in beside it
 class BenchLock {
 public:
     explicit BenchLock(const fs::path& path) {
@@ -209,9 +210,7 @@ private:
 
 void run_linear_bench(const LinearBenchOptions& options) {
     cli::check_output(options.out);
-    fs::path lock_path = options.out;
-    lock_path.replace_extension(".lock");
-    BenchLock lock(lock_path);
+    BenchLock lock(linear_bench_lock);
     auto begin = std::chrono::steady_clock::now();
     DriverRange range = driver_range(options.liberty);
     kit::Header header = kit::read_header(kit::shipped_liberty("hd", "tt_025C_1v80"));

@@ -53,6 +53,9 @@ double share_of_bound(double model, double reference, const std::string& where);
 // the index of the greatest share, the first on a tie; throws on none
 size_t worst_index(const std::vector<double>& shares);
 
+// the lock that runs one bench at a time; it lies under build/ rather than beside --out, which it would litter
+inline const std::filesystem::path linear_bench_lock = "build/locks/linear_bench.lock";
+
 // runs the points in ngspice and through the evaluators, writes every point's error to the CSV, prints the
 // point that sets the worst share of each form, then worst_share
 void run_linear_bench(const LinearBenchOptions& options);

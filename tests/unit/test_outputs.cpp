@@ -1,14 +1,20 @@
 #include <gtest/gtest.h>
 
+#include <fcntl.h>
 #include <stdlib.h>
+#include <sys/file.h>
+#include <unistd.h>
 
 #include <array>
+#include <chrono>
 #include <cstdio>
 #include <fstream>
+#include <future>
 #include <string>
 #include <vector>
 
 #include "cli/outputs.h"
+#include "couple/linear_bench.h"
 #include "helpers.h"
 #include "kit/liberty.h"
 
@@ -159,4 +165,37 @@ TEST(OutputCheck, MistypedLeaveOutFailsBeforeNgspice) {
         EXPECT_FALSE(stubs.called()) << list << " started a tool: " << kit::read_text(stubs.calls);
         EXPECT_FALSE(fs::exists(out));
     }
+}
+
+TEST(LinearBenchLock, FailedBenchLeavesNothingBesideItsOutput) {
+    Stubs stubs;
+    fs::path empty = stubs.scratch.folder / "no_liberty";
+    fs::create_directories(empty);
+    fs::path out = stubs.scratch.folder / "bench" / "linear.csv";
+    Outcome outcome = run_pinch("bench linear --liberty " + empty.string() + " --out " + out.string(), stubs.bin);
+    EXPECT_NE(outcome.status, 0);
+    EXPECT_NE(outcome.text.find("holds no Liberty file"), std::string::npos) << outcome.text;
+    ASSERT_TRUE(fs::is_directory(out.parent_path()));
+    EXPECT_TRUE(entries(out.parent_path()).empty());
+    EXPECT_TRUE(fs::exists(couple::linear_bench_lock));
+}
+
+TEST(LinearBenchLock, BenchWaitsWhileAnotherHoldsTheLock) {
+    Stubs stubs;
+    fs::path empty = stubs.scratch.folder / "no_liberty";
+    fs::create_directories(empty);
+    fs::create_directories(couple::linear_bench_lock.parent_path());
+    int descriptor = ::open(couple::linear_bench_lock.c_str(), O_RDWR | O_CREAT, 0644);
+    ASSERT_GE(descriptor, 0);
+    ASSERT_EQ(::flock(descriptor, LOCK_EX), 0);
+
+    std::string arguments = "bench linear --liberty " + empty.string() + " --out " +
+                            (stubs.scratch.folder / "bench" / "linear.csv").string();
+    auto bench = std::async(std::launch::async, [&] { return run_pinch(arguments, stubs.bin); });
+    bool waited = bench.wait_for(std::chrono::seconds(2)) == std::future_status::timeout;
+    ::flock(descriptor, LOCK_UN);
+    ::close(descriptor);
+    Outcome outcome = bench.get();
+    EXPECT_TRUE(waited) << "the bench ran while the lock was held: " << outcome.text;
+    EXPECT_NE(outcome.text.find("holds no Liberty file"), std::string::npos) << outcome.text;
 }
