@@ -4,7 +4,7 @@ pinch-couple reference manual
 Design
 ------
 
-pinch-couple characterises sky130 hd and hdll cells with ngspice and writes the result as Liberty. One program, ``pinch``, holds the stages. Each stage reads files and writes files under ``build/``, so a stage can be rerun alone. The stages built so far are ``pinch kit``, ``pinch drive``, ``pinch study`` and ``pinch report``. The cells characterised are clkbuf_4, buf_8, nand2_2, o21ai_2, mux2i_1 and einvp_2.
+pinch-couple characterises sky130 hd and hdll cells with ngspice and writes the result as Liberty. One program, ``pinch``, holds the stages, one subcommand each. Each stage reads files of the kit and of earlier stages and writes its own at the paths of its options, so a stage can be rerun alone. The cells characterised are clkbuf_4, buf_8, nand2_2, o21ai_2, mux2i_1 and einvp_2. The paths below are the defaults.
 
 .. list-table::
    :header-rows: 1
@@ -13,11 +13,28 @@ pinch-couple characterises sky130 hd and hdll cells with ngspice and writes the 
      - reads
      - writes
    * - ``pinch kit``
-     - shipped Liberty headers and cells, kit SPICE and CDL, kit layout (hd)
-     - ``corners.csv``, ``catalogue.csv``, ``netlists.csv`` and the prepared netlists
+     - shipped Liberty of each library (the header of every corner, and the cells and pins of the first), kit SPICE (hd) and CDL (hdll), kit layout and magicrc (hd, through Magic)
+     - ``corners.csv``, ``catalogue.csv`` and ``netlists.csv`` in ``build/kit/``, and the prepared netlists under ``build/kit/netlists/``
    * - ``pinch drive``
-     - prepared netlists, the kit header and catalogue of the corner
-     - Liberty of one library and corner, with a ``.summary`` of every table and, where a table missed, a ``.misses`` file
+     - ``netlists.csv`` and the prepared netlists of ``pinch kit``, the shipped Liberty of the library and corner, the corner's device models and, with ``--leave-out``, the pending list
+     - Liberty of one library and corner (``build/drive/LIBRARY__CORNER.lib``) and beside it the ``.summary`` of every table, the driver table (``.driver.csv``), the holding table of the cells written (``.holding.csv``) and, where a table missed, a ``.misses`` file
+   * - ``pinch study``
+     - the paper's text with the wire cases, the prepared netlists, the shipped Liberty and device models of each corner, and the ``.summary`` and ``.driver.csv`` that ``pinch drive`` wrote beside the committed Liberty in ``liberty/`` (with ``--hd-flavour hd_plain``, also those in ``build/models/hd_plain/``)
+     - every point in ``build/study/results.csv`` and the delay uncertainty in ``results.uncertainty.csv`` beside it, or with ``--export`` a job list and the uncached decks under ``build/export/``
+   * - ``pinch report``
+     - the ``.driver.csv`` and ``.misses`` files of the folders given (``liberty/``)
+     - ``reports/driver_resistance.md``
+   * - ``pinch report --paper``
+     - the paper's text (result tables and wire cases), the Liberty files in ``liberty/`` and the header of the shipped hd Liberty at tt_025C_1v80
+     - ``reports/paper_tables.md``
+   * - ``pinch model-sets``
+     - the prepared netlists, and the shipped Liberty and device model set of each setup
+     - ``reports/ss_model_sets.md``, or with ``--slopes`` ``reports/ff_slew_slopes.md``
+   * - ``pinch bench linear``
+     - the Liberty files in ``liberty/``, the paper's text with the wire cases and the header of the shipped hd Liberty at tt_025C_1v80
+     - ``build/bench/linear.csv``, its figures on standard output as ``name = value``, and its lock in ``build/locks/``
+
+Every stage that runs ngspice also reads and writes the run cache in ``build/cache/`` and runs in ``build/runs/`` (see Simulation runner).
 
 Every header value of a written library (thresholds, slew derate, units, voltage, temperature, process, voltage map and operating conditions) is read from the shipped Liberty of the same library and corner. The hdll headers are gzip files. The two kits differ in their slew derate (hdll 0.75, hd 1.0), and every slew that is applied or measured uses the library's own thresholds and derate.
 
@@ -34,11 +51,15 @@ Command line
    * - ``kit``
      - ``src/kit/kit_stage.cpp``
    * - ``drive``
-     - ``src/drive/drive_stage.cpp``
+     - ``src/drive/drive_stage.cpp``, with the Liberty written by ``src/write/liberty_stage.cpp``
    * - ``study``
      - ``src/couple/study_stage.cpp``
    * - ``report``
-     - ``src/report/report_stage.cpp``
+     - ``src/report/report_stage.cpp``, with ``--paper`` ``src/report/paper_report.cpp``
+   * - ``model-sets``
+     - ``src/report/model_sets.cpp``
+   * - ``bench``
+     - ``src/couple/linear_bench.cpp`` (``bench linear``)
 
 Lists are comma-separated (``--cells clkbuf_4,buf_8``). Libraries, corners, cells, wire cases, modes, forms and flavours are checked against the names that the project knows, and counts and slews against their least values, before any stage starts. An unknown option, a missing or malformed value and an unknown name each end the program with a non-zero status and a message that names the option and the value. Slews on the command line are in ps, as the help says.
 
