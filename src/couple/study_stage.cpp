@@ -8,6 +8,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "cli/outputs.h"
 #include "couple/modes.h"
 #include "couple/pair.h"
 #include "couple/study.h"
@@ -269,6 +270,16 @@ CellPoints cell_points(spice::Runner& runner, const StudyOptions& options, const
 }
 
 void run_study(const StudyOptions& options) {
+    if (options.export_list.empty()) {
+        fs::path uncertainty = options.out;
+        uncertainty.replace_extension(".uncertainty.csv");
+        cli::check_output(options.out);
+        cli::check_output(uncertainty);
+    } else {
+        cli::check_output(options.export_list);
+        cli::check_output_folder("build/export");
+    }
+
     std::vector<double> ratios = options.ratios.empty() ? coupling_ratios : options.ratios;
     std::vector<double> slews = options.slews.empty() ? input_slews : options.slews;
     std::vector<Mode> modes;
