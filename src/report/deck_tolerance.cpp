@@ -11,6 +11,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "cli/outputs.h"
 #include "couple/modes.h"
 #include "couple/pair.h"
 #include "couple/study.h"
@@ -246,6 +247,17 @@ std::vector<Figure> cell_figures(spice::Runner& runner, const CellDeck& deck, co
     return figures;
 }
 
+// the same, with a failure named by the point
+std::vector<Figure> named_figures(spice::Runner& runner, const CellDeck& deck, const TolerancePoint& point,
+                                  bool tight) {
+    try {
+        return cell_figures(runner, deck, point, tight);
+    } catch (const std::exception& error) {
+        throw std::runtime_error("tolerance point " + point.name() + (tight ? ", tight" : ", own options") + ": " +
+                                 error.what());
+    }
+}
+
 // the study's point that a pair line names, with its results row
 std::pair<couple::Point, couple::StudyRow> pair_point(spice::Runner& runner, const ToleranceOptions& options,
                                                       const TolerancePoint& point) {
@@ -412,6 +424,7 @@ size_t largest_move(const std::vector<Move>& moves) {
 void run_tolerance(const ToleranceOptions& options) {
     auto begin = std::chrono::steady_clock::now();
     auto points = read_tolerance_points(options.points);
+    cli::check_output(options.out);
     spice::Runner runner("build", options.workers);
     std::vector<Move> moves;
 
@@ -430,9 +443,9 @@ void run_tolerance(const ToleranceOptions& options) {
         cell_runs.push_back({&point, std::async(std::launch::async,
                                                 [&runner, deck, &point] {
                                                     auto own = std::async(std::launch::async, [&] {
-                                                        return cell_figures(runner, deck, point, false);
+                                                        return named_figures(runner, deck, point, false);
                                                     });
-                                                    auto tight = cell_figures(runner, deck, point, true);
+                                                    auto tight = named_figures(runner, deck, point, true);
                                                     return std::make_pair(own.get(), tight);
                                                 }),
                              run});
