@@ -6,7 +6,7 @@ CORNERS := tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95
 MODEL_CELLS := clkbuf_4,buf_8,nand2_2,o21ai_2,mux2i_1,einvp_2
 SAMPLE_CELLS := buf_8,nand2_2
 
-.PHONY: all setup build kit sample models model-sets paper-tables study-sample study test signoff check clean
+.PHONY: all setup build kit sample models model-sets paper-tables tolerance study-sample study test signoff check clean
 
 all: sample
 
@@ -58,6 +58,11 @@ model-sets: kit
 # make check
 paper-tables: build
 	$(PINCH) report --paper --liberty liberty --workers $(WORKERS) --out reports/paper_tables.md
+
+# the points of tests/cases/deck_tolerance.csv at each deck kind's own options and at the tight setting;
+# outside make check
+tolerance: kit
+	$(PINCH) tolerance --workers $(WORKERS) --out reports/deck_tolerance.md
 
 # buf_8 at tt in both libraries on cases 1 and 4, and nand2_2 and einvp_2 (enabled) on case 1, every arc,
 # ratio, slew and mode; the rerun must find every deck in the cache

@@ -584,7 +584,10 @@ static Window calibrated_window(spice::Runner& runner, const Setup& setup, const
     if (arc.type == "three_state_disable")
         return {three_state_bench.pull, 0.0};
     double calibration_resistance = 20e3;
-    auto calibration = simulate(runner, setup, arc, edge, {{slew, largest_load}}, calibration_resistance, limits);
+    // the run sizes the window alone, so a tight rerun keeps the window of the kind's own options
+    Setup sizing = setup;
+    sizing.tight = false;
+    auto calibration = simulate(runner, sizing, arc, edge, {{slew, largest_load}}, calibration_resistance, limits);
     const auto& heavy = calibration.begin()->second;
     return {heavy.transition * setup.header.slew_derate / std::log(4.0) / largest_load, heavy.delay};
 }

@@ -299,6 +299,15 @@ std::pair<couple::Point, couple::StudyRow> pair_point(spice::Runner& runner, con
     return {chosen, row};
 }
 
+// "ngspice-45" from the version line
+std::string version_name(const std::string& line) {
+    size_t start = line.find("ngspice");
+    if (start == std::string::npos)
+        return line;
+    size_t end = line.find_first_of(" :", start);
+    return line.substr(start, end == std::string::npos ? std::string::npos : end - start);
+}
+
 std::string markdown_row(const std::vector<std::string>& cells) {
     std::string line = "|";
     for (const auto& cell : cells)
@@ -421,11 +430,8 @@ size_t largest_move(const std::vector<Move>& moves) {
     return largest;
 }
 
-void run_tolerance(const ToleranceOptions& options) {
-    auto begin = std::chrono::steady_clock::now();
-    auto points = read_tolerance_points(options.points);
-    cli::check_output(options.out);
-    spice::Runner runner("build", options.workers);
+std::vector<Move> tolerance_moves(spice::Runner& runner, const ToleranceOptions& options,
+                                  const std::vector<TolerancePoint>& points) {
     std::vector<Move> moves;
 
     // cell decks, each point at both settings at once
@@ -541,6 +547,16 @@ void run_tolerance(const ToleranceOptions& options) {
                          own_uncertainty, tight_uncertainty, uncertainty_bound(tight_uncertainty)});
     }
 
+    return moves;
+}
+
+void run_tolerance(const ToleranceOptions& options) {
+    auto begin = std::chrono::steady_clock::now();
+    auto points = read_tolerance_points(options.points);
+    cli::check_output(options.out);
+    spice::Runner runner("build", options.workers);
+    auto moves = tolerance_moves(runner, options, points);
+
     // the report
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
     std::vector<std::pair<std::string, std::string>> order;
@@ -557,7 +573,7 @@ void run_tolerance(const ToleranceOptions& options) {
          << spice::tight_window_steps
          << " where that is smaller. A move is the difference between the two runs, and its share is the move "
             "over the tightest bound that judges the figure, taken at the tight run's value. The options hold "
-            "where every share is at most 0.1. The runs used " << runner.version() << ".\n\n";
+            "where every share is at most 0.1. The runs used " << version_name(runner.version()) << ".\n\n";
     text << "## Options in use\n\n"
          << markdown_row({"deck kind", "reltol", "largest step"}) << markdown_row({"---", "---", "---"})
          << markdown_row({"pair", format_number(couple::Point{}.reltol), "(ramp + slower line's time constant) / 400"})

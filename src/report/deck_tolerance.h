@@ -4,6 +4,8 @@
 #include <string>
 #include <vector>
 
+#include "spice/runner.h"
+
 namespace pinch::report {
 
 struct ToleranceOptions {
@@ -48,6 +50,11 @@ struct Move {
 
 // the index of the move with the greatest share, the first on a tie; throws on none and on a NaN
 size_t largest_move(const std::vector<Move>& moves);
+
+// every figure of the points at each kind's options and at the tight setting; the uncertainty of each pair
+// configuration whose quiet, same and opposite lines are all listed. Throws naming the point that fails
+std::vector<Move> tolerance_moves(spice::Runner& runner, const ToleranceOptions& options,
+                                  const std::vector<TolerancePoint>& points);
 
 // runs the list at each kind's options and at the tight setting and writes the report
 void run_tolerance(const ToleranceOptions& options);

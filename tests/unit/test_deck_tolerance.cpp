@@ -5,12 +5,15 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <limits>
 #include <set>
 #include <string>
 #include <vector>
 
+#include "kit/netlist.h"
 #include "report/deck_tolerance.h"
+#include "spice/runner.h"
 
 using namespace pinch;
 namespace fs = std::filesystem;
@@ -150,4 +153,38 @@ TEST(DeckTolerance, PointWithAMissingMeasureFailsNamingIt) {
     EXPECT_NE(message.find("tolerance point line 2 (nldm hd tt_025C_1v80 buf_8 A rise"), std::string::npos) << message;
     EXPECT_NE(message.find("measure tout failed"), std::string::npos) << message;
     EXPECT_FALSE(fs::exists(options.out));
+}
+
+TEST(DeckToleranceGate, PairPointsMoveATenthOfTheirBoundAtMost) {
+    // ran: hdll o21ai_2 rising beside buf_8 in same mode, which crosses its threshold slowly from the level
+    // the coupling leaves, and the same o21ai_2 held high in its weakest state under buf_8's falling edge;
+    // case 1 at ratio 4.00 with a step, at the pair deck's own options and at the tight setting
+    fs::path folder = fs::temp_directory_path() / "pinch_tolerance_gate";
+    fs::remove_all(folder);
+    fs::create_directories(folder / "kit");
+    std::ofstream netlists(folder / "kit" / "netlists.csv");
+    netlists << "cell,path,ports,devices,capacitance\n";
+    for (const std::string cell : {"sky130_fd_sc_hdll__o21ai_2", "sky130_fd_sc_hdll__buf_8"}) {
+        auto prepared = kit::prepare_plain("hdll", cell, folder / "kit" / "netlists" / "hdll_plain");
+        netlists << cell << "," << prepared.path.string() << ",";
+        for (size_t i = 0; i < prepared.ports.size(); ++i)
+            netlists << (i ? " " : "") << prepared.ports[i];
+        netlists << ",0,0\n";
+    }
+    netlists.close();
+
+    report::ToleranceOptions options;
+    options.kit = folder / "kit";
+    auto points = report::read_tolerance_points(std::string(PINCH_ROOT) + "/tests/cases/deck_tolerance_ci.csv");
+    spice::Runner runner(folder / "build", 2);
+    auto moves = report::tolerance_moves(runner, options, points);
+    std::set<std::string> figures;
+    for (const auto& move : moves) {
+        figures.insert(move.figure);
+        std::cout << move.point << " " << move.figure << ": " << move.own << " at its own options, " << move.tight
+                  << " tight, " << move.share() << " of the bound\n";
+        EXPECT_LE(move.share(), 0.1) << move.point << " " << move.figure;
+    }
+    EXPECT_TRUE(figures.count("victim delay"));
+    EXPECT_TRUE(figures.count("peak noise"));
 }
