@@ -7,45 +7,40 @@
 
 namespace pinch::couple {
 
-// x + expm1(-x), which cancels for small x
-static double ramp_part(double x) {
-    if (x < 1e-4)
-        return x * x * (0.5 - x * (1.0 / 6 - x * (1.0 / 24 - x / 120)));
-    return x + std::expm1(-x);
+double ramp_fraction(double time, double start, double end) {
+    if (time <= start)
+        return 0;
+    if (time >= end)
+        return 1;
+    return (time - start) / (end - start);
 }
 
-double ramp_response(double rate, double time, double duration) {
-    if (time <= 0)
+double ramp_fraction_slope(double time, double start, double end) {
+    if (time <= start || time > end || !(end > start))
         return 0;
-    if (duration <= 0)
-        return -std::expm1(-rate * time) / rate;
-    if (time <= duration)
-        return ramp_part(rate * time) / (rate * rate * duration);
-    return 1 / rate - std::exp(-rate * (time - duration)) * -std::expm1(-rate * duration) / (rate * rate * duration);
+    return 1 / (end - start);
 }
 
-double ramp_response_slope(double rate, double time, double duration) {
-    if (time < 0 || (time == 0 && duration > 0))
+double mode_lag(double rate, double time, double start, double end) {
+    if (time <= start)
         return 0;
-    if (duration <= 0)
-        return std::exp(-rate * time);
-    if (time <= duration)
-        return -std::expm1(-rate * time) / (rate * duration);
-    return std::exp(-rate * (time - duration)) * -std::expm1(-rate * duration) / (rate * duration);
+    if (!(end > start))
+        return std::exp(-rate * (time - start)) / rate;
+    double duration = end - start;
+    if (time <= end)
+        return -std::expm1(-rate * (time - start)) / (rate * rate * duration);
+    return std::exp(-rate * (time - end)) * -std::expm1(-rate * duration) / (rate * rate * duration);
 }
 
-double settled_response(double rate, double time, double duration) {
-    if (time <= 0)
+double mode_lag_slope(double rate, double time, double start, double end) {
+    if (time <= start)
         return 0;
-    if (duration <= 0 || time >= duration)
-        return 1 / rate;
-    return time / (duration * rate);
-}
-
-double settled_response_slope(double rate, double time, double duration) {
-    if (time <= 0 || duration <= 0 || time >= duration)
-        return 0;
-    return 1 / (duration * rate);
+    if (!(end > start))
+        return -std::exp(-rate * (time - start));
+    double duration = end - start;
+    if (time <= end)
+        return std::exp(-rate * (time - start)) / (rate * duration);
+    return -std::exp(-rate * (time - end)) * -std::expm1(-rate * duration) / (rate * duration);
 }
 
 static std::vector<int> every_mode(const Network& network) {
@@ -108,31 +103,60 @@ ModalSolution::ModalSolution(const Network& network, std::vector<Ramp> inputs, c
         first(static_cast<Eigen::Index>(k)) = ramps[k].from;
         swing(static_cast<Eigen::Index>(k)) = ramps[k].to - ramps[k].from;
     }
-    initial = conductance.ldlt().solve(drive * first);
+    auto dc = conductance.ldlt();
+    initial = dc.solve(drive * first);
+    settled = dc.solve(drive * swing.asDiagonal());
     projection = (vectors.transpose() * drive) * swing.asDiagonal();
+    for (const Ramp& ramp : ramps)
+        ends.push_back(ramp.start + ramp.duration);
 }
 
-double ModalSolution::sum(int node, double time, Response response, Response settled) const {
-    double total = 0;
+// the DC share comes from the direct solve and the modes add only their lag behind it. The modes' own
+// shares sum to it less the eigensolver's error, a slope (1e-3 V/s on a 20-segment pair and a 383 ps ramp)
+// that hides the true slope of a glitch that has levelled off
+double ModalSolution::value(int node, double time) const {
+    double total = initial(node);
+    for (size_t k = 0; k < ramps.size(); ++k)
+        total += settled(node, static_cast<Eigen::Index>(k)) * ramp_fraction(time, ramps[k].start, ends[k]);
     for (Eigen::Index i = 0; i < lambda.size(); ++i) {
-        double mode = 0;
-        Response each = kept_modes[static_cast<size_t>(i)] ? response : settled;
+        if (!kept_modes[static_cast<size_t>(i)])
+            continue;
+        double lag = 0;
         for (size_t k = 0; k < ramps.size(); ++k) {
             double weight = projection(i, static_cast<Eigen::Index>(k));
             if (weight != 0)
-                mode += weight * each(lambda(i), time - ramps[k].start, ramps[k].duration);
+                lag += weight * mode_lag(lambda(i), time, ramps[k].start, ends[k]);
         }
-        total += vectors(node, i) * mode;
+        total -= vectors(node, i) * lag;
     }
     return total;
 }
 
-double ModalSolution::value(int node, double time) const {
-    return initial(node) + sum(node, time, ramp_response, settled_response);
+double ModalSolution::slope(int node, double time) const {
+    double total = 0;
+    for (size_t k = 0; k < ramps.size(); ++k)
+        total += settled(node, static_cast<Eigen::Index>(k)) * ramp_fraction_slope(time, ramps[k].start, ends[k]);
+    for (Eigen::Index i = 0; i < lambda.size(); ++i) {
+        if (!kept_modes[static_cast<size_t>(i)])
+            continue;
+        double lag = 0;
+        for (size_t k = 0; k < ramps.size(); ++k) {
+            double weight = projection(i, static_cast<Eigen::Index>(k));
+            if (weight != 0)
+                lag += weight * mode_lag_slope(lambda(i), time, ramps[k].start, ends[k]);
+        }
+        total -= vectors(node, i) * lag;
+    }
+    return total;
 }
 
-double ModalSolution::slope(int node, double time) const {
-    return sum(node, time, ramp_response_slope, settled_response_slope);
+std::vector<double> ModalSolution::breakpoints() const {
+    std::vector<double> times;
+    for (size_t k = 0; k < ramps.size(); ++k) {
+        times.push_back(ramps[k].start);
+        times.push_back(ends[k]);
+    }
+    return times;
 }
 
 }

@@ -22,29 +22,32 @@ public:
     ModalSolution(const Network& network, std::vector<Ramp> inputs, const std::vector<int>& kept);
 
     double value(int node, double time) const;
-    double slope(int node, double time) const;  // V/s
+    // V/s; at a breakpoint the slope just before it, and the slope just after it one double later
+    double slope(int node, double time) const;
     const Eigen::VectorXd& rates() const { return lambda; }  // 1/s, ascending
+    // each ramp's start and end, where the inputs' slopes change
+    std::vector<double> breakpoints() const;
 
 private:
-    // the modes' responses to the ramps, weighted for one node
-    using Response = double (*)(double, double, double);
-    double sum(int node, double time, Response response, Response settled) const;
-
     std::string where;
     std::vector<Ramp> ramps;
+    std::vector<double> ends;  // start + duration, the one value that breakpoints() gives
     std::vector<bool> kept_modes;
     Eigen::VectorXd lambda;
     Eigen::VectorXd initial;
+    Eigen::MatrixXd settled;     // nodes by sources: the DC share of each ramp's swing
     Eigen::MatrixXd vectors;     // columns are modes, C-orthonormal
     Eigen::MatrixXd projection;  // modes by sources: vectors^T B, each column scaled by its ramp's swing
 };
 
-// a mode's response to a straight ramp from 0 to 1 that starts at 0 and lasts duration, as z' = -rate z + u:
-// 0 before, rising to 1/rate; a duration of zero is a step
-double ramp_response(double rate, double time, double duration);
-double ramp_response_slope(double rate, double time, double duration);
-// the same mode when it settles at once: the ramp's share gone, over the rate
-double settled_response(double rate, double time, double duration);
-double settled_response_slope(double rate, double time, double duration);
+// a straight ramp from 0 to 1 between start and end (a step when they are equal). The slopes here are
+// those just before time, so that a breakpoint reads the slope before it and the next double the slope after
+double ramp_fraction(double time, double start, double end);
+double ramp_fraction_slope(double time, double start, double end);
+
+// how far a mode of the given rate, z' = -rate z + u, trails the ramp's share fraction / rate: zero before the
+// ramp, (1 - e^(-rate t)) / (rate^2 T) on it, and after it a decay from the ramp's end
+double mode_lag(double rate, double time, double start, double end);
+double mode_lag_slope(double rate, double time, double start, double end);
 
 }
