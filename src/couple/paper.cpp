@@ -21,6 +21,11 @@ static void need_above_zero(const std::string& where, const std::string& part, d
 
 namespace {
 
+// ln(1 - e^x) for x below zero, without the cancellation of either form alone
+double log_one_minus_exp(double x) {
+    return x > -std::log(2.0) ? std::log(-std::expm1(x)) : std::log1p(-std::exp(x));
+}
+
 // a ramp's share of a far end whose unit step response is dc + k1 e^(s1 t) + k2 e^(s2 t)
 double two_pole_response(double s1, double s2, double dc, double k1, double k2, const Ramp& ramp, double time) {
     double tau = time - ramp.start;
@@ -133,10 +138,9 @@ double LModel::peak_time(double ts) const {
         throw std::runtime_error(where + ": the slew must be zero or more");
     if (ts == 0)
         return std::log(s2 / s1) / (s1 - s2);
-    double time = std::log(std::expm1(-s2 * ts) / std::expm1(-s1 * ts)) / (s1 - s2);
-    // the glitch rises through the whole ramp, so its peak comes after it
-    if (!(time > ts))
-        throw std::runtime_error(where + ": the L model's peak falls within the ramp");
+    double time = ts + (log_one_minus_exp(s2 * ts) - log_one_minus_exp(s1 * ts)) / (s1 - s2);
+    if (!std::isfinite(time))
+        throw std::runtime_error(where + ": the L model's peak time is not a number");
     return time;
 }
 
@@ -358,13 +362,23 @@ double PiModel::peak_time(double ts) const {
         throw std::runtime_error(where + ": the slew must be zero or more");
     TwoPole p = reduction(0, 1);
     double k1 = p.aggressor_k1, k2 = p.aggressor_k2, s1 = p.s1, s2 = p.s2;
-    double ratio = ts == 0 ? -k2 * s2 / (k1 * s1) : -k2 * std::expm1(-s2 * ts) / (k1 * std::expm1(-s1 * ts));
-    if (!(ratio > 0))
+    if (!(-k2 / k1 > 0))
         throw std::runtime_error(where + ": the pi model's glitch has no peak (its two coefficients share a sign)");
-    double time = std::log(ratio) / (s1 - s2);
-    if (!(time > ts))
-        throw std::runtime_error(where + ": the pi model's peak falls within the ramp");
-    return time;
+    if (ts == 0)
+        return std::log(-k2 * s2 / (k1 * s1)) / (s1 - s2);
+    double time = ts + (std::log(-k2 / k1) + log_one_minus_exp(s2 * ts) - log_one_minus_exp(s1 * ts)) / (s1 - s2);
+    if (!std::isfinite(time))
+        throw std::runtime_error(where + ": the pi model's peak time is not a number");
+    if (time >= ts)
+        return time;
+
+    // the slope's zero after the ramp falls within it, so the glitch falls from the ramp's end on
+    Ramp quiet{0, 0, 0, ts}, rise{0, 1, 0, ts};
+    double level = victim(quiet, rise, ts);
+    double before = victim_slope(quiet, rise, ts), after = victim_slope(quiet, rise, std::nextafter(ts, HUGE_VAL));
+    if (!(level * before >= 0 && level * after < 0))
+        throw std::runtime_error(where + ": the pi model's glitch turns back within the ramp, so it has no peak");
+    return ts;
 }
 
 double PiModel::crossing_time(const Ramp& vs2, const Ramp& vs1, double level) const {

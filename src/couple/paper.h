@@ -36,7 +36,8 @@ public:
 
     // the victim's glitch with Vs2 quiet, for a ramp of Vs1 that moves v0 in ts from time 0 (the paper's
     // vc(t)); tpeak is the zero of its slope: ln[(1 - e^(-s2 ts)) / (1 - e^(-s1 ts))] / (s1 - s2) after the
-    // ramp, ln(s2 / s1) / (s1 - s2) for a step
+    // ramp, ln(s2 / s1) / (s1 - s2) for a step. The first is taken as ts + [ln(1 - e^(s2 ts)) - ln(1 -
+    // e^(s1 ts))] / (s1 - s2), which is never below ts and stays finite on a ramp of any length
     double glitch(double v0, double ts, double time) const;
     double peak_time(double ts) const;
 
@@ -96,7 +97,8 @@ public:
 
     // the glitch for Vs1 moving v0 in ts from 0 with Vs2 quiet; tpeak is the zero of its slope,
     // ln(-k2 s2 / (k1 s1)) / (s1 - s2) for a step, ln[-k2 (1 - e^(-s2 ts)) / (k1 (1 - e^(-s1 ts)))] / (s1 - s2)
-    // after a ramp
+    // after a ramp. When that zero falls within the ramp, the form's slope jumps from away from the rail to
+    // toward it at the ramp's end, and tpeak is ts; a glitch that turns back within the ramp throws
     double glitch(double v0, double ts, double time) const;
     double peak_time(double ts) const;
 
