@@ -49,6 +49,7 @@ struct FarEnd {
     TimeFunction value, slope;
     double fastest_rate;
     double start;
+    std::vector<double> breakpoints;
 };
 
 }
@@ -107,6 +108,7 @@ LinearFigure linear_figure(const Point& point, Solver solver) {
         far.value = [&solution, node](double t) { return solution.value(node, t); };
         far.slope = [&solution, node](double t) { return solution.slope(node, t); };
         far.fastest_rate = solution.rates().maxCoeff();
+        far.breakpoints = solution.breakpoints();
     }
     far.start = std::min(victim_in.start, aggressor_in.start);
     double shortest = 1 / far.fastest_rate;
@@ -124,7 +126,7 @@ LinearFigure linear_figure(const Point& point, Solver solver) {
             double time = aggressor_in.start + l_model->peak_time(point.slew);
             peak = {time, far.value(time)};
         } else {
-            peak = peak_departure(far.value, far.slope, rail, grid(), root_iteration_limit, where);
+            peak = peak_departure(far.value, far.slope, rail, grid(), far.breakpoints, root_iteration_limit, where);
         }
         figure.value = toward * (peak.value - rail) / point.header.voltage;
         figure.time = peak.time - times.crossing;

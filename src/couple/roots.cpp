@@ -57,10 +57,28 @@ std::vector<double> search_times(double start, double stop, double shortest, int
     return times;
 }
 
-Extremum peak_departure(const TimeFunction& value, const TimeFunction& slope, double rail,
-                        const std::vector<double>& times, int limit, const std::string& where) {
+Extremum peak_departure(const TimeFunction& value, const TimeFunction& slope, double rail, std::vector<double> times,
+                        const std::vector<double>& breakpoints, int limit, const std::string& where) {
     if (times.size() < 3)
         throw std::runtime_error(where + ": too few times to find a peak in");
+
+    // breakpoints and the doubles after them
+    std::vector<double> corners;
+    for (double time : breakpoints) {
+        if (!std::isfinite(time))
+            throw std::runtime_error(where + ": a breakpoint of the inputs is not a number");
+        double after = std::nextafter(time, HUGE_VAL);
+        if (time > times.front() && after < times.back()) {
+            corners.push_back(time);
+            corners.push_back(after);
+        }
+    }
+    times.insert(times.end(), corners.begin(), corners.end());
+    std::sort(times.begin(), times.end());
+    times.erase(std::unique(times.begin(), times.end()), times.end());
+    std::sort(corners.begin(), corners.end());
+    auto corner = [&](size_t i) { return std::binary_search(corners.begin(), corners.end(), times[i]); };
+
     size_t best = 0;
     double best_departure = -1;
     for (size_t i = 0; i < times.size(); ++i) {
@@ -72,19 +90,42 @@ Extremum peak_departure(const TimeFunction& value, const TimeFunction& slope, do
             best_departure = departure;
         }
     }
+    std::string at_end = where + ": the greatest departure from " + format_number(rail) +
+                         " V lies at an end of the window, so no peak is bracketed";
     if (best == 0 || best + 1 == times.size())
-        throw std::runtime_error(where + ": the greatest departure from " + format_number(rail) +
-                                 " V lies at an end of the window, so no peak is bracketed");
+        throw std::runtime_error(at_end);
 
     // the slope points away from the rail before the peak and toward it after
     double away = value(times[best]) > rail ? 1.0 : -1.0;
-    auto outward = [&](double time) { return away * slope(time); };
-    double low = times[best - 1], high = times[best + 1];
-    if (outward(times[best]) > 0)
-        low = times[best];
-    else
-        high = times[best];
-    double time = find_root(outward, low, high, limit, where + ", peak");
+    auto outward = [&](size_t i) {
+        double rate = away * slope(times[i]);
+        if (!std::isfinite(rate))
+            throw std::runtime_error(where + ": the slope is not finite at " + format_number(times[i]) + " s");
+        return rate;
+    };
+
+    // the change of sign lies between low and low + 1; a slope of zero is level and passed over
+    size_t low = best;
+    if (outward(best) > 0) {
+        while (outward(low + 1) >= 0)
+            if (++low + 1 == times.size())
+                throw std::runtime_error(at_end);
+    } else {
+        low = best - 1;
+        while (!(outward(low) > 0))
+            if (low-- == 0)
+                throw std::runtime_error(at_end);
+    }
+    if (low != best && low + 1 != best && !corner(low) && !corner(low + 1))
+        throw std::runtime_error(where + ": the slope does not change sign beside the greatest departure from " +
+                                 format_number(rail) + " V at " + format_number(times[best]) +
+                                 " s, nor at a breakpoint of the inputs next to it");
+
+    // a jump of the slope at a breakpoint
+    if (times[low + 1] == std::nextafter(times[low], HUGE_VAL))
+        return {times[low], value(times[low])};
+    auto outward_at = [&](double time) { return away * slope(time); };
+    double time = find_root(outward_at, times[low], times[low + 1], limit, where + ", peak");
     return {time, value(time)};
 }
 

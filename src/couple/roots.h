@@ -25,10 +25,15 @@ struct Extremum {
     double value;
 };
 
-// the greatest departure of value from rail over times, at the zero of slope next to the greatest sample.
-// Throws naming where when that sample is the first or the last, or the slope does not change sign beside it
-Extremum peak_departure(const TimeFunction& value, const TimeFunction& slope, double rail,
-                        const std::vector<double>& times, int limit, const std::string& where);
+// the greatest departure of value from rail over times, at the slope's change of sign next to the greatest
+// sample. Each breakpoint of the inputs (a ramp's start or end) inside the window is sampled with the double
+// after it, where slope gives the slope after the breakpoint. Where the slope still points away from the rail
+// beside the greatest sample, as on a glitch that has levelled off, the search follows it to its change of
+// sign, which must then lie at a breakpoint; a jump there makes the breakpoint the peak. Throws naming where
+// when the greatest sample or the change is at an end of the window, when the change is neither beside the
+// greatest sample nor at a breakpoint, and when the root finder fails
+Extremum peak_departure(const TimeFunction& value, const TimeFunction& slope, double rail, std::vector<double> times,
+                        const std::vector<double>& breakpoints, int limit, const std::string& where);
 
 // the last crossing of level in the given direction over times; throws naming where when there is none
 double last_crossing(const TimeFunction& value, double level, bool rising, const std::vector<double>& times,

@@ -133,6 +133,37 @@ TEST(LModel, RampPeakTimeIsTheZeroOfTheSlope) {
     }
 }
 
+TEST(LModel, SlowRampPeaksAtTheRampEnd) {
+    // 15.6 and 12.4 ps poles: after a 5 ns ramp the slope's zero is e^-320 of a time constant past the ramp's
+    // end, and the textbook form ln[(1 - e^(-s2 ts)) / (1 - e^(-s1 ts))] / (s1 - s2) rounds to 0.8 ys before
+    // it, and to no number after 20 ns
+    couple::PairValues values;
+    values.wire = couple::Wire{298.76, 9.994e-15, 2.884e-15};
+    values.form = couple::Form::l;
+    values.victim_resistance = 225.15;
+    values.aggressor_resistance = 305.01;
+    values.victim_load = 14.07e-15;
+    values.aggressor_load = 10.13e-15;
+    couple::LModel model(values, "slow");
+    for (double ts : {5e-9, 20e-9}) {
+        double tpeak = model.peak_time(ts);
+        EXPECT_GE(tpeak, ts) << ts;
+        EXPECT_LE(tpeak - ts, 1e-21) << ts;
+    }
+    for (double ts : {50e-12, 382.89e-12}) {
+        double textbook = std::log(std::expm1(-model.s2 * ts) / std::expm1(-model.s1 * ts)) / (model.s1 - model.s2);
+        EXPECT_NEAR(model.peak_time(ts), textbook, 1e-12 * ts) << ts;
+    }
+
+    auto point = linear_point("slow", values, couple::Input::low, couple::Input::rise, 5e-9);
+    auto by_model = couple::linear_figure(point, couple::Solver::l_model);
+    auto by_modes = couple::linear_figure(point, couple::Solver::modal);
+    EXPECT_NEAR(by_modes.value, by_model.value, 1e-9 * by_model.value);
+    EXPECT_NEAR(by_modes.time, by_model.time, 1e-15);
+    couple::Ramp ramp = couple::input_ramp(point, couple::Input::rise);
+    EXPECT_NEAR(by_model.time + couple::window(point).crossing, ramp.start + ramp.duration, 1e-21);
+}
+
 TEST(Modal, OneRcLineFollowsTheClosedForm) {
     couple::Network network("one line");
     int node = network.add_node("out");
@@ -285,16 +316,94 @@ TEST(Roots, PeakAtAnEndOfTheWindowFails) {
     auto slope = [](double) { return 1.0; };
     std::vector<double> times = {0, 1, 2, 3};
     std::string message =
-        message_of([&] { couple::peak_departure(rising, slope, 0, times, 50, "pair point late"); });
+        message_of([&] { couple::peak_departure(rising, slope, 0, times, {}, 50, "pair point late"); });
     EXPECT_NE(message.find("pair point late"), std::string::npos);
     EXPECT_NE(message.find("end of the window"), std::string::npos);
 
     // a dip below the rail is a departure as well
     auto dip = [](double t) { return 1 - 0.5 * std::exp(-(t - 1.3) * (t - 1.3)); };
     auto dip_slope = [](double t) { return (t - 1.3) * std::exp(-(t - 1.3) * (t - 1.3)); };
-    auto peak = couple::peak_departure(dip, dip_slope, 1.0, {0, 0.5, 1, 1.5, 2, 2.5, 3}, 50, "dip");
+    auto peak = couple::peak_departure(dip, dip_slope, 1.0, {0, 0.5, 1, 1.5, 2, 2.5, 3}, {}, 50, "dip");
     EXPECT_NEAR(peak.time, 1.3, 1e-9);
     EXPECT_NEAR(peak.value, 0.5, 1e-12);
+}
+
+TEST(Roots, PeakWellInsideARampIsTheZeroOfTheSlope) {
+    auto dip = [](double t) { return 1 - 0.5 * std::exp(-(t - 1.3) * (t - 1.3)); };
+    auto dip_slope = [](double t) { return (t - 1.3) * std::exp(-(t - 1.3) * (t - 1.3)); };
+    std::vector<double> times = {0, 0.5, 1, 1.5, 2, 2.5, 3};
+    auto peak = couple::peak_departure(dip, dip_slope, 1.0, times, {0.2, 2.8}, 50, "dip");
+    EXPECT_NEAR(peak.time, 1.3, 1e-9);
+    EXPECT_NEAR(peak.value, 0.5, 1e-12);
+
+    std::string message = message_of([&] { couple::peak_departure(dip, dip_slope, 1.0, times, {}, 1, "pair point few"); });
+    EXPECT_NE(message.find("pair point few"), std::string::npos) << message;
+    EXPECT_NE(message.find("limit of 1 "), std::string::npos) << message;
+    EXPECT_NE(message_of([&] { couple::peak_departure(dip, dip_slope, 1.0, times, {NAN}, 50, "pair point nan"); })
+                  .find("pair point nan: a breakpoint"),
+              std::string::npos);
+    auto garbled = [](double) { return NAN; };
+    EXPECT_NE(message_of([&] { couple::peak_departure(dip, garbled, 1.0, times, {}, 50, "pair point slope"); })
+                  .find("pair point slope: the slope is not finite"),
+              std::string::npos);
+}
+
+TEST(Roots, PeakAtABreakpointWhereTheSlopeJumps) {
+    // a triangle whose corner at 1.234 lies between samples
+    const double corner = 1.234;
+    auto triangle = [&](double t) { return t <= corner ? t : 2 * corner - t; };
+    auto slope = [&](double t) { return t <= corner ? 1.0 : -1.0; };
+    std::vector<double> times = {0, 0.5, 1, 1.5, 2, 2.5, 3};
+    auto peak = couple::peak_departure(triangle, slope, 0, times, {corner}, 50, "triangle");
+    EXPECT_EQ(peak.time, corner);
+    EXPECT_EQ(peak.value, corner);
+}
+
+namespace {
+
+// rises to 1 with a 0.05 time constant, level to the last bit long before the breakpoint at 2, with
+// sample noise of 1e-15 as a modal sum has; falls after the breakpoint with a continuous slope. The slope is
+// exact
+double levelled(double t) {
+    double noise = 1e-15 * std::sin(1e4 * t);
+    if (t <= 2)
+        return -std::expm1(-t / 0.05) + noise;
+    return -std::expm1(-2 / 0.05) + std::exp(-2 / 0.05) / 0.05 * (t - 2) - (t - 2) * (t - 2) + noise;
+}
+double levelled_slope(double t) {
+    if (t <= 2)
+        return std::exp(-t / 0.05) / 0.05;
+    return std::exp(-2 / 0.05) / 0.05 - 2 * (t - 2);
+}
+
+}
+
+TEST(Roots, GlitchThatLevelsOffPeaksAtTheBreakpoint) {
+    std::vector<double> times;
+    for (int i = 0; i <= 300; ++i)
+        times.push_back(0.01 * i);
+    auto peak = couple::peak_departure(levelled, levelled_slope, 0, times, {0, 2}, 50, "levelled");
+    EXPECT_GE(peak.time, 2.0);
+    EXPECT_LT(peak.time - 2.0, 1e-12);
+    EXPECT_NEAR(peak.value, 1, 1e-14);
+
+    // without the breakpoint the slope's change of sign lies many samples past the noisy greatest one
+    std::string message =
+        message_of([&] { couple::peak_departure(levelled, levelled_slope, 0, times, {0}, 50, "pair point flat"); });
+    EXPECT_NE(message.find("pair point flat"), std::string::npos) << message;
+    EXPECT_NE(message.find("nor at a breakpoint"), std::string::npos) << message;
+
+    // nor does a breakpoint that the search passes between the greatest sample (1.86 here) and the change
+    message = message_of(
+        [&] { couple::peak_departure(levelled, levelled_slope, 0, times, {0, 1.93}, 50, "pair point passed"); });
+    EXPECT_NE(message.find("nor at a breakpoint"), std::string::npos) << message;
+
+    // still level at the window's end
+    std::vector<double> short_window(times.begin(), times.begin() + 190);
+    message = message_of(
+        [&] { couple::peak_departure(levelled, levelled_slope, 0, short_window, {2}, 50, "pair point short"); });
+    EXPECT_NE(message.find("pair point short"), std::string::npos) << message;
+    EXPECT_NE(message.find("end of the window"), std::string::npos) << message;
 }
 
 TEST(Roots, LastCrossingOfEachDirection) {
