@@ -2,6 +2,9 @@
 
 #include "helpers.h"
 
+#include <Eigen/Dense>
+
+#include <algorithm>
 #include <cmath>
 #include <string>
 #include <vector>
@@ -38,6 +41,47 @@ couple::PairValues uneven_pi() {
     values.victim_load = 3e-15;
     values.aggressor_load = 9e-15;
     return values;
+}
+
+// a pair whose glitch levels off during a 382.89 ps ramp, so that its peak is the ramp's end
+couple::PairValues levelled_pi() {
+    couple::PairValues values;
+    values.wire = couple::Wire{298.76, 9.994e-15, 2.884e-15};
+    values.form = couple::Form::pi;
+    values.victim_resistance = 225.15;
+    values.aggressor_resistance = 305.01;
+    values.victim_load = 14.07e-15;
+    values.aggressor_load = 10.13e-15;
+    return values;
+}
+const double levelled_slew = 382.89e-12;
+
+// the four nodal equations of a pi pair stepped by the trapezoidal rule at 0.01 ps to stop, the victim's
+// source held at rail and the aggressor's on its ramp: the victim far end's greatest departure from rail
+double stepped_glitch(const couple::PairValues& values, double rail, const couple::Ramp& aggressor, double stop) {
+    double g = values.wire.ground / 2, c = values.wire.coupling / 2, r = values.wire.resistance;
+    double rv = values.victim_resistance, ra = values.aggressor_resistance;
+    // nodes: victim near, victim far, aggressor near, aggressor far
+    Eigen::Matrix4d cap;
+    cap << g + c, 0, -c, 0, 0, g + c + values.victim_load, 0, -c, -c, 0, g + c, 0, 0, -c, 0,
+        g + c + values.aggressor_load;
+    Eigen::Matrix4d con;
+    con << 1 / rv + 1 / r, -1 / r, 0, 0, -1 / r, 1 / r, 0, 0, 0, 0, 1 / ra + 1 / r, -1 / r, 0, 0, -1 / r, 1 / r;
+    auto drive = [&](double t) {
+        double share = std::clamp((t - aggressor.start) / aggressor.duration, 0.0, 1.0);
+        return Eigen::Vector4d(rail / rv, 0, (aggressor.from + share * (aggressor.to - aggressor.from)) / ra, 0);
+    };
+    const double h = 0.01e-12;
+    Eigen::Matrix4d left = cap / h + con / 2, right = cap / h - con / 2;
+    auto solver = left.partialPivLu();
+    Eigen::Vector4d x = con.partialPivLu().solve(drive(0));
+    double greatest = 0;
+    long steps = std::lround(stop / h);
+    for (long step = 0; step < steps; ++step) {
+        x = solver.solve(right * x + (drive(step * h) + drive((step + 1) * h)) / 2);
+        greatest = std::max(greatest, std::abs(x(1) - rail));
+    }
+    return greatest;
 }
 
 }
@@ -187,4 +231,115 @@ TEST(PiForm, LinearFigureMatchesTheModel) {
     l_point.form = couple::Form::l;
     EXPECT_NE(message_of([&] { couple::linear_figure(l_point, couple::Solver::pi_form); }).find("takes the pi form"),
               std::string::npos);
+}
+
+TEST(PiForm, GlitchLevelledOffAtTheRampEndAgainstASecondSimulation) {
+    // the glitch levels off 0.0028 of VDD above or below the rail long before the 382.89 ps ramp ends, and
+    // its slope there is 7e-5 V/s, so the peak is the ramp's end
+    auto values = levelled_pi();
+    for (auto [victim, aggressor] : {std::make_pair(couple::Input::low, couple::Input::rise),
+                                     std::make_pair(couple::Input::high, couple::Input::fall)}) {
+        auto point = linear_point("levelled", values, victim, aggressor, levelled_slew);
+        const double v = point.header.voltage;
+        double rail = victim == couple::Input::high ? v : 0;
+        couple::Ramp ramp = couple::input_ramp(point, aggressor);
+        auto figure = couple::linear_figure(point, couple::Solver::modal);
+        double second = stepped_glitch(values, rail, ramp, 600e-12) / v;
+        EXPECT_NEAR(figure.value, second, 1e-4 * second);
+        double end = ramp.start + ramp.duration - couple::window(point).crossing;
+        EXPECT_GE(figure.time, end);
+        EXPECT_LT(figure.time - end, 1e-15);
+
+        auto doubled = values;
+        doubled.wire.coupling *= 2;
+        EXPECT_GT(std::abs(stepped_glitch(doubled, rail, ramp, 600e-12) / v - second), 0.01 * second);
+    }
+}
+
+TEST(PiForm, GlitchWellAfterAFastRampAgainstASecondSimulation) {
+    // a 20 ps ramp on the same pair peaks 3.5 ps after the ramp's end, at the zero of the slope
+    auto values = levelled_pi();
+    auto point = linear_point("fast", values, couple::Input::low, couple::Input::rise, 20e-12);
+    couple::Ramp ramp = couple::input_ramp(point, couple::Input::rise);
+    auto figure = couple::linear_figure(point, couple::Solver::modal);
+    double second = stepped_glitch(values, 0, ramp, 300e-12) / point.header.voltage;
+    EXPECT_NEAR(figure.value, second, 1e-4 * second);
+    double peak = figure.time + couple::window(point).crossing;
+    EXPECT_GT(peak - (ramp.start + ramp.duration), 3e-12);
+
+    auto network = couple::pair_network(values, "fast");
+    couple::ModalSolution solution(network, {couple::input_ramp(point, couple::Input::low), ramp});
+    int far = network.node(couple::far_node(values, "victim"));
+    EXPECT_NEAR(solution.slope(far, peak) * 1e-12, 0, 1e-12 * figure.value);
+    EXPECT_GT(solution.slope(far, peak - 1e-12), 0);
+    EXPECT_LT(solution.slope(far, peak + 1e-12), 0);
+}
+
+TEST(PiForm, GlitchLevelledOffAtTwentySegmentsMatchesNgspice) {
+    // ngspice 45 on the pair decks of these two points (reltol 1e-6, as in the linear check) printed a peak of
+    // 0.002821033 of VDD held low and 0.002822222 held high, 191.445 ps and 190.793 ps after the crossing
+    auto values = levelled_pi();
+    values.form = couple::Form::distributed;
+    values.segments = 20;
+    for (auto [victim, aggressor, ngspice] : {std::make_tuple(couple::Input::low, couple::Input::rise, 0.002821033),
+                                              std::make_tuple(couple::Input::high, couple::Input::fall, 0.002822222)}) {
+        auto point = linear_point("segments", values, victim, aggressor, levelled_slew);
+        auto figure = couple::linear_figure(point, couple::Solver::modal);
+        EXPECT_NEAR(figure.value, 0.002821, 0.01 * 0.002821);
+        EXPECT_NEAR(figure.value, ngspice, 0.01 * ngspice);
+    }
+}
+
+TEST(PiForm, TwoPoleGlitchPeaksAtTheRampEnd) {
+    // the form's slope jumps at the ramp's end, from away from the rail to toward it, so tpeak is the ramp's
+    // end and no zero of the slope lies near it
+    auto values = levelled_pi();
+    couple::PiModel model(values, "levelled");
+    const double v = 1.8, ts = levelled_slew;
+    couple::Ramp quiet{0, 0, 0, ts}, rise{0, v, 0, ts};
+    EXPECT_EQ(model.peak_time(ts), ts);
+    EXPECT_GT(model.victim_slope(quiet, rise, ts), 0);
+    EXPECT_LT(model.victim_slope(quiet, rise, std::nextafter(ts, 1.0)), -1e6);
+    // level to the last bit just before the ramp's end
+    double peak = model.glitch(v, ts, ts);
+    for (double offset : {-1e-12, -0.01e-12})
+        EXPECT_LE(model.glitch(v, ts, ts + offset), peak) << offset;
+    for (double offset : {0.01e-12, 1e-12})
+        EXPECT_LT(model.glitch(v, ts, ts + offset), peak) << offset;
+
+    // the modal reduction to the same two modes finds the same peak as a breakpoint, with no root
+    couple::Network network = couple::pair_network(values, "levelled");
+    int far = network.node(couple::far_node(values, "victim"));
+    auto pair = model.reduction(0, v);
+    couple::ModalSolution reduced(network, {quiet, rise}, {pair.first, pair.second});
+    auto found = couple::peak_departure([&](double t) { return reduced.value(far, t); },
+                                        [&](double t) { return reduced.slope(far, t); }, 0,
+                                        couple::search_times(0, 1e-9, 1e-12), reduced.breakpoints(), 100, "reduced");
+    EXPECT_EQ(found.time, ts);
+    EXPECT_NEAR(found.value, peak, 1e-6 * v);
+
+    auto point = linear_point("levelled", values, couple::Input::low, couple::Input::rise, ts);
+    auto figure = couple::linear_figure(point, couple::Solver::pi_form);
+    EXPECT_NEAR(figure.value, peak / v, 1e-12);
+}
+
+TEST(PiForm, TwoPolePeakTimeJustEitherSideOfTheRampEnd) {
+    // the ramp at which the slope's zero after the ramp reaches the ramp's end, from the form's own
+    // coefficients by bisection; 1% shorter the peak follows the ramp, 1% longer it is the ramp's end
+    couple::PiModel model(levelled_pi(), "levelled");
+    auto p = model.reduction(0, 1);
+    auto after = [&](double ts) {
+        return std::log(-p.aggressor_k2 * std::expm1(-p.s2 * ts) / (p.aggressor_k1 * std::expm1(-p.s1 * ts))) /
+                   (p.s1 - p.s2) -
+               ts;
+    };
+    double low = 10e-12, high = 380e-12;
+    ASSERT_GT(after(low), 0);
+    ASSERT_LT(after(high), 0);
+    for (int step = 0; step < 60; ++step)
+        (after(0.5 * (low + high)) > 0 ? low : high) = 0.5 * (low + high);
+    double shorter = 0.99 * low, longer = 1.01 * low;
+    EXPECT_GT(model.peak_time(shorter), shorter);
+    EXPECT_NEAR(model.peak_time(shorter), after(shorter) + shorter, 1e-9 * shorter);
+    EXPECT_EQ(model.peak_time(longer), longer);
 }
