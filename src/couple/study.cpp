@@ -1,6 +1,7 @@
 #include "couple/study.h"
 
 #include <algorithm>
+#include <cmath>
 #include <fstream>
 #include <iomanip>
 #include <sstream>
@@ -15,6 +16,8 @@ Uncertainty delay_uncertainty(const std::map<std::string, double>& delays) {
     Uncertainty result;
     bool first = true;
     for (const auto& [mode, delay] : delays) {
+        if (!std::isfinite(delay))
+            throw std::runtime_error("delay uncertainty: the " + mode + " delay is not a number");
         if (first || delay > result.worst) {
             result.worst = delay;
             result.worst_mode = mode;

@@ -35,7 +35,8 @@ struct Uncertainty {
     double worst = 0, best = 0, uncertainty = 0;
     std::string worst_mode, best_mode;
 };
-// delays by mode name; needs quiet, same and opposite, and throws on any other set
+// delays by mode name; needs quiet, same and opposite, and throws on any other set and on a delay that is not
+// a number. Of equal delays the first by name is taken
 Uncertainty delay_uncertainty(const std::map<std::string, double>& delays);
 
 // whether the modes of a run hold quiet, same and opposite, which delay uncertainty needs

@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -27,6 +28,8 @@ TEST(Study, WorstAndBestByComparisonInEitherOrder) {
 TEST(Study, UncertaintyNeedsTheThreeModes) {
     EXPECT_THROW(delay_uncertainty({{"quiet", 1e-12}, {"same", 2e-12}}), std::runtime_error);
     EXPECT_THROW(delay_uncertainty({{"quiet", 1e-12}, {"same", 2e-12}, {"glitch_low", 3e-12}}), std::runtime_error);
+    EXPECT_THROW(delay_uncertainty({{"quiet", 1e-12}, {"same", NAN}, {"opposite", 3e-12}}), std::runtime_error);
+    EXPECT_THROW(delay_uncertainty({{"quiet", NAN}, {"same", 2e-12}, {"opposite", 3e-12}}), std::runtime_error);
 }
 
 TEST(Study, TableGroupsTheThreeModes) {
