@@ -107,20 +107,21 @@ std::vector<BenchPoint> linear_points(const std::vector<WireCase>& cases, const 
         for (size_t r = 0; r < coupling_ratios.size(); ++r) {
             WireCase split = split_by_ratio(wire_case, coupling_ratios[r]);
             for (double slew : input_slews)
-                for (Form form : {Form::l, Form::pi})
+                for (Form form : {Form::l, Form::pi, Form::distributed})
                     for (const auto& [victim, aggressor] : pairs)
                         for (const auto& kind : kinds) {
                             Point point;
                             std::string edge = held(kind.victim) ? "" : kind.victim == Input::rise ? "_rise" : "_fall";
-                            point.key = "linear_" + form_name(form) + "_case" + std::to_string(wire_case.number) +
-                                        "_ratio" + std::to_string(r) + "_slew" +
-                                        std::to_string(static_cast<int>(std::lround(slew * 1e12))) + "_victim" +
-                                        std::to_string(victim) + "_aggressor" + std::to_string(aggressor) + "_" +
-                                        mode_name(kind.mode) + edge;
+                            std::string stem = "linear_" + form_name(form) + "_case" + std::to_string(wire_case.number) +
+                                               "_ratio" + std::to_string(r) + "_slew" +
+                                               std::to_string(static_cast<int>(std::lround(slew * 1e12))) +
+                                               "_victim" + std::to_string(victim) + "_aggressor" +
+                                               std::to_string(aggressor) + "_";
+                            point.key = stem + mode_name(kind.mode) + edge;
                             point.header = header;
                             point.wire = Wire{split.resistance, split.ground, split.coupling};
                             point.form = form;
-                            point.segments = 1;
+                            point.segments = form == Form::distributed ? default_segments : 1;
                             point.victim = linear_driver(resistances[static_cast<size_t>(victim)]);
                             point.aggressor = linear_driver(resistances[static_cast<size_t>(aggressor)]);
                             point.victim_input = kind.victim;
@@ -129,7 +130,8 @@ std::vector<BenchPoint> linear_points(const std::vector<WireCase>& cases, const 
                             point.victim_load = range.smallest_load;
                             point.aggressor_load = range.largest_load;
                             point.reltol = linear_reltol;
-                            points.push_back({point, wire_case.number, coupling_ratios[r]});
+                            std::string configuration = held(kind.victim) ? "" : stem + "uncertainty" + edge;
+                            points.push_back({point, wire_case.number, coupling_ratios[r], kind.mode, configuration});
                         }
         }
     return points;
@@ -141,6 +143,19 @@ double share_of_bound(double model, double reference, const std::string& where) 
     if (reference == 0)
         throw std::runtime_error(where + ": the reference is zero, so 1% of it bounds nothing");
     return std::abs(model - reference) / (0.01 * std::abs(reference));
+}
+
+UncertaintyShare uncertainty_share(const std::map<std::string, double>& model,
+                                   const std::map<std::string, double>& ngspice, const std::string& where) {
+    UncertaintyShare result;
+    try {
+        result.model = delay_uncertainty(model);
+        result.ngspice = delay_uncertainty(ngspice);
+    } catch (const std::runtime_error& error) {
+        throw std::runtime_error(where + ": " + error.what());
+    }
+    result.share = share_of_bound(result.model.uncertainty, result.ngspice.uncertainty, where);
+    return result;
 }
 
 size_t worst_index(const std::vector<double>& shares) {
@@ -222,10 +237,13 @@ void run_linear_bench(const LinearBenchOptions& options) {
     spice::Runner runner("build", options.workers);
     auto measured = pair_figures(points, runner.run(pair_decks(points, 50)));
 
+    enum Kind { peak, delay, uncertainty };
     struct Row {
-        const BenchPoint* bench;
-        const Point* point;
+        std::string key;
+        const BenchPoint* bench;  // an uncertainty's quiet point
+        Kind kind;
         double ngspice, model, share;
+        UncertaintyShare spread;  // uncertainty only
     };
     std::vector<Row> rows;
     auto figures = evaluate_all(points, options.workers);
@@ -243,59 +261,93 @@ void run_linear_bench(const LinearBenchOptions& options) {
                 throw std::runtime_error("pair point " + point.key + " gave no victim delay in ngspice");
             reference = spice_figures.delay->total;
         }
-        rows.push_back({&bench_points[i], &point, reference, figure.value, share_of_bound(figure.value, reference, point.key)});
+        rows.push_back({point.key, &bench_points[i], figure.noise ? peak : delay, reference, figure.value,
+                        share_of_bound(figure.value, reference, point.key), {}});
     }
 
+    // each victim edge's three switching modes
+    std::vector<std::string> configurations;
+    std::map<std::string, std::map<std::string, size_t>> members;
+    for (size_t i = 0; i < bench_points.size(); ++i) {
+        const std::string& configuration = bench_points[i].configuration;
+        if (configuration.empty())
+            continue;
+        if (!members.count(configuration))
+            configurations.push_back(configuration);
+        members[configuration][mode_name(bench_points[i].mode)] = i;
+    }
+    for (const auto& configuration : configurations) {
+        std::map<std::string, double> model, ngspice;
+        for (const auto& [mode, index] : members.at(configuration)) {
+            model[mode] = rows[index].model;
+            ngspice[mode] = rows[index].ngspice;
+        }
+        UncertaintyShare spread = uncertainty_share(model, ngspice, configuration);
+        size_t quiet = members.at(configuration).at("quiet");
+        rows.push_back({configuration, &bench_points[quiet], uncertainty, spread.ngspice.uncertainty,
+                        spread.model.uncertainty, spread.share, spread});
+    }
+
+    const char* figure_names[] = {"peak_vdd", "delay_ps", "uncertainty_ps"};
     fs::create_directories(options.out.parent_path());
     std::ofstream stream(options.out);
     if (!stream)
         throw std::runtime_error("cannot write " + options.out.string());
     stream << "# generated by pinch bench linear (pinch-couple); do not edit\n"
-           << "key,form,case,ratio,slew_ps,victim_ohms,aggressor_ohms,victim_load_ff,aggressor_load_ff,figure,"
-              "ngspice,model,error_pct,share\n";
+           << "key,form,segments,case,ratio,slew_ps,victim_ohms,aggressor_ohms,victim_load_ff,aggressor_load_ff,"
+              "figure,ngspice,model,error_pct,share,ngspice_worst,ngspice_best,model_worst,model_best\n";
     for (const auto& row : rows) {
-        const Point& point = *row.point;
-        bool noise = held(point.victim_input);
-        double scale = noise ? 1.0 : 1e12;
-        stream << point.key << "," << form_name(point.form) << "," << row.bench->wire_case << ","
-               << fixed(row.bench->ratio, 4) << ","
+        const Point& point = row.bench->point;
+        double scale = row.kind == peak ? 1.0 : 1e12;
+        stream << row.key << "," << form_name(point.form) << "," << (point.form == Form::distributed ? point.segments : 1)
+               << "," << row.bench->wire_case << "," << fixed(row.bench->ratio, 4) << ","
                << fixed(point.slew * 1e12, 6) << "," << fixed(point.victim.resistance, 6) << ","
                << fixed(point.aggressor.resistance, 6) << "," << fixed(point.victim_load * 1e15, 6) << ","
-               << fixed(point.aggressor_load * 1e15, 6) << "," << (noise ? "peak_vdd" : "delay_ps") << ","
+               << fixed(point.aggressor_load * 1e15, 6) << "," << figure_names[row.kind] << ","
                << fixed(row.ngspice * scale, 8) << "," << fixed(row.model * scale, 8) << ","
-               << fixed(100 * (row.model - row.ngspice) / row.ngspice, 6) << "," << fixed(row.share, 6) << "\n";
+               << fixed(100 * (row.model - row.ngspice) / row.ngspice, 6) << "," << fixed(row.share, 6);
+        if (row.kind == uncertainty)
+            stream << "," << row.spread.ngspice.worst_mode << "," << row.spread.ngspice.best_mode << ","
+                   << row.spread.model.worst_mode << "," << row.spread.model.best_mode;
+        else
+            stream << ",,,,";
+        stream << "\n";
     }
     stream.close();
     if (!stream)
         throw std::runtime_error("cannot write " + options.out.string());
 
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
-    std::cout << "linear bench: " << rows.size() << " points on " << cases.size()
-              << " wire cases, driver resistances " << fixed(range.smallest_resistance, 4) << " to "
-              << fixed(range.largest_resistance, 4) << " ohm and loads " << fixed(range.smallest_load * 1e15, 4)
-              << " (victim) and " << fixed(range.largest_load * 1e15, 4) << " fF (aggressor) from "
-              << range.libraries << " Liberty files in " << options.liberty.string() << ", " << runner.started()
-              << " ngspice runs, " << fixed(seconds, 3) << " s; every point in " << options.out.string() << "\n";
+    std::cout << "linear bench: " << points.size() << " points and " << configurations.size()
+              << " uncertainties on " << cases.size() << " wire cases, driver resistances "
+              << fixed(range.smallest_resistance, 4) << " to " << fixed(range.largest_resistance, 4)
+              << " ohm and loads " << fixed(range.smallest_load * 1e15, 4) << " (victim) and "
+              << fixed(range.largest_load * 1e15, 4) << " fF (aggressor) from " << range.libraries
+              << " Liberty files in " << options.liberty.string() << ", " << runner.started() << " ngspice runs, "
+              << fixed(seconds, 3) << " s; every point in " << options.out.string() << "\n";
+    const char* kind_names[] = {"peak noise", "victim delay", "delay uncertainty"};
     std::vector<double> all;
-    for (Form form : {Form::l, Form::pi}) {
-        std::vector<double> shares;
-        std::vector<const Row*> members;
-        for (const auto& row : rows)
-            if (row.point->form == form) {
-                shares.push_back(row.share);
-                members.push_back(&row);
-            }
-        const Row& worst = *members.at(worst_index(shares));
-        bool noise = held(worst.point->victim_input);
-        std::string unit = noise ? " of VDD" : " ps";
-        double scale = noise ? 1.0 : 1e12;
-        std::cout << form_name(form) << " points: " << shares.size() << ", worst share " << fixed(worst.share, 4)
-                  << " at " << worst.point->key << " (" << (noise ? "peak noise " : "victim delay ")
-                  << fixed(worst.ngspice * scale, 6) << unit << " in ngspice, " << fixed(worst.model * scale, 6)
-                  << unit << " by the " << solver_name(form == Form::l ? Solver::l_model : Solver::modal)
-                  << ")\n";
-        all.insert(all.end(), shares.begin(), shares.end());
-    }
+    for (Form form : {Form::l, Form::pi, Form::distributed})
+        for (Kind kind : {peak, delay, uncertainty}) {
+            std::vector<double> shares;
+            std::vector<const Row*> chosen;
+            for (const auto& row : rows)
+                if (row.bench->point.form == form && row.kind == kind) {
+                    shares.push_back(row.share);
+                    chosen.push_back(&row);
+                }
+            const Row& worst = *chosen.at(worst_index(shares));
+            std::string unit = kind == peak ? " of VDD" : " ps";
+            double scale = kind == peak ? 1.0 : 1e12;
+            std::string name = form == Form::distributed ? "line of 20 segments" : form_name(form);
+            std::cout << name << ", " << kind_names[kind] << ": " << shares.size()
+                      << (kind == uncertainty ? " configurations" : " points") << ", worst share "
+                      << fixed(worst.share, 4) << (worst.share > 1 ? " (over the bound)" : "") << " at " << worst.key
+                      << " (" << fixed(worst.ngspice * scale, 6) << unit << " in ngspice, "
+                      << fixed(worst.model * scale, 6) << unit << " by the "
+                      << solver_name(form == Form::l ? Solver::l_model : Solver::modal) << ")\n";
+            all.insert(all.end(), shares.begin(), shares.end());
+        }
     std::cout << "worst_share = " << fixed(all.at(worst_index(all)), 6) << "\n";
 }
 

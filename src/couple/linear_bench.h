@@ -1,11 +1,14 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
 #include "couple/linear.h"
+#include "couple/modes.h"
 #include "couple/pair.h"
+#include "couple/study.h"
 #include "couple/wire.h"
 #include "kit/liberty.h"
 
@@ -32,6 +35,9 @@ struct BenchPoint {
     Point point;
     int wire_case = 0;
     double ratio = 0;  // Ccoup / Cgnd
+    Mode mode = Mode::glitch_low;
+    // a switching victim's key less its mode, which its edge's three modes share; empty when held
+    std::string configuration;
 };
 
 // ngspice's relative tolerance in the bench's decks. The study's 1e-4 puts a weak victim that crosses its
@@ -39,10 +45,10 @@ struct BenchPoint {
 // whole bound, so the reference is run tighter
 inline constexpr double linear_reltol = 1e-6;
 
-// the bench's points: every wire case, ratio and slew, the L and pi forms, five pairs of victim and
-// aggressor resistances over the range (both least, both greatest, one of each, both at the geometric
-// middle), both glitch directions and the three switching modes on both victim edges. The victim's load is
-// the least pin capacitance and the aggressor's the greatest
+// the bench's points: every wire case, ratio and slew, the L and pi forms and the line at 20 segments, five
+// pairs of victim and aggressor resistances over the range (both least, both greatest, one of each, both at
+// the geometric middle), both glitch directions and the three switching modes on both victim edges. The
+// victim's load is the least pin capacitance and the aggressor's the greatest
 std::vector<BenchPoint> linear_points(const std::vector<WireCase>& cases, const DriverRange& range,
                                  const kit::Header& header);
 
@@ -53,8 +59,19 @@ double share_of_bound(double model, double reference, const std::string& where);
 // the index of the greatest share, the first on a tie; throws on none
 size_t worst_index(const std::vector<double>& shares);
 
-// runs the points in ngspice and through the evaluators, writes every point's error to the CSV, prints the
-// point that sets the worst share of each form, then worst_share
+// one configuration's delay uncertainty by the model and by ngspice, each from its own quiet, same and
+// opposite delays by delay_uncertainty, and the model's error as a share of 1% of the ngspice uncertainty
+struct UncertaintyShare {
+    Uncertainty model, ngspice;
+    double share = 0;
+};
+// delays by mode name; throws naming where as delay_uncertainty and share_of_bound do
+UncertaintyShare uncertainty_share(const std::map<std::string, double>& model,
+                                   const std::map<std::string, double>& ngspice, const std::string& where);
+
+// runs the points in ngspice and through the evaluators, writes every point's error and every
+// configuration's uncertainty error to the CSV, prints the point that sets the worst share of each form and
+// figure (peak noise, victim delay, delay uncertainty), then worst_share over all of them
 void run_linear_bench(const LinearBenchOptions& options);
 
 }

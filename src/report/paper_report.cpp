@@ -503,13 +503,15 @@ void run_paper_report(const PaperReportOptions& options) {
         coupling_points.push_back({modes(Form::l), modes(Form::pi), modes(Form::distributed)});
     }
 
-    // the linear check's points and each one's wire as 20 segments
+    // the linear check's L and pi points and each one's wire as 20 segments
     couple::DriverRange range = couple::driver_range(options.liberty);
     auto bench = couple::linear_points(cases, range, header);
     std::vector<Point> bench_points, line_points;
     std::map<std::string, size_t> line_of;  // a bench point's key without its form to its line point
     auto stem = [](const std::string& key) { return key.substr(key.find('_', 7) + 1); };
     for (const auto& bench_point : bench) {
+        if (bench_point.point.form == Form::distributed)
+            continue;
         bench_points.push_back(bench_point.point);
         if (bench_point.point.form != Form::pi)
             continue;

@@ -20,8 +20,10 @@
 #include "couple/network.h"
 #include "couple/paper.h"
 #include "couple/roots.h"
+#include "couple/study.h"
 #include "couple/wire.h"
 #include "kit/kit.h"
+#include "spice/runner.h"
 
 using namespace pinch;
 namespace fs = std::filesystem;
@@ -559,11 +561,25 @@ TEST(LinearBench, PointsCoverTheGrid) {
     couple::DriverRange range{200, 20000, 2e-15, 8e-15, 1};
     auto cases = couple::read_wire_cases(fixture);
     auto points = couple::linear_points(cases, range, tt_header("hd"));
-    ASSERT_EQ(points.size(), 4u * 5 * 4 * 2 * 5 * 8);
+    ASSERT_EQ(points.size(), 4u * 5 * 4 * 3 * 5 * 8);
     std::map<std::string, int> modes;
+    std::map<couple::Form, int> forms;
+    std::map<std::string, std::set<std::string>> configurations;
     std::set<double> victims, aggressors;
     for (const auto& bench : points) {
         const auto& point = bench.point;
+        ++forms[point.form];
+        EXPECT_EQ(point.segments, point.form == couple::Form::distributed ? 20 : 1);
+        std::string mode = couple::mode_name(bench.mode);
+        EXPECT_NE(point.key.find("_" + mode), std::string::npos) << point.key;
+        if (couple::held(point.victim_input)) {
+            EXPECT_TRUE(bench.configuration.empty()) << point.key;
+        } else {
+            std::string configuration = point.key;
+            configuration.replace(configuration.find("_" + mode + "_"), mode.size() + 2, "_uncertainty_");
+            EXPECT_EQ(bench.configuration, configuration);
+            EXPECT_TRUE(configurations[bench.configuration].insert(mode).second) << point.key;
+        }
         EXPECT_TRUE(point.victim.linear() && point.aggressor.linear());
         EXPECT_EQ(point.victim_load, 2e-15);
         EXPECT_EQ(point.aggressor_load, 8e-15);
@@ -579,7 +595,12 @@ TEST(LinearBench, PointsCoverTheGrid) {
     }
     EXPECT_EQ(modes.size(), 8u);
     for (const auto& [mode, count] : modes)
-        EXPECT_EQ(count, 800) << mode;
+        EXPECT_EQ(count, 1200) << mode;
+    EXPECT_EQ(forms, (std::map<couple::Form, int>{{couple::Form::distributed, 3200}, {couple::Form::l, 3200},
+                                                  {couple::Form::pi, 3200}}));
+    EXPECT_EQ(configurations.size(), 2400u);
+    for (const auto& [configuration, members] : configurations)
+        EXPECT_EQ(members, (std::set<std::string>{"opposite", "quiet", "same"})) << configuration;
     EXPECT_EQ(victims, (std::set<double>{200, 2000, 20000}));
     EXPECT_EQ(aggressors, victims);
     auto glitch = bench_point(points, "linear_pi_case3_ratio4_slew400_victim0_aggressor2_glitch_high").point;
@@ -591,6 +612,92 @@ TEST(LinearBench, PointsCoverTheGrid) {
     auto opposite = bench_point(points, "linear_L_case1_ratio0_slew0_victim1_aggressor1_opposite_fall").point;
     EXPECT_EQ(opposite.victim_input, couple::Input::fall);
     EXPECT_EQ(opposite.aggressor_input, couple::Input::rise);
+    auto line = bench_point(points, "linear_distributed_case2_ratio1_slew200_victim2_aggressor0_same_rise");
+    EXPECT_EQ(line.point.segments, 20);
+    EXPECT_EQ(line.configuration, "linear_distributed_case2_ratio1_slew200_victim2_aggressor0_uncertainty_rise");
+    auto twin = bench_point(points, "linear_pi_case2_ratio1_slew200_victim2_aggressor0_same_rise").point;
+    EXPECT_EQ(line.point.wire.resistance, twin.wire.resistance);
+    EXPECT_EQ(line.point.wire.ground, twin.wire.ground);
+    EXPECT_EQ(line.point.wire.coupling, twin.wire.coupling);
+}
+
+TEST(LinearBench, UncertaintyShareOfOnePointByHand) {
+    // case 2 at ratio 0.55, 100 ps, a 20 kohm victim rising beside a 200 ohm aggressor, in ngspice and by the
+    // L model; by hand each uncertainty is the opposite delay less the same delay
+    couple::DriverRange range{200, 20000, 2e-15, 8e-15, 1};
+    auto points = couple::linear_points(couple::read_wire_cases(fixture), range, tt_header("hd"));
+    const std::string stem = "linear_L_case2_ratio1_slew100_victim2_aggressor0_";
+    std::vector<couple::Point> three;
+    for (const char* mode : {"quiet", "same", "opposite"}) {
+        const auto& bench = bench_point(points, stem + mode + "_rise");
+        EXPECT_EQ(bench.configuration, stem + "uncertainty_rise");
+        three.push_back(bench.point);
+    }
+    spice::Runner runner(scratch("uncertainty") / "build", 1);
+    auto measured = couple::pair_figures(three, runner.run(couple::pair_decks(three, 50)));
+    double spice[3], model[3];
+    for (size_t i = 0; i < 3; ++i) {
+        spice[i] = measured[i].delay.value().total;
+        model[i] = couple::linear_figure(three[i], couple::Solver::l_model).value;
+    }
+    for (const double* delays : {spice, model}) {
+        ASSERT_LT(delays[1], delays[0]);
+        ASSERT_LT(delays[0], delays[2]);
+    }
+    double hand = std::abs((model[2] - model[1]) - (spice[2] - spice[1])) / (0.01 * (spice[2] - spice[1]));
+
+    auto spread = couple::uncertainty_share({{"quiet", model[0]}, {"same", model[1]}, {"opposite", model[2]}},
+                                            {{"quiet", spice[0]}, {"same", spice[1]}, {"opposite", spice[2]}},
+                                            stem + "uncertainty_rise");
+    EXPECT_NEAR(spread.share, hand, 1e-9 * hand);
+    EXPECT_NEAR(spread.model.uncertainty, model[2] - model[1], 1e-18);
+    EXPECT_NEAR(spread.ngspice.uncertainty, spice[2] - spice[1], 1e-18);
+    EXPECT_EQ(spread.model.worst_mode, "opposite");
+    EXPECT_EQ(spread.model.best_mode, "same");
+    EXPECT_EQ(spread.ngspice.worst_mode, "opposite");
+    EXPECT_EQ(spread.ngspice.best_mode, "same");
+    // quiet taken for best would move the share far past that tolerance
+    double wrong = std::abs((model[2] - model[0]) - (spice[2] - spice[0])) / (0.01 * (spice[2] - spice[0]));
+    EXPECT_GT(std::abs(wrong - hand), 1e-6 * hand);
+}
+
+TEST(LinearBench, UncertaintyWorstAndBestInEitherOrder) {
+    auto by_model = [](double quiet, double same, double opposite) {
+        return std::map<std::string, double>{{"quiet", quiet}, {"same", same}, {"opposite", opposite}};
+    };
+    auto reference = by_model(100e-12, 80e-12, 130e-12);
+    auto spread = couple::uncertainty_share(by_model(100e-12, 80e-12, 131e-12), reference, "in order");
+    EXPECT_EQ(spread.model.worst_mode, "opposite");
+    EXPECT_EQ(spread.model.best_mode, "same");
+    EXPECT_NEAR(spread.model.uncertainty, 51e-12, 1e-24);
+    EXPECT_NEAR(spread.share, 1 / 0.5, 1e-9);
+
+    // the model's own worst and best, which need not be the reference's
+    spread = couple::uncertainty_share(by_model(100e-12, 131e-12, 80e-12), reference, "reversed");
+    EXPECT_EQ(spread.model.worst_mode, "same");
+    EXPECT_EQ(spread.model.best_mode, "opposite");
+    EXPECT_NEAR(spread.model.uncertainty, 51e-12, 1e-24);
+    EXPECT_NEAR(spread.share, 1 / 0.5, 1e-9);
+    spread = couple::uncertainty_share(by_model(131e-12, 100e-12, 80e-12), reference, "quiet worst");
+    EXPECT_EQ(spread.model.worst_mode, "quiet");
+    EXPECT_NEAR(spread.share, 1 / 0.5, 1e-9);
+
+    // a tie names the first by name and keeps the value
+    spread = couple::uncertainty_share(by_model(130e-12, 80e-12, 130e-12), reference, "tie");
+    EXPECT_EQ(spread.model.worst_mode, "opposite");
+    EXPECT_NEAR(spread.model.uncertainty, 50e-12, 1e-24);
+    EXPECT_NEAR(spread.share, 0, 1e-9);
+
+    for (const auto& garbled : {by_model(100e-12, NAN, 130e-12), by_model(NAN, 80e-12, 130e-12),
+                                std::map<std::string, double>{{"quiet", 1e-10}, {"same", 8e-11}}}) {
+        std::string message = message_of([&] { couple::uncertainty_share(garbled, reference, "pair point bad"); });
+        EXPECT_NE(message.find("pair point bad"), std::string::npos) << message;
+        message = message_of([&] { couple::uncertainty_share(reference, garbled, "pair point bad"); });
+        EXPECT_NE(message.find("pair point bad"), std::string::npos) << message;
+    }
+    EXPECT_NE(message_of([&] { couple::uncertainty_share(reference, by_model(1e-10, 1e-10, 1e-10), "flat"); })
+                  .find("flat: the reference is zero"),
+              std::string::npos);
 }
 
 TEST(LinearBench, LPointAgainstAHandCalculation) {
