@@ -138,3 +138,23 @@ A second reading of the plan against the specification gave four cases. Each hel
      - CI points are chosen by cell, corner and wire case, with at least one long-wire point for each cell and corner, and a combination with no judged point is left out of the released tables.
      - not covered yet (row ``pinch:gate:long_wire_points``)
 
+
+Review of the linear check (issue of the deck accuracy repair)
+--------------------------------------------------------------
+
+A pair point held back from the linear check stopped the modal evaluator. The finding, its fix and the tests that cover it are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - LC-1
+     - high
+     - A pi pair of 298.76 ohm, 9.994 fF and 2.884 fF behind 225.15 ohm (victim) and 305.01 ohm (aggressor), with 14.07 fF and 10.13 fF loads, under a 382.89 ps ramp. ngspice puts the peak, 0.002821 of VDD, at the ramp's end, where the glitch has levelled off. Both glitch modes of the modal evaluator stopped with ``no root is bracketed between 4.02e-10 and 4.03e-10 s``, as did the same wire at 20 segments, and the pi form gave no peak because its tpeak fell within the ramp. The greatest sample of the plateau was picked from roundoff, with the slope pointing away from the rail on both sides of it, and in a reduced solution the slope jumps at the ramp's end with no zero of its own.
+     - The peak search samples each ramp's start and end with the next double, follows a slope that still points away from the rail to its change of sign, which must lie at such a breakpoint, and takes the breakpoint itself where the slope jumps. The modal sum takes each ramp's DC share from the direct solve, so the slope of a levelled glitch is no longer the eigensolver's error. The L and pi forms compute tpeak after the ramp so that it cannot round below the ramp's end, and the pi form's peak is the ramp's end when its slope's zero falls within the ramp.
+     - Unit tests ``PiForm.GlitchLevelledOffAtTheRampEndAgainstASecondSimulation`` (both glitch modes against the trapezoidal rule to 1e-4 of the peak), ``PiForm.GlitchLevelledOffAtTwentySegmentsMatchesNgspice`` (within 1% of ngspice's 0.002821), ``PiForm.GlitchWellAfterAFastRampAgainstASecondSimulation``, ``PiForm.TwoPoleGlitchPeaksAtTheRampEnd``, ``PiForm.TwoPolePeakTimeJustEitherSideOfTheRampEnd``, ``LModel.SlowRampPeaksAtTheRampEnd``, ``Roots.GlitchThatLevelsOffPeaksAtTheBreakpoint``, ``Roots.PeakAtABreakpointWhereTheSlopeJumps`` and ``Roots.PeakWellInsideARampIsTheZeroOfTheSlope``.

@@ -305,7 +305,15 @@ The modal evaluator writes the network as C dv/dt + G v = B u(t), with u the sou
    * - step (T = 0)
      - (1 − e\ :sup:`−λt`) / λ
 
-A slew of 0 ps is a step in the equations and a 1 fs ramp in the decks. Peak and crossing times are roots found by Boost.Math ``toms748_solve`` to 40 bits of the time, in at most 100 iterations. The bracket comes from samples of the waveform on an even grid of 4000 intervals from the first ramp's start to the deck's stop time, merged with a geometric grid of 4000 points that begins at a twentieth of the fastest time constant (or of the ramp, when that is shorter). tpeak is the zero of dv/dt beside the sample furthest from the held rail, and the victim's delay ends at the last crossing of the output threshold in the victim's direction, as the deck's ``LAST`` measure takes it. A root that no two samples bracket, a peak at either end of the window and a root finder that reaches its iteration limit each stop the evaluation with the point named.
+Each response is the ramp's own share, the fraction of the ramp gone over λ, less the mode's lag behind it. The sum over the modes of their shares is the node's DC share of the ramp, which the evaluator takes from the same direct solve as the starting levels, so only the lags are summed over the modes. Summed mode by mode, the shares carry the eigensolver's error, and on a held victim (a DC share of zero) that error is a slope of about 1e-3 V/s on a 20-segment pair under a 383 ps ramp, more than the true slope of a glitch that has levelled off.
+
+A slew of 0 ps is a step in the equations and a 1 fs ramp in the decks. Peak and crossing times are roots found by Boost.Math ``toms748_solve`` to 40 bits of the time, in at most 100 iterations. The bracket comes from samples of the waveform on an even grid of 4000 intervals from the first ramp's start to the deck's stop time, merged with a geometric grid of 4000 points that begins at a twentieth of the fastest time constant (or of the ramp, when that is shorter). tpeak is the change of sign of dv/dt beside the sample furthest from the held rail, and the victim's delay ends at the last crossing of the output threshold in the victim's direction, as the deck's ``LAST`` measure takes it.
+
+A glitch that levels off during a slow ramp peaks at the ramp's end, and the search treats the inputs' breakpoints (each ramp's start and end) apart. On the pi pair of 298.76 ohm, 9.994 fF and 2.884 fF behind 225.15 ohm (victim) and 305.01 ohm (aggressor), with loads of 14.07 fF (victim) and 10.13 fF (aggressor), a 382.89 ps ramp carries the glitch to 0.002821 of VDD long before the ramp ends. Its slowest time constant is 12.3 ps, so the slope at the ramp's end is 7e-5 V/s, and the zero of dv/dt lies 6e-24 s after the end. The samples of the plateau differed only by the roundoff of the modal sum (1e-15 V), so the greatest of them fell 0.6 ps before the ramp's end with the slope pointing away from the rail on both sides, and in both glitch modes the search stopped with ``no root is bracketed between 4.02e-10 and 4.03e-10 s``. At 20 segments the error of the summed DC share also set the slope's sign. In a reduced solution (``ModalSolution`` with kept modes, and the pi form) the slope jumps at the ramp's end, because the dropped modes stop following the ramp at once, so the peak can be the breakpoint itself with no zero of dv/dt at all.
+
+The search therefore samples every breakpoint inside the window together with the next double after it. The evaluator's slope at a breakpoint is the slope just before it, so the pair of samples reads the slope on both sides. When the slope beside the greatest sample still points away from the rail, the search follows it to its change of sign, which must then lie at a breakpoint or in a sample interval that begins or ends at one. A change between a breakpoint and the next double is a jump, and the breakpoint is the peak. Otherwise the zero is found by the root finder as before. A change of sign that is neither beside the greatest sample nor at a breakpoint, a greatest sample or a change of sign at either end of the window, a root that no two samples bracket and a root finder that reaches its iteration limit each stop the evaluation with the point named.
+
+On the pair above, the exact pi solution now peaks at the ramp's end in both glitch modes and agrees with the four nodal equations stepped by the trapezoidal rule at 0.01 ps to 1e-4 of the peak (it agrees to 4e-13 held low and 8e-11 held high), and a 20 ps ramp on the same pair peaks 3.5 ps after the ramp's end at the zero of the slope (``PiForm.GlitchLevelledOffAtTheRampEndAgainstASecondSimulation`` and ``PiForm.GlitchWellAfterAFastRampAgainstASecondSimulation``). At 20 segments the modal evaluator gives 0.0028210 of VDD, where ngspice 45 gives 0.002821033 held low and 0.002822222 held high on the pair decks at ``reltol=1e-6`` (``PiForm.GlitchLevelledOffAtTwentySegmentsMatchesNgspice``, 1% bound). The search's own cases are in the ``Roots`` unit tests: a levelled glitch with sample noise, a slope that jumps at a corner between samples, a peak well inside a ramp, and the failures.
 
 The charge-sharing peak noise is the paper's (Noise and Delay Uncertainty Studies for Coupled RC Interconnects, section Noise Analysis For Charge Sharing Model). Without resistance, a step of Vs on the aggressor divides between the coupling capacitance and the victim's capacitance to ground, so Vpeak = Vs Cc1 / (Cc1 + C'1 + CL2). The formula in the text shows C'1 alone, and the load CL2 is added because the model's figure places it on the victim's node. It bounds the L model's peak from above, and the L model reaches it when the victim's holder opens.
 
@@ -339,7 +347,11 @@ during the ramp, and the same expression at t less its value at t − Ts after i
 
    tpeak = ln[(1 − e\ :sup:`−s2 Ts`) / (1 − e\ :sup:`−s1 Ts`)] / (s1 − s2)
 
-which for a step becomes ln(s2/s1) / (s1 − s2). The peak noise is vc(tpeak). The victim's own source enters through 1 + b1 s in the same way, so the L model also gives the victim's delay in each mode. On an L pair whose values all differ, the modal evaluator agrees with the L model's waveforms to 1 nV and finds the same tpeak by root finding to 1e-9 (unit tests ``Modal.MatchesTheLModelOnAnUnevenPair`` and ``Modal.RootFoundPeakMatchesTheClosedFormTpeak``).
+which for a step becomes ln(s2/s1) / (s1 − s2). The peak noise is vc(tpeak). Written this way, tpeak loses its precision on a ramp many time constants long: on the L form of the pair above it rounds to below Ts at 5 ns, and at 20 ns the exponentials overflow. The evaluator takes it as
+
+   tpeak = Ts + [ln(1 − e\ :sup:`s2 Ts`) − ln(1 − e\ :sup:`s1 Ts`)] / (s1 − s2)
+
+which is never below Ts, and which is the ramp's end to the last bit once the glitch has levelled off (``LModel.SlowRampPeaksAtTheRampEnd``, where the modal evaluator finds the same peak at 5 ns to 1e-9). The victim's own source enters through 1 + b1 s in the same way, so the L model also gives the victim's delay in each mode. On an L pair whose values all differ, the modal evaluator agrees with the L model's waveforms to 1 nV and finds the same tpeak by root finding to 1e-9 (unit tests ``Modal.MatchesTheLModelOnAnUnevenPair`` and ``Modal.RootFoundPeakMatchesTheClosedFormTpeak``).
 
 The victim's delay runs from its input's threshold crossing to the far end's last output-threshold crossing, with the aggressor quiet (held at the rail that the victim leaves), switching the same way and switching the opposite way, on the same slew and threshold instant. Worst and best delay are found by comparing the three delays, and the delay uncertainty is worst minus best. The exact pi solution is the modal evaluator on the pi network.
 
@@ -392,20 +404,40 @@ with k1 the summed dc of the switching sources weighted by their swings, k2 and 
 
    tpeak = ln[−k\ :sub:`a2` (1 − e\ :sup:`−s2 Ts`) / (k\ :sub:`a1` (1 − e\ :sup:`−s1 Ts`))] / (s1 − s2)
 
-and for a step ln[−k\ :sub:`a2` s2 / (k\ :sub:`a1` s1)] / (s1 − s2), where k\ :sub:`a1` and k\ :sub:`a2` are the aggressor's step coefficients. The peak noise is vc(tpeak). When that time falls within the ramp, or the two coefficients share a sign, the form gives no peak and says so.
+and for a step ln[−k\ :sub:`a2` s2 / (k\ :sub:`a1` s1)] / (s1 − s2), where k\ :sub:`a1` and k\ :sub:`a2` are the aggressor's step coefficients. The peak noise is vc(tpeak), and tpeak after a ramp is computed in the L model's form, with ln(−k\ :sub:`a2` / k\ :sub:`a1`) added. When the two coefficients share a sign, the form gives no peak and says so.
 
-The sections do not legibly say which two frequencies are kept. The form keeps the two that carry the most of the far end's first moment, the magnitude of k\ :sub:`i`/s\ :sub:`i` summed over the switching sources with their swings, so that the Elmore delay of the response is kept. The slowest two are not always those: a symmetric pair switching the same way excites only its even modes, so its slowest mode, an odd one, carries none of the response (``PiForm.SymmetricPairAgainstAHandCalculation``). On the 6400 points of the linear check, in ``pinch report --paper`` runs of commit ccdd96a and of the same commit built with the two slowest kept, the first-moment choice gave 97.0% of peaks and 95.2% of delays within 15% of ngspice on the pi network (24 and 8 points without a figure), and the two slowest gave 95.0% and 93.2% (40 and 24 without).
+The zero of the slope after the ramp can fall within the ramp. The two-pole form's slope jumps at the ramp's end, because the dropped frequencies follow the ramp at once and stop with it, by the dropped step coefficients times the ramp's rate (−2.9e7 V/s on the pair of the Linear evaluators section, whose zero falls 0.74 ps within its 382.89 ps ramp). The glitch then rises to the ramp's end and falls from it, so tpeak is Ts when the slope just before Ts points away from the rail and the slope just after it points toward the rail, and otherwise the form gives no peak. On that pair the form's peak at the ramp's end is 0.002860 of VDD against the exact 0.002821, and the modal reduction to the same two modes finds the same breakpoint by the peak search, to 5e-16 V (``PiForm.TwoPoleGlitchPeaksAtTheRampEnd``). The ramp at which the zero reaches the ramp's end is found from the form's coefficients by bisection, and 1% shorter the peak follows the ramp while 1% longer it is the ramp's end (``PiForm.TwoPolePeakTimeJustEitherSideOfTheRampEnd``).
+
+The sections do not legibly say which two frequencies are kept. The form keeps the two that carry the most of the far end's first moment, the magnitude of k\ :sub:`i`/s\ :sub:`i` summed over the switching sources with their swings, so that the Elmore delay of the response is kept. The slowest two are not always those: a symmetric pair switching the same way excites only its even modes, so its slowest mode, an odd one, carries none of the response (``PiForm.SymmetricPairAgainstAHandCalculation``). On the 6400 L and pi points of the linear check, in ``pinch report --paper`` runs of commit ccdd96a and of the same commit built with the two slowest kept, the first-moment choice gave 97.0% of peaks and 95.2% of delays within 15% of ngspice on the pi network (24 and 8 points without a figure), and the two slowest gave 95.0% and 93.2% (40 and 24 without).
 
 The delay function is the last time at which this voltage function crosses the output threshold, with the victim and aggressor ramps of the mode. A sum of a ramp and two exponentials has no inverse in closed form, and the text's closed form cannot be read, so the crossing is found by the same bracketed root finding as the modal evaluator's. For a step the search starts just after the inputs switch, and when the kept terms are past the threshold there already (the dropped frequencies settle at once) the form gives no delay and says so. Best, worst and uncertainty are taken over the three modes as for the other evaluators.
 
 The modal evaluator gives the same reduction of the same network. ``ModalSolution`` takes a set of kept modes, and every other mode keeps its DC share and follows its inputs at once: a ramp's share gone over the mode's rate, in place of the mode's own response. Its rates are −s\ :sub:`i` and its kept modes are those of the pi form. On a pi pair whose values all differ, at a step and at 150 ps, the two routes agree on the far end's value to 1e-6 of VDD and on its slope to 1e-6 of VDD per 100 ps at every tested time, on the glitch, the quiet-aggressor and the opposite-aggressor responses, and the four natural frequencies agree with the rates to 1e-9 (``PiForm.TwoPoleReductionMatchesTheModalReduction``). On a symmetric pair of two 1 kOhm ladders with 100 fF at each node and 50 fF of coupling at each end, the hand answer splits into even and odd modes of 100 and 200 ps, each with roots (3 ± √5)/2 of its time constant. The form reproduces the four frequencies, the step coefficients b/(2(b − a)) and a/(2(b − a)), tpeak = 200 ps ln 2 / a and the peak of 0.5854 (1/2 − 1/4) of the step, and the victim's 50% crossing from the quadratic in e\ :sup:`s1 t` (``PiForm.SymmetricPairAgainstAHandCalculation``).
 
-The pi form is compared with ngspice in ``reports/paper_tables.md`` and is never gated. The 1% linear check holds the exact L and pi solutions.
+The pi form is compared with ngspice in ``reports/paper_tables.md`` and is never gated. The 1% linear check holds the exact L and pi solutions and the line of 20 segments.
 
 Linear check
 ------------
 
-``pinch bench linear`` is signoff's bench ``linear``, defined in ``signoff/hd.toml`` and ``signoff/hdll.toml`` with ``no_corners`` and judged by the row ``linear_check`` of ``signoff/linear.limits.toml``. It renders the points as pair decks from ``templates/pair.sp`` with linear drivers, runs them through the runner, and evaluates each point with the L model (L form) or the modal evaluator (pi form). A held victim's figure is its peak noise and a switching victim's is its delay, each defined as in the study. A point's share is the evaluator's error divided by 1% of the ngspice value, and the bench prints the greatest as ``worst_share``, with the point that set the worst of each form. Every point's figures go to ``build/bench/linear.csv``.
+``pinch bench linear`` is signoff's bench ``linear``, defined in ``signoff/hd.toml`` and ``signoff/hdll.toml`` with ``no_corners`` and judged by the row ``linear_check`` of ``signoff/linear.limits.toml``. It renders the points as pair decks from ``templates/pair.sp`` with linear drivers, runs them through the runner, and evaluates each point with the L model (L form) or the modal evaluator (pi form and the line of 20 segments). A held victim's figure is its peak noise and a switching victim's is its delay, each defined as in the study. A configuration's third figure is its delay uncertainty, taken from its quiet, same and opposite points: worst minus best of the evaluator's three delays, and of ngspice's three, each picked by comparison (``delay_uncertainty``). The uncertainty is held by its own value, not by the bounds of its two delays.
+
+.. list-table:: Figures of the linear check
+   :header-rows: 1
+
+   * - figure
+     - of
+     - share
+   * - peak noise
+     - a held victim's point
+     - \|model − ngspice\| / (1% of ngspice)
+   * - victim delay
+     - a switching victim's point
+     - \|model − ngspice\| / (1% of ngspice)
+   * - delay uncertainty
+     - a configuration: form, case, ratio, slew, resistance pair and victim edge
+     - \|model − ngspice\| / (1% of the ngspice uncertainty)
+
+The bench prints the worst share of each form and figure with the point or configuration that set it, and the greatest of all as ``worst_share``. Every point and every configuration goes to ``build/bench/linear.csv``, an uncertainty row with the worst and best mode of each side.
 
 .. list-table:: Points of the linear check
    :header-rows: 1
@@ -419,7 +451,7 @@ Linear check
    * - input slew
      - 0, 100, 200, 400 ps, on both lines
    * - form
-     - L, pi
+     - L, pi, and the line of 20 pi segments (``distributed``)
    * - victim and aggressor resistance
      - least and least, least and greatest, greatest and least, greatest and greatest, middle and middle
    * - kind
@@ -427,11 +459,11 @@ Linear check
    * - loads
      - the least input pin capacitance on the victim, the greatest on the aggressor
 
-The least and greatest resistance are taken over every ``rise_resistance``, ``fall_resistance`` and ``steady_state_resistance`` of the Liberty files in ``liberty/``, the middle is their geometric mean, and the loads come from every input pin's ``capacitance``. In the bench run of commit 9fbebbc on the committed Liberty these are 193.4 ohm and 38.91 kOhm, and 1.578 fF and 7.222 fF. VDD and the thresholds are those of the shipped hd header at tt_025C_1v80. The grid gives 6400 points in 128 decks.
+The least and greatest resistance are taken over every ``rise_resistance``, ``fall_resistance`` and ``steady_state_resistance`` of the Liberty files in ``liberty/``, the middle is their geometric mean, and the loads come from every input pin's ``capacitance``. In the bench runs of commits 9fbebbc and 8506d2e on the committed Liberty these are 193.4 ohm and 38.91 kOhm, and 1.578 fF and 7.222 fF. VDD and the thresholds are those of the shipped hd header at tt_025C_1v80. The grid gives 9600 points in 192 decks, and 2400 configurations of a delay uncertainty.
 
 The bench's decks run ngspice with ``reltol=1e-6``, where the study keeps ``1e-4``. In a run of the bench with its decks at 1e-4 (the code of commit 9fbebbc before the tolerance was set), the worst point was 1.48 of the bound, a victim behind 38.9 kOhm beside a 193 ohm aggressor at ratio 1.00, step input, same mode. The coupling carries the victim's far end to 0.48 of VDD, and its own driver takes it across the threshold slowly from there, so a small error in voltage is a large one in time. The deck of the L-form point on case 1 (``linear_L_case1_ratio2_slew0_victim2_aggressor0_same_rise``), rendered by the bench and run with ``ngspice -b`` at each setting, gave 165.70 ps at 1e-4, 167.74 ps at 1e-6 (both at the study's largest time step, 26 ps there) and 167.86 ps at 1e-7 with 0.1 ps steps, and the L model gives 167.86 ps.
 
-.. list-table:: Linear check, run on commit 9fbebbc
+.. list-table:: Linear check, run on commit 8506d2e
    :header-rows: 1
 
    * - form and figure
@@ -449,6 +481,11 @@ The bench's decks run ngspice with ``reltol=1e-6``, where the study keeps ``1e-4
      - 0.068
      - case 4, ratio 1.00, 100 ps, 38.91 kOhm victim, 193.4 ohm aggressor, same, rising
      - 0.0005
+   * - L, delay uncertainty
+     - 800
+     - 1.843
+     - case 1, ratio 0.25, step, 193.4 ohm victim, 38.91 kOhm aggressor, falling
+     - 0.0005
    * - pi, peak noise
      - 800
      - 0.179
@@ -459,8 +496,56 @@ The bench's decks run ngspice with ``reltol=1e-6``, where the study keeps ``1e-4
      - 0.071
      - case 4, ratio 1.00, step, 38.91 kOhm victim, 193.4 ohm aggressor, same, rising
      - 0.0006
+   * - pi, delay uncertainty
+     - 800
+     - 1.946
+     - case 1, ratio 0.25, step, 193.4 ohm victim, 38.91 kOhm aggressor, rising
+     - 0.0005
+   * - 20 segments, peak noise
+     - 800
+     - 0.269
+     - case 1, ratio 0.25, 100 ps, 193.4 ohm holder, 38.91 kOhm aggressor, glitch_high
+     - 0.0027
+   * - 20 segments, delay
+     - 2400
+     - 0.068
+     - case 4, ratio 1.00, step, 38.91 kOhm victim, 193.4 ohm aggressor, same, rising
+     - 0.0006
+   * - 20 segments, delay uncertainty
+     - 800
+     - 1.662
+     - case 1, ratio 0.55, step, 193.4 ohm victim, 38.91 kOhm aggressor, falling
+     - 0.0006
 
-The worst peak noise points are glitches of 0.0012 to 0.0015 of VDD. ngspice prints a measure to six digits, which is 10 µV of a level near 1.8 V, so a glitch measured down from VDD is read to 0.4 to 0.5% of itself. The same points held low are read from 0 V and are at most 0.0073 of the bound. From an empty cache, the bench of commit 9fbebbc took 25.4 s on six workers, of which 22.9 s were the ngspice runs.
+The worst peak noise points are glitches of 0.0012 to 0.0024 of VDD. ngspice prints a measure to six digits, which is 10 µV of a level near 1.8 V, so a glitch measured down from VDD is read to 0.4 to 0.5% of itself. The same points held low are read from 0 V and are at most 0.036 of the bound.
+
+The delay uncertainty misses the bound in 10 of the 2400 configurations (2 of L, 1 of pi and 7 of the line), every one of them a 193.4 ohm victim beside a 38.91 kOhm aggressor, where the uncertainty is 0.09 to 2.0 ps. The evaluators give the same uncertainty on a rising and a falling victim in every configuration, and ngspice's two differ by up to 2.1% of the uncertainty (the line on case 1 at ratio 0.55, a step), so the error is ngspice's. The decks' largest time step follows the slowest time constant, which the weak aggressor sets, and is 21.6 ps on case 1 against a delay of 32 to 38 ps. The decks of three of the configurations, rendered by the bench and run with ``ngspice -b`` with only the ``tran`` line's largest step made smaller, moved onto the evaluators' figures, as below (each from the delays as ngspice prints them).
+
+.. list-table:: Uncertainties of three missing configurations with a smaller time step
+   :header-rows: 1
+
+   * - configuration
+     - largest step
+     - ngspice in the bench
+     - ngspice, smaller step
+     - evaluator
+   * - L, case 1, ratio 0.25, step, falling
+     - 0.01 ps (stop 200 ps)
+     - 0.1731 ps
+     - 0.1699 ps
+     - 0.16991 ps
+   * - pi, case 1, ratio 0.25, step, rising
+     - 0.01 ps
+     - 0.1100 ps
+     - 0.1079 ps
+     - 0.10786 ps
+   * - 20 segments, case 2, ratio 0.25, 200 ps, falling
+     - 0.05 ps (stop 1.5 ns)
+     - 1.996 ps
+     - 2.016 ps
+     - 2.0165 ps
+
+The bench's ``worst_share`` on this run is 1.946, so the row ``linear_check`` fails on it. From an empty cache, the bench of commit 8506d2e took 193 s on two workers, of which 162.2 s were its 192 ngspice runs.
 
 Signoff starts the command once for each of the three corners, at the same time, although no corner bears on it, and notes the bench as one that simulates no corner. The bench holds a lock on ``build/bench/linear.lock`` while it runs, so the three runs follow one another and the second and third find every deck in the cache.
 
@@ -471,7 +556,7 @@ The paper's tables
 
 The recomputation runs the paper's four wire cases with linear drivers and no load, because the paper gives neither. One victim and one aggressor resistance are fitted so that the exact pi network's best and worst delays on case 2 at a step are the paper's pi column there (133 and 377 ps), and both are held for every other row of every table. For each victim resistance on a geometric scan from 1 ohm to 1 MOhm the aggressor's that gives the best delay is found by toms748, and then the victim's that gives the worst. The fit gives 166.5 ohm and 540.8 ohm (report run of commit ccdd96a), and on known drivers of 300 and 800 ohm it finds them again to 0.1% (``PaperReport.DriverFitRecoversKnownDrivers``). The coupling table does not name its slew. Its rows at the cases' own ratio (1.82) repeat the paper's worst pi delays at 400 ps and at no other slew, which the report checks on the parsed tables and fails on otherwise (``PaperReport.CouplingTableSlewFromTheDelayTable``), so it is recomputed at 400 ps with each case's Rint and total capacitance kept. Only the points of the ngspice columns are simulated.
 
-Each row sets the paper's columns beside the pi form, the L model (Vittal's form at a step), charge sharing (steps only), the exact pi solution, and ngspice on the pi network and on the wire as 20 pi segments, all at reltol 1e-6. Each row names its run, a short hash of the ngspice version, the pair template, the fixture and every point of the row. The 15% comparison counts a figure as within when it differs from its reference by at most 15% of the reference, and a point where a form gives no figure as not within. It covers the paper's figures against its own SPICE column, the pi form against the paper's pi column and the 20-segment line against the paper's SPICE column, and every evaluator on the 6400 points of the linear check against ngspice on its own network and on the 20-segment line. It gates nothing.
+Each row sets the paper's columns beside the pi form, the L model (Vittal's form at a step), charge sharing (steps only), the exact pi solution, and ngspice on the pi network and on the wire as 20 pi segments, all at reltol 1e-6. Each row names its run, a short hash of the ngspice version, the pair template, the fixture and every point of the row. The 15% comparison counts a figure as within when it differs from its reference by at most 15% of the reference, and a point where a form gives no figure as not within. It covers the paper's figures against its own SPICE column, the pi form against the paper's pi column and the 20-segment line against the paper's SPICE column, and every evaluator on the 6400 L and pi points of the linear check against ngspice on its own network and on the 20-segment line. It gates nothing.
 
 .. list-table:: The paper's figures within 15%, report run of commit ccdd96a
    :header-rows: 1

@@ -23,7 +23,7 @@ The command line is parsed by CLI11 (Debian `libcli11-dev`, installed by `script
 
 The committed Liberty holds every cell whose own entries are within the bound of the kit's tables at that corner. That is all six cells at tt_025C_1v80 in both libraries and at ff_100C_1v95 in hdll, clkbuf_4 and buf_8 at hd ff_100C_1v95, nand2_2 at hd ss_n40C_1v44, and nand2_2, o21ai_2 and mux2i_1 at hdll ss_n40C_1v44. Each left-out part has its row in `signoff/pending` with the measured figure.
 
-Both configurations also run the linear check, `pinch bench linear`, which holds the exact L and pi solutions to ngspice on the same resistor-and-capacitor pairs within 1% and prints `worst_share` for the row in `signoff/linear.limits.toml`. Its every point is written to `build/bench/linear.csv`.
+Both configurations also run the linear check, `pinch bench linear`, which holds the exact L and pi solutions and the line of 20 segments to ngspice on the same resistor-and-capacitor pairs within 1%, in peak noise, victim delay and delay uncertainty, and prints `worst_share` for the row in `signoff/linear.limits.toml`. Its every point is written to `build/bench/linear.csv`.
 
 The locked limits `signoff/hd.limits.toml`, `signoff/hdll.limits.toml` and `signoff/linear.limits.toml` are copies of the specification's files and are never edited here.
 
