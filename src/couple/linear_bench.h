@@ -41,9 +41,9 @@ struct BenchPoint {
 };
 
 // ngspice's relative tolerance in the bench's decks. The study's 1e-4 puts a weak victim that crosses its
-// threshold slowly from the plateau that a strong aggressor's coupling leaves over 1% early, which is the
-// whole bound, so the reference is run tighter
-inline constexpr double linear_reltol = 1e-6;
+// threshold slowly from the plateau that a strong aggressor's coupling leaves over 1% early, and 1e-6 still
+// misses 1% of a 0.1 ps delay uncertainty, so the reference is run far tighter
+inline constexpr double linear_reltol = spice::linear_pair_options.reltol;
 
 // the bench's points: every wire case, ratio and slew, the L and pi forms and the line at 20 segments, five
 // pairs of victim and aggressor resistances over the range (both least, both greatest, one of each, both at

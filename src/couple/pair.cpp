@@ -176,7 +176,7 @@ Window window(const Point& point) {
 }
 
 static double deck_reltol(const Point& point) {
-    return point.tight ? spice::tight_reltol : point.reltol;
+    return point.tight ? spice::tight_reltol_below(point.reltol) : point.reltol;
 }
 
 static int far_index(const Point& point) {
@@ -204,7 +204,8 @@ static std::string topology(const Point& point) {
             text += " side " + pin;
     }
     text += "|" + point.header.corner + " " + format_number(point.header.voltage) + " " +
-            format_number(point.header.temperature) + " reltol " + format_number(deck_reltol(point));
+            format_number(point.header.temperature) + " reltol " + format_number(deck_reltol(point)) +
+            (point.tight ? " tight" : "");
     if (cells)
         text += " " + point.process;
     return text;
@@ -351,6 +352,7 @@ static spice::Values deck_values(const Point& point) {
     values["corner"] = point.header.corner;
     values["temperature"] = format_number(point.header.temperature);
     values["reltol"] = format_number(deck_reltol(point));
+    values["trtol"] = format_number(point.tight ? spice::tight_trtol : spice::own_trtol);
     values["far"] = std::to_string(far_index(point));
 
     bool cells = !point.victim.linear() || !point.aggressor.linear();

@@ -8,6 +8,7 @@
 
 #include "drive/drive.h"
 #include "kit/liberty.h"
+#include "spice/accuracy.h"
 #include "spice/runner.h"
 
 namespace pinch::couple {
@@ -61,7 +62,7 @@ struct Point {
     double slew = 0;  // s, 0 to 100% of the straight input ramp; 0 is a 1 fs ramp
     double victim_load = 0;     // F
     double aggressor_load = 0;  // F
-    double reltol = 1e-4;       // ngspice's relative tolerance, one per deck
+    double reltol = spice::pair_options.reltol;  // ngspice's relative tolerance, one per deck
     bool tight = false;         // the tolerance study's tight setting in place of reltol and the window's step
 };
 

@@ -346,7 +346,8 @@ static std::vector<spice::Deck> timing_decks(const Setup& setup, const Arc& arc,
     base["move_sign"] = edge.output_rising ? "+" : "-";
     base["move"] = format_number(three_state_bench.move * header.voltage);
     spice::DeckOptions options = three_state_type(arc.type) ? spice::three_state_options : spice::nldm_options;
-    base["reltol"] = format_number(setup.tight ? spice::tight_reltol : options.reltol);
+    base["reltol"] = format_number(setup.tight ? spice::tight_reltol_below(options.reltol) : options.reltol);
+    base["trtol"] = format_number(setup.tight ? spice::tight_trtol : spice::own_trtol);
 
     auto [deck_name, point_name] = bench_templates(arc);
     std::string deck_text = spice::read_template(deck_name);
@@ -711,7 +712,9 @@ static double pin_capacitance(spice::Runner& runner, const Setup& setup, const s
     values["stop"] = format_number(stop);
     values["step"] = format_number(std::min(1e-12, max_step));
     values["max_step"] = format_number(max_step);
-    values["reltol"] = format_number(setup.tight ? spice::tight_reltol : spice::capacitance_options.reltol);
+    values["reltol"] = format_number(setup.tight ? spice::tight_reltol_below(spice::capacitance_options.reltol)
+                                                 : spice::capacitance_options.reltol);
+    values["trtol"] = format_number(setup.tight ? spice::tight_trtol : spice::own_trtol);
 
     spice::Deck deck;
     deck.name = setup.library + "/" + setup.corner + "/" + setup.cell + "/" + kind + "/" + pin +

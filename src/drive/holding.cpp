@@ -160,7 +160,8 @@ std::vector<HoldingCurve> holding_curves(spice::Runner& runner, const Setup& set
     base["temperature"] = format_number(setup.header.temperature);
     base["netlist"] = fs::absolute(setup.netlist).string();
     base["vdd"] = format_number(vdd);
-    base["reltol"] = format_number(setup.tight ? spice::tight_reltol : spice::holding_options.reltol);
+    base["reltol"] = format_number(setup.tight ? spice::tight_reltol_below(spice::holding_options.reltol)
+                                              : spice::holding_options.reltol);
     std::string connections;
     for (const auto& port : setup.ports)
         connections += (connections.empty() ? "" : " ") + port;

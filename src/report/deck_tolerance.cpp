@@ -16,6 +16,8 @@
 #include "couple/pair.h"
 #include "couple/study.h"
 #include "couple/study_stage.h"
+#include "couple/linear_bench.h"
+#include "couple/wire.h"
 #include "drive/arcs.h"
 #include "drive/drive.h"
 #include "drive/holding.h"
@@ -37,7 +39,12 @@ namespace {
 const std::vector<std::string> columns = {"kind", "library", "corner", "cell", "pin", "edge", "state",
                                           "slew_ps", "load_ff", "aggressor", "case", "ratio", "mode", "form"};
 const std::vector<std::string> kinds = {"nldm", "enable", "disable", "capacitance", "off_capacitance", "holding",
-                                        "pair"};
+                                        "pair", "linear"};
+const std::vector<std::string> linear_drivers = {"least", "middle", "greatest"};
+
+bool paired(const std::string& kind) {
+    return kind == "pair" || kind == "linear";
+}
 
 bool member(const std::vector<std::string>& list, const std::string& name) {
     return std::find(list.begin(), list.end(), name) != list.end();
@@ -93,7 +100,13 @@ void check_point(const TolerancePoint& point, const std::string& where) {
     need(member(kinds, point.kind), "no deck kind '" + point.kind + "'");
     need(member(kit::library_names, point.library), "no library '" + point.library + "'");
     need(member(kit::corner_names, point.corner), "no corner '" + point.corner + "'");
-    need(member(kit::cell_roots, point.cell), "no cell '" + point.cell + "'");
+    if (point.kind == "linear") {
+        need(point.cell.empty(), "a linear point has no cell");
+        need(member(linear_drivers, point.pin) && member(linear_drivers, point.aggressor),
+             "a linear point's victim and aggressor are least, middle or greatest");
+    } else {
+        need(member(kit::cell_roots, point.cell), "no cell '" + point.cell + "'");
+    }
     bool timing = point.kind == "nldm" || point.kind == "enable" || point.kind == "disable";
     if (timing || point.kind == "capacitance" || point.kind == "off_capacitance") {
         need(!point.pin.empty(), "a " + point.kind + " point needs a pin");
@@ -106,13 +119,13 @@ void check_point(const TolerancePoint& point, const std::string& where) {
         need(!point.state.empty(), "a " + point.kind + " point needs a state");
     if (point.kind == "holding")
         need(point.edge == "low" || point.edge == "high", "level '" + point.edge + "' is not low or high");
-    if (point.kind != "pair")
+    if (!paired(point.kind))
         return;
     need(!point.pin.empty(), "a pair point needs the victim's arc");
     need(point.wire_case >= 1 && point.wire_case <= 4, "no wire case " + std::to_string(point.wire_case));
     need(point.ratio > 0, "the ratio must be above zero");
     need(index_value(point.slew, false), "slew '" + point.slew + "' is not a slew");
-    need(point.aggressor.empty() || member(kit::cell_roots, point.aggressor),
+    need(point.kind == "linear" || point.aggressor.empty() || member(kit::cell_roots, point.aggressor),
          "no aggressor cell '" + point.aggressor + "'");
     bool found = false;
     for (auto mode : couple::all_modes)
@@ -121,7 +134,7 @@ void check_point(const TolerancePoint& point, const std::string& where) {
     bool glitch = point.mode == "glitch_low" || point.mode == "glitch_high";
     need(glitch ? point.edge == (point.mode == "glitch_low" ? "low" : "high") : point.edge == "rise" || point.edge == "fall",
          "edge '" + point.edge + "' does not fit mode " + point.mode);
-    need(!glitch || !point.state.empty(), "a glitch point needs the victim's holding state");
+    need(!glitch || point.kind == "linear" || !point.state.empty(), "a glitch point needs the victim's holding state");
     couple::form_from_name(point.form);
 }
 
@@ -308,6 +321,46 @@ std::string version_name(const std::string& line) {
     return line.substr(start, end == std::string::npos ? std::string::npos : end - start);
 }
 
+// a point of the linear check's kind: resistor drivers from the range of the written Liberty, the least pin
+// capacitance on the victim and the greatest on the aggressor, at the bench's own reltol
+std::pair<couple::Point, couple::StudyRow> linear_point(const ToleranceOptions& options, const TolerancePoint& point) {
+    couple::DriverRange range = couple::driver_range(options.liberty);
+    auto resistance = [&](const std::string& which) {
+        if (which == "least")
+            return range.smallest_resistance;
+        return which == "greatest" ? range.largest_resistance
+                                   : std::sqrt(range.smallest_resistance * range.largest_resistance);
+    };
+    auto cases = couple::read_wire_cases(options.fixture);
+    auto found = std::find_if(cases.begin(), cases.end(), [&](const couple::WireCase& w) { return w.number == point.wire_case; });
+    if (found == cases.end())
+        throw std::runtime_error("tolerance point " + point.name() + ": no wire case in the fixture");
+    couple::WireCase split = couple::split_by_ratio(*found, point.ratio);
+    couple::Point chosen;
+    chosen.key = "tolerance_line" + std::to_string(point.line);
+    chosen.header = kit::read_header(kit::shipped_liberty(point.library, point.corner));
+    chosen.wire = couple::Wire{split.resistance, split.ground, split.coupling};
+    chosen.form = couple::form_from_name(point.form);
+    chosen.segments = chosen.form == couple::Form::distributed ? couple::default_segments : 1;
+    chosen.victim = couple::linear_driver(resistance(point.pin));
+    chosen.aggressor = couple::linear_driver(resistance(point.aggressor));
+    couple::Mode mode = couple::mode_from_name(point.mode);
+    bool rise = point.edge == "rise";
+    using couple::Input;
+    switch (mode) {
+    case couple::Mode::glitch_low: chosen.victim_input = Input::low, chosen.aggressor_input = Input::rise; break;
+    case couple::Mode::glitch_high: chosen.victim_input = Input::high, chosen.aggressor_input = Input::fall; break;
+    case couple::Mode::quiet: chosen.victim_input = rise ? Input::rise : Input::fall, chosen.aggressor_input = rise ? Input::low : Input::high; break;
+    case couple::Mode::same: chosen.victim_input = rise ? Input::rise : Input::fall, chosen.aggressor_input = chosen.victim_input; break;
+    case couple::Mode::opposite: chosen.victim_input = rise ? Input::rise : Input::fall, chosen.aggressor_input = rise ? Input::fall : Input::rise; break;
+    }
+    chosen.slew = ps(point.slew);
+    chosen.victim_load = range.smallest_load;
+    chosen.aggressor_load = range.largest_load;
+    chosen.reltol = couple::linear_reltol;
+    return {chosen, couple::StudyRow{}};
+}
+
 std::string markdown_row(const std::vector<std::string>& cells) {
     std::string line = "|";
     for (const auto& cell : cells)
@@ -442,7 +495,7 @@ std::vector<Move> tolerance_moves(spice::Runner& runner, const ToleranceOptions&
     };
     std::vector<CellRun> cell_runs;
     for (const auto& point : points) {
-        if (point.kind == "pair")
+        if (paired(point.kind))
             continue;
         CellDeck deck = cell_deck(options, point);
         std::string run = drive::run_id(runner, deck.setup);
@@ -462,9 +515,9 @@ std::vector<Move> tolerance_moves(spice::Runner& runner, const ToleranceOptions&
     std::vector<couple::StudyRow> rows;
     std::vector<const TolerancePoint*> pair_lines;
     for (const auto& point : points) {
-        if (point.kind != "pair")
+        if (!paired(point.kind))
             continue;
-        auto [chosen, row] = pair_point(runner, options, point);
+        auto [chosen, row] = point.kind == "linear" ? linear_point(options, point) : pair_point(runner, options, point);
         own_points.push_back(chosen);
         chosen.key += "_tight";
         chosen.tight = true;
@@ -508,26 +561,34 @@ std::vector<Move> tolerance_moves(spice::Runner& runner, const ToleranceOptions&
     std::map<std::string, const TolerancePoint*> group_lines;
     for (size_t i = 0; i < own_points.size(); ++i) {
         const TolerancePoint& point = *pair_lines[i];
+        bool linear = point.kind == "linear";
         double vdd = own_points[i].header.voltage;
         std::string run = pair_runs.at(own_points[i].key);
-        auto add = [&](const std::string& figure, double own, double tight, double bound) {
-            moves.push_back({"pair", figure, point.name(), point.library, point.corner,
-                             point.cell + (point.aggressor.empty() ? "" : " beside " + point.aggressor), run, own,
-                             tight, bound});
+        // the linear check holds every figure to 1% of ngspice's
+        auto bound = [&](double value, double own_bound) { return linear ? 0.01 * std::abs(value) : own_bound; };
+        auto add = [&](const std::string& figure, double own, double tight, double limit) {
+            moves.push_back({point.kind, figure, point.name(), point.library, point.corner,
+                             linear ? "resistor drivers, victim " + point.pin + ", aggressor " + point.aggressor
+                                    : point.cell + (point.aggressor.empty() ? "" : " beside " + point.aggressor),
+                             run, own, tight, limit});
         };
         if (own_figures[i].noise) {
-            add("peak noise", own_figures[i].noise->peak, tight_figures[i].noise.value().peak, noise_bound(vdd) / vdd);
+            double tight = tight_figures[i].noise.value().peak;
+            add("peak noise", own_figures[i].noise->peak, tight, bound(tight, noise_bound(vdd) / vdd));
             continue;
         }
         const auto& own = own_figures[i].delay.value();
         const auto& tight = tight_figures[i].delay.value();
-        add("victim delay", own.total, tight.total, delay_bound(tight.total));
-        add("cell delay", own.cell, tight.cell, delay_bound(tight.cell));
-        add("wire delay", own.wire, tight.wire, delay_bound(tight.wire));
-        add("far-end slew", own.slew, tight.slew, delay_bound(tight.slew));
-        std::string group = point.library + " " + point.corner + " " + point.cell + " " + point.aggressor + " " +
-                            point.pin + " " + point.edge + " " + std::to_string(point.wire_case) + " " +
-                            fixed(point.ratio, 6) + " " + point.slew + " " + point.form;
+        add("victim delay", own.total, tight.total, bound(tight.total, delay_bound(tight.total)));
+        if (!linear) {
+            add("cell delay", own.cell, tight.cell, delay_bound(tight.cell));
+            add("wire delay", own.wire, tight.wire, delay_bound(tight.wire));
+            add("far-end slew", own.slew, tight.slew, delay_bound(tight.slew));
+        }
+        std::string group = point.kind + " " + point.library + " " + point.corner + " " + point.cell + " " +
+                            point.aggressor + " " + point.pin + " " + point.edge + " " +
+                            std::to_string(point.wire_case) + " " + fixed(point.ratio, 6) + " " + point.slew + " " +
+                            point.form;
         groups[group][point.mode] = {own.total, tight.total};
         group_lines[group] = &point;
     }
@@ -542,9 +603,11 @@ std::vector<Move> tolerance_moves(spice::Runner& runner, const ToleranceOptions&
         double own_uncertainty = couple::delay_uncertainty(own).uncertainty;
         double tight_uncertainty = couple::delay_uncertainty(tight).uncertainty;
         const TolerancePoint& point = *group_lines.at(group);
-        moves.push_back({"pair", "uncertainty", "the quiet, same and opposite lines of " + point.name(),
-                         point.library, point.corner, point.cell, pair_runs.at("tolerance_line" + std::to_string(point.line)),
-                         own_uncertainty, tight_uncertainty, uncertainty_bound(tight_uncertainty)});
+        double limit = point.kind == "linear" ? 0.01 * std::abs(tight_uncertainty) : uncertainty_bound(tight_uncertainty);
+        moves.push_back({point.kind, "uncertainty", "the quiet, same and opposite lines of " + point.name(),
+                         point.library, point.corner, point.cell,
+                         pair_runs.at("tolerance_line" + std::to_string(point.line)), own_uncertainty,
+                         tight_uncertainty, limit});
     }
 
     return moves;
@@ -576,7 +639,10 @@ void run_tolerance(const ToleranceOptions& options) {
             "where every share is at most 0.1. The runs used " << version_name(runner.version()) << ".\n\n";
     text << "## Options in use\n\n"
          << markdown_row({"deck kind", "reltol", "largest step"}) << markdown_row({"---", "---", "---"})
-         << markdown_row({"pair", format_number(couple::Point{}.reltol), "(ramp + slower line's time constant) / 400"})
+         << markdown_row({"pair", format_number(spice::pair_options.reltol),
+                          "(ramp + slower line's time constant) / 400"})
+         << markdown_row({"linear (pair decks of the linear check)", format_number(spice::linear_pair_options.reltol),
+                          "(ramp + slower line's time constant) / 400"})
          << markdown_row({"nldm, enable", format_number(spice::nldm_options.reltol),
                           "(ramp + 2 time constants) / 40, at least 0.2 ps"})
          << markdown_row({"disable", format_number(spice::three_state_options.reltol),

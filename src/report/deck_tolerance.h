@@ -12,11 +12,13 @@ struct ToleranceOptions {
     std::filesystem::path points = "tests/cases/deck_tolerance.csv";
     std::filesystem::path kit = "build/kit";
     std::filesystem::path fixture = "tests/fixtures/coupled_rc_noise_and_delay_paper.txt";
+    std::filesystem::path liberty = "liberty";  // its driver range sets the linear points' resistors and loads
     std::filesystem::path out = "reports/deck_tolerance.md";
     int workers = 1;
 };
 
-// one line of the points list. kind is nldm, enable, disable, capacitance, off_capacitance, holding or pair.
+// one line of the points list. kind is nldm, enable, disable, capacitance, off_capacitance, holding, pair or
+// linear (a pair deck of the linear check, whose pin and aggressor are least, middle or greatest of its range).
 // pin is the related pin (the input pin of a capacitance run, the victim's arc of a pair); edge the output
 // edge of a timing run, the input edge of a capacitance run, the held level of a holding run or of a glitch
 // victim, and the victim's edge of a switching pair; state a holding or off state; slew and load numbers in

@@ -60,7 +60,7 @@ TEST(DeckTolerance, CommittedListCoversEveryDeckKind) {
         }
     }
     EXPECT_EQ(kinds, (std::set<std::string>{"nldm", "enable", "disable", "capacitance", "off_capacitance", "holding",
-                                            "pair"}));
+                                            "pair", "linear"}));
     EXPECT_EQ(modes, (std::set<std::string>{"glitch_low", "glitch_high", "quiet", "same", "opposite"}));
     EXPECT_EQ(forms, (std::set<std::string>{"distributed", "L", "pi"}));
 }
@@ -90,6 +90,13 @@ TEST(DeckTolerance, GarbledListFailsNamingTheLine) {
                   .find("no wire case 5"),
               std::string::npos);
     EXPECT_NE(read_message(header + "pair,hd,tt_025C_1v80,buf_8,A,rise,,100,,,1,1,same,star\n").find("star"),
+              std::string::npos);
+    EXPECT_EQ(read_message(header + "linear,hd,tt_025C_1v80,,least,rise,,0,,greatest,1,1,same,L\n"), "");
+    EXPECT_NE(read_message(header + "linear,hd,tt_025C_1v80,buf_8,least,rise,,0,,greatest,1,1,same,L\n")
+                  .find("has no cell"),
+              std::string::npos);
+    EXPECT_NE(read_message(header + "linear,hd,tt_025C_1v80,,weakest,rise,,0,,greatest,1,1,same,L\n")
+                  .find("least, middle or greatest"),
               std::string::npos);
     EXPECT_NE(read_message("kind,library\n" + good).find("line 1: the header"), std::string::npos);
     EXPECT_NE(read_message(header).find("lists no point"), std::string::npos);
