@@ -89,9 +89,11 @@ The extraction is the same capacitance-only style that signoff uses for ``parasi
 Simulation runner
 -----------------
 
-Decks are rendered from the templates in ``templates/``. A placeholder is written ``{{name}}``, and rendering fails on a placeholder left unfilled or a value that is not finite. One deck runs up to 40 points in a ``.control`` block, and each point prints one line, ``POINT key name=value ...``. A missing, failed or non-numeric measure is an error that names the deck and the point.
+Decks are rendered from the templates in ``templates/``. A placeholder is written ``{{name}}``, and rendering fails on a placeholder left unfilled or a value that is not finite. One deck runs up to 40 points in a ``.control`` block. Each point prints its measures between a line ``POINT key`` and a line ``END key``, one ``print`` each at ``set numdgt=17``, as ``name = value``. A missing, failed or non-numeric measure, a measure or point printed twice and a block without its ``END`` are errors that name the deck and the point. A failed ``meas`` prints no value, and the error names the measure.
 
-The device models are the kit's ``libs.tech/combined`` continuous files of the corner's process, with the typical resistor and capacitor models. The options are ``method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-12``. Every run folder holds a copy of the kit's start-up file ``libs.tech/combined/spinit`` as ``.spiceinit``. It selects the HSPICE compatibility mode (``ngbehavior=hsa``) that the device models are written for, and a run without it gives other delays. HOME is set to the run folder, so no user's own start-up file reaches a run.
+``echo "$&name"`` prints six significant digits whatever ``numdgt`` says, and ``meas`` stores seven, while ``print`` gives every digit of a vector. A glitch is therefore measured as its departure from the held rail: the deck forms the vector ``v(far end) − rail`` and takes its extremes with ``vecmax`` and ``vecmin``, and their times with ``meas ... max_at`` and ``min_at``. The unit test ``PairMeasure.MicrovoltBelowTheRailIsReadBack`` holds an L pair whose glitch is 1 µV below a 1.8 V rail (by the L model) and reads 1.00002 µV from ngspice against 1.00001 µV. With the level read by ``echo`` to six digits, as the decks did before commit 1e2b356, the same deck read 0.
+
+The device models are the kit's ``libs.tech/combined`` continuous files of the corner's process, with the typical resistor and capacitor models. The options are ``method=gear chgtol=1e-16 trtol=1 abstol=1e-12`` with each deck kind's own ``reltol`` and largest time step, set in ``src/spice/accuracy.h`` from the deck tolerance study (see Deck tolerance). Every run folder holds a copy of the kit's start-up file ``libs.tech/combined/spinit`` as ``.spiceinit``. It selects the HSPICE compatibility mode (``ngbehavior=hsa``) that the device models are written for, and a run without it gives other delays. HOME is set to the run folder, so no user's own start-up file reaches a run.
 
 Runs are cached in ``build/cache/``, keyed by the SHA-256 of the rendered deck, the contents of every included file (with every file that the device model files reach in turn) and of the start-up file, and the ngspice version line. A cache entry holds the parsed measures only, and a failed run is never cached. Decks run in parallel, one ngspice process each in its own folder under ``build/runs/``, held to one thread by ``set num_threads=1`` in the start-up file. The worker count defaults to the core count and is set with ``--workers``. Every batch prints one progress line with its decks, points, runs and time.
 
@@ -484,9 +486,11 @@ The bench prints the worst share of each form and figure with the point or confi
 
 The least and greatest resistance are taken over every ``rise_resistance``, ``fall_resistance`` and ``steady_state_resistance`` of the Liberty files in ``liberty/``, the middle is their geometric mean, and the loads come from every input pin's ``capacitance``. In the bench runs of commits 9fbebbc and 8506d2e on the committed Liberty these are 193.4 ohm and 38.91 kOhm, and 1.578 fF and 7.222 fF. VDD and the thresholds are those of the shipped hd header at tt_025C_1v80. The grid gives 9600 points in 192 decks, and 2400 configurations of a delay uncertainty.
 
-The bench's decks run ngspice with ``reltol=1e-6``, where the study keeps ``1e-4``. In a run of the bench with its decks at 1e-4 (the code of commit 9fbebbc before the tolerance was set), the worst point was 1.48 of the bound, a victim behind 38.9 kOhm beside a 193 ohm aggressor at ratio 1.00, step input, same mode. The coupling carries the victim's far end to 0.48 of VDD, and its own driver takes it across the threshold slowly from there, so a small error in voltage is a large one in time. The deck of the L-form point on case 1 (``linear_L_case1_ratio2_slew0_victim2_aggressor0_same_rise``), rendered by the bench and run with ``ngspice -b`` at each setting, gave 165.70 ps at 1e-4, 167.74 ps at 1e-6 (both at the study's largest time step, 26 ps there) and 167.86 ps at 1e-7 with 0.1 ps steps, and the L model gives 167.86 ps.
+The bench's decks run ngspice with ``reltol=1e-8``, where the study keeps ``1e-4``. In a run of the bench with its decks at 1e-4 (the code of commit 9fbebbc before the tolerance was set), the worst point was 1.48 of the bound, a victim behind 38.9 kOhm beside a 193 ohm aggressor at ratio 1.00, step input, same mode. The coupling carries the victim's far end to 0.48 of VDD, and its own driver takes it across the threshold slowly from there, so a small error in voltage is a large one in time. The deck of the L-form point on case 1 (``linear_L_case1_ratio2_slew0_victim2_aggressor0_same_rise``), rendered by the bench and run with ``ngspice -b`` at each setting, gave 165.70 ps at 1e-4, 167.74 ps at 1e-6 (both at the study's largest time step, 26 ps there) and 167.86 ps at 1e-7 with 0.1 ps steps, and the L model gives 167.86 ps.
 
-.. list-table:: Linear check, run on commit 8506d2e
+The delay uncertainty needs more. A 193.4 ohm victim beside a 38.91 kOhm aggressor has an uncertainty of 0.09 to 2.0 ps, so 1% of it is 1 to 20 fs. At ``reltol=1e-6`` (the bench run of commit 8506d2e) 10 of the 2400 configurations missed, every one of them such a pair, by up to 1.946 of the bound (pi on case 1 at ratio 0.25, a step, 0.1100 ps in ngspice against 0.10786 ps). The evaluators give the same uncertainty on a rising and a falling victim, and ngspice's two differed by up to 2.1% of the uncertainty, so the error was ngspice's. Copies of three of these decks with only the ``tran`` line's largest step cut to 0.01 ps moved onto the evaluators' figures (0.1079 ps on that pi configuration). A smaller step on every deck costs a long window, because the weak aggressor sets it, so the tolerance was tightened instead. On the 3840 points of the two uneven resistance pairs, run with the code of commit 85549cf at each setting, the worst uncertainty share was 1.964 at 1e-6 with the largest step at a 2000th of the window's time scale, 0.922 at 1e-7 with it at a 400th or a 1000th, and 0.162 at 1e-8 with a 400th, which also ran fastest (30 s on seven workers, against 33 s at 1e-7 and 100 s at 1e-6 with a 2000th).
+
+.. list-table:: Linear check, run on commit a5ebc94
    :header-rows: 1
 
    * - form and figure
@@ -496,81 +500,53 @@ The bench's decks run ngspice with ``reltol=1e-6``, where the study keeps ``1e-4
      - median share
    * - L, peak noise
      - 800
-     - 0.183
-     - case 4, ratio 0.25, step, 193.4 ohm holder, 38.91 kOhm aggressor, glitch_high
-     - 0.0022
+     - 0.0033
+     - case 2, ratio 0.25, step, 193.4 ohm holder, 38.91 kOhm aggressor, glitch_high
+     - 0.0006
    * - L, delay
      - 2400
-     - 0.068
-     - case 4, ratio 1.00, 100 ps, 38.91 kOhm victim, 193.4 ohm aggressor, same, rising
-     - 0.0005
+     - 0.0042
+     - case 4, ratio 1.00, step, 38.91 kOhm victim, 193.4 ohm aggressor, same, rising
+     - 0.0002
    * - L, delay uncertainty
      - 800
-     - 1.843
-     - case 1, ratio 0.25, step, 193.4 ohm victim, 38.91 kOhm aggressor, falling
-     - 0.0005
+     - 0.080
+     - case 1, ratio 0.25, 100 ps, 193.4 ohm victim, 38.91 kOhm aggressor, falling
+     - 0.0003
    * - pi, peak noise
      - 800
-     - 0.179
-     - case 1, ratio 0.25, 100 ps, 193.4 ohm holder, 38.91 kOhm aggressor, glitch_high
      - 0.0026
+     - case 4, ratio 0.25, 400 ps, 193.4 ohm holder, 38.91 kOhm aggressor, glitch_high
+     - 0.0005
    * - pi, delay
      - 2400
-     - 0.071
+     - 0.0038
      - case 4, ratio 1.00, step, 38.91 kOhm victim, 193.4 ohm aggressor, same, rising
-     - 0.0006
+     - 0.0002
    * - pi, delay uncertainty
      - 800
-     - 1.946
+     - 0.112
      - case 1, ratio 0.25, step, 193.4 ohm victim, 38.91 kOhm aggressor, rising
-     - 0.0005
+     - 0.0003
    * - 20 segments, peak noise
      - 800
-     - 0.269
-     - case 1, ratio 0.25, 100 ps, 193.4 ohm holder, 38.91 kOhm aggressor, glitch_high
-     - 0.0027
+     - 0.016
+     - case 1, ratio 0.25, step, 193.4 ohm holder, 38.91 kOhm aggressor, glitch_high
+     - 0.0007
    * - 20 segments, delay
      - 2400
-     - 0.068
+     - 0.0033
      - case 4, ratio 1.00, step, 38.91 kOhm victim, 193.4 ohm aggressor, same, rising
-     - 0.0006
+     - 0.0002
    * - 20 segments, delay uncertainty
      - 800
-     - 1.662
-     - case 1, ratio 0.55, step, 193.4 ohm victim, 38.91 kOhm aggressor, falling
-     - 0.0006
+     - 0.162
+     - case 4, ratio 0.25, step, 193.4 ohm victim, 38.91 kOhm aggressor, rising
+     - 0.0003
 
-The worst peak noise points are glitches of 0.0012 to 0.0024 of VDD. ngspice prints a measure to six digits, which is 10 µV of a level near 1.8 V, so a glitch measured down from VDD is read to 0.4 to 0.5% of itself. The same points held low are read from 0 V and are at most 0.036 of the bound.
+Its ``worst_share`` is 0.162. The peak noise shares fell from 0.18 (L and pi) and 0.27 (the line) in the run of commit 8506d2e to 0.016 or less, because the glitch now reaches the bench at every digit of its departure from the rail (see Simulation runner). From an empty cache, the bench took 226 s on two workers.
 
-The delay uncertainty misses the bound in 10 of the 2400 configurations (2 of L, 1 of pi and 7 of the line), every one of them a 193.4 ohm victim beside a 38.91 kOhm aggressor, where the uncertainty is 0.09 to 2.0 ps. The evaluators give the same uncertainty on a rising and a falling victim in every configuration, and ngspice's two differ by up to 2.1% of the uncertainty (the line on case 1 at ratio 0.55, a step), so the error is ngspice's. The decks' largest time step follows the slowest time constant, which the weak aggressor sets, and is 21.6 ps on case 1 against a delay of 32 to 38 ps. The decks of three of the configurations, rendered by the bench and run with ``ngspice -b`` with only the ``tran`` line's largest step made smaller, moved onto the evaluators' figures, as below (each from the delays as ngspice prints them).
-
-.. list-table:: Uncertainties of three missing configurations with a smaller time step
-   :header-rows: 1
-
-   * - configuration
-     - largest step
-     - ngspice in the bench
-     - ngspice, smaller step
-     - evaluator
-   * - L, case 1, ratio 0.25, step, falling
-     - 0.01 ps (stop 200 ps)
-     - 0.1731 ps
-     - 0.1699 ps
-     - 0.16991 ps
-   * - pi, case 1, ratio 0.25, step, rising
-     - 0.01 ps
-     - 0.1100 ps
-     - 0.1079 ps
-     - 0.10786 ps
-   * - 20 segments, case 2, ratio 0.25, 200 ps, falling
-     - 0.05 ps (stop 1.5 ns)
-     - 1.996 ps
-     - 2.016 ps
-     - 2.0165 ps
-
-The bench's ``worst_share`` on this run is 1.946, so the row ``linear_check`` fails on it. From an empty cache, the bench of commit 8506d2e took 193 s on two workers, of which 162.2 s were its 192 ngspice runs.
-
-Signoff starts the command once for each of the three corners, at the same time, although no corner bears on it, and notes the bench as one that simulates no corner. The bench holds a lock on ``build/bench/linear.lock`` while it runs, so the three runs follow one another and the second and third find every deck in the cache.
+Signoff starts the command once for each of the three corners, at the same time, although no corner bears on it, and notes the bench as one that simulates no corner. The bench holds a lock on ``build/locks/linear_bench.lock`` while it runs, so the three runs follow one another and the second and third find every deck in the cache.
 
 The paper's tables
 ------------------
