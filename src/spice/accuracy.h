@@ -13,7 +13,7 @@ inline constexpr DeckOptions pair_options{1e-4};
 inline constexpr DeckOptions linear_pair_options{1e-8};
 inline constexpr DeckOptions nldm_options{1e-4};
 inline constexpr DeckOptions capacitance_options{1e-4};
-inline constexpr DeckOptions three_state_options{1e-4};
+inline constexpr DeckOptions three_state_options{1e-6};
 inline constexpr DeckOptions holding_options{1e-5};
 
 // every transient deck's truncation error tolerance
