@@ -12,7 +12,7 @@ vvpwr vpwr 0 {{vdd}}
 va {{related_node}} 0 pwl(0 {{v0}} 1000 {{v0}})
 cload {{pin_node}} 0 1f
 rpull {{pin_node}} {{pull_rail}} {{pull}}
-.option noinit klu method=gear reltol={{reltol}} chgtol=1e-16 trtol={{trtol}} abstol=1e-12
+.option noinit klu method=gear reltol={{reltol}} chgtol={{chgtol}} trtol=1 abstol=1e-12
 .control
 set numdgt=17
 save v({{related_node}}) v({{pin_node}})

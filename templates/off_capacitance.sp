@@ -10,7 +10,7 @@ vvpb vpb 0 {{vdd}}
 vvpwr vpwr 0 {{vdd}}
 {{side_sources}}
 va {{related_node}} 0 pwl(0 {{v0}} 1000 {{v0}})
-.option noinit klu method=gear reltol={{reltol}} chgtol=1e-16 trtol={{trtol}} abstol=1e-12
+.option noinit klu method=gear reltol={{reltol}} chgtol={{chgtol}} trtol=1 abstol=1e-12
 .control
 set numdgt=17
 save v({{related_node}}) i(va)

@@ -9,7 +9,7 @@ vaggressor_in aggressor_in 0 pwl({{aggressor_pwl}})
 {{drivers}}
 {{wire}}
 {{loads}}
-.option noinit klu method=gear reltol={{reltol}} chgtol=1e-16 trtol={{trtol}} abstol=1e-12
+.option noinit klu method=gear reltol={{reltol}} chgtol={{chgtol}} trtol=1 abstol=1e-12
 .control
 set numdgt=17
 {{points}}

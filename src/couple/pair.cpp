@@ -352,7 +352,7 @@ static spice::Values deck_values(const Point& point) {
     values["corner"] = point.header.corner;
     values["temperature"] = format_number(point.header.temperature);
     values["reltol"] = format_number(deck_reltol(point));
-    values["trtol"] = format_number(point.tight ? spice::tight_trtol : spice::own_trtol);
+    values["chgtol"] = format_number(point.tight ? spice::tight_chgtol : spice::own_chgtol);
     values["far"] = std::to_string(far_index(point));
 
     bool cells = !point.victim.linear() || !point.aggressor.linear();

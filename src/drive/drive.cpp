@@ -347,7 +347,7 @@ static std::vector<spice::Deck> timing_decks(const Setup& setup, const Arc& arc,
     base["move"] = format_number(three_state_bench.move * header.voltage);
     spice::DeckOptions options = three_state_type(arc.type) ? spice::three_state_options : spice::nldm_options;
     base["reltol"] = format_number(setup.tight ? spice::tight_reltol_below(options.reltol) : options.reltol);
-    base["trtol"] = format_number(setup.tight ? spice::tight_trtol : spice::own_trtol);
+    base["chgtol"] = format_number(setup.tight ? spice::tight_chgtol : spice::own_chgtol);
 
     auto [deck_name, point_name] = bench_templates(arc);
     std::string deck_text = spice::read_template(deck_name);
@@ -714,7 +714,7 @@ static double pin_capacitance(spice::Runner& runner, const Setup& setup, const s
     values["max_step"] = format_number(max_step);
     values["reltol"] = format_number(setup.tight ? spice::tight_reltol_below(spice::capacitance_options.reltol)
                                                  : spice::capacitance_options.reltol);
-    values["trtol"] = format_number(setup.tight ? spice::tight_trtol : spice::own_trtol);
+    values["chgtol"] = format_number(setup.tight ? spice::tight_chgtol : spice::own_chgtol);
 
     spice::Deck deck;
     deck.name = setup.library + "/" + setup.corner + "/" + setup.cell + "/" + kind + "/" + pin +

@@ -16,15 +16,15 @@ inline constexpr DeckOptions capacitance_options{1e-4};
 inline constexpr DeckOptions three_state_options{1e-6};
 inline constexpr DeckOptions holding_options{1e-5};
 
-// every transient deck's truncation error tolerance
-inline constexpr double own_trtol = 1;
+// every transient deck's charge tolerance, in C
+inline constexpr double own_chgtol = 1e-16;
 
 // the tight setting that the study reruns its points at: reltol 1e-7, or a tenth of the kind's own where that
 // is smaller, and a largest step of 0.1 ps, or the window over 4000 where that is smaller. At reltol 1e-7 and
-// trtol 1 ngspice stops on "Timestep too small" at a transistor deck's 1 fs input edge, so the tight runs
-// keep ngspice's default trtol of 7; their largest step, not the truncation error estimate, sets their steps
+// a charge tolerance of 1e-16 C ngspice stops on "Timestep too small" at a transistor deck's 1 fs input edge,
+// so the tight runs take ngspice's default chgtol of 1e-14 C; their 0.1 ps step bounds their steps anyway
 inline constexpr double tight_reltol = 1e-7;
-inline constexpr double tight_trtol = 7;
+inline constexpr double tight_chgtol = 1e-14;
 inline constexpr double tight_largest_step = 0.1e-12;
 inline constexpr int tight_window_steps = 4000;
 

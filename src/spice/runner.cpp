@@ -90,6 +90,10 @@ Results parse_measures(const std::string& output, const Deck& deck) {
     while (std::getline(lines, line)) {
         if (!line.empty() && line.back() == '\r')
             line.pop_back();
+        // ngspice exits 0 when it gives up on a run, and the vectors it leaves end where it stopped
+        if (line.find("Timestep too small") != std::string::npos || line.find("simulation(s) aborted") != std::string::npos)
+            throw std::runtime_error(deck.name + ": ngspice stopped a run" +
+                                     (open.empty() ? "" : " of point " + open) + ": " + line);
         if (!open.empty()) {
             if (line == "END " + open) {
                 if (!results.emplace(open, block).second)

@@ -24,7 +24,7 @@ struct Deck {
 
 // lines "POINT key name=value ...", or a block of print's "name = value" lines between "POINT key" and
 // "END key", which keeps every digit that ngspice holds; a missing, failed or non-numeric measure throws
-// naming deck and point
+// naming deck and point, and so does a run that ngspice stopped ("Timestep too small")
 Results parse_measures(const std::string& output, const Deck& deck);
 
 std::string sha256_hex(const std::string& data);

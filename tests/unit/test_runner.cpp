@@ -93,6 +93,34 @@ TEST(Measures, BrokenBlockFails) {
               std::string::npos);
 }
 
+TEST(Measures, RunThatNgspiceStoppedFails) {
+    // ran: a node that a current source runs away with; ngspice gives up at 89 ps, exits 0 and still prints
+    // the greatest sample of the part it ran
+    fs::path folder = fs::temp_directory_path() / "pinch_runner_stopped";
+    fs::remove_all(folder);
+    Deck deck;
+    deck.name = "runaway";
+    deck.points = {"only"};
+    deck.measures = {"vx"};
+    deck.text = "* runaway\nb1 0 b i = 1e-6*exp(40*v(b))\nc1 b 0 1f\n.control\nset numdgt=17\ntran 1p 2n\n"
+                "let vx = vecmax(v(b))\necho \"POINT only\"\nprint vx\necho \"END only\"\nquit\n.endc\n.end\n";
+    Runner runner(folder / "build", 1);
+    std::string message;
+    try {
+        runner.run({deck});
+    } catch (const std::runtime_error& error) {
+        message = error.what();
+    }
+    EXPECT_NE(message.find("runaway: ngspice stopped a run: "), std::string::npos) << message;
+    EXPECT_NE(message.find("Timestep too small"), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(folder / "build" / "cache" / (runner.cache_key(deck) + ".txt")));
+    EXPECT_NE(message_of_parse("POINT p1\ntran simulation(s) aborted\ntin = 1e-9\ntout = 2e-9\nEND p1\n"
+                               "POINT p2 tin=3e-9 tout=4e-9\n")
+                  .find("stopped a run of point p1"),
+              std::string::npos);
+    fs::remove_all(folder);
+}
+
 TEST(Cache, HashIsSha256) {
     EXPECT_EQ(sha256_hex("abc"), "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
 }
