@@ -95,7 +95,7 @@ Decks are rendered from the templates in ``templates/``. A placeholder is writte
 
 The device models are the kit's ``libs.tech/combined`` continuous files of the corner's process, with the typical resistor and capacitor models. The options are ``method=gear chgtol=1e-16 trtol=1 abstol=1e-12`` with each deck kind's own ``reltol`` and largest time step, set in ``src/spice/accuracy.h`` from the deck tolerance study (see Deck tolerance). Every run folder holds a copy of the kit's start-up file ``libs.tech/combined/spinit`` as ``.spiceinit``. It selects the HSPICE compatibility mode (``ngbehavior=hsa``) that the device models are written for, and a run without it gives other delays. HOME is set to the run folder, so no user's own start-up file reaches a run.
 
-Runs are cached in ``build/cache/``, keyed by the SHA-256 of the rendered deck, the contents of every included file (with every file that the device model files reach in turn) and of the start-up file, and the ngspice version line. A cache entry holds the parsed measures only, and a failed run is never cached. Decks run in parallel, one ngspice process each in its own folder under ``build/runs/``, held to one thread by ``set num_threads=1`` in the start-up file. The worker count defaults to the core count and is set with ``--workers``. Every batch prints one progress line with its decks, points, runs and time.
+Runs are cached in ``build/cache/``, keyed by the SHA-256 of the rendered deck, the contents of every included file (with every file that the device model files reach in turn) and of the start-up file, and the ngspice version line. A cache entry holds the parsed measures only, and a failed run is never cached. ngspice exits 0 when it gives up on a run ("Timestep too small"), and the vectors it leaves end where it stopped, so output that holds such a line fails the deck (``Measures.RunThatNgspiceStoppedFails``, on a node that a current source runs away with). Before commit f22c651 such a run passed: the first tight rerun of hd o21ai_2 held high beside buf_8 stopped at its 1 fs input edge and read a glitch of 3e-8 of VDD, where the run at the deck's own options read 0.697. Decks run in parallel, one ngspice process each in its own folder under ``build/runs/``, held to one thread by ``set num_threads=1`` in the start-up file. The worker count defaults to the core count and is set with ``--workers``. Every batch prints one progress line with its decks, points, runs and time.
 
 Delay and slew tables
 ---------------------

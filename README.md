@@ -13,6 +13,7 @@ Each command does its own set-up on a fresh Debian machine (the missing apt pack
 | `make study` | the coupled-line study of all six cells, einvp_2 enabled, over both libraries, three corners, four wire cases, every ratio, slew and mode and the three wire forms, into `build/study/` |
 | `make model-sets` | buf_8 of both libraries at exact index points of the kit's ss and tt tables, run with the combined and the discrete device models, into `reports/ss_model_sets.md`, and the output slew per unit load of five hd cells at tt and ff into `reports/ff_slew_slopes.md` |
 | `make paper-tables` | the paper's peak noise and victim delay tables beside the project's recomputation with linear drivers on the paper's wire cases, and its 15% claim compared, into `reports/paper_tables.md` (`pinch report --paper`) |
+| `make tolerance` | a fixed list of points of every deck kind (`tests/cases/deck_tolerance.csv`) run at the kind's own options and at a tight setting, with each figure's move against its bound, into `reports/deck_tolerance.md` (`pinch tolerance`) |
 | `make models` | all six cells of both libraries at the three corners, written to `liberty/` with their driver and holding tables, the sample's committed copy in `liberty/sample/`, and `reports/driver_resistance.md` (with the hd plain flavour beside hd extracted) |
 
 The command line is parsed by CLI11 (Debian `libcli11-dev`, installed by `scripts/setup.sh`). The tools on the machine's PATH that the project needs are ngspice 45, Magic, OpenSTA (`sta`), Yosys and `signoff`. The process kits are read from `$PDK_ROOT` (default `/opt/pdk`).
