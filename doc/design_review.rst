@@ -46,7 +46,7 @@ The first architecture was reviewed against the specification before any design 
      - high
      - nand2_2 held high with A=B=0 has two pull-up legs while the timing group carries one leg's resistance, which gives 0.35 of VDD against 0.24.
      - Every holding state's curve is kept in a holding table and gated in the glitch row, and the Liberty carries the weakest state.
-     - Unit tests ``HoldingStates.EveryKitCellOfBothLibraries`` (every holding state of the six cells from the kit's functions) and ``HoldingWeakest.LargestResistanceInBothOrders``. ``make models`` writes every state's curve to the holding table beside each Liberty and the weakest state's resistance to the output pin (hdll nand2_2 at tt_025C_1v80 holds high at 1.14 kOhm with A=B=0 and 2.29 kOhm with one leg on, and the pin carries 2.29 kOhm, run 932cceb3). In ``make study-sample`` at commit 48f595c, hd nand2_2 on case 1 at ratio 1.00 with a step on the aggressor peaks at 0.099 of VDD held high by A=B=0 and at 0.175 held by one leg. The glitch row that gates the curves is not covered yet.
+     - Unit tests ``HoldingStates.EveryKitCellOfBothLibraries`` (every holding state of the six cells from the kit's functions) and ``HoldingWeakest.LargestResistanceInBothOrders``. ``make models`` writes every state's curve to the holding table beside each Liberty and the weakest state's resistance to the output pin (hdll nand2_2 at tt_025C_1v80 holds high at 1.14 kOhm with A=B=0 and 2.29 kOhm with one leg on, and the pin carries 2.29 kOhm, run 88c6b56f). In ``make study-sample`` at commit 48f595c, hd nand2_2 on case 1 at ratio 1.00 with a step on the aggressor peaks at 0.099 of VDD held high by A=B=0 and at 0.175 held by one leg. The glitch row that gates the curves is not covered yet.
    * - DR-8
      - medium
      - With buf_8's rise and fall resistances swapped no ramp reproduces the fall slew, and the charge-matching iteration stops with an error.

@@ -98,6 +98,9 @@ std::string run_id(const spice::Runner& runner, const Setup& setup) {
     data += "reltol " + format_number(spice::nldm_options.reltol) + " " +
             format_number(spice::three_state_options.reltol) + " " + format_number(spice::capacitance_options.reltol) +
             " " + format_number(spice::holding_options.reltol) + (setup.tight ? " tight" : "") + "\n";
+    data += "chgtol " + format_number(spice::nldm_options.chgtol) + " " +
+            format_number(spice::three_state_options.chgtol) + " " +
+            format_number(spice::capacitance_options.chgtol) + "\n";
     return spice::sha256_hex(data).substr(0, 8);
 }
 
@@ -347,7 +350,7 @@ static std::vector<spice::Deck> timing_decks(const Setup& setup, const Arc& arc,
     base["move"] = format_number(three_state_bench.move * header.voltage);
     spice::DeckOptions options = three_state_type(arc.type) ? spice::three_state_options : spice::nldm_options;
     base["reltol"] = format_number(setup.tight ? spice::tight_reltol_below(options.reltol) : options.reltol);
-    base["chgtol"] = format_number(setup.tight ? spice::tight_chgtol : spice::own_chgtol);
+    base["chgtol"] = format_number(setup.tight ? spice::tight_chgtol : options.chgtol);
 
     auto [deck_name, point_name] = bench_templates(arc);
     std::string deck_text = spice::read_template(deck_name);
@@ -714,7 +717,7 @@ static double pin_capacitance(spice::Runner& runner, const Setup& setup, const s
     values["max_step"] = format_number(max_step);
     values["reltol"] = format_number(setup.tight ? spice::tight_reltol_below(spice::capacitance_options.reltol)
                                                  : spice::capacitance_options.reltol);
-    values["chgtol"] = format_number(setup.tight ? spice::tight_chgtol : spice::own_chgtol);
+    values["chgtol"] = format_number(setup.tight ? spice::tight_chgtol : spice::capacitance_options.chgtol);
 
     spice::Deck deck;
     deck.name = setup.library + "/" + setup.corner + "/" + setup.cell + "/" + kind + "/" + pin +

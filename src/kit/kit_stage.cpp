@@ -29,6 +29,20 @@ std::string default_flavour(const std::string& library) {
     return library == "hd" ? "hd_extracted" : "hdll_plain";
 }
 
+// writes the whole table beside its path and renames it over the old one, so that a stage reading the kit
+// while pinch kit runs again (make models beside make tolerance) sees the old table or the new, never a part
+static void write_replacing(const fs::path& path, const std::string& text) {
+    fs::path part = path;
+    part += ".part";
+    {
+        std::ofstream stream(part, std::ios::binary);
+        stream << text;
+        if (!stream.flush())
+            throw std::runtime_error("cannot write " + part.string());
+    }
+    fs::rename(part, path);
+}
+
 void run_kit(const KitOptions& options) {
     const fs::path& out = options.out;
     for (const char* name : {"corners.csv", "catalogue.csv", "netlists.csv"})
@@ -40,7 +54,7 @@ void run_kit(const KitOptions& options) {
             cli::check_output_folder(out / "netlists" / "hd_extracted");
     }
 
-    std::ofstream table(out / "corners.csv");
+    std::ostringstream table;
     table << "library,corner,voltage,temperature,slew_derate,input_rise,output_rise,slew_lower_rise,slew_upper_rise\n";
     for (const auto& library : options.libraries)
         for (const auto& corner : options.corners) {
@@ -51,13 +65,17 @@ void run_kit(const KitOptions& options) {
                   << "," << t.slew_upper_rise << "\n";
         }
 
-    std::ofstream catalogue(out / "catalogue.csv");
+    write_replacing(out / "corners.csv", table.str());
+
+    std::ostringstream catalogue;
     catalogue << "library,cell,area,pin,direction,function,three_state\n";
     for (const auto& library : options.libraries)
         for (const auto& cell : read_catalogue(library, options.corners.front()))
             for (const auto& pin : cell.pins)
                 catalogue << library << "," << cell.name << "," << cell.area << "," << pin.name << "," << pin.direction
                           << ",\"" << pin.function << "\",\"" << pin.three_state << "\"\n";
+
+    write_replacing(out / "catalogue.csv", catalogue.str());
 
     std::vector<std::future<Prepared>> jobs;
     for (const auto& library : options.libraries)
@@ -72,7 +90,7 @@ void run_kit(const KitOptions& options) {
                     return extract_with_magic(cell, out / "netlists" / "hd_extracted" / cell);
                 }));
         }
-    std::ofstream netlists(out / "netlists.csv");
+    std::ostringstream netlists;
     netlists << "cell,path,ports,devices,capacitance\n";
     for (auto& job : jobs) {
         auto prepared = job.get();
@@ -83,6 +101,7 @@ void run_kit(const KitOptions& options) {
                  << prepared.capacitance << "\n";
         std::cerr << "pinch kit: " << prepared.path.string() << ", " << prepared.devices << " devices\n";
     }
+    write_replacing(out / "netlists.csv", netlists.str());
 }
 
 NetlistEntry find_netlist(const fs::path& kit_folder, const std::string& cell, const std::string& flavour) {

@@ -4,20 +4,28 @@
 
 namespace pinch::spice {
 
-// ngspice's relative tolerance and largest time step of each deck kind, chosen by the deck tolerance study
-// (pinch tolerance, reports/deck_tolerance.md); each step is a share of the kind's own window or time constant
+// every transient deck's charge tolerance, in C, unless its kind sets its own
+inline constexpr double own_chgtol = 1e-16;
+
+// ngspice's relative tolerance and charge tolerance (C) of each deck kind, chosen by the deck tolerance study
+// (pinch tolerance, reports/deck_tolerance.md); the largest time step of each is a share of the kind's own
+// window or time constant
 struct DeckOptions {
     double reltol;
+    double chgtol = own_chgtol;
 };
 inline constexpr DeckOptions pair_options{1e-4};
-inline constexpr DeckOptions linear_pair_options{1e-8};
+// at 1e-8 the deck tolerance study's pi configuration on case 1 at ratio 0.25 (a 193 ohm victim beside a
+// 38.9 kOhm aggressor, step input) put its delay uncertainty 0.13 fs, 0.121 of its bound, from the tight
+// rerun; at 1e-9 with the same largest step, 0.02 fs from a rerun at 1e-10
+inline constexpr DeckOptions linear_pair_options{1e-9};
 inline constexpr DeckOptions nldm_options{1e-4};
 inline constexpr DeckOptions capacitance_options{1e-4};
-inline constexpr DeckOptions three_state_options{1e-6};
+// at reltol 1e-6 and a charge tolerance of 1e-16 C, ngspice stopped on "Timestep too small" 1 fs into the
+// step input of hdll einvp_2's enable deck at ff_100C_1v95 (make models after commit f22c651); at 1e-15 C
+// the same deck runs, its delays within 0.003 of the bound of the tight setting
+inline constexpr DeckOptions three_state_options{1e-6, 1e-15};
 inline constexpr DeckOptions holding_options{1e-5};
-
-// every transient deck's charge tolerance, in C
-inline constexpr double own_chgtol = 1e-16;
 
 // the tight setting that the study reruns its points at: reltol 1e-7, or a tenth of the kind's own where that
 // is smaller, and a largest step of 0.1 ps, or the window over 4000 where that is smaller. At reltol 1e-7 and

@@ -8,115 +8,115 @@ The switching resistance is the Thevenin resistance of each arc and output edge 
 
 | cell | figure | tt_025C_1v80 hd_extracted | tt_025C_1v80 hd_plain | ss_n40C_1v44 hd_extracted | ss_n40C_1v44 hd_plain | ff_100C_1v95 hd_extracted | ff_100C_1v95 hd_plain |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkbuf_4 | switching A->X rise | 1.89 kOhm (run 23638cba) | 1.89 kOhm (run 1fdf69e3) | 5.45 kOhm (run 258eaa3e) | 5.45 kOhm (run 554b0444) | 1.63 kOhm (run 53594317) | 1.63 kOhm (run d6d9d1dc) |
-| sky130_fd_sc_hd__clkbuf_4 | switching A->X fall | 1.22 kOhm (run 23638cba) | 1.22 kOhm (run 1fdf69e3) | 2.08 kOhm (run 258eaa3e) | 2.08 kOhm (run 554b0444) | 1.03 kOhm (run 53594317) | 1.03 kOhm (run d6d9d1dc) |
-| sky130_fd_sc_hd__clkbuf_4 | holding low A=0 | 652 Ohm (run 23638cba) | 652 Ohm (run 1fdf69e3) | 933 Ohm (run 258eaa3e) | 933 Ohm (run 554b0444) | 610 Ohm (run 53594317) | 610 Ohm (run d6d9d1dc) |
-| sky130_fd_sc_hd__clkbuf_4 | holding high A=1 | 1.17 kOhm (run 23638cba) | 1.17 kOhm (run 1fdf69e3) | 2.42 kOhm (run 258eaa3e) | 2.42 kOhm (run 554b0444) | 959 Ohm (run 53594317) | 959 Ohm (run d6d9d1dc) |
-| sky130_fd_sc_hd__buf_8 | switching A->X rise | 943 Ohm (run fc374860) | 943 Ohm (run cd9de747) | 2.72 kOhm (run e2c0f123) | 2.72 kOhm (run da5382a0) | 809 Ohm (run 954e0d36) | 809 Ohm (run 6e95b7c6) |
-| sky130_fd_sc_hd__buf_8 | switching A->X fall | 376 Ohm (run fc374860) | 376 Ohm (run cd9de747) | 575 Ohm (run e2c0f123) | 576 Ohm (run da5382a0) | 331 Ohm (run 954e0d36) | 331 Ohm (run 6e95b7c6) |
-| sky130_fd_sc_hd__buf_8 | holding low A=0 | 200 Ohm (run fc374860) | 200 Ohm (run cd9de747) | 264 Ohm (run e2c0f123) | 264 Ohm (run da5382a0) | 193 Ohm (run 954e0d36) | 193 Ohm (run 6e95b7c6) |
-| sky130_fd_sc_hd__buf_8 | holding high A=1 | 584 Ohm (run fc374860) | 584 Ohm (run cd9de747) | 1.21 kOhm (run e2c0f123) | 1.21 kOhm (run da5382a0) | 480 Ohm (run 954e0d36) | 480 Ohm (run 6e95b7c6) |
-| sky130_fd_sc_hd__nand2_2 | switching A->Y rise B=1 | 3.77 kOhm (run 060794a9) | 3.77 kOhm (run cf70c78b) | 10.88 kOhm (run 285b8597) | 10.88 kOhm (run 9c9f9646) | 3.24 kOhm (run 35b8bc7c) | 3.24 kOhm (run 3aebd8d8) |
-| sky130_fd_sc_hd__nand2_2 | switching A->Y fall B=1 | 2.57 kOhm (run 060794a9) | 2.57 kOhm (run cf70c78b) | 4.09 kOhm (run 285b8597) | 4.09 kOhm (run 9c9f9646) | 2.28 kOhm (run 35b8bc7c) | 2.28 kOhm (run 3aebd8d8) |
-| sky130_fd_sc_hd__nand2_2 | switching B->Y rise A=1 | 3.78 kOhm (run 060794a9) | 3.77 kOhm (run cf70c78b) | 10.88 kOhm (run 285b8597) | 10.88 kOhm (run 9c9f9646) | 3.24 kOhm (run 35b8bc7c) | 3.24 kOhm (run 3aebd8d8) |
-| sky130_fd_sc_hd__nand2_2 | switching B->Y fall A=1 | 2.57 kOhm (run 060794a9) | 2.57 kOhm (run cf70c78b) | 4.10 kOhm (run 285b8597) | 4.10 kOhm (run 9c9f9646) | 2.28 kOhm (run 35b8bc7c) | 2.28 kOhm (run 3aebd8d8) |
-| sky130_fd_sc_hd__nand2_2 | holding high A=0 B=0 | 1.17 kOhm (run 060794a9) | 1.17 kOhm (run cf70c78b) | 2.42 kOhm (run 285b8597) | 2.42 kOhm (run 9c9f9646) | 959 Ohm (run 35b8bc7c) | 959 Ohm (run 3aebd8d8) |
-| sky130_fd_sc_hd__nand2_2 | holding high A=0 B=1 | 2.34 kOhm (run 060794a9) | 2.34 kOhm (run cf70c78b) | 4.83 kOhm (run 285b8597) | 4.83 kOhm (run 9c9f9646) | 1.92 kOhm (run 35b8bc7c) | 1.92 kOhm (run 3aebd8d8) |
-| sky130_fd_sc_hd__nand2_2 | holding high A=1 B=0 | 2.34 kOhm (run 060794a9) | 2.34 kOhm (run cf70c78b) | 4.83 kOhm (run 285b8597) | 4.83 kOhm (run 9c9f9646) | 1.92 kOhm (run 35b8bc7c) | 1.92 kOhm (run 3aebd8d8) |
-| sky130_fd_sc_hd__nand2_2 | holding low A=1 B=1 | 1.55 kOhm (run 060794a9) | 1.55 kOhm (run cf70c78b) | 2.04 kOhm (run 285b8597) | 2.04 kOhm (run 9c9f9646) | 1.50 kOhm (run 35b8bc7c) | 1.50 kOhm (run 3aebd8d8) |
-| sky130_fd_sc_hd__o21ai_2 | switching A1->Y rise A2=0 B1=1 | 7.49 kOhm (run 02b0a9f2) | 7.49 kOhm (run 2d521aa1) | 24.18 kOhm (run 5360e879) | 24.18 kOhm (run b3871a76) | 5.65 kOhm (run 548b9b4e) | 5.65 kOhm (run 2e620e7a) |
-| sky130_fd_sc_hd__o21ai_2 | switching A1->Y fall A2=0 B1=1 | 2.57 kOhm (run 02b0a9f2) | 2.57 kOhm (run 2d521aa1) | 4.11 kOhm (run 5360e879) | 4.11 kOhm (run b3871a76) | 2.28 kOhm (run 548b9b4e) | 2.28 kOhm (run 2e620e7a) |
-| sky130_fd_sc_hd__o21ai_2 | switching A2->Y rise A1=0 B1=1 | 7.49 kOhm (run 02b0a9f2) | 7.48 kOhm (run 2d521aa1) | 24.19 kOhm (run 5360e879) | 24.18 kOhm (run b3871a76) | 5.65 kOhm (run 548b9b4e) | 5.65 kOhm (run 2e620e7a) |
-| sky130_fd_sc_hd__o21ai_2 | switching A2->Y fall A1=0 B1=1 | 2.57 kOhm (run 02b0a9f2) | 2.57 kOhm (run 2d521aa1) | 4.11 kOhm (run 5360e879) | 4.10 kOhm (run b3871a76) | 2.28 kOhm (run 548b9b4e) | 2.28 kOhm (run 2e620e7a) |
-| sky130_fd_sc_hd__o21ai_2 | switching B1->Y rise A1=1 A2=0 | 3.77 kOhm (run 02b0a9f2) | 3.77 kOhm (run 2d521aa1) | 10.89 kOhm (run 5360e879) | 10.88 kOhm (run b3871a76) | 3.24 kOhm (run 548b9b4e) | 3.24 kOhm (run 2e620e7a) |
-| sky130_fd_sc_hd__o21ai_2 | switching B1->Y fall A1=1 A2=0 | 2.57 kOhm (run 02b0a9f2) | 2.57 kOhm (run 2d521aa1) | 4.09 kOhm (run 5360e879) | 4.09 kOhm (run b3871a76) | 2.28 kOhm (run 548b9b4e) | 2.28 kOhm (run 2e620e7a) |
-| sky130_fd_sc_hd__o21ai_2 | holding high A1=0 A2=0 B1=0 | 1.55 kOhm (run 02b0a9f2) | 1.55 kOhm (run 2d521aa1) | 3.23 kOhm (run 5360e879) | 3.23 kOhm (run b3871a76) | 1.27 kOhm (run 548b9b4e) | 1.27 kOhm (run 2e620e7a) |
-| sky130_fd_sc_hd__o21ai_2 | holding high A1=0 A2=0 B1=1 | 4.59 kOhm (run 02b0a9f2) | 4.59 kOhm (run 2d521aa1) | 9.71 kOhm (run 5360e879) | 9.71 kOhm (run b3871a76) | 3.72 kOhm (run 548b9b4e) | 3.72 kOhm (run 2e620e7a) |
-| sky130_fd_sc_hd__o21ai_2 | holding high A1=0 A2=1 B1=0 | 2.34 kOhm (run 02b0a9f2) | 2.34 kOhm (run 2d521aa1) | 4.83 kOhm (run 5360e879) | 4.83 kOhm (run b3871a76) | 1.92 kOhm (run 548b9b4e) | 1.92 kOhm (run 2e620e7a) |
-| sky130_fd_sc_hd__o21ai_2 | holding low A1=0 A2=1 B1=1 | 1.55 kOhm (run 02b0a9f2) | 1.55 kOhm (run 2d521aa1) | 2.04 kOhm (run 5360e879) | 2.04 kOhm (run b3871a76) | 1.50 kOhm (run 548b9b4e) | 1.50 kOhm (run 2e620e7a) |
-| sky130_fd_sc_hd__o21ai_2 | holding high A1=1 A2=0 B1=0 | 2.34 kOhm (run 02b0a9f2) | 2.34 kOhm (run 2d521aa1) | 4.83 kOhm (run 5360e879) | 4.83 kOhm (run b3871a76) | 1.92 kOhm (run 548b9b4e) | 1.92 kOhm (run 2e620e7a) |
-| sky130_fd_sc_hd__o21ai_2 | holding low A1=1 A2=0 B1=1 | 1.55 kOhm (run 02b0a9f2) | 1.55 kOhm (run 2d521aa1) | 2.04 kOhm (run 5360e879) | 2.04 kOhm (run b3871a76) | 1.50 kOhm (run 548b9b4e) | 1.50 kOhm (run 2e620e7a) |
-| sky130_fd_sc_hd__o21ai_2 | holding high A1=1 A2=1 B1=0 | 2.34 kOhm (run 02b0a9f2) | 2.34 kOhm (run 2d521aa1) | 4.83 kOhm (run 5360e879) | 4.83 kOhm (run b3871a76) | 1.92 kOhm (run 548b9b4e) | 1.92 kOhm (run 2e620e7a) |
-| sky130_fd_sc_hd__o21ai_2 | holding low A1=1 A2=1 B1=1 | 1.17 kOhm (run 02b0a9f2) | 1.17 kOhm (run 2d521aa1) | 1.54 kOhm (run 5360e879) | 1.54 kOhm (run b3871a76) | 1.13 kOhm (run 548b9b4e) | 1.13 kOhm (run 2e620e7a) |
-| sky130_fd_sc_hd__mux2i_1 | switching A0->Y rise A1=1 S=0 | 14.98 kOhm (run 3bc547ea) | 14.98 kOhm (run 3c9529ec) | 48.37 kOhm (run d1b1495c) | 48.37 kOhm (run 7e32d51f) | 11.31 kOhm (run 812ada69) | 11.31 kOhm (run cd40987a) |
-| sky130_fd_sc_hd__mux2i_1 | switching A0->Y fall A1=0 S=0 | 5.15 kOhm (run 3bc547ea) | 5.15 kOhm (run 3c9529ec) | 8.23 kOhm (run d1b1495c) | 8.23 kOhm (run 7e32d51f) | 4.57 kOhm (run 812ada69) | 4.57 kOhm (run cd40987a) |
-| sky130_fd_sc_hd__mux2i_1 | switching A1->Y rise A0=1 S=1 | 14.98 kOhm (run 3bc547ea) | 14.98 kOhm (run 3c9529ec) | 48.37 kOhm (run d1b1495c) | 48.36 kOhm (run 7e32d51f) | 11.31 kOhm (run 812ada69) | 11.31 kOhm (run cd40987a) |
-| sky130_fd_sc_hd__mux2i_1 | switching A1->Y fall A0=0 S=1 | 5.15 kOhm (run 3bc547ea) | 5.15 kOhm (run 3c9529ec) | 8.23 kOhm (run d1b1495c) | 8.23 kOhm (run 7e32d51f) | 4.57 kOhm (run 812ada69) | 4.57 kOhm (run cd40987a) |
-| sky130_fd_sc_hd__mux2i_1 | switching S->Y rise A0=0 A1=1 | 14.98 kOhm (run 3bc547ea) | 14.98 kOhm (run 3c9529ec) | 48.38 kOhm (run d1b1495c) | 48.37 kOhm (run 7e32d51f) | 11.31 kOhm (run 812ada69) | 11.31 kOhm (run cd40987a) |
-| sky130_fd_sc_hd__mux2i_1 | switching S->Y fall A0=0 A1=1 | 5.16 kOhm (run 3bc547ea) | 5.15 kOhm (run 3c9529ec) | 8.24 kOhm (run d1b1495c) | 8.24 kOhm (run 7e32d51f) | 4.58 kOhm (run 812ada69) | 4.58 kOhm (run cd40987a) |
-| sky130_fd_sc_hd__mux2i_1 | switching S->Y rise A0=1 A1=0 | 14.99 kOhm (run 3bc547ea) | 14.99 kOhm (run 3c9529ec) | 48.38 kOhm (run d1b1495c) | 48.38 kOhm (run 7e32d51f) | 11.32 kOhm (run 812ada69) | 11.32 kOhm (run cd40987a) |
-| sky130_fd_sc_hd__mux2i_1 | switching S->Y fall A0=1 A1=0 | 5.16 kOhm (run 3bc547ea) | 5.16 kOhm (run 3c9529ec) | 8.26 kOhm (run d1b1495c) | 8.26 kOhm (run 7e32d51f) | 4.59 kOhm (run 812ada69) | 4.59 kOhm (run cd40987a) |
-| sky130_fd_sc_hd__mux2i_1 | holding high A0=0 A1=0 S=0 | 9.19 kOhm (run 3bc547ea) | 9.19 kOhm (run 3c9529ec) | 19.42 kOhm (run d1b1495c) | 19.42 kOhm (run 7e32d51f) | 7.43 kOhm (run 812ada69) | 7.43 kOhm (run cd40987a) |
-| sky130_fd_sc_hd__mux2i_1 | holding high A0=0 A1=0 S=1 | 9.19 kOhm (run 3bc547ea) | 9.19 kOhm (run 3c9529ec) | 19.42 kOhm (run d1b1495c) | 19.42 kOhm (run 7e32d51f) | 7.43 kOhm (run 812ada69) | 7.43 kOhm (run cd40987a) |
-| sky130_fd_sc_hd__mux2i_1 | holding high A0=0 A1=1 S=0 | 9.19 kOhm (run 3bc547ea) | 9.19 kOhm (run 3c9529ec) | 19.42 kOhm (run d1b1495c) | 19.42 kOhm (run 7e32d51f) | 7.43 kOhm (run 812ada69) | 7.43 kOhm (run cd40987a) |
-| sky130_fd_sc_hd__mux2i_1 | holding low A0=0 A1=1 S=1 | 3.09 kOhm (run 3bc547ea) | 3.09 kOhm (run 3c9529ec) | 4.09 kOhm (run d1b1495c) | 4.09 kOhm (run 7e32d51f) | 3.00 kOhm (run 812ada69) | 3.00 kOhm (run cd40987a) |
-| sky130_fd_sc_hd__mux2i_1 | holding low A0=1 A1=0 S=0 | 3.09 kOhm (run 3bc547ea) | 3.09 kOhm (run 3c9529ec) | 4.09 kOhm (run d1b1495c) | 4.09 kOhm (run 7e32d51f) | 3.00 kOhm (run 812ada69) | 3.00 kOhm (run cd40987a) |
-| sky130_fd_sc_hd__mux2i_1 | holding high A0=1 A1=0 S=1 | 9.19 kOhm (run 3bc547ea) | 9.19 kOhm (run 3c9529ec) | 19.42 kOhm (run d1b1495c) | 19.42 kOhm (run 7e32d51f) | 7.43 kOhm (run 812ada69) | 7.43 kOhm (run cd40987a) |
-| sky130_fd_sc_hd__mux2i_1 | holding low A0=1 A1=1 S=0 | 3.09 kOhm (run 3bc547ea) | 3.09 kOhm (run 3c9529ec) | 4.09 kOhm (run d1b1495c) | 4.09 kOhm (run 7e32d51f) | 3.00 kOhm (run 812ada69) | 3.00 kOhm (run cd40987a) |
-| sky130_fd_sc_hd__mux2i_1 | holding low A0=1 A1=1 S=1 | 3.09 kOhm (run 3bc547ea) | 3.09 kOhm (run 3c9529ec) | 4.09 kOhm (run d1b1495c) | 4.09 kOhm (run 7e32d51f) | 3.00 kOhm (run 812ada69) | 3.00 kOhm (run cd40987a) |
-| sky130_fd_sc_hd__einvp_2 | switching A->Z rise TE=1 | 7.74 kOhm (run 95540661) | 7.74 kOhm (run 01d18558) | 25.09 kOhm (run e1298a7b) | 25.09 kOhm (run 2a40260f) | 5.81 kOhm (run ea89feac) | 5.81 kOhm (run ad78aa52) |
-| sky130_fd_sc_hd__einvp_2 | switching A->Z fall TE=1 | 2.57 kOhm (run 95540661) | 2.57 kOhm (run 01d18558) | 4.09 kOhm (run e1298a7b) | 4.09 kOhm (run 2a40260f) | 2.28 kOhm (run ea89feac) | 2.28 kOhm (run ad78aa52) |
-| sky130_fd_sc_hd__einvp_2 | holding high A=0 TE=1 | 4.75 kOhm (run 95540661) | 4.75 kOhm (run 01d18558) | 10.04 kOhm (run e1298a7b) | 10.04 kOhm (run 2a40260f) | 3.83 kOhm (run ea89feac) | 3.83 kOhm (run ad78aa52) |
-| sky130_fd_sc_hd__einvp_2 | holding low A=1 TE=1 | 1.55 kOhm (run 95540661) | 1.55 kOhm (run 01d18558) | 2.04 kOhm (run e1298a7b) | 2.04 kOhm (run 2a40260f) | 1.50 kOhm (run ea89feac) | 1.50 kOhm (run ad78aa52) |
+| sky130_fd_sc_hd__clkbuf_4 | switching A->X rise | 1.89 kOhm (run 2df70ca7) | 1.89 kOhm (run f65fa5f1) | 5.45 kOhm (run 4618e99e) | 5.45 kOhm (run c1cd44b3) | 1.63 kOhm (run 6606c858) | 1.63 kOhm (run 436c7841) |
+| sky130_fd_sc_hd__clkbuf_4 | switching A->X fall | 1.22 kOhm (run 2df70ca7) | 1.22 kOhm (run f65fa5f1) | 2.08 kOhm (run 4618e99e) | 2.08 kOhm (run c1cd44b3) | 1.03 kOhm (run 6606c858) | 1.03 kOhm (run 436c7841) |
+| sky130_fd_sc_hd__clkbuf_4 | holding low A=0 | 652 Ohm (run 2df70ca7) | 652 Ohm (run f65fa5f1) | 933 Ohm (run 4618e99e) | 933 Ohm (run c1cd44b3) | 610 Ohm (run 6606c858) | 610 Ohm (run 436c7841) |
+| sky130_fd_sc_hd__clkbuf_4 | holding high A=1 | 1.17 kOhm (run 2df70ca7) | 1.17 kOhm (run f65fa5f1) | 2.42 kOhm (run 4618e99e) | 2.42 kOhm (run c1cd44b3) | 959 Ohm (run 6606c858) | 959 Ohm (run 436c7841) |
+| sky130_fd_sc_hd__buf_8 | switching A->X rise | 943 Ohm (run 34330ee4) | 943 Ohm (run 3b8796ec) | 2.72 kOhm (run 9b36c0b7) | 2.72 kOhm (run aa3c62d3) | 809 Ohm (run 5dbddb1e) | 809 Ohm (run 6791384d) |
+| sky130_fd_sc_hd__buf_8 | switching A->X fall | 376 Ohm (run 34330ee4) | 376 Ohm (run 3b8796ec) | 575 Ohm (run 9b36c0b7) | 576 Ohm (run aa3c62d3) | 331 Ohm (run 5dbddb1e) | 331 Ohm (run 6791384d) |
+| sky130_fd_sc_hd__buf_8 | holding low A=0 | 200 Ohm (run 34330ee4) | 200 Ohm (run 3b8796ec) | 264 Ohm (run 9b36c0b7) | 264 Ohm (run aa3c62d3) | 193 Ohm (run 5dbddb1e) | 193 Ohm (run 6791384d) |
+| sky130_fd_sc_hd__buf_8 | holding high A=1 | 584 Ohm (run 34330ee4) | 584 Ohm (run 3b8796ec) | 1.21 kOhm (run 9b36c0b7) | 1.21 kOhm (run aa3c62d3) | 480 Ohm (run 5dbddb1e) | 480 Ohm (run 6791384d) |
+| sky130_fd_sc_hd__nand2_2 | switching A->Y rise B=1 | 3.77 kOhm (run 788fb8b6) | 3.77 kOhm (run 81dab96a) | 10.88 kOhm (run 93522bab) | 10.88 kOhm (run ba9a3896) | 3.24 kOhm (run 8cc3a0c1) | 3.24 kOhm (run 4e2eaf10) |
+| sky130_fd_sc_hd__nand2_2 | switching A->Y fall B=1 | 2.57 kOhm (run 788fb8b6) | 2.57 kOhm (run 81dab96a) | 4.09 kOhm (run 93522bab) | 4.09 kOhm (run ba9a3896) | 2.28 kOhm (run 8cc3a0c1) | 2.28 kOhm (run 4e2eaf10) |
+| sky130_fd_sc_hd__nand2_2 | switching B->Y rise A=1 | 3.78 kOhm (run 788fb8b6) | 3.77 kOhm (run 81dab96a) | 10.88 kOhm (run 93522bab) | 10.88 kOhm (run ba9a3896) | 3.24 kOhm (run 8cc3a0c1) | 3.24 kOhm (run 4e2eaf10) |
+| sky130_fd_sc_hd__nand2_2 | switching B->Y fall A=1 | 2.57 kOhm (run 788fb8b6) | 2.57 kOhm (run 81dab96a) | 4.10 kOhm (run 93522bab) | 4.10 kOhm (run ba9a3896) | 2.28 kOhm (run 8cc3a0c1) | 2.28 kOhm (run 4e2eaf10) |
+| sky130_fd_sc_hd__nand2_2 | holding high A=0 B=0 | 1.17 kOhm (run 788fb8b6) | 1.17 kOhm (run 81dab96a) | 2.42 kOhm (run 93522bab) | 2.42 kOhm (run ba9a3896) | 959 Ohm (run 8cc3a0c1) | 959 Ohm (run 4e2eaf10) |
+| sky130_fd_sc_hd__nand2_2 | holding high A=0 B=1 | 2.34 kOhm (run 788fb8b6) | 2.34 kOhm (run 81dab96a) | 4.83 kOhm (run 93522bab) | 4.83 kOhm (run ba9a3896) | 1.92 kOhm (run 8cc3a0c1) | 1.92 kOhm (run 4e2eaf10) |
+| sky130_fd_sc_hd__nand2_2 | holding high A=1 B=0 | 2.34 kOhm (run 788fb8b6) | 2.34 kOhm (run 81dab96a) | 4.83 kOhm (run 93522bab) | 4.83 kOhm (run ba9a3896) | 1.92 kOhm (run 8cc3a0c1) | 1.92 kOhm (run 4e2eaf10) |
+| sky130_fd_sc_hd__nand2_2 | holding low A=1 B=1 | 1.55 kOhm (run 788fb8b6) | 1.55 kOhm (run 81dab96a) | 2.04 kOhm (run 93522bab) | 2.04 kOhm (run ba9a3896) | 1.50 kOhm (run 8cc3a0c1) | 1.50 kOhm (run 4e2eaf10) |
+| sky130_fd_sc_hd__o21ai_2 | switching A1->Y rise A2=0 B1=1 | 7.49 kOhm (run a62fc4c8) | 7.49 kOhm (run a1af15f2) | 24.18 kOhm (run 33dae70e) | 24.18 kOhm (run fc85ae00) | 5.65 kOhm (run cec5da38) | 5.65 kOhm (run 12f787b4) |
+| sky130_fd_sc_hd__o21ai_2 | switching A1->Y fall A2=0 B1=1 | 2.57 kOhm (run a62fc4c8) | 2.57 kOhm (run a1af15f2) | 4.11 kOhm (run 33dae70e) | 4.11 kOhm (run fc85ae00) | 2.28 kOhm (run cec5da38) | 2.28 kOhm (run 12f787b4) |
+| sky130_fd_sc_hd__o21ai_2 | switching A2->Y rise A1=0 B1=1 | 7.49 kOhm (run a62fc4c8) | 7.48 kOhm (run a1af15f2) | 24.19 kOhm (run 33dae70e) | 24.18 kOhm (run fc85ae00) | 5.65 kOhm (run cec5da38) | 5.65 kOhm (run 12f787b4) |
+| sky130_fd_sc_hd__o21ai_2 | switching A2->Y fall A1=0 B1=1 | 2.57 kOhm (run a62fc4c8) | 2.57 kOhm (run a1af15f2) | 4.11 kOhm (run 33dae70e) | 4.10 kOhm (run fc85ae00) | 2.28 kOhm (run cec5da38) | 2.28 kOhm (run 12f787b4) |
+| sky130_fd_sc_hd__o21ai_2 | switching B1->Y rise A1=1 A2=0 | 3.77 kOhm (run a62fc4c8) | 3.77 kOhm (run a1af15f2) | 10.89 kOhm (run 33dae70e) | 10.88 kOhm (run fc85ae00) | 3.24 kOhm (run cec5da38) | 3.24 kOhm (run 12f787b4) |
+| sky130_fd_sc_hd__o21ai_2 | switching B1->Y fall A1=1 A2=0 | 2.57 kOhm (run a62fc4c8) | 2.57 kOhm (run a1af15f2) | 4.09 kOhm (run 33dae70e) | 4.09 kOhm (run fc85ae00) | 2.28 kOhm (run cec5da38) | 2.28 kOhm (run 12f787b4) |
+| sky130_fd_sc_hd__o21ai_2 | holding high A1=0 A2=0 B1=0 | 1.55 kOhm (run a62fc4c8) | 1.55 kOhm (run a1af15f2) | 3.23 kOhm (run 33dae70e) | 3.23 kOhm (run fc85ae00) | 1.27 kOhm (run cec5da38) | 1.27 kOhm (run 12f787b4) |
+| sky130_fd_sc_hd__o21ai_2 | holding high A1=0 A2=0 B1=1 | 4.59 kOhm (run a62fc4c8) | 4.59 kOhm (run a1af15f2) | 9.71 kOhm (run 33dae70e) | 9.71 kOhm (run fc85ae00) | 3.72 kOhm (run cec5da38) | 3.72 kOhm (run 12f787b4) |
+| sky130_fd_sc_hd__o21ai_2 | holding high A1=0 A2=1 B1=0 | 2.34 kOhm (run a62fc4c8) | 2.34 kOhm (run a1af15f2) | 4.83 kOhm (run 33dae70e) | 4.83 kOhm (run fc85ae00) | 1.92 kOhm (run cec5da38) | 1.92 kOhm (run 12f787b4) |
+| sky130_fd_sc_hd__o21ai_2 | holding low A1=0 A2=1 B1=1 | 1.55 kOhm (run a62fc4c8) | 1.55 kOhm (run a1af15f2) | 2.04 kOhm (run 33dae70e) | 2.04 kOhm (run fc85ae00) | 1.50 kOhm (run cec5da38) | 1.50 kOhm (run 12f787b4) |
+| sky130_fd_sc_hd__o21ai_2 | holding high A1=1 A2=0 B1=0 | 2.34 kOhm (run a62fc4c8) | 2.34 kOhm (run a1af15f2) | 4.83 kOhm (run 33dae70e) | 4.83 kOhm (run fc85ae00) | 1.92 kOhm (run cec5da38) | 1.92 kOhm (run 12f787b4) |
+| sky130_fd_sc_hd__o21ai_2 | holding low A1=1 A2=0 B1=1 | 1.55 kOhm (run a62fc4c8) | 1.55 kOhm (run a1af15f2) | 2.04 kOhm (run 33dae70e) | 2.04 kOhm (run fc85ae00) | 1.50 kOhm (run cec5da38) | 1.50 kOhm (run 12f787b4) |
+| sky130_fd_sc_hd__o21ai_2 | holding high A1=1 A2=1 B1=0 | 2.34 kOhm (run a62fc4c8) | 2.34 kOhm (run a1af15f2) | 4.83 kOhm (run 33dae70e) | 4.83 kOhm (run fc85ae00) | 1.92 kOhm (run cec5da38) | 1.92 kOhm (run 12f787b4) |
+| sky130_fd_sc_hd__o21ai_2 | holding low A1=1 A2=1 B1=1 | 1.17 kOhm (run a62fc4c8) | 1.17 kOhm (run a1af15f2) | 1.54 kOhm (run 33dae70e) | 1.54 kOhm (run fc85ae00) | 1.13 kOhm (run cec5da38) | 1.13 kOhm (run 12f787b4) |
+| sky130_fd_sc_hd__mux2i_1 | switching A0->Y rise A1=1 S=0 | 14.98 kOhm (run 192d11ee) | 14.98 kOhm (run 41aaeeda) | 48.37 kOhm (run 896c8237) | 48.37 kOhm (run 07837250) | 11.31 kOhm (run bb6bad9b) | 11.31 kOhm (run 80909294) |
+| sky130_fd_sc_hd__mux2i_1 | switching A0->Y fall A1=0 S=0 | 5.15 kOhm (run 192d11ee) | 5.15 kOhm (run 41aaeeda) | 8.23 kOhm (run 896c8237) | 8.23 kOhm (run 07837250) | 4.57 kOhm (run bb6bad9b) | 4.57 kOhm (run 80909294) |
+| sky130_fd_sc_hd__mux2i_1 | switching A1->Y rise A0=1 S=1 | 14.98 kOhm (run 192d11ee) | 14.98 kOhm (run 41aaeeda) | 48.37 kOhm (run 896c8237) | 48.36 kOhm (run 07837250) | 11.31 kOhm (run bb6bad9b) | 11.31 kOhm (run 80909294) |
+| sky130_fd_sc_hd__mux2i_1 | switching A1->Y fall A0=0 S=1 | 5.15 kOhm (run 192d11ee) | 5.15 kOhm (run 41aaeeda) | 8.23 kOhm (run 896c8237) | 8.23 kOhm (run 07837250) | 4.57 kOhm (run bb6bad9b) | 4.57 kOhm (run 80909294) |
+| sky130_fd_sc_hd__mux2i_1 | switching S->Y rise A0=0 A1=1 | 14.98 kOhm (run 192d11ee) | 14.98 kOhm (run 41aaeeda) | 48.38 kOhm (run 896c8237) | 48.37 kOhm (run 07837250) | 11.31 kOhm (run bb6bad9b) | 11.31 kOhm (run 80909294) |
+| sky130_fd_sc_hd__mux2i_1 | switching S->Y fall A0=0 A1=1 | 5.16 kOhm (run 192d11ee) | 5.15 kOhm (run 41aaeeda) | 8.24 kOhm (run 896c8237) | 8.24 kOhm (run 07837250) | 4.58 kOhm (run bb6bad9b) | 4.58 kOhm (run 80909294) |
+| sky130_fd_sc_hd__mux2i_1 | switching S->Y rise A0=1 A1=0 | 14.99 kOhm (run 192d11ee) | 14.99 kOhm (run 41aaeeda) | 48.38 kOhm (run 896c8237) | 48.38 kOhm (run 07837250) | 11.32 kOhm (run bb6bad9b) | 11.32 kOhm (run 80909294) |
+| sky130_fd_sc_hd__mux2i_1 | switching S->Y fall A0=1 A1=0 | 5.16 kOhm (run 192d11ee) | 5.16 kOhm (run 41aaeeda) | 8.26 kOhm (run 896c8237) | 8.26 kOhm (run 07837250) | 4.59 kOhm (run bb6bad9b) | 4.59 kOhm (run 80909294) |
+| sky130_fd_sc_hd__mux2i_1 | holding high A0=0 A1=0 S=0 | 9.19 kOhm (run 192d11ee) | 9.19 kOhm (run 41aaeeda) | 19.42 kOhm (run 896c8237) | 19.42 kOhm (run 07837250) | 7.43 kOhm (run bb6bad9b) | 7.43 kOhm (run 80909294) |
+| sky130_fd_sc_hd__mux2i_1 | holding high A0=0 A1=0 S=1 | 9.19 kOhm (run 192d11ee) | 9.19 kOhm (run 41aaeeda) | 19.42 kOhm (run 896c8237) | 19.42 kOhm (run 07837250) | 7.43 kOhm (run bb6bad9b) | 7.43 kOhm (run 80909294) |
+| sky130_fd_sc_hd__mux2i_1 | holding high A0=0 A1=1 S=0 | 9.19 kOhm (run 192d11ee) | 9.19 kOhm (run 41aaeeda) | 19.42 kOhm (run 896c8237) | 19.42 kOhm (run 07837250) | 7.43 kOhm (run bb6bad9b) | 7.43 kOhm (run 80909294) |
+| sky130_fd_sc_hd__mux2i_1 | holding low A0=0 A1=1 S=1 | 3.09 kOhm (run 192d11ee) | 3.09 kOhm (run 41aaeeda) | 4.09 kOhm (run 896c8237) | 4.09 kOhm (run 07837250) | 3.00 kOhm (run bb6bad9b) | 3.00 kOhm (run 80909294) |
+| sky130_fd_sc_hd__mux2i_1 | holding low A0=1 A1=0 S=0 | 3.09 kOhm (run 192d11ee) | 3.09 kOhm (run 41aaeeda) | 4.09 kOhm (run 896c8237) | 4.09 kOhm (run 07837250) | 3.00 kOhm (run bb6bad9b) | 3.00 kOhm (run 80909294) |
+| sky130_fd_sc_hd__mux2i_1 | holding high A0=1 A1=0 S=1 | 9.19 kOhm (run 192d11ee) | 9.19 kOhm (run 41aaeeda) | 19.42 kOhm (run 896c8237) | 19.42 kOhm (run 07837250) | 7.43 kOhm (run bb6bad9b) | 7.43 kOhm (run 80909294) |
+| sky130_fd_sc_hd__mux2i_1 | holding low A0=1 A1=1 S=0 | 3.09 kOhm (run 192d11ee) | 3.09 kOhm (run 41aaeeda) | 4.09 kOhm (run 896c8237) | 4.09 kOhm (run 07837250) | 3.00 kOhm (run bb6bad9b) | 3.00 kOhm (run 80909294) |
+| sky130_fd_sc_hd__mux2i_1 | holding low A0=1 A1=1 S=1 | 3.09 kOhm (run 192d11ee) | 3.09 kOhm (run 41aaeeda) | 4.09 kOhm (run 896c8237) | 4.09 kOhm (run 07837250) | 3.00 kOhm (run bb6bad9b) | 3.00 kOhm (run 80909294) |
+| sky130_fd_sc_hd__einvp_2 | switching A->Z rise TE=1 | 7.74 kOhm (run 18ff0886) | 7.74 kOhm (run 5c1cf0a5) | 25.09 kOhm (run b327a707) | 25.09 kOhm (run 7de92fe8) | 5.81 kOhm (run e4c6aca5) | 5.81 kOhm (run 852b5707) |
+| sky130_fd_sc_hd__einvp_2 | switching A->Z fall TE=1 | 2.57 kOhm (run 18ff0886) | 2.57 kOhm (run 5c1cf0a5) | 4.09 kOhm (run b327a707) | 4.09 kOhm (run 7de92fe8) | 2.28 kOhm (run e4c6aca5) | 2.28 kOhm (run 852b5707) |
+| sky130_fd_sc_hd__einvp_2 | holding high A=0 TE=1 | 4.75 kOhm (run 18ff0886) | 4.75 kOhm (run 5c1cf0a5) | 10.04 kOhm (run b327a707) | 10.04 kOhm (run 7de92fe8) | 3.83 kOhm (run e4c6aca5) | 3.83 kOhm (run 852b5707) |
+| sky130_fd_sc_hd__einvp_2 | holding low A=1 TE=1 | 1.55 kOhm (run 18ff0886) | 1.55 kOhm (run 5c1cf0a5) | 2.04 kOhm (run b327a707) | 2.04 kOhm (run 7de92fe8) | 1.50 kOhm (run e4c6aca5) | 1.50 kOhm (run 852b5707) |
 
 ## hdll
 
 | cell | figure | tt_025C_1v80 hdll_plain | ss_n40C_1v44 hdll_plain | ff_100C_1v95 hdll_plain |
 |---|---|---|---|---|
-| sky130_fd_sc_hdll__clkbuf_4 | switching A->X rise | 1.75 kOhm (run 06f2cbc3) | 4.44 kOhm (run 32448c62) | 1.42 kOhm (run 407c48d4) |
-| sky130_fd_sc_hdll__clkbuf_4 | switching A->X fall | 1.28 kOhm (run 06f2cbc3) | 2.26 kOhm (run 32448c62) | 1.08 kOhm (run 407c48d4) |
-| sky130_fd_sc_hdll__clkbuf_4 | holding low A=0 | 674 Ohm (run 06f2cbc3) | 990 Ohm (run 32448c62) | 628 Ohm (run 407c48d4) |
-| sky130_fd_sc_hdll__clkbuf_4 | holding high A=1 | 1.14 kOhm (run 06f2cbc3) | 2.13 kOhm (run 32448c62) | 1.03 kOhm (run 407c48d4) |
-| sky130_fd_sc_hdll__buf_8 | switching A->X rise | 875 Ohm (run b8fa34d2) | 2.22 kOhm (run 790d1394) | 709 Ohm (run ff9b46c7) |
-| sky130_fd_sc_hdll__buf_8 | switching A->X fall | 403 Ohm (run b8fa34d2) | 634 Ohm (run 790d1394) | 352 Ohm (run ff9b46c7) |
-| sky130_fd_sc_hdll__buf_8 | holding low A=0 | 208 Ohm (run b8fa34d2) | 283 Ohm (run 790d1394) | 200 Ohm (run ff9b46c7) |
-| sky130_fd_sc_hdll__buf_8 | holding high A=1 | 572 Ohm (run b8fa34d2) | 1.07 kOhm (run 790d1394) | 515 Ohm (run ff9b46c7) |
-| sky130_fd_sc_hdll__nand2_2 | switching A->Y rise B=1 | 3.49 kOhm (run 932cceb3) | 8.87 kOhm (run 2e669dcd) | 2.83 kOhm (run 1e3fa2a5) |
-| sky130_fd_sc_hdll__nand2_2 | switching A->Y fall B=1 | 2.73 kOhm (run 932cceb3) | 4.56 kOhm (run 2e669dcd) | 2.40 kOhm (run 1e3fa2a5) |
-| sky130_fd_sc_hdll__nand2_2 | switching B->Y rise A=1 | 3.50 kOhm (run 932cceb3) | 8.88 kOhm (run 2e669dcd) | 2.83 kOhm (run 1e3fa2a5) |
-| sky130_fd_sc_hdll__nand2_2 | switching B->Y fall A=1 | 2.74 kOhm (run 932cceb3) | 4.56 kOhm (run 2e669dcd) | 2.41 kOhm (run 1e3fa2a5) |
-| sky130_fd_sc_hdll__nand2_2 | holding high A=0 B=0 | 1.14 kOhm (run 932cceb3) | 2.13 kOhm (run 2e669dcd) | 1.03 kOhm (run 1e3fa2a5) |
-| sky130_fd_sc_hdll__nand2_2 | holding high A=0 B=1 | 2.29 kOhm (run 932cceb3) | 4.26 kOhm (run 2e669dcd) | 2.06 kOhm (run 1e3fa2a5) |
-| sky130_fd_sc_hdll__nand2_2 | holding high A=1 B=0 | 2.29 kOhm (run 932cceb3) | 4.26 kOhm (run 2e669dcd) | 2.06 kOhm (run 1e3fa2a5) |
-| sky130_fd_sc_hdll__nand2_2 | holding low A=1 B=1 | 1.61 kOhm (run 932cceb3) | 2.19 kOhm (run 2e669dcd) | 1.55 kOhm (run 1e3fa2a5) |
-| sky130_fd_sc_hdll__o21ai_2 | switching A1->Y rise A2=0 B1=1 | 7.21 kOhm (run aad2ccbb) | 19.45 kOhm (run c0974c2c) | 5.75 kOhm (run 3f9dbd70) |
-| sky130_fd_sc_hdll__o21ai_2 | switching A1->Y fall A2=0 B1=1 | 2.74 kOhm (run aad2ccbb) | 4.56 kOhm (run c0974c2c) | 2.41 kOhm (run 3f9dbd70) |
-| sky130_fd_sc_hdll__o21ai_2 | switching A2->Y rise A1=0 B1=1 | 7.21 kOhm (run aad2ccbb) | 19.45 kOhm (run c0974c2c) | 5.75 kOhm (run 3f9dbd70) |
-| sky130_fd_sc_hdll__o21ai_2 | switching A2->Y fall A1=0 B1=1 | 2.74 kOhm (run aad2ccbb) | 4.56 kOhm (run c0974c2c) | 2.41 kOhm (run 3f9dbd70) |
-| sky130_fd_sc_hdll__o21ai_2 | switching B1->Y rise A1=1 A2=0 | 3.50 kOhm (run aad2ccbb) | 8.88 kOhm (run c0974c2c) | 2.83 kOhm (run 3f9dbd70) |
-| sky130_fd_sc_hdll__o21ai_2 | switching B1->Y fall A1=1 A2=0 | 2.74 kOhm (run aad2ccbb) | 4.56 kOhm (run c0974c2c) | 2.40 kOhm (run 3f9dbd70) |
-| sky130_fd_sc_hdll__o21ai_2 | holding high A1=0 A2=0 B1=0 | 1.52 kOhm (run aad2ccbb) | 2.85 kOhm (run c0974c2c) | 1.37 kOhm (run 3f9dbd70) |
-| sky130_fd_sc_hdll__o21ai_2 | holding high A1=0 A2=0 B1=1 | 4.56 kOhm (run aad2ccbb) | 8.60 kOhm (run c0974c2c) | 4.11 kOhm (run 3f9dbd70) |
-| sky130_fd_sc_hdll__o21ai_2 | holding high A1=0 A2=1 B1=0 | 2.29 kOhm (run aad2ccbb) | 4.26 kOhm (run c0974c2c) | 2.06 kOhm (run 3f9dbd70) |
-| sky130_fd_sc_hdll__o21ai_2 | holding low A1=0 A2=1 B1=1 | 1.61 kOhm (run aad2ccbb) | 2.19 kOhm (run c0974c2c) | 1.55 kOhm (run 3f9dbd70) |
-| sky130_fd_sc_hdll__o21ai_2 | holding high A1=1 A2=0 B1=0 | 2.29 kOhm (run aad2ccbb) | 4.26 kOhm (run c0974c2c) | 2.06 kOhm (run 3f9dbd70) |
-| sky130_fd_sc_hdll__o21ai_2 | holding low A1=1 A2=0 B1=1 | 1.61 kOhm (run aad2ccbb) | 2.19 kOhm (run c0974c2c) | 1.55 kOhm (run 3f9dbd70) |
-| sky130_fd_sc_hdll__o21ai_2 | holding high A1=1 A2=1 B1=0 | 2.29 kOhm (run aad2ccbb) | 4.26 kOhm (run c0974c2c) | 2.06 kOhm (run 3f9dbd70) |
-| sky130_fd_sc_hdll__o21ai_2 | holding low A1=1 A2=1 B1=1 | 1.21 kOhm (run aad2ccbb) | 1.65 kOhm (run c0974c2c) | 1.17 kOhm (run 3f9dbd70) |
-| sky130_fd_sc_hdll__mux2i_1 | switching A0->Y rise A1=1 S=0 | 14.42 kOhm (run 3466137c) | 38.90 kOhm (run 5a1ae66e) | 11.50 kOhm (run b8fb7907) |
-| sky130_fd_sc_hdll__mux2i_1 | switching A0->Y fall A1=0 S=0 | 5.48 kOhm (run 3466137c) | 9.15 kOhm (run 5a1ae66e) | 4.82 kOhm (run b8fb7907) |
-| sky130_fd_sc_hdll__mux2i_1 | switching A1->Y rise A0=1 S=1 | 14.42 kOhm (run 3466137c) | 38.90 kOhm (run 5a1ae66e) | 11.50 kOhm (run b8fb7907) |
-| sky130_fd_sc_hdll__mux2i_1 | switching A1->Y fall A0=0 S=1 | 5.48 kOhm (run 3466137c) | 9.15 kOhm (run 5a1ae66e) | 4.82 kOhm (run b8fb7907) |
-| sky130_fd_sc_hdll__mux2i_1 | switching S->Y rise A0=0 A1=1 | 14.42 kOhm (run 3466137c) | 38.91 kOhm (run 5a1ae66e) | 11.51 kOhm (run b8fb7907) |
-| sky130_fd_sc_hdll__mux2i_1 | switching S->Y fall A0=0 A1=1 | 5.48 kOhm (run 3466137c) | 9.16 kOhm (run 5a1ae66e) | 4.82 kOhm (run b8fb7907) |
-| sky130_fd_sc_hdll__mux2i_1 | switching S->Y rise A0=1 A1=0 | 14.43 kOhm (run 3466137c) | 38.91 kOhm (run 5a1ae66e) | 11.51 kOhm (run b8fb7907) |
-| sky130_fd_sc_hdll__mux2i_1 | switching S->Y fall A0=1 A1=0 | 5.49 kOhm (run 3466137c) | 9.17 kOhm (run 5a1ae66e) | 4.83 kOhm (run b8fb7907) |
-| sky130_fd_sc_hdll__mux2i_1 | holding high A0=0 A1=0 S=0 | 9.12 kOhm (run 3466137c) | 17.21 kOhm (run 5a1ae66e) | 8.21 kOhm (run b8fb7907) |
-| sky130_fd_sc_hdll__mux2i_1 | holding high A0=0 A1=0 S=1 | 9.12 kOhm (run 3466137c) | 17.21 kOhm (run 5a1ae66e) | 8.21 kOhm (run b8fb7907) |
-| sky130_fd_sc_hdll__mux2i_1 | holding high A0=0 A1=1 S=0 | 9.12 kOhm (run 3466137c) | 17.21 kOhm (run 5a1ae66e) | 8.21 kOhm (run b8fb7907) |
-| sky130_fd_sc_hdll__mux2i_1 | holding low A0=0 A1=1 S=1 | 3.22 kOhm (run 3466137c) | 4.38 kOhm (run 5a1ae66e) | 3.10 kOhm (run b8fb7907) |
-| sky130_fd_sc_hdll__mux2i_1 | holding low A0=1 A1=0 S=0 | 3.22 kOhm (run 3466137c) | 4.38 kOhm (run 5a1ae66e) | 3.10 kOhm (run b8fb7907) |
-| sky130_fd_sc_hdll__mux2i_1 | holding high A0=1 A1=0 S=1 | 9.12 kOhm (run 3466137c) | 17.21 kOhm (run 5a1ae66e) | 8.21 kOhm (run b8fb7907) |
-| sky130_fd_sc_hdll__mux2i_1 | holding low A0=1 A1=1 S=0 | 3.22 kOhm (run 3466137c) | 4.38 kOhm (run 5a1ae66e) | 3.10 kOhm (run b8fb7907) |
-| sky130_fd_sc_hdll__mux2i_1 | holding low A0=1 A1=1 S=1 | 3.22 kOhm (run 3466137c) | 4.38 kOhm (run 5a1ae66e) | 3.10 kOhm (run b8fb7907) |
-| sky130_fd_sc_hdll__einvp_2 | switching A->Z rise TE=1 | 7.48 kOhm (run 90f8c2b0) | 20.44 kOhm (run ca8dcc3e) | 5.99 kOhm (run 95f4f270) |
-| sky130_fd_sc_hdll__einvp_2 | switching A->Z fall TE=1 | 2.73 kOhm (run 90f8c2b0) | 4.56 kOhm (run ca8dcc3e) | 2.40 kOhm (run 95f4f270) |
-| sky130_fd_sc_hdll__einvp_2 | holding high A=0 TE=1 | 4.73 kOhm (run 90f8c2b0) | 9.00 kOhm (run ca8dcc3e) | 4.27 kOhm (run 95f4f270) |
-| sky130_fd_sc_hdll__einvp_2 | holding low A=1 TE=1 | 1.61 kOhm (run 90f8c2b0) | 2.19 kOhm (run ca8dcc3e) | 1.55 kOhm (run 95f4f270) |
+| sky130_fd_sc_hdll__clkbuf_4 | switching A->X rise | 1.75 kOhm (run c46d9cd1) | 4.44 kOhm (run 9b7e16c8) | 1.42 kOhm (run a05b5409) |
+| sky130_fd_sc_hdll__clkbuf_4 | switching A->X fall | 1.28 kOhm (run c46d9cd1) | 2.26 kOhm (run 9b7e16c8) | 1.08 kOhm (run a05b5409) |
+| sky130_fd_sc_hdll__clkbuf_4 | holding low A=0 | 674 Ohm (run c46d9cd1) | 990 Ohm (run 9b7e16c8) | 628 Ohm (run a05b5409) |
+| sky130_fd_sc_hdll__clkbuf_4 | holding high A=1 | 1.14 kOhm (run c46d9cd1) | 2.13 kOhm (run 9b7e16c8) | 1.03 kOhm (run a05b5409) |
+| sky130_fd_sc_hdll__buf_8 | switching A->X rise | 875 Ohm (run ab9efb68) | 2.22 kOhm (run 4f7cf268) | 709 Ohm (run 047c4c8c) |
+| sky130_fd_sc_hdll__buf_8 | switching A->X fall | 403 Ohm (run ab9efb68) | 634 Ohm (run 4f7cf268) | 352 Ohm (run 047c4c8c) |
+| sky130_fd_sc_hdll__buf_8 | holding low A=0 | 208 Ohm (run ab9efb68) | 283 Ohm (run 4f7cf268) | 200 Ohm (run 047c4c8c) |
+| sky130_fd_sc_hdll__buf_8 | holding high A=1 | 572 Ohm (run ab9efb68) | 1.07 kOhm (run 4f7cf268) | 515 Ohm (run 047c4c8c) |
+| sky130_fd_sc_hdll__nand2_2 | switching A->Y rise B=1 | 3.49 kOhm (run 88c6b56f) | 8.87 kOhm (run f7eeacd7) | 2.83 kOhm (run 094eca76) |
+| sky130_fd_sc_hdll__nand2_2 | switching A->Y fall B=1 | 2.73 kOhm (run 88c6b56f) | 4.56 kOhm (run f7eeacd7) | 2.40 kOhm (run 094eca76) |
+| sky130_fd_sc_hdll__nand2_2 | switching B->Y rise A=1 | 3.50 kOhm (run 88c6b56f) | 8.88 kOhm (run f7eeacd7) | 2.83 kOhm (run 094eca76) |
+| sky130_fd_sc_hdll__nand2_2 | switching B->Y fall A=1 | 2.74 kOhm (run 88c6b56f) | 4.56 kOhm (run f7eeacd7) | 2.41 kOhm (run 094eca76) |
+| sky130_fd_sc_hdll__nand2_2 | holding high A=0 B=0 | 1.14 kOhm (run 88c6b56f) | 2.13 kOhm (run f7eeacd7) | 1.03 kOhm (run 094eca76) |
+| sky130_fd_sc_hdll__nand2_2 | holding high A=0 B=1 | 2.29 kOhm (run 88c6b56f) | 4.26 kOhm (run f7eeacd7) | 2.06 kOhm (run 094eca76) |
+| sky130_fd_sc_hdll__nand2_2 | holding high A=1 B=0 | 2.29 kOhm (run 88c6b56f) | 4.26 kOhm (run f7eeacd7) | 2.06 kOhm (run 094eca76) |
+| sky130_fd_sc_hdll__nand2_2 | holding low A=1 B=1 | 1.61 kOhm (run 88c6b56f) | 2.19 kOhm (run f7eeacd7) | 1.55 kOhm (run 094eca76) |
+| sky130_fd_sc_hdll__o21ai_2 | switching A1->Y rise A2=0 B1=1 | 7.21 kOhm (run 544c50b9) | 19.45 kOhm (run aeae1016) | 5.75 kOhm (run 1741590c) |
+| sky130_fd_sc_hdll__o21ai_2 | switching A1->Y fall A2=0 B1=1 | 2.74 kOhm (run 544c50b9) | 4.56 kOhm (run aeae1016) | 2.41 kOhm (run 1741590c) |
+| sky130_fd_sc_hdll__o21ai_2 | switching A2->Y rise A1=0 B1=1 | 7.21 kOhm (run 544c50b9) | 19.45 kOhm (run aeae1016) | 5.75 kOhm (run 1741590c) |
+| sky130_fd_sc_hdll__o21ai_2 | switching A2->Y fall A1=0 B1=1 | 2.74 kOhm (run 544c50b9) | 4.56 kOhm (run aeae1016) | 2.41 kOhm (run 1741590c) |
+| sky130_fd_sc_hdll__o21ai_2 | switching B1->Y rise A1=1 A2=0 | 3.50 kOhm (run 544c50b9) | 8.88 kOhm (run aeae1016) | 2.83 kOhm (run 1741590c) |
+| sky130_fd_sc_hdll__o21ai_2 | switching B1->Y fall A1=1 A2=0 | 2.74 kOhm (run 544c50b9) | 4.56 kOhm (run aeae1016) | 2.40 kOhm (run 1741590c) |
+| sky130_fd_sc_hdll__o21ai_2 | holding high A1=0 A2=0 B1=0 | 1.52 kOhm (run 544c50b9) | 2.85 kOhm (run aeae1016) | 1.37 kOhm (run 1741590c) |
+| sky130_fd_sc_hdll__o21ai_2 | holding high A1=0 A2=0 B1=1 | 4.56 kOhm (run 544c50b9) | 8.60 kOhm (run aeae1016) | 4.11 kOhm (run 1741590c) |
+| sky130_fd_sc_hdll__o21ai_2 | holding high A1=0 A2=1 B1=0 | 2.29 kOhm (run 544c50b9) | 4.26 kOhm (run aeae1016) | 2.06 kOhm (run 1741590c) |
+| sky130_fd_sc_hdll__o21ai_2 | holding low A1=0 A2=1 B1=1 | 1.61 kOhm (run 544c50b9) | 2.19 kOhm (run aeae1016) | 1.55 kOhm (run 1741590c) |
+| sky130_fd_sc_hdll__o21ai_2 | holding high A1=1 A2=0 B1=0 | 2.29 kOhm (run 544c50b9) | 4.26 kOhm (run aeae1016) | 2.06 kOhm (run 1741590c) |
+| sky130_fd_sc_hdll__o21ai_2 | holding low A1=1 A2=0 B1=1 | 1.61 kOhm (run 544c50b9) | 2.19 kOhm (run aeae1016) | 1.55 kOhm (run 1741590c) |
+| sky130_fd_sc_hdll__o21ai_2 | holding high A1=1 A2=1 B1=0 | 2.29 kOhm (run 544c50b9) | 4.26 kOhm (run aeae1016) | 2.06 kOhm (run 1741590c) |
+| sky130_fd_sc_hdll__o21ai_2 | holding low A1=1 A2=1 B1=1 | 1.21 kOhm (run 544c50b9) | 1.65 kOhm (run aeae1016) | 1.17 kOhm (run 1741590c) |
+| sky130_fd_sc_hdll__mux2i_1 | switching A0->Y rise A1=1 S=0 | 14.42 kOhm (run 73f15a9f) | 38.90 kOhm (run 8c885880) | 11.50 kOhm (run f38255f2) |
+| sky130_fd_sc_hdll__mux2i_1 | switching A0->Y fall A1=0 S=0 | 5.48 kOhm (run 73f15a9f) | 9.15 kOhm (run 8c885880) | 4.82 kOhm (run f38255f2) |
+| sky130_fd_sc_hdll__mux2i_1 | switching A1->Y rise A0=1 S=1 | 14.42 kOhm (run 73f15a9f) | 38.90 kOhm (run 8c885880) | 11.50 kOhm (run f38255f2) |
+| sky130_fd_sc_hdll__mux2i_1 | switching A1->Y fall A0=0 S=1 | 5.48 kOhm (run 73f15a9f) | 9.15 kOhm (run 8c885880) | 4.82 kOhm (run f38255f2) |
+| sky130_fd_sc_hdll__mux2i_1 | switching S->Y rise A0=0 A1=1 | 14.42 kOhm (run 73f15a9f) | 38.91 kOhm (run 8c885880) | 11.51 kOhm (run f38255f2) |
+| sky130_fd_sc_hdll__mux2i_1 | switching S->Y fall A0=0 A1=1 | 5.48 kOhm (run 73f15a9f) | 9.16 kOhm (run 8c885880) | 4.82 kOhm (run f38255f2) |
+| sky130_fd_sc_hdll__mux2i_1 | switching S->Y rise A0=1 A1=0 | 14.43 kOhm (run 73f15a9f) | 38.91 kOhm (run 8c885880) | 11.51 kOhm (run f38255f2) |
+| sky130_fd_sc_hdll__mux2i_1 | switching S->Y fall A0=1 A1=0 | 5.49 kOhm (run 73f15a9f) | 9.17 kOhm (run 8c885880) | 4.83 kOhm (run f38255f2) |
+| sky130_fd_sc_hdll__mux2i_1 | holding high A0=0 A1=0 S=0 | 9.12 kOhm (run 73f15a9f) | 17.21 kOhm (run 8c885880) | 8.21 kOhm (run f38255f2) |
+| sky130_fd_sc_hdll__mux2i_1 | holding high A0=0 A1=0 S=1 | 9.12 kOhm (run 73f15a9f) | 17.21 kOhm (run 8c885880) | 8.21 kOhm (run f38255f2) |
+| sky130_fd_sc_hdll__mux2i_1 | holding high A0=0 A1=1 S=0 | 9.12 kOhm (run 73f15a9f) | 17.21 kOhm (run 8c885880) | 8.21 kOhm (run f38255f2) |
+| sky130_fd_sc_hdll__mux2i_1 | holding low A0=0 A1=1 S=1 | 3.22 kOhm (run 73f15a9f) | 4.38 kOhm (run 8c885880) | 3.10 kOhm (run f38255f2) |
+| sky130_fd_sc_hdll__mux2i_1 | holding low A0=1 A1=0 S=0 | 3.22 kOhm (run 73f15a9f) | 4.38 kOhm (run 8c885880) | 3.10 kOhm (run f38255f2) |
+| sky130_fd_sc_hdll__mux2i_1 | holding high A0=1 A1=0 S=1 | 9.12 kOhm (run 73f15a9f) | 17.21 kOhm (run 8c885880) | 8.21 kOhm (run f38255f2) |
+| sky130_fd_sc_hdll__mux2i_1 | holding low A0=1 A1=1 S=0 | 3.22 kOhm (run 73f15a9f) | 4.38 kOhm (run 8c885880) | 3.10 kOhm (run f38255f2) |
+| sky130_fd_sc_hdll__mux2i_1 | holding low A0=1 A1=1 S=1 | 3.22 kOhm (run 73f15a9f) | 4.38 kOhm (run 8c885880) | 3.10 kOhm (run f38255f2) |
+| sky130_fd_sc_hdll__einvp_2 | switching A->Z rise TE=1 | 7.48 kOhm (run 18260d36) | 20.44 kOhm (run 0f3ac613) | 5.99 kOhm (run bf265f72) |
+| sky130_fd_sc_hdll__einvp_2 | switching A->Z fall TE=1 | 2.73 kOhm (run 18260d36) | 4.56 kOhm (run 0f3ac613) | 2.40 kOhm (run bf265f72) |
+| sky130_fd_sc_hdll__einvp_2 | holding high A=0 TE=1 | 4.73 kOhm (run 18260d36) | 9.00 kOhm (run 0f3ac613) | 4.27 kOhm (run bf265f72) |
+| sky130_fd_sc_hdll__einvp_2 | holding low A=1 TE=1 | 1.61 kOhm (run 18260d36) | 2.19 kOhm (run 0f3ac613) | 1.55 kOhm (run bf265f72) |
 
 ## Tables that missed the midpoint limit
 
 These tables stopped at a count limit with a midpoint error past the bound. Their cells are left out of the Liberty, and a switching resistance above of an arc and edge listed here comes from its unsettled table.
 
-- pinch_couple_hd_plain__ss_n40C_1v44.misses: sky130_fd_sc_hd__einvp_2 TE->Z negative_unate rise: worst midpoint error 3.37 of the bound (1% or 0.4 ps) after 5 rounds, 32x23 points
-- pinch_couple_hdll__ss_n40C_1v44.misses: sky130_fd_sc_hdll__einvp_2 TE->Z negative_unate rise: worst midpoint error 3.17 of the bound (1% or 0.4 ps) after 4 rounds, 32x24 points
+- pinch_couple_hd_plain__ss_n40C_1v44.misses: sky130_fd_sc_hd__einvp_2 TE->Z negative_unate rise: worst midpoint error 3.23 of the bound (1% or 0.4 ps) after 6 rounds, 32x22 points
+- pinch_couple_hdll__ss_n40C_1v44.misses: sky130_fd_sc_hdll__einvp_2 TE->Z negative_unate rise: worst midpoint error 3.13 of the bound (1% or 0.4 ps) after 4 rounds, 32x24 points

@@ -29,46 +29,46 @@ The slew and loads are the kit's index points, and each tt/ff figure is the one 
 
 | library | cell | arc | edge | corner | models | run | side inputs | slew (ps) | loads (fF) | kit slope (ps/fF) | run slope (ps/fF) | kit tt/ff | run tt/ff |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| hd | sky130_fd_sc_hd__buf_8 | A->X | rise | tt_025C_1v80 | combined | 05571167 | none | 223.6 | 1077.22 to 5000.00 | 1.526 | 1.312 | 1.41 | 1.16 |
-| hd | sky130_fd_sc_hd__buf_8 | A->X | rise | tt_025C_1v80 | discrete | 298fc782 | none | 223.6 | 1077.22 to 5000.00 | 1.526 | 1.158 | 1.41 | 1.53 |
-| hd | sky130_fd_sc_hd__buf_8 | A->X | rise | ff_100C_1v95 | combined | 840a8f32 | none | 223.6 | 1077.22 to 5000.00 | 1.081 | 1.130 | 1.41 | 1.16 |
-| hd | sky130_fd_sc_hd__buf_8 | A->X | rise | ff_100C_1v95 | discrete | 751c75bf | none | 223.6 | 1077.22 to 5000.00 | 1.081 | 0.758 | 1.41 | 1.53 |
-| hd | sky130_fd_sc_hd__buf_8 | A->X | fall | tt_025C_1v80 | combined | 05571167 | none | 223.6 | 1077.22 to 5000.00 | 0.637 | 0.528 | 1.14 | 1.13 |
-| hd | sky130_fd_sc_hd__buf_8 | A->X | fall | tt_025C_1v80 | discrete | 298fc782 | none | 223.6 | 1077.22 to 5000.00 | 0.637 | 0.461 | 1.14 | 1.15 |
-| hd | sky130_fd_sc_hd__buf_8 | A->X | fall | ff_100C_1v95 | combined | 840a8f32 | none | 223.6 | 1077.22 to 5000.00 | 0.561 | 0.467 | 1.14 | 1.13 |
-| hd | sky130_fd_sc_hd__buf_8 | A->X | fall | ff_100C_1v95 | discrete | 751c75bf | none | 223.6 | 1077.22 to 5000.00 | 0.561 | 0.401 | 1.14 | 1.15 |
-| hd | sky130_fd_sc_hd__nand2_2 | A->Y | rise | tt_025C_1v80 | combined | f1e3a902 | B=1 | 122.5 | 102.07 to 295.73 | 4.968 | 5.246 | 1.45 | 1.16 |
-| hd | sky130_fd_sc_hd__nand2_2 | A->Y | rise | tt_025C_1v80 | discrete | 3e49b958 | B=1 | 122.5 | 102.07 to 295.73 | 4.968 | 4.630 | 1.45 | 1.53 |
-| hd | sky130_fd_sc_hd__nand2_2 | A->Y | rise | ff_100C_1v95 | combined | 611e2a07 | B=1 | 122.5 | 135.30 to 414.74 | 3.435 | 4.517 | 1.45 | 1.16 |
-| hd | sky130_fd_sc_hd__nand2_2 | A->Y | rise | ff_100C_1v95 | discrete | cdcd3f83 | B=1 | 122.5 | 135.30 to 414.74 | 3.435 | 3.029 | 1.45 | 1.53 |
-| hd | sky130_fd_sc_hd__nand2_2 | A->Y | fall | tt_025C_1v80 | combined | f1e3a902 | B=1 | 122.5 | 102.07 to 295.73 | 3.748 | 3.578 | 1.22 | 1.12 |
-| hd | sky130_fd_sc_hd__nand2_2 | A->Y | fall | tt_025C_1v80 | discrete | 3e49b958 | B=1 | 122.5 | 102.07 to 295.73 | 3.748 | 2.932 | 1.22 | 1.23 |
-| hd | sky130_fd_sc_hd__nand2_2 | A->Y | fall | ff_100C_1v95 | combined | 611e2a07 | B=1 | 122.5 | 135.30 to 414.74 | 3.073 | 3.181 | 1.22 | 1.12 |
-| hd | sky130_fd_sc_hd__nand2_2 | A->Y | fall | ff_100C_1v95 | discrete | cdcd3f83 | B=1 | 122.5 | 135.30 to 414.74 | 3.073 | 2.381 | 1.22 | 1.23 |
-| hd | sky130_fd_sc_hd__o21ai_2 | A1->Y | rise | tt_025C_1v80 | combined | fc01d24e | A2=0 B1=1 | 122.5 | 54.46 to 139.17 | 10.227 | 10.399 | 1.52 | 1.32 |
-| hd | sky130_fd_sc_hd__o21ai_2 | A1->Y | rise | tt_025C_1v80 | discrete | e50c0ad3 | A2=0 B1=1 | 122.5 | 54.46 to 139.17 | 10.227 | 9.320 | 1.52 | 1.61 |
-| hd | sky130_fd_sc_hd__o21ai_2 | A1->Y | rise | ff_100C_1v95 | combined | 014bcba1 | A2=0 B1=1 | 122.5 | 75.80 to 206.92 | 6.728 | 7.852 | 1.52 | 1.32 |
-| hd | sky130_fd_sc_hd__o21ai_2 | A1->Y | rise | ff_100C_1v95 | discrete | fad5e4c3 | A2=0 B1=1 | 122.5 | 75.80 to 206.92 | 6.728 | 5.775 | 1.52 | 1.61 |
-| hd | sky130_fd_sc_hd__o21ai_2 | A1->Y | fall | tt_025C_1v80 | combined | fc01d24e | A2=0 B1=1 | 122.5 | 54.46 to 139.17 | 3.529 | 3.582 | 1.21 | 1.13 |
-| hd | sky130_fd_sc_hd__o21ai_2 | A1->Y | fall | tt_025C_1v80 | discrete | e50c0ad3 | A2=0 B1=1 | 122.5 | 54.46 to 139.17 | 3.529 | 2.933 | 1.21 | 1.23 |
-| hd | sky130_fd_sc_hd__o21ai_2 | A1->Y | fall | ff_100C_1v95 | combined | 014bcba1 | A2=0 B1=1 | 122.5 | 75.80 to 206.92 | 2.917 | 3.182 | 1.21 | 1.13 |
-| hd | sky130_fd_sc_hd__o21ai_2 | A1->Y | fall | ff_100C_1v95 | discrete | fad5e4c3 | A2=0 B1=1 | 122.5 | 75.80 to 206.92 | 2.917 | 2.380 | 1.21 | 1.23 |
-| hd | sky130_fd_sc_hd__mux2i_1 | A0->Y | rise | tt_025C_1v80 | combined | 76afd186 | A1=1 S=0 | 122.5 | 30.23 to 68.67 | 19.241 | 20.792 | 1.51 | 1.32 |
-| hd | sky130_fd_sc_hd__mux2i_1 | A0->Y | rise | tt_025C_1v80 | discrete | 26bf3111 | A1=1 S=0 | 122.5 | 30.23 to 68.67 | 19.241 | 18.638 | 1.51 | 1.61 |
-| hd | sky130_fd_sc_hd__mux2i_1 | A0->Y | rise | ff_100C_1v95 | combined | c1ef4997 | A1=1 S=0 | 122.5 | 44.11 to 108.04 | 12.744 | 15.705 | 1.51 | 1.32 |
-| hd | sky130_fd_sc_hd__mux2i_1 | A0->Y | rise | ff_100C_1v95 | discrete | 6d878157 | A1=1 S=0 | 122.5 | 44.11 to 108.04 | 12.744 | 11.548 | 1.51 | 1.61 |
-| hd | sky130_fd_sc_hd__mux2i_1 | A0->Y | fall | tt_025C_1v80 | combined | 76afd186 | A1=0 S=0 | 122.5 | 30.23 to 68.67 | 7.523 | 7.166 | 1.23 | 1.13 |
-| hd | sky130_fd_sc_hd__mux2i_1 | A0->Y | fall | tt_025C_1v80 | discrete | 26bf3111 | A1=0 S=0 | 122.5 | 30.23 to 68.67 | 7.523 | 5.866 | 1.23 | 1.23 |
-| hd | sky130_fd_sc_hd__mux2i_1 | A0->Y | fall | ff_100C_1v95 | combined | c1ef4997 | A1=0 S=0 | 122.5 | 44.11 to 108.04 | 6.124 | 6.365 | 1.23 | 1.13 |
-| hd | sky130_fd_sc_hd__mux2i_1 | A0->Y | fall | ff_100C_1v95 | discrete | 6d878157 | A1=0 S=0 | 122.5 | 44.11 to 108.04 | 6.124 | 4.767 | 1.23 | 1.23 |
-| hd | sky130_fd_sc_hd__einvp_2 | A->Z | rise | tt_025C_1v80 | combined | 12229560 | TE=1 | 122.5 | 55.71 to 137.94 | 10.680 | 10.736 | 1.51 | 1.33 |
-| hd | sky130_fd_sc_hd__einvp_2 | A->Z | rise | tt_025C_1v80 | discrete | e14d4d6a | TE=1 | 122.5 | 55.71 to 137.94 | 10.680 | 9.847 | 1.51 | 1.63 |
-| hd | sky130_fd_sc_hd__einvp_2 | A->Z | rise | ff_100C_1v95 | combined | 20454f21 | TE=1 | 122.5 | 76.48 to 203.16 | 7.073 | 8.070 | 1.51 | 1.33 |
-| hd | sky130_fd_sc_hd__einvp_2 | A->Z | rise | ff_100C_1v95 | discrete | 74f920f0 | TE=1 | 122.5 | 76.48 to 203.16 | 7.073 | 6.028 | 1.51 | 1.63 |
-| hd | sky130_fd_sc_hd__einvp_2 | A->Z | fall | tt_025C_1v80 | combined | 12229560 | TE=1 | 122.5 | 55.71 to 137.94 | 4.069 | 3.579 | 1.22 | 1.13 |
-| hd | sky130_fd_sc_hd__einvp_2 | A->Z | fall | tt_025C_1v80 | discrete | e14d4d6a | TE=1 | 122.5 | 55.71 to 137.94 | 4.069 | 2.930 | 1.22 | 1.23 |
-| hd | sky130_fd_sc_hd__einvp_2 | A->Z | fall | ff_100C_1v95 | combined | 20454f21 | TE=1 | 122.5 | 76.48 to 203.16 | 3.337 | 3.180 | 1.22 | 1.13 |
-| hd | sky130_fd_sc_hd__einvp_2 | A->Z | fall | ff_100C_1v95 | discrete | 74f920f0 | TE=1 | 122.5 | 76.48 to 203.16 | 3.337 | 2.376 | 1.22 | 1.23 |
+| hd | sky130_fd_sc_hd__buf_8 | A->X | rise | tt_025C_1v80 | combined | 186a4d27 | none | 223.6 | 1077.22 to 5000.00 | 1.526 | 1.312 | 1.41 | 1.16 |
+| hd | sky130_fd_sc_hd__buf_8 | A->X | rise | tt_025C_1v80 | discrete | f3a12013 | none | 223.6 | 1077.22 to 5000.00 | 1.526 | 1.158 | 1.41 | 1.53 |
+| hd | sky130_fd_sc_hd__buf_8 | A->X | rise | ff_100C_1v95 | combined | e9d505cc | none | 223.6 | 1077.22 to 5000.00 | 1.081 | 1.130 | 1.41 | 1.16 |
+| hd | sky130_fd_sc_hd__buf_8 | A->X | rise | ff_100C_1v95 | discrete | 9020a3e8 | none | 223.6 | 1077.22 to 5000.00 | 1.081 | 0.758 | 1.41 | 1.53 |
+| hd | sky130_fd_sc_hd__buf_8 | A->X | fall | tt_025C_1v80 | combined | 186a4d27 | none | 223.6 | 1077.22 to 5000.00 | 0.637 | 0.528 | 1.14 | 1.13 |
+| hd | sky130_fd_sc_hd__buf_8 | A->X | fall | tt_025C_1v80 | discrete | f3a12013 | none | 223.6 | 1077.22 to 5000.00 | 0.637 | 0.461 | 1.14 | 1.15 |
+| hd | sky130_fd_sc_hd__buf_8 | A->X | fall | ff_100C_1v95 | combined | e9d505cc | none | 223.6 | 1077.22 to 5000.00 | 0.561 | 0.467 | 1.14 | 1.13 |
+| hd | sky130_fd_sc_hd__buf_8 | A->X | fall | ff_100C_1v95 | discrete | 9020a3e8 | none | 223.6 | 1077.22 to 5000.00 | 0.561 | 0.401 | 1.14 | 1.15 |
+| hd | sky130_fd_sc_hd__nand2_2 | A->Y | rise | tt_025C_1v80 | combined | 77e27db1 | B=1 | 122.5 | 102.07 to 295.73 | 4.968 | 5.246 | 1.45 | 1.16 |
+| hd | sky130_fd_sc_hd__nand2_2 | A->Y | rise | tt_025C_1v80 | discrete | 433570df | B=1 | 122.5 | 102.07 to 295.73 | 4.968 | 4.630 | 1.45 | 1.53 |
+| hd | sky130_fd_sc_hd__nand2_2 | A->Y | rise | ff_100C_1v95 | combined | d03ef99f | B=1 | 122.5 | 135.30 to 414.74 | 3.435 | 4.517 | 1.45 | 1.16 |
+| hd | sky130_fd_sc_hd__nand2_2 | A->Y | rise | ff_100C_1v95 | discrete | 093f5125 | B=1 | 122.5 | 135.30 to 414.74 | 3.435 | 3.029 | 1.45 | 1.53 |
+| hd | sky130_fd_sc_hd__nand2_2 | A->Y | fall | tt_025C_1v80 | combined | 77e27db1 | B=1 | 122.5 | 102.07 to 295.73 | 3.748 | 3.578 | 1.22 | 1.12 |
+| hd | sky130_fd_sc_hd__nand2_2 | A->Y | fall | tt_025C_1v80 | discrete | 433570df | B=1 | 122.5 | 102.07 to 295.73 | 3.748 | 2.932 | 1.22 | 1.23 |
+| hd | sky130_fd_sc_hd__nand2_2 | A->Y | fall | ff_100C_1v95 | combined | d03ef99f | B=1 | 122.5 | 135.30 to 414.74 | 3.073 | 3.181 | 1.22 | 1.12 |
+| hd | sky130_fd_sc_hd__nand2_2 | A->Y | fall | ff_100C_1v95 | discrete | 093f5125 | B=1 | 122.5 | 135.30 to 414.74 | 3.073 | 2.381 | 1.22 | 1.23 |
+| hd | sky130_fd_sc_hd__o21ai_2 | A1->Y | rise | tt_025C_1v80 | combined | 6c3630a9 | A2=0 B1=1 | 122.5 | 54.46 to 139.17 | 10.227 | 10.399 | 1.52 | 1.32 |
+| hd | sky130_fd_sc_hd__o21ai_2 | A1->Y | rise | tt_025C_1v80 | discrete | 9c99d55d | A2=0 B1=1 | 122.5 | 54.46 to 139.17 | 10.227 | 9.320 | 1.52 | 1.61 |
+| hd | sky130_fd_sc_hd__o21ai_2 | A1->Y | rise | ff_100C_1v95 | combined | 4aef4c59 | A2=0 B1=1 | 122.5 | 75.80 to 206.92 | 6.728 | 7.852 | 1.52 | 1.32 |
+| hd | sky130_fd_sc_hd__o21ai_2 | A1->Y | rise | ff_100C_1v95 | discrete | 443b0388 | A2=0 B1=1 | 122.5 | 75.80 to 206.92 | 6.728 | 5.775 | 1.52 | 1.61 |
+| hd | sky130_fd_sc_hd__o21ai_2 | A1->Y | fall | tt_025C_1v80 | combined | 6c3630a9 | A2=0 B1=1 | 122.5 | 54.46 to 139.17 | 3.529 | 3.582 | 1.21 | 1.13 |
+| hd | sky130_fd_sc_hd__o21ai_2 | A1->Y | fall | tt_025C_1v80 | discrete | 9c99d55d | A2=0 B1=1 | 122.5 | 54.46 to 139.17 | 3.529 | 2.933 | 1.21 | 1.23 |
+| hd | sky130_fd_sc_hd__o21ai_2 | A1->Y | fall | ff_100C_1v95 | combined | 4aef4c59 | A2=0 B1=1 | 122.5 | 75.80 to 206.92 | 2.917 | 3.182 | 1.21 | 1.13 |
+| hd | sky130_fd_sc_hd__o21ai_2 | A1->Y | fall | ff_100C_1v95 | discrete | 443b0388 | A2=0 B1=1 | 122.5 | 75.80 to 206.92 | 2.917 | 2.380 | 1.21 | 1.23 |
+| hd | sky130_fd_sc_hd__mux2i_1 | A0->Y | rise | tt_025C_1v80 | combined | 60b488a3 | A1=1 S=0 | 122.5 | 30.23 to 68.67 | 19.241 | 20.792 | 1.51 | 1.32 |
+| hd | sky130_fd_sc_hd__mux2i_1 | A0->Y | rise | tt_025C_1v80 | discrete | d56a271f | A1=1 S=0 | 122.5 | 30.23 to 68.67 | 19.241 | 18.638 | 1.51 | 1.61 |
+| hd | sky130_fd_sc_hd__mux2i_1 | A0->Y | rise | ff_100C_1v95 | combined | ad277886 | A1=1 S=0 | 122.5 | 44.11 to 108.04 | 12.744 | 15.705 | 1.51 | 1.32 |
+| hd | sky130_fd_sc_hd__mux2i_1 | A0->Y | rise | ff_100C_1v95 | discrete | ad4c97f6 | A1=1 S=0 | 122.5 | 44.11 to 108.04 | 12.744 | 11.548 | 1.51 | 1.61 |
+| hd | sky130_fd_sc_hd__mux2i_1 | A0->Y | fall | tt_025C_1v80 | combined | 60b488a3 | A1=0 S=0 | 122.5 | 30.23 to 68.67 | 7.523 | 7.166 | 1.23 | 1.13 |
+| hd | sky130_fd_sc_hd__mux2i_1 | A0->Y | fall | tt_025C_1v80 | discrete | d56a271f | A1=0 S=0 | 122.5 | 30.23 to 68.67 | 7.523 | 5.866 | 1.23 | 1.23 |
+| hd | sky130_fd_sc_hd__mux2i_1 | A0->Y | fall | ff_100C_1v95 | combined | ad277886 | A1=0 S=0 | 122.5 | 44.11 to 108.04 | 6.124 | 6.365 | 1.23 | 1.13 |
+| hd | sky130_fd_sc_hd__mux2i_1 | A0->Y | fall | ff_100C_1v95 | discrete | ad4c97f6 | A1=0 S=0 | 122.5 | 44.11 to 108.04 | 6.124 | 4.767 | 1.23 | 1.23 |
+| hd | sky130_fd_sc_hd__einvp_2 | A->Z | rise | tt_025C_1v80 | combined | db96da26 | TE=1 | 122.5 | 55.71 to 137.94 | 10.680 | 10.736 | 1.51 | 1.33 |
+| hd | sky130_fd_sc_hd__einvp_2 | A->Z | rise | tt_025C_1v80 | discrete | 9c15ce7c | TE=1 | 122.5 | 55.71 to 137.94 | 10.680 | 9.847 | 1.51 | 1.63 |
+| hd | sky130_fd_sc_hd__einvp_2 | A->Z | rise | ff_100C_1v95 | combined | 5b11443b | TE=1 | 122.5 | 76.48 to 203.16 | 7.073 | 8.070 | 1.51 | 1.33 |
+| hd | sky130_fd_sc_hd__einvp_2 | A->Z | rise | ff_100C_1v95 | discrete | 81e6988f | TE=1 | 122.5 | 76.48 to 203.16 | 7.073 | 6.028 | 1.51 | 1.63 |
+| hd | sky130_fd_sc_hd__einvp_2 | A->Z | fall | tt_025C_1v80 | combined | db96da26 | TE=1 | 122.5 | 55.71 to 137.94 | 4.069 | 3.579 | 1.22 | 1.13 |
+| hd | sky130_fd_sc_hd__einvp_2 | A->Z | fall | tt_025C_1v80 | discrete | 9c15ce7c | TE=1 | 122.5 | 55.71 to 137.94 | 4.069 | 2.930 | 1.22 | 1.23 |
+| hd | sky130_fd_sc_hd__einvp_2 | A->Z | fall | ff_100C_1v95 | combined | 5b11443b | TE=1 | 122.5 | 76.48 to 203.16 | 3.337 | 3.180 | 1.22 | 1.13 |
+| hd | sky130_fd_sc_hd__einvp_2 | A->Z | fall | ff_100C_1v95 | discrete | 81e6988f | TE=1 | 122.5 | 76.48 to 203.16 | 3.337 | 2.376 | 1.22 | 1.23 |
 
 ## Scope
 
