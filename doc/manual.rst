@@ -60,6 +60,8 @@ Command line
      - ``src/report/model_sets.cpp``
    * - ``bench``
      - ``src/couple/linear_bench.cpp`` (``bench linear``)
+   * - ``tolerance``
+     - ``src/report/deck_tolerance.cpp``
 
 Lists are comma-separated (``--cells clkbuf_4,buf_8``). Libraries, corners, cells, wire cases, modes, forms and flavours are checked against the names that the project knows, and counts and slews against their least values, before any stage starts. An unknown option, a missing or malformed value and an unknown name each end the program with a non-zero status and a message that names the option and the value. Slews on the command line are in ps, as the help says.
 
@@ -86,6 +88,8 @@ Netlists
 
 The extraction is the same capacitance-only style that signoff uses for ``parasitics = "c"``, so the hd netlist that is characterised is the one that signoff simulates.
 
+``pinch kit`` writes each of its tables (``corners.csv``, ``catalogue.csv``, ``netlists.csv``) whole beside its place and renames it into place, so a stage that reads the kit while ``make models`` runs ``pinch kit`` again sees the old table or the new one. Before, ``netlists.csv`` stood empty while Magic ran, and a ``pinch tolerance`` run beside ``make models`` stopped on "no hdll_plain netlist of sky130_fd_sc_hdll__o21ai_2".
+
 Simulation runner
 -----------------
 
@@ -93,9 +97,64 @@ Decks are rendered from the templates in ``templates/``. A placeholder is writte
 
 ``echo "$&name"`` prints six significant digits whatever ``numdgt`` says, and ``meas`` stores seven, while ``print`` gives every digit of a vector. A glitch is therefore measured as its departure from the held rail: the deck forms the vector ``v(far end) − rail`` and takes its extremes with ``vecmax`` and ``vecmin``, and their times with ``meas ... max_at`` and ``min_at``. The unit test ``PairMeasure.MicrovoltBelowTheRailIsReadBack`` holds an L pair whose glitch is 1 µV below a 1.8 V rail (by the L model) and reads 1.00002 µV from ngspice against 1.00001 µV. With the level read by ``echo`` to six digits, as the decks did before commit 1e2b356, the same deck read 0.
 
-The device models are the kit's ``libs.tech/combined`` continuous files of the corner's process, with the typical resistor and capacitor models. The options are ``method=gear chgtol=1e-16 trtol=1 abstol=1e-12`` with each deck kind's own ``reltol`` and largest time step, set in ``src/spice/accuracy.h`` from the deck tolerance study (see Deck tolerance). Every run folder holds a copy of the kit's start-up file ``libs.tech/combined/spinit`` as ``.spiceinit``. It selects the HSPICE compatibility mode (``ngbehavior=hsa``) that the device models are written for, and a run without it gives other delays. HOME is set to the run folder, so no user's own start-up file reaches a run.
+The device models are the kit's ``libs.tech/combined`` continuous files of the corner's process, with the typical resistor and capacitor models. The options are ``method=gear chgtol=1e-16 trtol=1 abstol=1e-12`` (``chgtol=1e-15`` on the three-state decks) with each deck kind's own ``reltol`` and largest time step, set in ``src/spice/accuracy.h`` from the deck tolerance study (see Deck tolerance). Every run folder holds a copy of the kit's start-up file ``libs.tech/combined/spinit`` as ``.spiceinit``. It selects the HSPICE compatibility mode (``ngbehavior=hsa``) that the device models are written for, and a run without it gives other delays. HOME is set to the run folder, so no user's own start-up file reaches a run.
 
 Runs are cached in ``build/cache/``, keyed by the SHA-256 of the rendered deck, the contents of every included file (with every file that the device model files reach in turn) and of the start-up file, and the ngspice version line. A cache entry holds the parsed measures only, and a failed run is never cached. ngspice exits 0 when it gives up on a run ("Timestep too small"), and the vectors it leaves end where it stopped, so output that holds such a line fails the deck (``Measures.RunThatNgspiceStoppedFails``, on a node that a current source runs away with). Before commit f22c651 such a run passed: the first tight rerun of hd o21ai_2 held high beside buf_8 stopped at its 1 fs input edge and read a glitch of 3e-8 of VDD, where the run at the deck's own options read 0.697. Decks run in parallel, one ngspice process each in its own folder under ``build/runs/``, held to one thread by ``set num_threads=1`` in the start-up file. The worker count defaults to the core count and is set with ``--workers``. Every batch prints one progress line with its decks, points, runs and time.
+
+Deck tolerance
+--------------
+
+Every ngspice run that makes or judges a figure is held to a tighter rerun of itself. ``pinch tolerance`` (``make tolerance``, outside ``make check``) reads the points of ``tests/cases/deck_tolerance.csv``, runs each at its deck kind's own options and again at the tight setting, and writes ``reports/deck_tolerance.md``. The list has 90 points: 22 delay and slew points (nldm) at the corners of the index on hd buf_8, hdll o21ai_2, hd nand2_2 at ss_n40C_1v44 and hdll mux2i_1 at ff_100C_1v95; 8 enable and 8 disable points of einvp_2; 5 input pin capacitance and 2 off-state capacitance points; 3 holding states (49 voltages each); 30 coupled-pair points of the study in every mode and form, among them the weakest holder (hd and hdll o21ai_2) beside buf_8 at ratio 4.00 and a step; and 12 pair decks of the linear check, each with the least driver resistance on one line and the greatest on the other. A study pair whose quiet, same and opposite points are all listed also gives its delay uncertainty.
+
+The tight setting is reltol 1e-7, or a tenth of the kind's own where that is smaller (1e-10 for the linear check), with a largest step of 0.1 ps or the window over 4000, whichever is smaller, and ngspice's default chgtol of 1e-14 C, because at reltol 1e-7 and 1e-16 C ngspice stops on "Timestep too small" at a transistor deck's 1 fs input edge, and the 0.1 ps step bounds the tight run's steps anyway. A move is the difference between the two runs of a figure, and its share is the move over the tightest bound that judges the figure, taken at the tight run's value: 5% or 2 ps, the larger, for delays, slews and the uncertainty of the study (its own 5% of the uncertainty), 0.02 of VDD for peak noise, signoff's capacitance factor of 1.35 (the share is taken of the factor's excess, 0.35 of the value), 5% for holding currents and resistances, and the linear check's 1% of the ngspice figure for its delays, peaks and uncertainties. The options of a kind hold where every share is at most 0.1, and the report lists every figure kind past 0.1 under Misses.
+
+.. list-table:: Deck options and largest moves, ``pinch tolerance`` run on the code of commit 80a11a3
+   :header-rows: 1
+
+   * - deck kind
+     - reltol
+     - chgtol (C)
+     - largest step
+     - largest share
+   * - nldm
+     - 1e-4
+     - 1e-16
+     - (ramp + 2 time constants) / 40, at least 0.2 ps
+     - 0.036 delay, 0.080 slew (hdll o21ai_2 A1 at the greatest slew and least load)
+   * - enable
+     - 1e-6
+     - 1e-15
+     - as nldm
+     - 0.022 delay, 0.009 slew (hd einvp_2 TE fall at the greatest slew)
+   * - disable
+     - 1e-6
+     - 1e-15
+     - (ramp + a tenth of the pull's time constant) / 400, at least 0.1 ps
+     - 0.002
+   * - capacitance, off_capacitance
+     - 1e-4
+     - 1e-16
+     - ramp / 50, at least 1 ps
+     - 0.0006, 0.0035
+   * - holding
+     - 1e-5
+     - (DC)
+     - DC
+     - below 1e-9
+   * - pair (the study)
+     - 1e-4
+     - 1e-16
+     - (ramp + slower line's time constant) / 400
+     - 0.005 peak noise, 0.010 victim delay, 0.092 wire delay (hdll o21ai_2 beside buf_8 on case 3 at 400 ps), 0.015 far-end slew, 0.003 uncertainty
+   * - linear (the linear check)
+     - 1e-9
+     - 1e-16
+     - as pair
+     - 0.0006 delay, 0.0005 peak noise, 0.019 uncertainty
+
+Three kinds were tightened on its findings. An enable delay at the greatest slew moved 0.36 ps (0.18 of the bound) at reltol 1e-4 and 0.02 ps at 1e-6, so the three-state decks run at 1e-6 (commit b41776e). At 1e-6 with 1e-16 C, ngspice stopped 1 fs into the step input of hdll einvp_2's enable deck at ff_100C_1v95 in ``make models``, which a run that ngspice gave up on now fails (see Simulation runner); at 1e-15 C the deck runs, and its delays are within 0.003 of the bound of its tight rerun, so the three-state decks take 1e-15 C. At 1e-8 the linear check's pi configuration on case 1 at ratio 0.25 (193.4 ohm victim, 38.91 kOhm aggressor, step input) put its uncertainty 0.13 fs, 0.121 of its bound, from the tight rerun; at 1e-9 the move is 0.02 fs (0.019). Timed as whole ngspice processes, five runs of each setting in turn on one deck, the linear check's 50-point deck of a 193.4 ohm victim beside a 38.91 kOhm aggressor on the 20-segment line took 1.15 times as long at 1e-9 as at 1e-8 (median of the five ratios of processor time), and hdll einvp_2's 40-point enable deck at ff_100C_1v95 at the least slew took 1.65 times as long at 1e-6 with 1e-15 C as at 1e-4 with 1e-16 C.
+
+From an empty cache the list took 1632 s on two workers, beside ``make models`` on six: a first run stopped after 114 s when ``make models`` rewrote the kit's netlist table (see Netlists), and the second took 1518 s, with 122 ngspice runs, most of them the tight reruns of the pair points. Its rerun after the three-state and linear decks changed took 386 s.
 
 Delay and slew tables
 ---------------------
@@ -150,7 +209,7 @@ einvp_2 drives Z only while TE is high, and its Liberty carries ``three_state : 
      - pulled toward the other rail through 100 kOhm, ``cell_rise`` (0 to Z) with A=1 and ``cell_fall`` (1 to Z) with A=0
      - input threshold to the instant Z has moved 10% of VDD from the level it stood at just before the ramp
 
-An enable run whose output stands more than 10% of VDD from the rail it should leave when the input ramp starts, and a disable run whose output stands more than 10% of VDD from its driven rail there, stop ``pinch drive`` with the cell, group and point named. The first catches an output that is never off, the second a driver that the pull takes too far off its rail. The pull is 100 kOhm, and ``make models`` runs einvp_2 at all three corners of both libraries, and of the hd plain netlists, without a start that far off. The weakest driver among them is the hd pull-up at ss_n40C_1v44, which holds high at 10.04 kOhm 10% of VDD from the rail (run e1298a7b, ``reports/driver_resistance.md``). A disabled output never crosses the move when nothing pulls it, which is why the bench has the resistor. The disable delay grows with the load by about a tenth of the pull's time constant (about 40 ns at 4 pF by that estimate), so it gives the time to a visible release on that resistor rather than a property of the cell alone. A disable group carries a scalar zero ``rise_transition`` and ``fall_transition``, because a released output makes no edge of its own and OpenSTA warns (1210) on a disable group without them. Signoff neither simulates the disable groups nor compares them with the kit's tables.
+An enable run whose output stands more than 10% of VDD from the rail it should leave when the input ramp starts, and a disable run whose output stands more than 10% of VDD from its driven rail there, stop ``pinch drive`` with the cell, group and point named. The first catches an output that is never off, the second a driver that the pull takes too far off its rail. The pull is 100 kOhm, and ``make models`` runs einvp_2 at all three corners of both libraries, and of the hd plain netlists, without a start that far off. The weakest driver among them is the hd pull-up at ss_n40C_1v44, which holds high at 10.04 kOhm 10% of VDD from the rail (run b327a707, ``reports/driver_resistance.md``). A disabled output never crosses the move when nothing pulls it, which is why the bench has the resistor. The disable delay grows with the load by about a tenth of the pull's time constant (about 40 ns at 4 pF by that estimate), so it gives the time to a visible release on that resistor rather than a property of the cell alone. A disable group carries a scalar zero ``rise_transition`` and ``fall_transition``, because a released output makes no edge of its own and OpenSTA warns (1210) on a disable group without them. Signoff neither simulates the disable groups nor compares them with the kit's tables.
 
 The time step of a disable point is a 400th of the ramp plus a tenth of the pull's time constant. With a step of a fortieth of the ramp plus a quarter of that time constant, the step that straddles the driver's release put 2.5% of error into the stand-in's falling disable, 109.2 ps against the hand calculation's 106.5 ps in the unit test ``DisableBench.StandInMatchesHandCalculation``. Unit tests run two stand-ins with a behavioural switch. One drives Z through 1 kOhm, and each of its disable edges agrees with the hand calculation (the pull's RC time to move 10% of VDD from the divider level) within 1%, and each enable edge with 1 kOhm times the load times ln 2 within 2%. The other holds Z, once off, at 9.9% and at 10.1% of VDD above its driven level, and the bench fails on the first with no crossing and times the second.
 
@@ -170,11 +229,11 @@ Device model sets
 
 ``pinch model-sets`` runs the NLDM bench on one cell at exact index points of the kit's own delay and transition tables (the first, middle and last slew and load, on both edges), and writes each point's error against the kit, with the medians of each library and setup, into ``reports/ss_model_sets.md``. A setup is a corner, a device model set and, where given, a supply other than the header's (``--setups ss_n40C_1v44:discrete:1.40``). The thresholds stay fractions of the supply. The combined set is the kit's continuous models in ``libs.tech/combined``, which ``pinch drive`` and signoff simulate. The discrete set is the kit's older binned models, selected by the process section of ``libs.tech/ngspice/sky130.lib.spice``. Every file that the section reaches through ``.lib`` and ``.include`` lines is among the deck's includes, so it enters the cache key and the run id.
 
-Each window is sized by one run at the smallest slew into the largest load, and lasts at least that run's delay after the ramp. The step that ``pinch drive`` uses for this run fails to converge with the discrete ss models at 1.40 V, and the hd buf_8 fall delay there (362 ps at 10 ps and 0.5 fF, run 9df72ffd) is longer than the 300 ps margin of the drive window.
+Each window is sized by one run at the smallest slew into the largest load, and lasts at least that run's delay after the ramp. The step that ``pinch drive`` uses for this run fails to converge with the discrete ss models at 1.40 V, and the hd buf_8 fall delay there (362 ps at 10 ps and 0.5 fF, run 33397796) is longer than the 300 ps margin of the drive window.
 
 ``pinch model-sets --slopes`` writes ``reports/ff_slew_slopes.md`` (report "Output slew per unit load, tt against ff"). Each slope is taken between the two largest load index points of the kit's transition table at its middle input slew, and the NLDM bench is run at the same points with each model set at tt_025C_1v80 and ff_100C_1v95. Each corner keeps its own loads, because the kit's hd tt and ff tables index most cells at different loads. In either report a multi-input cell is timed from its first input that has a combinational group in the kit's Liberty, with the other inputs at the group's ``when`` or, where it has none, at the state that sensitises the arc. Where several states do (A1 of hd mux2i_1), the slowest at five of the kit's index points is kept, as ``pinch drive`` keeps it. The probes of ``pinch drive`` are not used, since they start at a zero slew on which the discrete tt models fail to converge.
 
-The slopes account for the four hd ff_100C_1v95 cells that ``signoff/pending`` leaves out (report "Output slew per unit load, tt against ff", section Ratios, with each figure's run in section Slopes). From tt to ff the kit's rise slope falls 1.41 to 1.52 times over buf_8, nand2_2, o21ai_2, mux2i_1 and einvp_2, against 1.16 to 1.33 with the combined models and 1.53 to 1.63 with the discrete models. The fall slope falls 1.14 to 1.23 times in the kit and 1.12 to 1.13 with the combined models. At the largest ff loads the combined rise slope of the four multi-input cells is therefore 14% to 31% above the kit's, while their fall slope is within 10%. buf_8 passes only because its combined rise slope at tt is already 14% below the kit's (runs 05571167 at tt and 840a8f32 at ff). The discrete models follow the kit's fall ratios (1.15 to 1.23) but not its rise ratios, and at tt they are 3% to 28% below the kit's slopes, so neither model set matches the kit at both corners. Other netlist flavours and temperatures were not run.
+The slopes account for the four hd ff_100C_1v95 cells that ``signoff/pending`` leaves out (report "Output slew per unit load, tt against ff", section Ratios, with each figure's run in section Slopes). From tt to ff the kit's rise slope falls 1.41 to 1.52 times over buf_8, nand2_2, o21ai_2, mux2i_1 and einvp_2, against 1.16 to 1.33 with the combined models and 1.53 to 1.63 with the discrete models. The fall slope falls 1.14 to 1.23 times in the kit and 1.12 to 1.13 with the combined models. At the largest ff loads the combined rise slope of the four multi-input cells is therefore 14% to 31% above the kit's, while their fall slope is within 10%. buf_8 passes only because its combined rise slope at tt is already 14% below the kit's (runs 186a4d27 at tt and e9d505cc at ff). The discrete models follow the kit's fall ratios (1.15 to 1.23) but not its rise ratios, and at tt they are 3% to 28% below the kit's slopes, so neither model set matches the kit at both corners. Other netlist flavours and temperatures were not run.
 
 The combined set's corner and resistor files include further files (``corners/ss.spice`` includes ``corners/all.spice`` and special device models of ``libs.ref``). Every file reached that way, in both sets, is in the cache key of every deck and in the run id of ``pinch drive``, so an edit to any of them runs the decks again.
 
@@ -220,7 +279,7 @@ The window ends with the ramp because the charge that flows afterwards, while th
      - 6.769 / 6.766
      - 6.388 / 5.740
 
-Over the 24 rise and fall values of the hd input pins, the ramp-only charge is 3.6% from the kit's tables on average, against 8.9% for the longer window (``make models``, runs 95540661 for einvp_2, 060794a9 for nand2_2 and fc374860 for buf_8). The hdll values are 15.1% from the kit on average, and below it on all 24, because the hdll netlist is the kit's CDL, which carries no junction or wiring capacitance (runs 90f8c2b0 for einvp_2 and b8fa34d2 for buf_8). That is a difference of the netlist and is not corrected.
+Over the 24 rise and fall values of the hd input pins, the ramp-only charge is 3.6% from the kit's tables on average, against 8.9% for the longer window (``make models``, runs 18ff0886 for einvp_2, 788fb8b6 for nand2_2 and 34330ee4 for buf_8). The hdll values are 15.1% from the kit on average, and below it on all 24, because the hdll netlist is the kit's CDL, which carries no junction or wiring capacitance (runs 18260d36 for einvp_2 and ab9efb68 for buf_8). That is a difference of the netlist and is not corrected.
 
 Z of einvp_2 is measured the same way with the driver off and nothing else on Z, in both off states, and each edge writes the larger. The larger state is the worst load on a bus. A unit test charges hdll Z with A=0 and TE=0 from ground by a constant 36 uA, which crosses the swing in about the bench's ramp time, on a deck of its own, takes I t over VDD at the instant Z reaches VDD, and holds the written state to it within 5% (3.31 fF against 3.47 fF).
 
@@ -232,17 +291,17 @@ Z of einvp_2 is measured the same way with the driver off and nothing else on Z,
      - A=1 TE=0
      - written
      - kit
-   * - hd extracted (run 95540661)
+   * - hd extracted (run 18ff0886)
      - 4.458 / 4.074
      - 3.768 / 4.215
      - 4.458 / 4.215
      - 2.437
-   * - hd kit SPICE, ``hd_plain`` (run 01d18558)
+   * - hd kit SPICE, ``hd_plain`` (run 5c1cf0a5)
      - 3.034 / 2.814
      - 2.451 / 2.674
      - 3.034 / 2.814
      - 2.437
-   * - hdll kit CDL (run 90f8c2b0)
+   * - hdll kit CDL (run 18260d36)
      - 3.309 / 3.119
      - 2.396 / 2.623
      - 3.309 / 3.119
@@ -285,7 +344,7 @@ A pair deck holds up to 40 points of one circuit (form, segment count, drivers a
      - rises or falls
      - moves the other way
 
-The quiet aggressor is held in the cell's weakest holding state. Over the holding states of both levels, it is the one with the largest holding resistance among the ``holding`` rows of the driver table beside the summary, and on a tie the first in the order of the holding states. hd o21ai_2 at tt_025C_1v80 is held high with A1=0 A2=0 B1=1, at 4.59 kOhm against 1.17 to 2.34 kOhm for its other states (run 02b0a9f2). A weak holder lets the quiet line follow the victim's edge further through the coupling capacitance, and the victim's delay is then shorter. A neighbour in a design can sit in any of its holding states, so the quiet delay is taken on the weakest, where a strong holder would understate the opposite mode's increase over it. A driver table that is missing, that has no figure of a holding state or of the cell, or that names a state the function does not give stops ``pinch study`` with the cell and the table named.
+The quiet aggressor is held in the cell's weakest holding state. Over the holding states of both levels, it is the one with the largest holding resistance among the ``holding`` rows of the driver table beside the summary, and on a tie the first in the order of the holding states. hd o21ai_2 at tt_025C_1v80 is held high with A1=0 A2=0 B1=1, at 4.59 kOhm against 1.17 to 2.34 kOhm for its other states (run a62fc4c8). A weak holder lets the quiet line follow the victim's edge further through the coupling capacitance, and the victim's delay is then shorter. A neighbour in a design can sit in any of its holding states, so the quiet delay is taken on the weakest, where a strong holder would understate the opposite mode's increase over it. A driver table that is missing, that has no figure of a holding state or of the cell, or that names a state the function does not give stops ``pinch study`` with the cell and the table named.
 
 Input edges and holding states come from the cell's function in the catalogue. A point is one transient run of one pair deck, and fixes the library, corner, cell, timing group, wire case, form and segment count, Cc/Cgnd ratio, input slew, mode and victim edge (or, in a glitch mode, the victim's holding state). Its figures are defined as follows.
 
@@ -484,13 +543,13 @@ The bench prints the worst share of each form and figure with the point or confi
    * - loads
      - the least input pin capacitance on the victim, the greatest on the aggressor
 
-The least and greatest resistance are taken over every ``rise_resistance``, ``fall_resistance`` and ``steady_state_resistance`` of the Liberty files in ``liberty/``, the middle is their geometric mean, and the loads come from every input pin's ``capacitance``. In the bench runs of commits 9fbebbc and 8506d2e on the committed Liberty these are 193.4 ohm and 38.91 kOhm, and 1.578 fF and 7.222 fF. VDD and the thresholds are those of the shipped hd header at tt_025C_1v80. The grid gives 9600 points in 192 decks, and 2400 configurations of a delay uncertainty.
+The least and greatest resistance are taken over every ``rise_resistance``, ``fall_resistance`` and ``steady_state_resistance`` of the Liberty files in ``liberty/``, the middle is their geometric mean, and the loads come from every input pin's ``capacitance``. In the bench runs of commits 9fbebbc and 8506d2e and of the code of commit 80a11a3 on the committed Liberty these are 193.4 ohm and 38.91 kOhm, and 1.578 fF and 7.222 fF. VDD and the thresholds are those of the shipped hd header at tt_025C_1v80. The grid gives 9600 points in 192 decks, and 2400 configurations of a delay uncertainty.
 
-The bench's decks run ngspice with ``reltol=1e-8``, where the study keeps ``1e-4``. In a run of the bench with its decks at 1e-4 (the code of commit 9fbebbc before the tolerance was set), the worst point was 1.48 of the bound, a victim behind 38.9 kOhm beside a 193 ohm aggressor at ratio 1.00, step input, same mode. The coupling carries the victim's far end to 0.48 of VDD, and its own driver takes it across the threshold slowly from there, so a small error in voltage is a large one in time. The deck of the L-form point on case 1 (``linear_L_case1_ratio2_slew0_victim2_aggressor0_same_rise``), rendered by the bench and run with ``ngspice -b`` at each setting, gave 165.70 ps at 1e-4, 167.74 ps at 1e-6 (both at the study's largest time step, 26 ps there) and 167.86 ps at 1e-7 with 0.1 ps steps, and the L model gives 167.86 ps.
+The bench's decks run ngspice with ``reltol=1e-9``, where the study keeps ``1e-4``. In a run of the bench with its decks at 1e-4 (the code of commit 9fbebbc before the tolerance was set), the worst point was 1.48 of the bound, a victim behind 38.9 kOhm beside a 193 ohm aggressor at ratio 1.00, step input, same mode. The coupling carries the victim's far end to 0.48 of VDD, and its own driver takes it across the threshold slowly from there, so a small error in voltage is a large one in time. The deck of the L-form point on case 1 (``linear_L_case1_ratio2_slew0_victim2_aggressor0_same_rise``), rendered by the bench and run with ``ngspice -b`` at each setting, gave 165.70 ps at 1e-4, 167.74 ps at 1e-6 (both at the study's largest time step, 26 ps there) and 167.86 ps at 1e-7 with 0.1 ps steps, and the L model gives 167.86 ps.
 
-The delay uncertainty needs more. A 193.4 ohm victim beside a 38.91 kOhm aggressor has an uncertainty of 0.09 to 2.0 ps, so 1% of it is 1 to 20 fs. At ``reltol=1e-6`` (the bench run of commit 8506d2e) 10 of the 2400 configurations missed, every one of them such a pair, by up to 1.946 of the bound (pi on case 1 at ratio 0.25, a step, 0.1100 ps in ngspice against 0.10786 ps). The evaluators give the same uncertainty on a rising and a falling victim, and ngspice's two differed by up to 2.1% of the uncertainty, so the error was ngspice's. Copies of three of these decks with only the ``tran`` line's largest step cut to 0.01 ps moved onto the evaluators' figures (0.1079 ps on that pi configuration). A smaller step on every deck costs a long window, because the weak aggressor sets it, so the tolerance was tightened instead. On the 3840 points of the two uneven resistance pairs, run with the code of commit 85549cf at each setting, the worst uncertainty share was 1.964 at 1e-6 with the largest step at a 2000th of the window's time scale, 0.922 at 1e-7 with it at a 400th or a 1000th, and 0.162 at 1e-8 with a 400th, which also ran fastest (30 s on seven workers, against 33 s at 1e-7 and 100 s at 1e-6 with a 2000th).
+The delay uncertainty needs more. A 193.4 ohm victim beside a 38.91 kOhm aggressor has an uncertainty of 0.09 to 2.0 ps, so 1% of it is 1 to 20 fs. At ``reltol=1e-6`` (the bench run of commit 8506d2e) 10 of the 2400 configurations missed, every one of them such a pair, by up to 1.946 of the bound (pi on case 1 at ratio 0.25, a step, 0.1100 ps in ngspice against 0.10786 ps). The evaluators give the same uncertainty on a rising and a falling victim, and ngspice's two differed by up to 2.1% of the uncertainty, so the error was ngspice's. Copies of three of these decks with only the ``tran`` line's largest step cut to 0.01 ps moved onto the evaluators' figures (0.1079 ps on that pi configuration). A smaller step on every deck costs a long window, because the weak aggressor sets it, so the tolerance was tightened instead. On the 3840 points of the two uneven resistance pairs, run with the code of commit 85549cf at each setting, the worst uncertainty share was 1.964 at 1e-6 with the largest step at a 2000th of the window's time scale, 0.922 at 1e-7 with it at a 400th or a 1000th, and 0.162 at 1e-8 with a 400th, which also ran fastest (30 s on seven workers, against 33 s at 1e-7 and 100 s at 1e-6 with a 2000th). The deck tolerance study then found a configuration of the check whose ngspice uncertainty moved 0.121 of its bound from 1e-8 to its tight rerun (see Deck tolerance), and the decks went to 1e-9.
 
-.. list-table:: Linear check, run on commit a5ebc94
+.. list-table:: Linear check, run on the code of commit 80a11a3
    :header-rows: 1
 
    * - form and figure
@@ -500,51 +559,51 @@ The delay uncertainty needs more. A 193.4 ohm victim beside a 38.91 kOhm aggress
      - median share
    * - L, peak noise
      - 800
-     - 0.0033
-     - case 2, ratio 0.25, step, 193.4 ohm holder, 38.91 kOhm aggressor, glitch_high
-     - 0.0006
+     - 0.0008
+     - case 1, ratio 0.25, 400 ps, 193.4 ohm holder, 38.91 kOhm aggressor, glitch_high
+     - 0.0002
    * - L, delay
      - 2400
-     - 0.0042
+     - 0.0009
      - case 4, ratio 1.00, step, 38.91 kOhm victim, 193.4 ohm aggressor, same, rising
-     - 0.0002
+     - 0.0001
    * - L, delay uncertainty
      - 800
-     - 0.080
-     - case 1, ratio 0.25, 100 ps, 193.4 ohm victim, 38.91 kOhm aggressor, falling
-     - 0.0003
+     - 0.027
+     - case 1, ratio 0.25, 100 ps, 193.4 ohm victim, 38.91 kOhm aggressor, rising
+     - 0.0001
    * - pi, peak noise
      - 800
-     - 0.0026
-     - case 4, ratio 0.25, 400 ps, 193.4 ohm holder, 38.91 kOhm aggressor, glitch_high
-     - 0.0005
+     - 0.0010
+     - case 1, ratio 0.25, 100 ps, 193.4 ohm holder, 38.91 kOhm aggressor, glitch_high
+     - 0.0001
    * - pi, delay
      - 2400
-     - 0.0038
+     - 0.0007
      - case 4, ratio 1.00, step, 38.91 kOhm victim, 193.4 ohm aggressor, same, rising
-     - 0.0002
+     - 0.0001
    * - pi, delay uncertainty
      - 800
-     - 0.112
-     - case 1, ratio 0.25, step, 193.4 ohm victim, 38.91 kOhm aggressor, rising
-     - 0.0003
+     - 0.049
+     - case 4, ratio 0.25, 100 ps, 193.4 ohm victim, 38.91 kOhm aggressor, rising
+     - 0.0001
    * - 20 segments, peak noise
      - 800
-     - 0.016
+     - 0.0062
      - case 1, ratio 0.25, step, 193.4 ohm holder, 38.91 kOhm aggressor, glitch_high
-     - 0.0007
+     - 0.0002
    * - 20 segments, delay
      - 2400
-     - 0.0033
-     - case 4, ratio 1.00, step, 38.91 kOhm victim, 193.4 ohm aggressor, same, rising
-     - 0.0002
+     - 0.0026
+     - case 4, ratio 4.00, 400 ps, 38.91 kOhm victim, 193.4 ohm aggressor, same, rising
+     - 0.0001
    * - 20 segments, delay uncertainty
      - 800
-     - 0.162
-     - case 4, ratio 0.25, step, 193.4 ohm victim, 38.91 kOhm aggressor, rising
-     - 0.0003
+     - 0.075
+     - case 1, ratio 0.25, 100 ps, 193.4 ohm victim, 38.91 kOhm aggressor, falling
+     - 0.0002
 
-Its ``worst_share`` is 0.162. The peak noise shares fell from 0.18 (L and pi) and 0.27 (the line) in the run of commit 8506d2e to 0.016 or less, because the glitch now reaches the bench at every digit of its departure from the rail (see Simulation runner). From an empty cache, the bench took 226 s on two workers.
+Its ``worst_share`` is 0.075, against 0.162 at 1e-8 in the run of commit a5ebc94. The peak noise shares fell from 0.18 (L and pi) and 0.27 (the line) in the run of commit 8506d2e to 0.006 or less, because the glitch now reaches the bench at every digit of its departure from the rail (see Simulation runner). From an empty cache, the bench took 100 s on six workers, beside the two of the tolerance run (503 s of processor time).
 
 Signoff starts the command once for each of the three corners, at the same time, although no corner bears on it, and notes the bench as one that simulates no corner. The bench holds a lock on ``build/locks/linear_bench.lock`` while it runs, so the three runs follow one another and the second and third find every deck in the cache.
 
@@ -553,11 +612,11 @@ The paper's tables
 
 ``pinch report --paper`` (``make paper-tables``) writes ``reports/paper_tables.md``. It parses the paper's result tables (sections Peak Noise Results, Victim Delay Results (Best/Worst Case) and Victim Delay Variation W.R.T. Coupling) from the fixture, sets each beside the project's recomputation, and compares the paper's 15% claim. The parser reads each table from its own section, after its column headings and up to the next page. A row is its label (the case, or the ratio Ccoup/Cgnd) and a fixed number of values of one form (0.ddd for noise, best/worst integers for delays, integers for the coupling table). Extraction glued some rows' last values to the next row's label (0.0172, 21/332, 3320.55), and such a token is split only where that lets every row and every token fall into place. A missing row, a token that splits into no value and label, a value of the wrong form and a missing section each stop the parse with the table named (``PaperTables`` unit tests, on the fixture as it stands and on edited copies).
 
-The recomputation runs the paper's four wire cases with linear drivers and no load, because the paper gives neither. One victim and one aggressor resistance are fitted so that the exact pi network's best and worst delays on case 2 at a step are the paper's pi column there (133 and 377 ps), and both are held for every other row of every table. For each victim resistance on a geometric scan from 1 ohm to 1 MOhm the aggressor's that gives the best delay is found by toms748, and then the victim's that gives the worst. The fit gives 166.5 ohm and 540.8 ohm (report run of commit ccdd96a), and on known drivers of 300 and 800 ohm it finds them again to 0.1% (``PaperReport.DriverFitRecoversKnownDrivers``). The coupling table does not name its slew. Its rows at the cases' own ratio (1.82) repeat the paper's worst pi delays at 400 ps and at no other slew, which the report checks on the parsed tables and fails on otherwise (``PaperReport.CouplingTableSlewFromTheDelayTable``), so it is recomputed at 400 ps with each case's Rint and total capacitance kept. Only the points of the ngspice columns are simulated.
+The recomputation runs the paper's four wire cases with linear drivers and no load, because the paper gives neither. One victim and one aggressor resistance are fitted so that the exact pi network's best and worst delays on case 2 at a step are the paper's pi column there (133 and 377 ps), and both are held for every other row of every table. For each victim resistance on a geometric scan from 1 ohm to 1 MOhm the aggressor's that gives the best delay is found by toms748, and then the victim's that gives the worst. The fit gives 166.5 ohm and 540.8 ohm (report runs of commit ccdd96a and of the code of commit 80a11a3), and on known drivers of 300 and 800 ohm it finds them again to 0.1% (``PaperReport.DriverFitRecoversKnownDrivers``). The coupling table does not name its slew. Its rows at the cases' own ratio (1.82) repeat the paper's worst pi delays at 400 ps and at no other slew, which the report checks on the parsed tables and fails on otherwise (``PaperReport.CouplingTableSlewFromTheDelayTable``), so it is recomputed at 400 ps with each case's Rint and total capacitance kept. Only the points of the ngspice columns are simulated.
 
-Each row sets the paper's columns beside the pi form, the L model (Vittal's form at a step), charge sharing (steps only), the exact pi solution, and ngspice on the pi network and on the wire as 20 pi segments, all at reltol 1e-6. Each row names its run, a short hash of the ngspice version, the pair template, the fixture and every point of the row. The 15% comparison counts a figure as within when it differs from its reference by at most 15% of the reference, and a point where a form gives no figure as not within. It covers the paper's figures against its own SPICE column, the pi form against the paper's pi column and the 20-segment line against the paper's SPICE column, and every evaluator on the 6400 L and pi points of the linear check against ngspice on its own network and on the 20-segment line. It gates nothing.
+Each row sets the paper's columns beside the pi form, the L model (Vittal's form at a step), charge sharing (steps only), the exact pi solution, and ngspice on the pi network and on the wire as 20 pi segments, all at the linear check's reltol of 1e-9. Each row names its run, a short hash of the ngspice version, the pair template, the fixture and every point of the row. The 15% comparison counts a figure as within when it differs from its reference by at most 15% of the reference, and a point where a form gives no figure as not within. It covers the paper's figures against its own SPICE column, the pi form against the paper's pi column and the 20-segment line against the paper's SPICE column, and every evaluator on the 6400 L and pi points of the linear check against ngspice on its own network and on the 20-segment line. It gates nothing.
 
-.. list-table:: The paper's figures within 15%, report run of commit ccdd96a
+.. list-table:: The paper's figures within 15%, report run of the code of commit 80a11a3
    :header-rows: 1
 
    * - comparison
@@ -577,7 +636,7 @@ Each row sets the paper's columns beside the pi form, the L model (Vittal's form
    * - ngspice line against paper SPICE, best, worst and coupling delays
      - 10, 8 and 5 of 16, 16 and 10
 
-In the same report run, with the drivers fitted on case 2, ngspice on the 20-segment line is within 5.7% of the paper's SPICE column at every case 2 entry of the peak noise and victim delay tables, and the pi form is within 12.5% of the paper's pi column on case 2's peaks and 13.2% on its worst delays, but 26 to 34% below its best delays. On case 3 the pi form is within 10% of the paper's peaks and worst delays and 34 to 38% above its best delays. On the local wires (cases 1 and 4) the recomputation gives 1.8 times the paper's peaks at a step and 2.2 to 4.4 times at 100 to 400 ps, and 1.45 to 1.65 times its worst delays at 400 ps. One pair of linear drivers does not hold both the local and the global rows, so the paper's drivers probably differed between them. On the linear check's points, the exact pi solution is within 15% of the 20-segment line at every point, the L model at 68.0% of the peaks and 58.7% of the delays, and the pi form at 97.0% and 92.9%.
+In the same report run, with the drivers fitted on case 2, ngspice on the 20-segment line is within 5.7% of the paper's SPICE column at every case 2 entry of the peak noise and victim delay tables, and the pi form is within 12.5% of the paper's pi column on case 2's peaks and 13.2% on its worst delays, but 26 to 34% below its best delays. On case 3 the pi form is within 10% of the paper's peaks and worst delays and 34 to 38% above its best delays. On the local wires (cases 1 and 4) the recomputation gives 1.8 times the paper's peaks at a step and 2.2 to 4.4 times at 100 to 400 ps, and 1.45 to 1.65 times its worst delays at 400 ps. One pair of linear drivers does not hold both the local and the global rows, so the paper's drivers probably differed between them. On the linear check's points, the exact pi solution is within 15% of the 20-segment line at every point, the L model at 68.0% of the peaks and 58.7% of the delays, and the pi form at 100.0% and 92.9%. In the report run of commit ccdd96a the pi form gave no peak at 24 of the 800 points, where its peak fell within the ramp, and was within 15% at 97.0% of them; the form now takes the ramp's end as its peak time there (see Pi model).
 
 Parts left out
 --------------
