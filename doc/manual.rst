@@ -661,7 +661,7 @@ The rule is applied per cell at every corner: a cell whose own entries are withi
      - clkbuf_4, buf_8
      - all six
 
-The figures are from the signoff runs of 2026-12-23 on the models of commit 11b1a36. hdll einvp_2 is left out at ss_n40C_1v44 for its disable table's midpoint miss, and the other left-out cells stand in ``signoff/pending`` with their figures.
+The figures are from the signoff runs of 2026-12-23 on the models of commit 11b1a36. ``make models`` on the code of commit 80a11a3, with every measure read at full precision and the three-state decks at chgtol 1e-15, moved table values in their last digits and left out the same cells; the worst midpoint share of hdll einvp_2's disable rise table at ss_n40C_1v44 went from 3.17 to 3.13. The per-cell medians above were not measured again on those models; CI's signoff runs on them give the corner medians of the written Liberty (see CI time). hdll einvp_2 is left out at ss_n40C_1v44 for its disable table's midpoint miss, and the other left-out cells stand in ``signoff/pending`` with their figures.
 
 Sign-off
 --------
@@ -673,7 +673,7 @@ Sign-off
 CI time
 -------
 
-``.ci/run`` prints the wall time of every step, and after each signoff run the kit median error of every corner from signoff's report (``scripts/kit_medians``). The figures below are from its run on a clean clone of commit 9fbebbc, held to two cores by ``taskset`` with an empty HOME, while other runs used the machine's remaining cores. The set-up step found every package installed, so a fresh machine adds the package download to it. In that commit only ``signoff/hd.toml`` carried the linear check. Its three starts took 88.5 s from an empty cache (81.3 s of ngspice runs) and 7.3 s and 7.8 s from the cache, The hdll configuration carries the check from a later commit on, and its starts run the same decks, which the hd run has left in the cache.
+``.ci/run`` prints the wall time of every step, and after each signoff run the kit median error of every corner from signoff's report (``scripts/kit_medians``). The figures below are from its run on a clean clone of commit e38ec8b, held to two cores by ``taskset`` with an empty HOME, while the machine's other cores stood idle. The set-up step found every package installed, so a fresh machine adds the package download to it. Both configurations carry the linear check, whose decks run at reltol 1e-9 from commit 80a11a3 on. Its first start, in the hd run, took 284 s from an empty cache with 192 ngspice runs, and the other two 34 s each from the cache; the hdll run finds every deck in the cache. Both signoff runs ended OPEN on the liberty rows of ``signoff/pending`` alone, and the kit median errors were 4.39%, 6.92% and 9.01% (hd, tt, ss and ff) and 12.03%, 20.64% and 9.77% (hdll).
 
 .. list-table::
    :header-rows: 1
@@ -681,20 +681,22 @@ CI time
    * - step
      - wall time
    * - set-up
-     - 1.2 s
+     - 1.1 s
    * - build
-     - 121.4 s
-   * - unit tests (234)
-     - 27.5 s
+     - 150.5 s
+   * - unit tests (285)
+     - 50.9 s
    * - kit (Magic on six hd cells)
-     - 10.2 s
+     - 9.3 s
    * - sample (buf_8 and nand2_2 at tt_025C_1v80 in both libraries, 480 ngspice runs)
-     - 195.1 s
+     - 192.5 s
    * - study sample (640 buf_8, 800 nand2_2 and 320 einvp_2 coupled-pair points in 48 ngspice runs, then the cached rerun)
-     - 361.5 s
-   * - ``signoff run signoff/hd.toml``, with the linear check (6400 points in 128 ngspice runs)
-     - 107.0 s
+     - 329.2 s
+   * - ``signoff run signoff/hd.toml``, with the linear check (9600 points in 192 ngspice runs)
+     - 353.5 s
    * - ``signoff run signoff/hdll.toml``, with the planted fault
-     - 157.9 s
+     - 260.1 s
    * - whole run
-     - 982 s
+     - 1348 s
+
+In the run of commit 9fbebbc (the linear check on 6400 points, in the hd run only) the whole run took 982 s, the hd signoff run 107.0 s and the hdll run 157.9 s.
