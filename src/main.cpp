@@ -9,6 +9,7 @@
 #include "couple/pair.h"
 #include "couple/study_stage.h"
 #include "drive/drive_stage.h"
+#include "drive/stages_stage.h"
 #include "kit/kit.h"
 #include "kit/kit_stage.h"
 #include "report/deck_tolerance.h"
@@ -58,6 +59,19 @@ int main(int count, char** words) {
     drive_command->add_option("--leave-out", drive_options.leave_out, "pending list whose parts are left out")
         ->check(CLI::ExistingFile)
         ->default_str("none");
+
+    drive::StagesOptions stages_options;
+    auto* stages_command =
+        app.add_subcommand("stages", "first and last stages of every arc, from the prepared netlists' components");
+    stages_command->add_option("--library", stages_options.library, "library")
+        ->check(CLI::IsMember(kit::library_names))
+        ->capture_default_str();
+    stages_command->add_option("--flavour", stages_options.flavour, "netlist flavour")
+        ->check(CLI::IsMember(kit::flavour_names))
+        ->default_str("hd_extracted for hd, hdll_plain for hdll");
+    add_list(stages_command, "--cells", stages_options.cells, "cells, without the library prefix")
+        ->check(CLI::IsMember(kit::cell_roots));
+    stages_command->add_option("--kit", stages_options.kit, "folder of pinch kit")->capture_default_str();
 
     couple::StudyOptions study_options;
     std::vector<double> slews_ps, ratios;
@@ -172,7 +186,7 @@ int main(int count, char** words) {
         return app.exit(error);
     }
     if (app.get_subcommands().empty()) {
-        std::cerr << "pinch: a subcommand is required (kit, drive, study, report, model-sets, bench or tolerance); see pinch --help\n";
+        std::cerr << "pinch: a subcommand is required (kit, drive, stages, study, report, model-sets, bench or tolerance); see pinch --help\n";
         return 2;
     }
 
@@ -181,6 +195,8 @@ int main(int count, char** words) {
             kit::run_kit(kit_options);
         if (drive_command->parsed())
             write::run_drive(drive_options);
+        if (stages_command->parsed())
+            std::cout << drive::run_stages(stages_options);
         if (study_command->parsed()) {
             study_options.ratios = ratios;
             for (double slew : slews_ps)

@@ -40,6 +40,7 @@ TEST(CommandLine, HelpListsEveryOption) {
     const std::vector<std::pair<std::string, std::vector<std::string>>> commands = {
         {"kit", {"--out", "--libraries", "--corners", "--cells", "--hd-plain", "--no-hd-plain"}},
         {"drive", {"--library", "--corner", "--kit", "--out", "--workers", "--cells", "--flavour", "--leave-out"}},
+        {"stages", {"--library", "--flavour", "--cells", "--kit"}},
         {"study", {"--libraries", "--corners", "--cells", "--cases", "--ratios", "--slews", "--modes", "--forms",
                    "--segments", "--kit", "--fixture", "--out", "--workers", "--hd-flavour", "--cached-only",
                    "--export"}},
@@ -54,7 +55,7 @@ TEST(CommandLine, HelpListsEveryOption) {
     }
     Outcome top = run_pinch("--help");
     EXPECT_EQ(top.status, 0);
-    for (const char* command : {"kit", "drive", "study", "report", "model-sets", "bench"})
+    for (const char* command : {"kit", "drive", "stages", "study", "report", "model-sets", "bench"})
         EXPECT_NE(top.text.find(command), std::string::npos) << command;
 }
 

@@ -1,0 +1,51 @@
+#include "drive/stages_stage.h"
+
+#include <algorithm>
+#include <stdexcept>
+
+#include "drive/arcs.h"
+#include "drive/stages.h"
+#include "kit/kit_stage.h"
+
+namespace pinch::drive {
+
+std::string run_stages(const StagesOptions& options) {
+    const std::string& library = options.library;
+    std::string flavour = options.flavour.empty() ? kit::default_flavour(library) : options.flavour;
+    if (flavour.rfind(library + "_", 0) != 0)
+        throw std::runtime_error("flavour " + flavour + " does not belong to library " + library);
+
+    // pins and functions are the same at every corner
+    auto catalogue = kit::read_catalogue(library, kit::corner_names.front());
+    std::string text;
+    for (const auto& root : options.cells) {
+        std::string name = kit::cell_name(library, root);
+        auto cell = std::find_if(catalogue.begin(), catalogue.end(), [&](const kit::Cell& c) { return c.name == name; });
+        if (cell == catalogue.end())
+            throw std::runtime_error("no " + name + " in the catalogue");
+        std::vector<std::string> inputs;
+        std::vector<const kit::Pin*> outputs;
+        for (const auto& pin : cell->pins)
+            if (pin.direction == "input")
+                inputs.push_back(pin.name);
+            else
+                outputs.push_back(&pin);
+        if (outputs.size() != 1)
+            throw std::runtime_error(name + ": cells with " + std::to_string(outputs.size()) +
+                                     " outputs have no stages");
+        const kit::Pin& output = *outputs[0];
+
+        auto entry = kit::find_netlist(options.kit, name, flavour);
+        Subcircuit netlist = read_subcircuit_file(entry.path);
+        if (netlist.cell != name)
+            throw std::runtime_error(entry.path.string() + ": holds " + netlist.cell + ", not " + name);
+        auto plans = timing_groups(name, output.function, inputs, output.three_state);
+        auto arcs = find_stages(netlist, output.name, output.function, plans);
+        text += stages_text(name + " (" + flavour + ", " + entry.path.string() + ", " +
+                                std::to_string(netlist.transistors.size()) + " transistors)",
+                            arcs);
+    }
+    return text;
+}
+
+}

@@ -35,7 +35,7 @@ The locked limits `signoff/hd.limits.toml`, `signoff/hdll.limits.toml` and `sign
 | `src/main.cpp`, `src/cli/` | the command table of `pinch` (CLI11) and the output check that every stage makes before its work; `pinch STAGE --help` lists a stage's options |
 | `src/kit/` | Liberty header reader, Liberty function parser, cell catalogue, netlist preparation, Magic extraction and the kit stage |
 | `src/spice/` | deck renderer, runner, cache and measure parser |
-| `src/drive/` | NLDM, pin capacitance and holding benches, switching resistance fit, Thevenin lookup, driver table and the characterisation of the drive stage |
+| `src/drive/` | NLDM, pin capacitance and holding benches, switching resistance fit, Thevenin lookup, driver table, the characterisation of the drive stage, and the stage finder of `pinch stages` (channel-connected components of the prepared netlists) |
 | `src/couple/` | wire cases, modes, coupled-pair decks, the linear network with its modal solution, the paper's L model, pi model, Vittal's step form and charge sharing, the parser of the paper's result tables, the linear check (`pinch bench linear`), the study stage and its tables |
 | `src/write/` | Liberty writer and the stage that writes the Liberty of `pinch drive` |
 | `src/report/` | driver resistance report, the device model set comparison, the paper's tables recomputed and the report stage |
