@@ -33,6 +33,12 @@ pinch-couple characterises sky130 hd and hdll cells with ngspice and writes the 
    * - ``pinch bench linear``
      - the Liberty files in ``liberty/``, the paper's text with the wire cases and the header of the shipped hd Liberty at tt_025C_1v80
      - ``build/bench/linear.csv``, its figures on standard output as ``name = value``, and its lock in ``build/locks/``
+   * - ``pinch tolerance``
+     - ``tests/cases/deck_tolerance.csv``, the prepared netlists, the paper's text with the wire cases and the Liberty files in ``liberty/``
+     - ``reports/deck_tolerance.md``
+   * - ``pinch stages``
+     - the prepared netlists of one library and flavour and the kit's cell functions
+     - the stages of every arc, on standard output
 
 Every stage that runs ngspice also reads and writes the run cache in ``build/cache/`` and runs in ``build/runs/`` (see Simulation runner).
 
@@ -62,6 +68,8 @@ Command line
      - ``src/couple/linear_bench.cpp`` (``bench linear``)
    * - ``tolerance``
      - ``src/report/deck_tolerance.cpp``
+   * - ``stages``
+     - ``src/drive/stages_stage.cpp``, with the finder in ``src/drive/stages.cpp``
 
 Lists are comma-separated (``--cells clkbuf_4,buf_8``). Libraries, corners, cells, wire cases, modes, forms and flavours are checked against the names that the project knows, and counts and slews against their least values, before any stage starts. An unknown option, a missing or malformed value and an unknown name each end the program with a non-zero status and a message that names the option and the value. Slews on the command line are in ps, as the help says.
 
@@ -243,6 +251,33 @@ Holding resistance
 A quiet victim is held at its rail by its driver. Every input vector that drives the output to a rail is a holding state, found by evaluating the kit's Liberty function (and its ``three_state`` expression, for which a true value leaves the output off). For each state a DC sweep moves a source on the output from the held rail to the other one in 49 equal steps and records the current, positive into the pin. Every state's curve is written beside the Liberty as the holding table (``.holding.csv``, columns cell, level, state, voltage and current).
 
 The holding resistance of a state is its secant resistance 10% of VDD away from the held rail, interpolated on the curve. The output pin carries the weakest state of each level, the one with the largest resistance, as ``steady_state_resistance_low`` and ``steady_state_resistance_high``, because a state such as nand2_2's A=B=0 sensitises no arc. A unit test holds the bench to a 2 kOhm resistor within 1% at both levels, and another compares hdll buf_8's curve at 10% of VDD with a separate operating point there.
+
+Current-source stages
+---------------------
+
+The coupled-line engine is to drive each line with its arc's stages, as in the CCS-noise form, so every stage is found from the netlist and its tables are held on one grid. ``pinch stages`` (``src/drive/stages.cpp``) finds the stages of every timing arc in the prepared netlists of one library and flavour and prints them. A channel-connected component is a set of transistors joined through their drain and source nets, never through VPWR, VGND, VPB or VNB, and the component that drives the output is the arc's last stage. The gate nets of that component that follow the related pin are each toggled alone, at switch level, from the state before each input edge, with the side inputs in the arc's state, and exactly one of them must take the output to its final rail. The whole netlist must also give the catalogue function's value before and after the edge. When the switching net is an internal node, the arc has a first stage from the pin to that node.
+
+.. list-table:: Stages found, the same in all three flavours
+   :header-rows: 1
+
+   * - cell and arc
+     - stages
+   * - clkbuf_4 and buf_8, A
+     - first A to the internal node, last the node to X
+   * - nand2_2, o21ai_2, and mux2i_1's A0 and A1
+     - last, from the pin
+   * - mux2i_1 S, negative_unate (A0=0 A1=1)
+     - last, from S; the internal inverse of S is idle
+   * - mux2i_1 S, positive_unate (A0=1 A1=0)
+     - first S to the inverse (Sb in hdll, a_283_205 in hd), last the inverse to Y; S is idle at the output's component
+   * - einvp_2 A (TE=1)
+     - last, from A, with TE's internal inverse at 0
+   * - einvp_2 TE (three-state groups)
+     - none
+
+S and its inverse both gate mux2i_1's output component in both of S's states, and the side state decides which one switches Y, as the table shows. A netlist that gives no single switching net, an output with no driving component, a component with no gate input and a gate net that nothing drives each stop ``pinch stages`` with the cell and the node or the arc and state named (``Stages`` unit tests on hand-written inverter, buffer, nand stack and three-state netlists in ``tests/cases/stages/``, and the six cells of every flavour in a kit prepared by the test).
+
+A stage's tables are to be held in a stage table (``src/drive/stage_table.cpp``), a CSV file beside the Liberty with one row per stage and bias point. The input axis runs from -VDD to 2 VDD with both rails on it, in steps of VDD/40 between the rails and VDD/8 outside. The output axis lies on odd multiples of VDD/80 between the rails and runs out in the same coarse steps to VDD/80 past -VDD and 2 VDD, so no bias point is at Vds = 0. The axes then cover a coupled node at -0.72 V, where hdll einvp_2 takes its victim's driver node on case 1 at ratio 4.00 (``StageLookup`` unit tests at VDD 1.44, 1.8 and 1.95 V). Each row holds the output current (positive into the output node), the input and output capacitances (Im(Y11)/ω and Im(Y22)/ω), the two Miller capacitances (-Im(Y12)/ω, the input's charge per output volt, and -Im(Y21)/ω, the output's charge per input volt) and their trapezoidal integrals along the input and the output voltage. The engine takes the difference of the output's Miller charge across a step, because a step input crosses a whole row of the table in one time step. Every quantity is interpolated bilinearly, and a lookup outside either axis is an error that names the stage, the quantity and the point. The reader fails with the line named on a garbled number, a missing column, a grid that is not a full rectangle, an axis that does not increase and a charge column that is not the integral of its Miller column. At the default steps a stage has 57 by 58 points, 0.75 MB at 17 significant digits. The grid steps are still to be chosen by measurement, and the DC and AC runs that fill the tables, the Liberty's ``ccsn_first_stage`` and ``ccsn_last_stage`` groups and their playback are not built yet (``signoff/pending``).
 
 Pin capacitance
 ---------------
