@@ -26,6 +26,8 @@ inline constexpr DeckOptions capacitance_options{1e-4};
 // the same deck runs, its delays within 0.003 of the bound of the tight setting
 inline constexpr DeckOptions three_state_options{1e-6, 1e-15};
 inline constexpr DeckOptions holding_options{1e-5};
+// DC sweeps and the operating point under each AC run, as the holding decks
+inline constexpr DeckOptions stage_options{1e-5};
 
 // the tight setting that the study reruns its points at: reltol 1e-7, or a tenth of the kind's own where that
 // is smaller, and a largest step of 0.1 ps, or the window over 4000 where that is smaller. At reltol 1e-7 and
