@@ -158,3 +158,44 @@ A pair point held back from the linear check stopped the modal evaluator. The fi
      - A pi pair of 298.76 ohm, 9.994 fF and 2.884 fF behind 225.15 ohm (victim) and 305.01 ohm (aggressor), with 14.07 fF and 10.13 fF loads, under a 382.89 ps ramp. ngspice puts the peak, 0.002821 of VDD, at the ramp's end, where the glitch has levelled off. Both glitch modes of the modal evaluator stopped with ``no root is bracketed between 4.02e-10 and 4.03e-10 s``, as did the same wire at 20 segments, and the pi form gave no peak because its tpeak fell within the ramp. The greatest sample of the plateau was picked from roundoff, with the slope pointing away from the rail on both sides of it, and in a reduced solution the slope jumps at the ramp's end with no zero of its own.
      - The peak search samples each ramp's start and end with the next double, follows a slope that still points away from the rail to its change of sign, which must lie at such a breakpoint, and takes the breakpoint itself where the slope jumps. The modal sum takes each ramp's DC share from the direct solve, so the slope of a levelled glitch is no longer the eigensolver's error. The L and pi forms compute tpeak after the ramp so that it cannot round below the ramp's end, and the pi form's peak is the ramp's end when its slope's zero falls within the ramp.
      - Unit tests ``PiForm.GlitchLevelledOffAtTheRampEndAgainstASecondSimulation`` (both glitch modes against the trapezoidal rule to 1e-4 of the peak), ``PiForm.GlitchLevelledOffAtTwentySegmentsMatchesNgspice`` (within 1% of ngspice's 0.002821), ``PiForm.GlitchWellAfterAFastRampAgainstASecondSimulation``, ``PiForm.TwoPoleGlitchPeaksAtTheRampEnd``, ``PiForm.TwoPolePeakTimeJustEitherSideOfTheRampEnd``, ``LModel.SlowRampPeaksAtTheRampEnd``, ``Roots.GlitchThatLevelsOffPeaksAtTheBreakpoint``, ``Roots.PeakAtABreakpointWhereTheSlopeJumps`` and ``Roots.PeakWellInsideARampIsTheZeroOfTheSlope``.
+
+
+Review of the stage plan
+------------------------
+
+The plan's stage model was read against the specification once more before the stages were built. The findings are below, each with the fix in the plan and what covers it so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - E-4
+     - high
+     - mux2i_1's S reaches the output devices through an internal inverter, so a stage driven by V(S) switches one inverter delay early. einvp_2's TE has the same hidden inverter.
+     - Stages are found from the channel-connected components of the prepared netlist. An arc whose output is switched by an internal node gets a first stage to that node, and three-state groups carry none.
+     - Unit tests ``Stages.BufferHasAFirstStageToItsInternalNode``, ``Stages.ThreeStateGroupsCarryNoStage``, ``Stages.TwoNetsThatEachSwitchTheOutputFail`` and ``Stages.RealCellsOfEveryFlavour`` (the six cells in all three flavours, mux2i_1's S with a first stage at A0=1 A1=0 and none at A0=0 A1=1). The stage runs that use the plan are not built yet (row ``pinch:drive:ccsn_stages``).
+   * - E-5
+     - medium
+     - Holding curves stop at the held rail, while a held node is pushed past it by a Miller kick or by a neighbour at ratio 4.00, and clamping would let the held line float.
+     - Holding curves span past both rails like the last stage, and a lookup outside a table is an error that names the point.
+     - not covered yet (row ``pinch:drive:ccsn_stages``). The committed holding tables still run from rail to rail.
+   * - S-1
+     - high
+     - hd einvp_2 beside itself on case 1 at ratio 4.00, step input, opposite mode, takes the victim's driver node to -0.69 V (hdll -0.72 V), past a prototype's table edge of -0.61 V, where its lookup extrapolated.
+     - Every voltage axis of a stage runs from -VDD to 2 VDD, fine between the rails and coarse outside, and a lookup just past an edge fails.
+     - Unit tests ``StageLookup.NodeAtMinus072VoltsInsideTheFullSpan`` (at VDD 1.44, 1.8 and 1.95 V, and a table with its edge at -0.61 V, which fails) and ``StageLookup.JustOutsideEachEdgeFailsNamingThePoint``.
+   * - S-2
+     - high
+     - A stage table written with its two Miller directions swapped, or taken at 10 GHz, passes every coupled row, and no tool reads the table, so such a model would ship unjudged.
+     - The ``stages`` bench plays the tables back in ngspice (row ``playback``) and holds the Miller charge to a transient run with the output held by a source (row ``miller_charge``). A planted fault swaps the Miller directions in the stage-table writer.
+     - Partly. ``StageCharge.MillerDirectionsKeptApartInBothOrders`` keeps the two directions in their own columns through write and read, and ``StageDecks.Nand2StackNodeFollowsAtOneMegahertz`` shows what 10 GHz does to a stack. The bench and the fault are not built yet (rows ``pinch:gate:stage_playback`` and ``pinch:fault:miller_directions_swapped``).
+   * - S-3
+     - low
+     - The driver figures said the stage capacitances come from transients and gave a first stage to the buffers only, so a stage built that way would behave like the fast tables that the prototype rejected.
+     - The capacitances come from AC runs at 1 MHz, and first stages are given to the buffers and to mux2i_1's S.
+     - Unit tests ``StageDecks.Nand2StageAgreesWithItsHoldingCurve`` and ``StageDecks.BufferStagesAgreeWithTheWholeCell`` (the AC deck at 1 MHz) and ``Stages.RealCellsOfEveryFlavour``.
