@@ -163,7 +163,7 @@ A pair point held back from the linear check stopped the modal evaluator. The fi
 Review of the stage plan
 ------------------------
 
-The plan's stage model was read against the specification once more before the stages were built. The findings are below, each with the fix in the plan and what covers it so far.
+The plan's design review gave these findings on the stage model. Each is kept here with the fix in the plan and what covers it so far.
 
 .. list-table::
    :header-rows: 1
