@@ -160,7 +160,7 @@ The tight setting is reltol 1e-7, or a tenth of the kind's own where that is sma
      - as pair
      - 0.0006 delay, 0.0005 peak noise, 0.019 uncertainty
 
-Three kinds were tightened on its findings. An enable delay at the greatest slew moved 0.36 ps (0.18 of the bound) at reltol 1e-4 and 0.02 ps at 1e-6, so the three-state decks run at 1e-6 (commit b41776e). At 1e-6 with 1e-16 C, ngspice stopped 1 fs into the step input of hdll einvp_2's enable deck at ff_100C_1v95 in ``make models``, which a run that ngspice gave up on now fails (see Simulation runner); at 1e-15 C the deck runs, and its delays are within 0.003 of the bound of its tight rerun, so the three-state decks take 1e-15 C. At 1e-8 the linear check's pi configuration on case 1 at ratio 0.25 (193.4 ohm victim, 38.91 kOhm aggressor, step input) put its uncertainty 0.13 fs, 0.121 of its bound, from the tight rerun; at 1e-9 the move is 0.02 fs (0.019). Timed as whole ngspice processes, five runs of each setting in turn on one deck, the linear check's 50-point deck of a 193.4 ohm victim beside a 38.91 kOhm aggressor on the 20-segment line took 1.15 times as long at 1e-9 as at 1e-8 (median of the five ratios of processor time), and hdll einvp_2's 40-point enable deck at ff_100C_1v95 at the least slew took 1.65 times as long at 1e-6 with 1e-15 C as at 1e-4 with 1e-16 C.
+Three kinds were tightened on its findings. An enable delay at the greatest slew moved 0.36 ps (0.18 of the bound) at reltol 1e-4 and 0.02 ps at 1e-6, so the three-state decks run at 1e-6 (commit b41776e). At 1e-6 with 1e-16 C, ngspice stopped 1 fs into the step input of hdll einvp_2's enable deck at ff_100C_1v95 in ``make models``, which a run that ngspice gave up on now fails (see Simulation runner); at 1e-15 C the deck runs, and a copy of it run at 1e-15 C and at the tight setting put every delay within 0.003 of the bound of the tight run, so the three-state decks take 1e-15 C. At 1e-8 the linear check's pi configuration on case 1 at ratio 0.25 (193.4 ohm victim, 38.91 kOhm aggressor, step input) put its uncertainty 0.13 fs, 0.121 of its bound, from the tight rerun; at 1e-9 the move is 0.02 fs (0.019). In timings taken with the code of commit 80a11a3, as whole ngspice processes with five runs of each setting in turn on a copy of one deck that ``pinch`` rendered and only its options line changed, the linear check's 50-point deck of a 193.4 ohm victim beside a 38.91 kOhm aggressor on the 20-segment line took 1.15 times as long at 1e-9 as at 1e-8 (median of the five ratios of processor time), and hdll einvp_2's 40-point enable deck at ff_100C_1v95 at the least slew took 1.65 times as long at 1e-6 with 1e-15 C as at 1e-4 with 1e-16 C.
 
 From an empty cache the list took 1632 s on two workers, beside ``make models`` on six: a first run stopped after 114 s when ``make models`` rewrote the kit's netlist table (see Netlists), and the second took 1518 s, with 122 ngspice runs, most of them the tight reruns of the pair points. Its rerun after the three-state and linear decks changed took 386 s.
 
@@ -277,7 +277,11 @@ The coupled-line engine is to drive each line with its arc's stages, as in the C
 
 S and its inverse both gate mux2i_1's output component in both of S's states, and the side state decides which one switches Y, as the table shows. A netlist that gives no single switching net, an output with no driving component, a component with no gate input and a gate net that nothing drives each stop ``pinch stages`` with the cell and the node or the arc and state named (``Stages`` unit tests on hand-written inverter, buffer, nand stack and three-state netlists in ``tests/cases/stages/``, and the six cells of every flavour in a kit prepared by the test).
 
-A stage's tables are to be held in a stage table (``src/drive/stage_table.cpp``), a CSV file beside the Liberty with one row per stage and bias point. The input axis runs from -VDD to 2 VDD with both rails on it, in steps of VDD/40 between the rails and VDD/8 outside. The output axis lies on odd multiples of VDD/80 between the rails and runs out in the same coarse steps to VDD/80 past -VDD and 2 VDD, so no bias point is at Vds = 0. The axes then cover a coupled node at -0.72 V, where hdll einvp_2 takes its victim's driver node on case 1 at ratio 4.00 (``StageLookup`` unit tests at VDD 1.44, 1.8 and 1.95 V). Each row holds the output current (positive into the output node), the input and output capacitances (Im(Y11)/ω and Im(Y22)/ω), the two Miller capacitances (-Im(Y12)/ω, the input's charge per output volt, and -Im(Y21)/ω, the output's charge per input volt) and their trapezoidal integrals along the input and the output voltage. The engine takes the difference of the output's Miller charge across a step, because a step input crosses a whole row of the table in one time step. Every quantity is interpolated bilinearly, and a lookup outside either axis is an error that names the stage, the quantity and the point. The reader fails with the line named on a garbled number, a missing column, a grid that is not a full rectangle, an axis that does not increase and a charge column that is not the integral of its Miller column. At the default steps a stage has 57 by 58 points, 0.75 MB at 17 significant digits. The tables are to be filled by two decks per stage (``src/drive/stage_decks.cpp``, ``templates/stage_dc.sp`` and ``templates/stage_ac.sp``), with the stage's input and output held by sources and a net inside the cell forced as ``xdut.net``. A stage keeps only its own instances, so a buffer's internal node carries the first stage's drains and the last stage's gates once each, and the pin of a last stage that its first stage would drive is tied to ground. The DC deck runs one nested ``dc`` sweep for each pair of equal-step runs of the two axes and prints the current and both voltages of every point, and a point that ran at other voltages than its axes give fails. At every bias point the AC deck sets the sources by ``alter`` and runs ``ac`` at 1 MHz twice, with the 1 V source first on the input and then on the output, and takes the admittances as Y = −i(source). The unit tests hold hd nand2_2 A to Y (B=1) and both stages of hd buf_8 at tt_025C_1v80 on a 13 by 13 grid to the holding curve of the same state, or to an operating point of the whole cell, within 1e-6, with every capacitance positive between the rails and both Miller capacitances below the input's. The input capacitance at vin 0 V and vout 0.18 V is 3.91 fF on nand2_2 A (Liberty 4.41 fF, a ramp charge) and 5.87 fF on buf_8's first stage (6.67 fF). On nand2_2 B to Y with A high, the stack node hangs from Y through the A device, and at 10 GHz the output capacitance falls from 5.96 to 4.24 fF and the input's Miller capacitance from 0.636 to 0.303 fF, while on A to Y, where the B device holds the node at VGND, 10 GHz and 1 MHz agree within 0.2% (``StageDecks.Nand2StackNodeFollowsAtOneMegahertz``). On the prototype's 45 by 122 grid of hd nand2_2 A to Y the DC deck took 2.7 s and the AC deck 11.4 s, each one ngspice process on one thread from an empty cache (``StageDecks.DISABLED_Nand2PrototypeGridTimes``, run by hand with ``--gtest_also_run_disabled_tests``).
+A stage's tables are to be held in a stage table (``src/drive/stage_table.cpp``), a CSV file beside the Liberty with one row per stage and bias point. The input axis runs from -VDD to 2 VDD with both rails on it, in steps of VDD/40 between the rails and VDD/8 outside. The output axis lies on odd multiples of VDD/80 between the rails and runs out in the same coarse steps to VDD/80 past -VDD and 2 VDD, so no bias point is at Vds = 0. The axes then cover a coupled node at -0.72 V, where hdll einvp_2 takes its victim's driver node on case 1 at ratio 4.00 (``StageLookup`` unit tests at VDD 1.44, 1.8 and 1.95 V). Each row holds the output current (positive into the output node), the input and output capacitances (Im(Y11)/ω and Im(Y22)/ω), the two Miller capacitances (-Im(Y12)/ω, the input's charge per output volt, and -Im(Y21)/ω, the output's charge per input volt) and their trapezoidal integrals along the input and the output voltage. The engine takes the difference of the output's Miller charge across a step, because a step input crosses a whole row of the table in one time step. Every quantity is interpolated bilinearly, and a lookup outside either axis is an error that names the stage, the quantity and the point. The reader fails with the line named on a garbled number, a missing column, a grid that is not a full rectangle, an axis that does not increase and a charge column that is not the integral of its Miller column. At the default steps a stage has 57 by 58 points.
+
+The tables are to be filled by two decks per stage (``src/drive/stage_decks.cpp``, ``templates/stage_dc.sp`` and ``templates/stage_ac.sp``), with the stage's input and output held by sources and a net inside the cell forced as ``xdut.net``. A stage keeps only its own instances, so a buffer's internal node carries the first stage's drains and the last stage's gates once each, and the pin of a last stage that its first stage would drive is tied to ground. The DC deck runs one nested ``dc`` sweep for each pair of equal-step runs of the two axes and prints the current and both voltages of every point, and a point that ran at other voltages than its axes give fails. At every bias point the AC deck sets the sources by ``alter`` and runs ``ac`` at 1 MHz twice, with the 1 V source first on the input and then on the output, and takes the admittances as Y = −i(source).
+
+The unit tests hold hd nand2_2 A to Y (B=1) and both stages of hd buf_8 at tt_025C_1v80 on a 13 by 13 grid to the holding curve of the same state, or to an operating point of the whole cell, within 1e-6, with every capacitance positive between the rails and both Miller capacitances below the input's. The input capacitance at vin 0 V and vout 0.18 V is 3.91 fF on nand2_2 A (Liberty 4.41 fF, a ramp charge) and 5.87 fF on buf_8's first stage (6.67 fF). On nand2_2 B to Y with A high, the stack node hangs from Y through the A device, and at 10 GHz the output capacitance falls from 5.96 to 4.24 fF and the input's Miller capacitance from 0.636 to 0.303 fF, while on A to Y, where the B device holds the node at VGND, 10 GHz and 1 MHz agree within 0.2% (``StageDecks.Nand2StackNodeFollowsAtOneMegahertz``). On the prototype's 45 by 122 grid of hd nand2_2 A to Y the DC deck took 2.7 s and the AC deck 11.4 s, each one ngspice process on one thread from an empty cache (``StageDecks.DISABLED_Nand2PrototypeGridTimes``). That case measures seconds, so it is disabled and ctest leaves it out, and it runs with ``--gtest_also_run_disabled_tests``.
 
 The decks' own axis builder (``stage_axis``) gives that 45 by 122 grid (VDD/36 and VDD/4 on the input, VDD/72 and VDD/24 on the output), and the stage table's default is the 57 by 58 grid above. One grid is still to be chosen by measurement, so that halving each step moves no played-back delay of the sample by more than 0.2 ps. ``pinch drive`` does not run the stage decks yet, and the Liberty's ``ccsn_first_stage`` and ``ccsn_last_stage`` groups, the stage table beside each Liberty and the playback are not built (``signoff/pending``).
 
@@ -710,7 +714,7 @@ Sign-off
 CI time
 -------
 
-``.ci/run`` prints the wall time of every step, and after each signoff run the kit median error of every corner from signoff's report (``scripts/kit_medians``). The figures below are from its run on a clean clone of commit e38ec8b, held to two cores by ``taskset`` with an empty HOME, while the machine's other cores stood idle. The set-up step found every package installed, so a fresh machine adds the package download to it. Both configurations carry the linear check, whose decks run at reltol 1e-9 from commit 80a11a3 on. Its first start, in the hd run, took 284 s from an empty cache with 192 ngspice runs, and the other two 34 s each from the cache; the hdll run finds every deck in the cache. Both signoff runs ended OPEN on the liberty rows of ``signoff/pending`` alone, and the kit median errors were 4.39%, 6.92% and 9.01% (hd, tt, ss and ff) and 12.03%, 20.64% and 9.77% (hdll).
+``.ci/run`` prints the wall time of every step, and after each signoff run the kit median error of every corner from signoff's report (``scripts/kit_medians``). The figures below are from its run on a clean clone of commit 6bb4aba, held to two cores by ``taskset`` with an empty HOME, while the machine's other cores stood idle. The set-up step found every package installed, so a fresh machine adds the package download to it. Both configurations carry the linear check, whose decks run at reltol 1e-9 from commit 80a11a3 on. Its first start, in the hd run, took 333 s from an empty cache with 192 ngspice runs (284 s in the run of commit e38ec8b), and the other two 40.3 s and 41 s from the cache; the hdll run finds every deck in the cache. Both signoff runs ended OPEN on the liberty rows of ``signoff/pending`` alone, and the kit median errors were 4.39%, 6.92% and 9.01% (hd, tt, ss and ff) and 12.03%, 20.64% and 9.77% (hdll), the same in both runs.
 
 .. list-table::
    :header-rows: 1
@@ -720,20 +724,20 @@ CI time
    * - set-up
      - 1.1 s
    * - build
-     - 150.5 s
-   * - unit tests (285)
-     - 50.9 s
+     - 181.4 s
+   * - unit tests (326 run, with the stage decks on hd nand2_2 and buf_8 at 13 by 13 points)
+     - 76.0 s
    * - kit (Magic on six hd cells)
-     - 9.3 s
+     - 8.4 s
    * - sample (buf_8 and nand2_2 at tt_025C_1v80 in both libraries, 480 ngspice runs)
-     - 192.5 s
+     - 231.5 s
    * - study sample (640 buf_8, 800 nand2_2 and 320 einvp_2 coupled-pair points in 48 ngspice runs, then the cached rerun)
-     - 329.2 s
+     - 383.3 s
    * - ``signoff run signoff/hd.toml``, with the linear check (9600 points in 192 ngspice runs)
-     - 353.5 s
+     - 416.7 s
    * - ``signoff run signoff/hdll.toml``, with the planted fault
-     - 260.1 s
+     - 349.8 s
    * - whole run
-     - 1348 s
+     - 1649 s
 
-In the run of commit 9fbebbc (the linear check on 6400 points, in the hd run only) the whole run took 982 s, the hd signoff run 107.0 s and the hdll run 157.9 s.
+The run of commit e38ec8b, before the stage code, took 1348 s (unit tests 50.9 s, signoff 353.5 s and 260.1 s). In the run of commit 9fbebbc (the linear check on 6400 points, in the hd run only) the whole run took 982 s, the hd signoff run 107.0 s and the hdll run 157.9 s.

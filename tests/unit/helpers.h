@@ -1,9 +1,13 @@
 #pragma once
 
+#include <array>
+#include <cstdio>
+#include <filesystem>
 #include <functional>
 #include <map>
 #include <stdexcept>
 #include <string>
+#include <sys/wait.h>
 
 #include "couple/network.h"
 #include "couple/pair.h"
@@ -20,6 +24,26 @@ inline std::string message_of(const std::function<void()>& action) {
         return error.what();
     }
     return "";
+}
+
+// the exit status and the standard output and error of one pinch run, with stubs first on PATH when given
+struct PinchOutcome {
+    int status;
+    std::string text;
+};
+
+inline PinchOutcome run_pinch(const std::string& arguments, const std::filesystem::path& stubs = {}) {
+    std::string path = stubs.empty() ? "" : "PATH='" + stubs.string() + "':\"$PATH\" ";
+    std::string command = path + PINCH_BINARY + " " + arguments + " 2>&1";
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe)
+        throw std::runtime_error("cannot start " + command);
+    std::string text;
+    std::array<char, 4096> buffer;
+    while (size_t read = fread(buffer.data(), 1, buffer.size(), pipe))
+        text.append(buffer.data(), read);
+    int status = pclose(pipe);
+    return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, text};
 }
 
 inline kit::Header tt_header(const std::string& library) {

@@ -6,29 +6,15 @@
 #include <vector>
 
 #include "cli/options.h"
+#include "helpers.h"
 
 namespace {
 
-struct Outcome {
-    int status;
-    std::string text;  // standard output and error
-};
-
-Outcome run_pinch(const std::string& arguments) {
-    std::string command = std::string(PINCH_BINARY) + " " + arguments + " 2>&1";
-    FILE* pipe = popen(command.c_str(), "r");
-    if (!pipe)
-        throw std::runtime_error("cannot start " + command);
-    std::string text;
-    std::array<char, 4096> buffer;
-    while (size_t read = fread(buffer.data(), 1, buffer.size(), pipe))
-        text.append(buffer.data(), read);
-    int status = pclose(pipe);
-    return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, text};
-}
+using pinch::test_support::PinchOutcome;
+using pinch::test_support::run_pinch;
 
 void expect_failure_naming(const std::string& arguments, const std::vector<std::string>& names) {
-    Outcome outcome = run_pinch(arguments);
+    PinchOutcome outcome = run_pinch(arguments);
     EXPECT_NE(outcome.status, 0) << arguments;
     for (const auto& name : names)
         EXPECT_NE(outcome.text.find(name), std::string::npos) << arguments << " gave: " << outcome.text;
@@ -48,19 +34,19 @@ TEST(CommandLine, HelpListsEveryOption) {
         {"model-sets", {"--libraries", "--cell", "--cells", "--slopes", "--setups", "--kit", "--out", "--workers"}},
         {"bench", {"--liberty", "--fixture", "--out", "--workers", "linear"}}};
     for (const auto& [command, options] : commands) {
-        Outcome outcome = run_pinch(command + " --help");
+        PinchOutcome outcome = run_pinch(command + " --help");
         EXPECT_EQ(outcome.status, 0) << command;
         for (const auto& option : options)
             EXPECT_NE(outcome.text.find(option), std::string::npos) << command << " --help lacks " << option;
     }
-    Outcome top = run_pinch("--help");
+    PinchOutcome top = run_pinch("--help");
     EXPECT_EQ(top.status, 0);
     for (const char* command : {"kit", "drive", "stages", "study", "report", "model-sets", "bench"})
         EXPECT_NE(top.text.find(command), std::string::npos) << command;
 }
 
 TEST(CommandLine, HelpGivesDefaultsAndUnits) {
-    Outcome outcome = run_pinch("study --help");
+    PinchOutcome outcome = run_pinch("study --help");
     EXPECT_NE(outcome.text.find("[0,100,200,400]"), std::string::npos);
     EXPECT_NE(outcome.text.find("(ps)"), std::string::npos);
     EXPECT_NE(outcome.text.find("[0.25,0.55,1,1.82,4]"), std::string::npos);
@@ -129,7 +115,7 @@ TEST(CommandLine, MissingFilesAreNamed) {
 }
 
 TEST(CommandLine, SubcommandIsRequired) {
-    Outcome outcome = run_pinch("");
+    PinchOutcome outcome = run_pinch("");
     EXPECT_NE(outcome.status, 0);
     EXPECT_NE(outcome.text.find("subcommand"), std::string::npos);
 }

@@ -23,6 +23,9 @@ using namespace pinch;
 
 namespace {
 
+using pinch::test_support::PinchOutcome;
+using pinch::test_support::run_pinch;
+
 fs::path fresh_folder() {
     std::string name = (fs::temp_directory_path() / "pinch_outputs_XXXXXX").string();
     std::vector<char> buffer(name.begin(), name.end());
@@ -55,25 +58,6 @@ struct Stubs {
     }
     bool called() const { return fs::exists(calls); }
 };
-
-struct Outcome {
-    int status;
-    std::string text;
-};
-
-Outcome run_pinch(const std::string& arguments, const fs::path& stubs = {}) {
-    std::string path = stubs.empty() ? "" : "PATH='" + stubs.string() + "':\"$PATH\" ";
-    std::string command = path + PINCH_BINARY + " " + arguments + " 2>&1";
-    FILE* pipe = popen(command.c_str(), "r");
-    if (!pipe)
-        throw std::runtime_error("cannot start " + command);
-    std::string text;
-    std::array<char, 4096> buffer;
-    while (size_t read = fread(buffer.data(), 1, buffer.size(), pipe))
-        text.append(buffer.data(), read);
-    int status = pclose(pipe);
-    return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, text};
-}
 
 std::vector<fs::path> entries(const fs::path& folder) {
     std::vector<fs::path> found;
@@ -119,7 +103,7 @@ TEST(OutputCheck, UnwritablePathsFailNamingThem) {
 // the stubs must be what pinch starts, or the tests below would prove nothing
 TEST(OutputCheck, StubNgspiceIsWhatPinchStarts) {
     Stubs stubs;
-    Outcome outcome = run_pinch("drive --kit " + (stubs.scratch.folder / "no_kit").string() + " --out " +
+    PinchOutcome outcome = run_pinch("drive --kit " + (stubs.scratch.folder / "no_kit").string() + " --out " +
                                     (stubs.scratch.folder / "drive" / "hd.lib").string(),
                                 stubs.bin);
     EXPECT_NE(outcome.status, 0);
@@ -141,7 +125,7 @@ TEST(OutputCheck, EveryStageFailsBeforeItsWork) {
         {"model-sets --slopes --cells buf_8 --out ", under / "ff_slew_slopes.md"},
         {"bench linear --out ", under / "linear.csv"}};
     for (const auto& [command, out] : runs) {
-        Outcome outcome = run_pinch(command + out.string(), stubs.bin);
+        PinchOutcome outcome = run_pinch(command + out.string(), stubs.bin);
         EXPECT_NE(outcome.status, 0) << command;
         EXPECT_NE(outcome.text.find(out.string()), std::string::npos) << command << " gave: " << outcome.text;
         EXPECT_FALSE(stubs.called()) << command << " started a tool: " << kit::read_text(stubs.calls);
@@ -155,7 +139,7 @@ TEST(OutputCheck, MistypedLeaveOutFailsBeforeNgspice) {
         {"tests/cases/pending_junk_line", {"line 2", "tables, median, bound 10%"}}};
     for (const auto& [list, named] : lists) {
         fs::path out = stubs.scratch.folder / "drive" / "hd.lib";
-        Outcome outcome = run_pinch("drive --library hd --corner ff_100C_1v95 --cells nand2_2 --leave-out " + list +
+        PinchOutcome outcome = run_pinch("drive --library hd --corner ff_100C_1v95 --cells nand2_2 --leave-out " + list +
                                         " --out " + out.string(),
                                     stubs.bin);
         EXPECT_NE(outcome.status, 0) << list;
@@ -172,7 +156,7 @@ TEST(LinearBenchLock, FailedBenchLeavesNothingBesideItsOutput) {
     fs::path empty = stubs.scratch.folder / "no_liberty";
     fs::create_directories(empty);
     fs::path out = stubs.scratch.folder / "bench" / "linear.csv";
-    Outcome outcome = run_pinch("bench linear --liberty " + empty.string() + " --out " + out.string(), stubs.bin);
+    PinchOutcome outcome = run_pinch("bench linear --liberty " + empty.string() + " --out " + out.string(), stubs.bin);
     EXPECT_NE(outcome.status, 0);
     EXPECT_NE(outcome.text.find("holds no Liberty file"), std::string::npos) << outcome.text;
     ASSERT_TRUE(fs::is_directory(out.parent_path()));
@@ -195,7 +179,7 @@ TEST(LinearBenchLock, BenchWaitsWhileAnotherHoldsTheLock) {
     bool waited = bench.wait_for(std::chrono::seconds(2)) == std::future_status::timeout;
     ::flock(descriptor, LOCK_UN);
     ::close(descriptor);
-    Outcome outcome = bench.get();
+    PinchOutcome outcome = bench.get();
     EXPECT_TRUE(waited) << "the bench ran while the lock was held: " << outcome.text;
     EXPECT_NE(outcome.text.find("holds no Liberty file"), std::string::npos) << outcome.text;
 }

@@ -450,8 +450,9 @@ TEST(StageDecks, Nand2StackNodeFollowsAtOneMegahertz) {
     EXPECT_LT(b_fast.miller_input, 0.6 * b_slow.miller_input);
 }
 
-// the prototype's 45 by 122 grid of hd nand2_2 A to Y, each deck timed on its own from an empty cache:
-// ctest leaves it out; run with --gtest_also_run_disabled_tests
+// the prototype's 45 by 122 grid of hd nand2_2 A to Y, each deck timed on its own from an empty cache. It
+// measures seconds, which no test may be judged by, so it is disabled and ctest leaves it out; the manual's
+// deck times come from it, run with --gtest_also_run_disabled_tests
 TEST(StageDecks, DISABLED_Nand2PrototypeGridTimes) {
     auto setup = hd_setup("sky130_fd_sc_hd__nand2_2");
     double vdd = setup.header.voltage;

@@ -17,6 +17,7 @@ namespace fs = std::filesystem;
 using namespace pinch;
 using namespace pinch::drive;
 using pinch::test_support::message_of;
+using pinch::test_support::run_pinch;
 
 namespace {
 
@@ -49,20 +50,6 @@ const ArcStages& arc_at(const std::vector<ArcStages>& arcs, const std::string& r
         if (arc.related == related && levels_name(arc.state) == state)
             return arc;
     throw std::runtime_error("no arc " + related + " at " + state);
-}
-
-std::string run_pinch(const std::string& arguments, int& status) {
-    std::string command = std::string(PINCH_BINARY) + " " + arguments + " 2>&1";
-    FILE* pipe = popen(command.c_str(), "r");
-    if (!pipe)
-        throw std::runtime_error("cannot start " + command);
-    std::string text;
-    std::array<char, 4096> buffer;
-    while (size_t read = fread(buffer.data(), 1, buffer.size(), pipe))
-        text.append(buffer.data(), read);
-    int result = pclose(pipe);
-    status = WIFEXITED(result) ? WEXITSTATUS(result) : -1;
-    return text;
 }
 
 }
@@ -329,8 +316,7 @@ TEST(Stages, RealCellsOfEveryFlavour) {
         }
     }
 
-    int status = 0;
-    std::string text = run_pinch("stages --library hdll --cells mux2i_1,einvp_2 --kit " + options.out.string(), status);
+    auto [status, text] = run_pinch("stages --library hdll --cells mux2i_1,einvp_2 --kit " + options.out.string());
     EXPECT_EQ(status, 0) << text;
     EXPECT_TRUE(has(text, "  S positive_unate at A0=1 A1=0\n    first S -> Sb, devices XMMIN1 XMMIP1\n")) << text;
     EXPECT_TRUE(has(text, "  S negative_unate at A0=0 A1=1\n    last S -> Y, side A0=0 A1=1, idle Sb,")) << text;
@@ -338,20 +324,15 @@ TEST(Stages, RealCellsOfEveryFlavour) {
 }
 
 TEST(Stages, CommandNamesWhatItRefuses) {
-    int status = 0;
-    std::string text = run_pinch("stages --library nokit", status);
-    EXPECT_NE(status, 0);
-    EXPECT_TRUE(has(text, "nokit")) << text;
-    text = run_pinch("stages --cells buf_8,nocell", status);
-    EXPECT_NE(status, 0);
-    EXPECT_TRUE(has(text, "nocell")) << text;
-    text = run_pinch("stages --library hdll --flavour hd_plain", status);
-    EXPECT_NE(status, 0);
-    EXPECT_TRUE(has(text, "hd_plain") && has(text, "hdll")) << text;
-    text = run_pinch("stages --flavour hd_flat", status);
-    EXPECT_NE(status, 0);
-    EXPECT_TRUE(has(text, "hd_flat")) << text;
-    text = run_pinch("stages --kit build/no_such_kit", status);
-    EXPECT_NE(status, 0);
-    EXPECT_TRUE(has(text, "no_such_kit")) << text;
+    auto refused = [](const std::string& arguments, const std::vector<std::string>& names) {
+        auto outcome = run_pinch("stages " + arguments);
+        EXPECT_NE(outcome.status, 0) << arguments;
+        for (const auto& name : names)
+            EXPECT_TRUE(has(outcome.text, name)) << outcome.text;
+    };
+    refused("--library nokit", {"nokit"});
+    refused("--cells buf_8,nocell", {"nocell"});
+    refused("--library hdll --flavour hd_plain", {"hd_plain", "hdll"});
+    refused("--flavour hd_flat", {"hd_flat"});
+    refused("--kit build/no_such_kit", {"no_such_kit"});
 }
