@@ -86,9 +86,9 @@ struct Chain {
     std::string state;
 };
 
-Chain chain(const CellModel& model, const drive::SummaryArc& arc, bool wire_rising) {
+Chain chain(const CellModel& model, const drive::SummaryArc& arc, bool wire_rising, const std::string& state) {
     Chain found;
-    found.state = drive::levels_name(wire_rising ? arc.rise_side : arc.fall_side);
+    found.state = state;
     std::string name = arc.related + " " + arc.sense;
     for (const auto* table : model.stages)
         if (table->arc == name && table->state == found.state)
@@ -99,6 +99,24 @@ Chain chain(const CellModel& model, const drive::SummaryArc& arc, bool wire_risi
     bool follows = arc.sense == "positive_unate";
     found.input = (follows == wire_rising) ? Input::rise : Input::fall;
     return found;
+}
+
+// in the side state that the summary gives the wire's edge
+Chain chain(const CellModel& model, const drive::SummaryArc& arc, bool wire_rising) {
+    return chain(model, arc, wire_rising, drive::levels_name(wire_rising ? arc.rise_side : arc.fall_side));
+}
+
+// the side states of the arc's last stages in the model, in the order of its stage table
+std::vector<std::string> stage_states(const CellModel& model, const drive::SummaryArc& arc) {
+    std::string name = arc.related + " " + arc.sense;
+    std::vector<std::string> states;
+    for (const auto* table : model.stages)
+        if (table->arc == name && table->kind == drive::StageKind::last &&
+            std::find(states.begin(), states.end(), table->state) == states.end())
+            states.push_back(table->state);
+    if (states.empty())
+        throw std::runtime_error(model.cell + " " + name + " has no last stage in the model");
+    return states;
 }
 
 void set_switching(EngineLine& line, const Chain& chain) {
@@ -151,13 +169,24 @@ std::vector<EngineRow> engine_rows(const CellModel& model, const CellModel& aggr
             base.point.victim.load = victim_load;
             base.point.aggressor.load = aggressor_load;
 
-            std::string aggressor_state;
-            if (motion.aggressor.switching) {
-                set_switching(base.point.aggressor, chain(aggressor_model, *twin, motion.aggressor.rising));
+            // the aggressor's lines: switching in the summary's side state, in every side state of its stages
+            // in a glitch mode, or held in quiet_state; each with the words that it adds to the row's state
+            std::vector<std::pair<EngineLine, std::string>> aggressors;
+            if (motion.aggressor.switching && glitch) {
+                for (const auto& state : stage_states(aggressor_model, *twin)) {
+                    EngineLine line = base.point.aggressor;
+                    set_switching(line, chain(aggressor_model, *twin, motion.aggressor.rising, state));
+                    aggressors.emplace_back(line, state.empty() ? "" : "aggressor switching " + state);
+                }
+            } else if (motion.aggressor.switching) {
+                EngineLine line = base.point.aggressor;
+                set_switching(line, chain(aggressor_model, *twin, motion.aggressor.rising));
+                aggressors.emplace_back(line, "");
             } else {
                 const drive::HoldingCurve& held = holding_curve(aggressor_model, quiet_state);
-                set_held(base.point.aggressor, &held);
-                aggressor_state = "aggressor " + held.level + " " + held.state;
+                EngineLine line = base.point.aggressor;
+                set_held(line, &held);
+                aggressors.emplace_back(line, "aggressor " + held.level + " " + held.state);
             }
 
             std::vector<EngineRow> found;
@@ -182,12 +211,15 @@ std::vector<EngineRow> engine_rows(const CellModel& model, const CellModel& aggr
                 if (found.empty())
                     throw std::runtime_error(model.cell + " has no holding curve at " + level);
             }
-            for (auto& row : found) {
-                if (!aggressor_state.empty())
-                    row.state += (row.state.empty() ? "" : "; ") + aggressor_state;
-                row.point.key = engine_row_key(row.arc, row.sense, row.mode, row.victim_edge, row.state);
-                rows.push_back(row);
-            }
+            for (const auto& victim_row : found)
+                for (const auto& [line, words] : aggressors) {
+                    EngineRow row = victim_row;
+                    row.point.aggressor = line;
+                    if (!words.empty())
+                        row.state += (row.state.empty() ? "" : "; ") + words;
+                    row.point.key = engine_row_key(row.arc, row.sense, row.mode, row.victim_edge, row.state);
+                    rows.push_back(row);
+                }
         }
     }
     return rows;

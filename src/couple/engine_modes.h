@@ -59,8 +59,11 @@ std::string engine_row_key(const std::string& arc, const std::string& sense, con
                            const std::string& victim_edge, const std::string& state);
 
 // the engine points of one wire, slew and mode for every arc of the cell, both victim edges of a switching
-// mode and every holding curve of the victim's level in a glitch mode; a quiet aggressor is held in
-// quiet_state, as the study chooses it. Throws naming the arc and state when a stage is missing
+// mode and every holding curve of the victim's level in a glitch mode. A switching aggressor takes the side
+// state of the summary for its edge, and in a glitch mode every side state of the arc's last stages in the
+// model, each a point whose state names it ("A1=0 A2=0 B1=1; aggressor switching A1=1 A2=1"); a quiet
+// aggressor is held in quiet_state, as the study chooses it. Throws naming the arc and state when a stage is
+// missing
 std::vector<EngineRow> engine_rows(const CellModel& model, Mode mode, const kit::Header& header, const Wire& wire,
                                    Form form, int segments, double slew, double load, const std::string& quiet_state);
 // the same beside another cell as the aggressor, its twin in the other library: each arc of the victim meets the

@@ -4,6 +4,7 @@
 #include <map>
 #include <stdexcept>
 
+#include "drive/arcs.h"
 #include "drive/holding.h"
 #include "kit/function.h"
 
@@ -78,14 +79,28 @@ std::vector<ModeLines> mode_lines(Mode mode, const std::string& function, const 
     auto switching = [&](bool wire_rising) {
         return switching_line(function, related, wire_rising ? rise_side : fall_side, wire_rising);
     };
+    // every side state of the group that holds rise_side: the related pin with its sense in each of them
+    auto group_states = [&] {
+        std::string sense = input_edge(function, related, rise_side, true) ? "positive_unate" : "negative_unate";
+        for (const auto& plan : drive::timing_groups(function, function, inputs, three_state))
+            if (plan.type == "combinational" && plan.related == related && plan.sense == sense) {
+                if (std::find(plan.states.begin(), plan.states.end(), rise_side) == plan.states.end())
+                    throw std::runtime_error("the side state " + drive::levels_name(rise_side) + " of " + related +
+                                             " is no state of its " + sense + " group in " + function);
+                return plan.states;
+            }
+        throw std::runtime_error(function + " has no " + sense + " group of " + related);
+    };
 
     std::vector<ModeLines> lines;
     switch (mode) {
     case Mode::glitch_low:
     case Mode::glitch_high: {
         bool low = mode == Mode::glitch_low;
+        auto sides = group_states();
         for (const auto& state : held_at(low ? "low" : "high"))
-            lines.push_back({held_line(state), switching(low)});
+            for (const auto& side : sides)
+                lines.push_back({held_line(state), switching_line(function, related, side, low)});
         break;
     }
     case Mode::quiet: {

@@ -41,7 +41,9 @@ bool input_edge(const std::string& function, const std::string& related, const L
 // the lines of one mode, from the cell's function and the arc, for a victim wire that rises or falls. A
 // switching line holds the other inputs at rise_side when its wire rises and at fall_side when it falls, the
 // states characterised for the two output edges. Glitch modes give one entry for every holding state of the
-// victim. A quiet aggressor is held in quiet_state, named as "A=0 B=1", which must be a holding state of the
+// victim and, within it, every side state of the group that holds rise_side, in which the aggressor switches:
+// a neighbour may switch the pin in any state that gives it the group's sense, and each pulls with its own
+// strength. A quiet aggressor is held in quiet_state, named as "A=0 B=1", which must be a holding state of the
 // function; the study passes the weakest holder
 std::vector<ModeLines> mode_lines(Mode mode, const std::string& function, const std::string& three_state,
                                   const std::vector<std::string>& inputs, const std::string& related,

@@ -198,8 +198,9 @@ Driver line_driver(const StudyCell& cell, const std::string& related, const Line
 
 // the points of one wire, slew, mode and form for every arc of the victim's cell: both victim edges of a
 // switching mode, or every holding state of a glitch mode. The aggressor is the same cell, or its twin of the
-// other library, switching on the group of the same pin and sense in its own side state, held in its own
-// holding state, and loaded by its own receiver; the point takes the victim's header
+// other library, switching on the group of the same pin and sense in its own side state (in a glitch mode in
+// every side state of the group, each a point), held in its own holding state, and loaded by its own receiver;
+// the point takes the victim's header
 void add_points(const StudyCell& cell, const StudyCell& aggressor, const WireCase& wire, double ratio, double slew,
                 Mode mode, Form form, int segments, std::vector<Point>& points, std::vector<StudyRow>& rows) {
     bool glitch = mode == Mode::glitch_low || mode == Mode::glitch_high;
@@ -255,6 +256,9 @@ void add_points(const StudyCell& cell, const StudyCell& aggressor, const WireCas
                 if (!lines.aggressor.switching)
                     row.state += (row.state.empty() ? "" : "; ") + std::string("aggressor ") + lines.aggressor.level +
                                  " " + lines.aggressor.state;
+                else if (glitch && !lines.aggressor.held.empty())
+                    row.state += (row.state.empty() ? "" : "; ") + std::string("aggressor switching ") +
+                                 drive::levels_name(lines.aggressor.held);
                 row.form = form_name(form);
                 row.segments = form == Form::distributed ? segments : 1;
                 row.noise = glitch;

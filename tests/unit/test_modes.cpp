@@ -66,10 +66,45 @@ TEST(Modes, EachWireEdgeTakesItsOwnSideState) {
         EXPECT_EQ(opposite.aggressor.held, rising ? fall_side : rise_side);
         EXPECT_EQ(opposite.victim.input_rising, !rising);
     }
+}
+
+TEST(Modes, GlitchAggressorSwitchesInEverySideStateOfItsGroup) {
+    // o21ai_2's B1 reaches Y at A1=0 A2=1, A1=1 A2=0 and A1=1 A2=1; Y is held low by three states, and within
+    // each the aggressor switches in all three
+    const char* function = "(!A1&!A2) | (!B1)";
+    std::vector<std::string> inputs = {"A1", "A2", "B1"};
+    Levels rise_side = {{"A1", 0}, {"A2", 1}}, fall_side = {{"A1", 1}, {"A2", 0}};
+    std::vector<Levels> sides = {{{"A1", 0}, {"A2", 1}}, {{"A1", 1}, {"A2", 0}}, {{"A1", 1}, {"A2", 1}}};
     auto low = mode_lines(Mode::glitch_low, function, "", inputs, "B1", rise_side, fall_side, true, "");
-    ASSERT_EQ(low.size(), 3u);
-    EXPECT_EQ(low.front().aggressor.held, rise_side);
+    ASSERT_EQ(low.size(), 9u);
+    for (size_t k = 0; k < low.size(); ++k) {
+        EXPECT_EQ(low[k].victim.state, low[k - k % 3].victim.state);
+        EXPECT_EQ(low[k].aggressor.held, sides[k % 3]);
+        EXPECT_TRUE(low[k].aggressor.wire_rising);
+        EXPECT_FALSE(low[k].aggressor.input_rising);
+    }
     EXPECT_EQ(low.front().victim.state, "A1=0 A2=1 B1=1");
+    EXPECT_EQ(low.back().victim.state, "A1=1 A2=1 B1=1");
+    // held high by five states, the aggressor's wire falls
+    auto high = mode_lines(Mode::glitch_high, function, "", inputs, "B1", rise_side, fall_side, true, "");
+    ASSERT_EQ(high.size(), 15u);
+    EXPECT_FALSE(high.front().aggressor.wire_rising);
+    EXPECT_TRUE(high.front().aggressor.input_rising);
+    // A1 has one state, so its glitch lines are the victim's holding states alone
+    EXPECT_EQ(mode_lines(Mode::glitch_low, function, "", inputs, "A1", {{"A2", 0}, {"B1", 1}}, {{"A2", 0}, {"B1", 1}},
+                         true, "")
+                  .size(),
+              3u);
+    // the delay modes keep the characterised state
+    auto same = mode_lines(Mode::same, function, "", inputs, "B1", rise_side, fall_side, false, "");
+    ASSERT_EQ(same.size(), 1u);
+    EXPECT_EQ(same.front().aggressor.held, fall_side);
+    // a side state that is not written as the group's states are fails
+    std::string message = message_of(
+        [&] { mode_lines(Mode::glitch_low, function, "", inputs, "B1", {{"A2", 1}, {"A1", 0}}, fall_side, true, ""); });
+    EXPECT_NE(message.find("the side state A2=1 A1=0 of B1 is no state of its negative_unate group"),
+              std::string::npos)
+        << message;
 }
 
 TEST(Modes, NamesReadBack) {

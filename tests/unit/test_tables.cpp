@@ -6,6 +6,7 @@
 #include <cmath>
 #include <filesystem>
 #include <functional>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -502,4 +503,44 @@ TEST(EngineTable, PairWithItselfGivesTheSameCellFigures) {
     // itself when this test was written
     size_t peak = column_index(TableColumn::peak_low);
     EXPECT_GT(std::abs(twin[0][peak].value - alone[0][peak].value), 0.005);
+}
+
+// hd o21ai_2 of the full model on case 1 at ratio 2.70 and a 50 ps ramp: the aggressor's B1 rising with A1=1
+// A2=1, two n-channel branches in parallel under B1's device, pulls the victim held high further than in the
+// summary's state A1=1 A2=0, and the table's peak names that state
+TEST(EngineTable, PeakTakesTheAggressorsStrongestSideState) {
+    fs::path models = fs::path(PINCH_ROOT) / "models";
+    kit::Header header = test_support::tt_header("hd");
+    auto stages = drive::read_stage_table(models / "pinch_couple_hd__tt_025C_1v80.stages.csv.gz");
+    auto curves = drive::read_holding_table(models / "pinch_couple_hd__tt_025C_1v80.holding.csv", header.voltage);
+    fs::path summary = fs::path(PINCH_ROOT) / "liberty/pinch_couple_hd__tt_025C_1v80.summary";
+    std::string name = "sky130_fd_sc_hd__o21ai_2";
+    auto arcs = drive::summary_arcs(drive::read_summary(summary), name, summary.string());
+    auto cases = read_wire_cases(fs::path(PINCH_ROOT) / "tests/fixtures/coupled_rc_noise_and_delay_paper.txt");
+    CellModel model = cell_model(name, "Y", arcs, stages, curves);
+    WireCase split = split_by_ratio(cases.at(0), 2.70);
+
+    // B1's rows held high at A1=0 A2=0 B1=1, one for each of the aggressor's three side states
+    auto rows = engine_rows(model, Mode::glitch_high, header, {split.resistance, split.ground, split.coupling},
+                            Form::distributed, default_segments, 50e-12, 5e-15, "A1=0 A2=0 B1=1");
+    std::map<std::string, double> peaks;
+    for (const auto& row : rows)
+        if (row.arc == "B1->Y" && row.state.rfind("A1=0 A2=0 B1=1; aggressor switching ", 0) == 0)
+            peaks[row.state.substr(row.state.find("switching ") + 10)] =
+                engine_figures(row.point, run_engine(row.point, EngineLimits{})).noise->peak;
+    ASSERT_EQ(peaks.size(), 3u);
+    ASSERT_EQ(peaks.count("A1=0 A2=1") + peaks.count("A1=1 A2=0") + peaks.count("A1=1 A2=1"), 3u);
+    EXPECT_GT(peaks["A1=1 A2=1"] - peaks["A1=1 A2=0"], 0.02);
+    EXPECT_GT(peaks["A1=1 A2=1"], peaks["A1=0 A2=1"]);
+
+    TableCell cell;
+    cell.model = model;
+    cell.header = header;
+    cell.wire = cases.at(0);
+    cell.load = 5e-15;
+    cell.quiet_state = "A1=0 A2=0 B1=1";
+    auto figures = engine_table_figures(cell, {{50e-12, 2.70}}, 2);
+    const TableFigure& high = figures[0][column_index(TableColumn::peak_high)];
+    EXPECT_EQ(high.source, "B1->Y negative_unate high A1=0 A2=0 B1=1; aggressor switching A1=1 A2=1");
+    EXPECT_DOUBLE_EQ(high.value, peaks["A1=1 A2=1"]);
 }
