@@ -137,6 +137,11 @@ A second reading of the plan against the specification gave four cases. Each hel
      - Choosing CI points by a 10 ns stop time drops case 3 at ratio 4.00 (about 4 pF behind 2 kOhm, an 8 ns time constant), so weak cells on long wires have no gated point while their tables ship.
      - CI points are chosen by cell, corner and wire case, with at least one long-wire point for each cell and corner, and a combination with no judged point is left out of the released tables.
      - ``tests/cases/unseen_points.csv`` holds a local and a global wire for every cell, corner and library, and the bench stops when one is missing (``UnseenPoints.EveryCellAndCornerHasALocalAndALongWire``). Points of row ``table`` lie on the cases' own wires, case 3's 10000 um among them, and ``pinch couple --release`` leaves out of ``liberty/`` every table that none of them judges (``TableRow.JudgedTablesOfSameAndMixedLines``, ``TablesRelease.CommittedReleaseHoldsTheJudgedTablesLessThePendingList``); the release holds 27 of the 288 tables of ``models/``.
+   * - SR-5
+     - high
+     - Peaks switched the aggressor in the summary's side state alone; hd o21ai_2's B1 at A1=1 A2=1 peaked 0.050 of VDD above the table.
+     - Peaks take every sensitising side state.
+     - Four o21ai_2 table points; ``EngineTable.PeakTakesTheAggressorsStrongestSideState``.
 
 
 Review of the linear check (issue of the deck accuracy repair)

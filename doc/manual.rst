@@ -892,7 +892,7 @@ Coupled-line study
 
 ``pinch study`` runs two parallel coupled lines at transistor level. Each line has a kit cell as its driver, a wire and a load at the far end equal to the mean ``capacitance`` of the same cell's first input pin at that corner, measured by the same bench and with each edge in the same side state as the Liberty's pin capacitance (see Pin capacitance). Victim and aggressor use the same cell and the same input slew, and both inputs cross their input threshold at the same instant.
 
-A cell is run on every combinational timing group of its Liberty. einvp_2 is studied enabled, as aggressor and as holder: its A group carries TE=1 as its side state, its holding states are those in which Z is on, and its enable and disable groups are not run on a wire. The switching input of each line is the group's input, with the other inputs in the side state that ``pinch drive`` characterised for the line's output edge, read from the ``.summary`` beside the committed Liberty (for ``--hd-flavour hd_plain``, the one that ``make models`` writes under ``build/models/hd_plain/``). A held line sets every input to its holding state. The results carry the group (``arc`` and ``sense``) and the victim's state, its holding state when it is held and its side state when it switches, and the delay uncertainty is taken within each group. A quiet point's state also names the aggressor's level and holding state after a semicolon (``A2=0 B1=1; aggressor high A1=0 A2=0 B1=1``).
+A cell is run on every combinational timing group of its Liberty. einvp_2 is studied enabled, as aggressor and as holder: its A group carries TE=1 as its side state, its holding states are those in which Z is on, and its enable and disable groups are not run on a wire. The switching input of each line is the group's input, with the other inputs in the side state that ``pinch drive`` characterised for the line's output edge, read from the ``.summary`` beside the committed Liberty (for ``--hd-flavour hd_plain``, the one that ``make models`` writes under ``build/models/hd_plain/``). That state is the slowest for timing, which for noise is the weakest pull, so in the glitch modes the aggressor switches in every side state that gives the group its sense, one point each, within each holding state of the victim: o21ai_2's B1 at A1=0 A2=1, A1=1 A2=0 and A1=1 A2=1, and mux2i_1's A0 and A1 in two states each (``mode_lines``, unit test ``Modes.GlitchAggressorSwitchesInEverySideStateOfItsGroup``). A held line sets every input to its holding state. The results carry the group (``arc`` and ``sense``) and the victim's state, its holding state when it is held and its side state when it switches, and the delay uncertainty is taken within each group. A quiet point's state also names the aggressor's level and holding state after a semicolon (``A2=0 B1=1; aggressor high A1=0 A2=0 B1=1``), and a glitch point's the aggressor's side state (``A1=0 A2=0 B1=1; aggressor switching A1=1 A2=1``) where its group has side inputs.
 
 The four wire cases are read from the Simulation Configuration table of the paper's text (Noise and Delay Uncertainty Studies for Coupled RC Interconnects), kept in ``tests/fixtures/`` as it was received. The text runs some rows together (case 2's last value carries case 3's number), and the parser splits a glued number off only where that places every row and value. Each case is swept over the Cc/Cgnd ratios 0.25, 0.55, 1.00, 1.82 and 4.00, keeping Rint and Cgnd + Ccoup, and over the input slews 0, 100, 200 and 400 ps, each the full duration of a straight ramp (0 ps is a 1 fs ramp).
 
@@ -908,10 +908,10 @@ A pair deck holds up to 40 points of one circuit (form, segment count, drivers a
      - aggressor wire
    * - glitch_low
      - held low, in every holding state
-     - rises
+     - rises, in every side state of the group
    * - glitch_high
      - held high, in every holding state
-     - falls
+     - falls, in every side state of the group
    * - quiet
      - rises or falls
      - held in its weakest holding state
@@ -1259,9 +1259,9 @@ Coupled bench
 
 The hd bench has a third point of every cell and corner with pairing ``mixed``: the cell beside its hdll twin, run in both roles, the hd cell as victim beside the hdll aggressor and the hdll cell as victim beside the hd aggressor. All are on a local wire (the make of case 1 or 4 at 1600 um), because the long-wire points of the same-cell pairs already hold each cell's global wire, and each runs the arcs of the cell's first input alone (A, A1 of o21ai_2, A0 of mux2i_1; ``first_input_points``, unit test ``CoupledBench.FirstInputPointsKeepThatInputsArcsAlone``), the other arcs being judged at the same-cell points. Both limits hold the CI time: with every arc, the mixed points doubled the hd bench's transistor runs, to 568 a corner before the table points. The hd cell is taken from ``$SIGNOFF_NETLIST`` and the hdll twin from the project's netlist prepared from the hdll kit's own CDL, which is the netlist that signoff's hdll run simulates (unit test ``CoupledBench.MixedPairDeckHoldsTheHdllTwinFromTheKitsHdllNetlist`` reads the rendered deck). Both cells run on signoff's model header. The engine takes the twin's stage and holding tables from the hdll model in ``models/``, with the hdll sample laid over it. A mixed item is printed as left out when either cell or either cell's stages of the arc stand in ``signoff/pending``. The hdll bench runs same-cell pairs only.
 
-Points of row ``table`` judge the coupling tables (row ``table`` of ``signoff/tables.limits.toml``, copied unchanged from the lock and included by both configurations). Each lies on its case's own wire (1000, 5000 or 10000 um), and the bench stops, naming the line, when its length is another. Its ratio and slew lie off the tables' named grid. At each the bench runs the cell's points in all five modes, in the pairing of the line (a mixed line in both roles), and takes the worst of each table column over the arcs, edges and states by comparison, as the tables do (``row_figures``). Each column is an item: the lookup in the table of the cell or pair and case against that worst, over the column's bound (0.02 of VDD for a peak, 5% of the ngspice value or 2 ps, the larger, for a delay and the uncertainty). The tables are read from ``models/``, with the sample's tables that ``make sample`` wrote into ``build/couple/`` laid over them by name. A table that the release leaves out (either cell out of the corner's Liberty, or its own ``pinch:couple:table`` row) is printed as left out and not judged. Table rows are read by the pending list's own reader (``drive::read_table_leave_outs``), and a ``pinch:couple`` row that is not ``pinch:couple:table:CELL/CORNER/AGGRESSOR/CASE``, or that names a cell, corner or case that is not one or an aggressor that is neither the cell nor its twin, stops both the bench and ``pinch couple --release`` before any run, naming its line (``TableRow.GarbledTableRowOfThePendingListFails``). Every library and corner has a table point of a cell in its Liberty, 22 over the six library corners: at tt_025C_1v80 one same-cell point of each of the six cells in each library and three mixed points (clkbuf_4, buf_8, nand2_2) in the hd list, and at ss_n40C_1v44 and ff_100C_1v95 one to three points of cells in the corner's Liberty. The long wires (cases 2 and 3) are taken by cells of one arc, whose points cost the fewest runs. Only the tables that the points judge are released (see Coupling tables). ``TableRow`` unit tests hold the worst pick on unequal values in both orders, the lookup off the grid in both axes with the share just past the peak bound and just inside the delay bound, the release rule, the tables that each line judges and the overlay.
+Points of row ``table`` judge the coupling tables (row ``table`` of ``signoff/tables.limits.toml``, copied unchanged from the lock and included by both configurations). Each lies on its case's own wire (1000, 5000 or 10000 um), and the bench stops, naming the line, when its length is another. Its ratio and slew lie off the tables' named grid. At each the bench runs the cell's points in all five modes, in the pairing of the line (a mixed line in both roles), and takes the worst of each table column over the arcs, edges and states by comparison, as the tables do (``row_figures``). Each column is an item: the lookup in the table of the cell or pair and case against that worst, over the column's bound (0.02 of VDD for a peak, 5% of the ngspice value or 2 ps, the larger, for a delay and the uncertainty). The tables are read from ``models/``, with the sample's tables that ``make sample`` wrote into ``build/couple/`` laid over them by name. A table that the release leaves out (either cell out of the corner's Liberty, or its own ``pinch:couple:table`` row) is printed as left out and not judged. Table rows are read by the pending list's own reader (``drive::read_table_leave_outs``), and a ``pinch:couple`` row that is not ``pinch:couple:table:CELL/CORNER/AGGRESSOR/CASE``, or that names a cell, corner or case that is not one or an aggressor that is neither the cell nor its twin, stops both the bench and ``pinch couple --release`` before any run, naming its line (``TableRow.GarbledTableRowOfThePendingListFails``). Every library and corner has a table point of a cell in its Liberty, 26 over the six library corners: at tt_025C_1v80 one same-cell point of each of the six cells in each library, two more of o21ai_2 in each library on case 1 at 50 and 130 ps near the ratios 2.70 and 4.00, where its peak noise is largest with the aggressor's B1 switching at A1=1 A2=1, and three mixed points (clkbuf_4, buf_8, nand2_2) in the hd list, and at ss_n40C_1v44 and ff_100C_1v95 one to three points of cells in the corner's Liberty. The long wires (cases 2 and 3) are taken by cells of one arc, whose points cost the fewest runs. Only the tables that the points judge are released (see Coupling tables). ``TableRow`` unit tests hold the worst pick on unequal values in both orders, the lookup off the grid in both axes with the share just past the peak bound and just inside the delay bound, the release rule, the tables that each line judges and the overlay.
 
-At each point the bench runs the study's points of the cell in all five modes (every arc, both victim edges, every holding state of a glitch victim). The six cells' local same-cell points come to 142 transistor runs, and with the global ones to 284; with the mixed and table points a library and corner takes 300 to 622 (table below). They run on signoff's netlist and model header (``$SIGNOFF_NETLIST``, ``$SIGNOFF_HEADER``). The engine evaluates the same points on the full model in ``models/``, with the sample that ``make sample`` has just written into ``build/drive/`` laid over it, its stage and holding tables in place of the model's for its cells. A cell, arc, stage or holding curve missing from the model stops the bench.
+At each point the bench runs the study's points of the cell in all five modes (every arc, both victim edges, every holding state of a glitch victim, and within it every side state of the switching aggressor). The six cells' local same-cell points come to 142 transistor runs, and with the global ones to 284; with the mixed and table points a library and corner takes 300 to 622 (table below). They run on signoff's netlist and model header (``$SIGNOFF_NETLIST``, ``$SIGNOFF_HEADER``). The engine evaluates the same points on the full model in ``models/``, with the sample that ``make sample`` has just written into ``build/drive/`` laid over it, its stage and holding tables in place of the model's for its cells. A cell, arc, stage or holding curve missing from the model stops the bench.
 
 .. list-table:: Figures of the coupled bench
    :header-rows: 1
@@ -1366,13 +1366,13 @@ The worst delay and uncertainty items are einvp_2 A in the opposite mode with th
 Coupling tables
 ---------------
 
-``pinch couple --library L --corner C`` writes the coupling tables of the cells of ``--cells`` (all six by default) on the wire cases of ``--cases`` (1 to 4) into one CSV, by default ``build/couple/pinch_couple_LIBRARY__CORNER.coupling.csv.gz``, gzip where the path ends in ``.gz``. A table belongs to one library, corner, cell and wire case, and runs over the input slew of both lines and the Cc/Cgnd ratio. Every value comes from the current-source engine on the full model's stage and holding tables in ``models/``, in the distributed form with 20 segments, with the set-up of ``pinch study``: the arcs and side states of the ``.summary`` beside the committed Liberty in ``liberty/``, the quiet aggressor in the weakest holding state of the driver table there, and a far-end load equal to the mean pin capacitance of the cell's first input. The set-up is ``engine_cell`` (``src/couple/engine_cell.cpp``) and the tables are built in ``src/couple/tables.cpp``.
+``pinch couple --library L --corner C`` writes the coupling tables of the cells of ``--cells`` (all six by default) on the wire cases of ``--cases`` (1 to 4) into one CSV, by default ``build/couple/pinch_couple_LIBRARY__CORNER.coupling.csv.gz``, gzip where the path ends in ``.gz``. A table belongs to one library, corner, cell and wire case, and runs over the input slew of both lines and the Cc/Cgnd ratio. Every value comes from the current-source engine on the full model's stage and holding tables in ``models/``, in the distributed form with 20 segments, with the set-up of ``pinch study``: the arcs and side states of the ``.summary`` beside the committed Liberty in ``liberty/``, in the glitch modes the aggressor switching in every side state of its arc's last stages in the model (``engine_rows``), the quiet aggressor in the weakest holding state of the driver table there, and a far-end load equal to the mean pin capacitance of the cell's first input. The set-up is ``engine_cell`` (``src/couple/engine_cell.cpp``) and the tables are built in ``src/couple/tables.cpp``.
 
 ``--pairings same,mixed`` adds, for each cell, the tables of the cell as the victim's holder beside its twin of the other library as the aggressor. The twin's stage and holding tables are read from the same model folder, its quiet state and receiver load from its own library's files in ``liberty/``, and the quiet aggressor is the twin in its weakest holding state. A mixed table is written to the victim's library's file, so the hd file holds each hdll cell as the aggressor beside its hd twin, and the hdll file holds each hd cell as the aggressor beside its hdll twin. ``EngineTable.PairWithItselfGivesTheSameCellFigures`` holds a pair table with the cell's own model as its aggressor to the same-cell table bit for bit, and shows that the hdll twin changes the peak.
 
 ``make models`` writes the tables of all six cells in both pairings at every library and corner into ``models/pinch_couple_LIBRARY__CORNER.coupling.csv.gz``, with the full model, and the release into ``liberty/`` under the same name (``--release``). The release holds a table only when a point of row ``table`` in ``tests/cases/unseen_points.csv`` judges it (``--points``) and the pending list (``--leave-out``) leaves neither of its cells out of the corner's Liberty nor lists the table as ``pinch:couple:table:CELL/CORNER/AGGRESSOR/CASE``, the aggressor being the cell itself for a same-cell table. ``pinch couple`` prints each table that it leaves out and why. A table is the worst over all of a cell's arcs, so a ``pinch:stages`` row, which leaves an arc's stages out of the Liberty, does not by itself leave the table out; the table row below judges the table as a whole. ``TablesRelease.CommittedReleaseHoldsTheJudgedTablesLessThePendingList`` holds the committed release of each library and corner to exactly these tables of ``models/`` and fails when the pending list or the points change without ``make models``. ``make sample`` writes the tables of the CI sample (buf_8 and nand2_2 at tt_025C_1v80, both pairings, both libraries) from the sample's own stage and holding tables into ``build/couple/``, and a ``[[rebuilt]]`` entry of each configuration holds them to ``liberty/sample/``.
 
-Each value is the cell's worst case at its point, which is the figure that a timing engineer looks up. It is the largest over the cell's combinational arcs and the states or edges given below, found by comparison, and the first of equal values is kept. Each value column is followed by a ``_set_by`` column that names the arc, sense, victim edge or level and state that set it (``B->Y negative_unate rise A=1``), so the point can be found again in ``pinch study``. The worst delays and the worst uncertainty can come from different arcs, so the uncertainty is in general not the difference of two delay columns.
+Each value is the cell's worst case at its point, which is the figure that a timing engineer looks up. It is the largest over the cell's combinational arcs and the states or edges given below, found by comparison, and the first of equal values is kept. Each value column is followed by a ``_set_by`` column that names the arc, sense, victim edge or level and state that set it (``B->Y negative_unate rise A=1``), for a peak with the aggressor's side state (``B1->Y negative_unate high A1=0 A2=0 B1=1; aggressor switching A1=1 A2=1``), so the point can be found again in ``pinch study``. The worst delays and the worst uncertainty can come from different arcs, so the uncertainty is in general not the difference of two delay columns.
 
 .. list-table:: Columns of a coupling table
    :header-rows: 1
@@ -1388,7 +1388,7 @@ Each value is the cell's worst case at its point, which is the figure that a tim
      -
    * - ``peak_low_vdd``, ``peak_high_vdd``
      - peak noise of a victim held low (glitch_low) or high (glitch_high), as a share of VDD
-     - arcs and holding states of the level
+     - arcs, holding states of the level, and the aggressor's side states of the arc
    * - ``delay_quiet_ps``, ``delay_same_ps``, ``delay_opposite_ps``
      - victim delay in the mode
      - arcs and both victim edges
@@ -1421,6 +1421,8 @@ The file's first line names its generator (``# generated by pinch couple (pinch-
      - the CSV read back (plain and gzip), the table's edges exactly, each reader failure with its line, and a mixed table's aggressor, which must be the cell's twin
    * - ``EngineTable.TwoThreadsGiveTheFiguresOfOne``
      - the sample's hd nand2_2 on case 1 at three points: the figures on two threads equal those on one, bit for bit
+   * - ``EngineTable.PeakTakesTheAggressorsStrongestSideState``
+     - the full model's hd o21ai_2 on case 1 at ratio 2.70 and 50 ps, held high at A1=0 A2=0 B1=1: the aggressor's B1 at A1=1 A2=1 pulls more than 0.02 of VDD further than at A1=1 A2=0, and the table's ``peak_high`` is that row's value and names its state
 
 Both libraries at tt_025C_1v80 were run with all six cells and the four cases on two threads (``--workers 2``), with the code of commit 8b75eb3, while other work shared the machine. The times include the ngspice runs of the receivers' pin capacitance (10 and 12 runs, about 0.2 s each).
 
@@ -1451,7 +1453,7 @@ Both libraries at tt_025C_1v80 were run with all six cells and the four cases on
 
 Refinement added no slew in any table. It added the ratio 0.371 (between 0.25 and 0.55) or 2.70 (between 1.82 and 4.00) at every slew, 4 points, in 12 hd and 18 hdll tables, and both in hdll nand2_2 on case 3, so a table took 0 to 8 points. The uncertainty column was furthest past its half bound at 28 of these 32 ratios, and the same-mode delay at the other 4. On these cells and wires the peak noise at a fixed ratio moved by at most 0.0035 of VDD between a step and 400 ps (hd einvp_2, case 4, ratio 4.00, held high). A transistor run of hd nand2_2 A on case 1 at ratio 4.00 held low agreed: 0.164261 of VDD at a step and 0.16372 at 400 ps, against the engine's 0.164972 and 0.1644.
 
-.. list-table:: The full model's coupling tables in ``models/``, both pairings, ``make models`` on six threads with the code of the commit that added them
+.. list-table:: The full model's coupling tables in ``models/``, both pairings, ``make models`` on six threads with the code of commit 500d312, 2026-12-24
    :header-rows: 1
 
    * - library and corner
@@ -1465,43 +1467,43 @@ Refinement added no slew in any table. It added the ratio 0.371 (between 0.25 an
      - 48
      - 1,084
      - 124
-     - 35.0 s
-     - 40,202 bytes
+     - 39.8 s
+     - 40,608 bytes
      - 9
    * - hd ss_n40C_1v44
      - 48
      - 1,044
      - 84
-     - 33.6 s
-     - 38,134 bytes
+     - 51.4 s
+     - 38,428 bytes
      - 2
    * - hd ff_100C_1v95
      - 48
      - 1,076
      - 116
-     - 32.3 s
-     - 40,221 bytes
+     - 39.3 s
+     - 40,638 bytes
      - 2
    * - hdll tt_025C_1v80
      - 48
      - 1,100
      - 140
-     - 34.8 s
-     - 40,935 bytes
+     - 41.0 s
+     - 41,252 bytes
      - 9
    * - hdll ss_n40C_1v44
      - 48
      - 1,100
      - 140
-     - 40.9 s
-     - 40,050 bytes
+     - 45.6 s
+     - 40,452 bytes
      - 2
    * - hdll ff_100C_1v95
      - 48
      - 1,060
      - 100
-     - 30.1 s
-     - 39,936 bytes
+     - 34.6 s
+     - 40,373 bytes
      - 3
 
 Over the 288 tables refinement added ratios only, and no slew. The largest spread of a peak column over the slews at one ratio is 0.0123 of VDD, under the 0.02 bound (hd buf_8 beside itself at ff_100C_1v95 on case 4, ratio 4.00, held high: 0.3999 at a step and 0.3876 at 400 ps). The released tables are those that the table points judge less the pending list's; the rest stay in ``models/``. With them ``models/`` holds 8.2 MB.
