@@ -209,7 +209,7 @@ Timing arcs
 
 Each input gets one timing group per sense, found from the output's function in the kit Liberty. A state of the other inputs (a side state) sensitises an input when the output differs with the input low and high, and the sense is positive where the output follows the input. nand2_2 and o21ai_2 get one group per input, and mux2i_1's S gets two, negative with A0=0 A1=1 and positive with A0=1 A1=0, as both kits lay them out. No group carries a ``when``, because signoff's arcs check simulates the slowest side state that a group's ``when`` allows. An input that no side state sensitises, and a function that does not parse, stop ``pinch drive`` with the cell and pin named.
 
-Where several side states sensitise a group (o21ai_2's B1 by three, mux2i_1's A0 and A1 by two each), every state is run for each output edge at five probe points, the four corners and the middle of the index range. The state whose delays sum largest is characterised, and on a tie the first. The two edges may take different states. The ``.summary`` beside the Liberty gives each table's timing type (``type``: combinational, three_state_enable or three_state_disable), its state (``side``), the number of states run (``side_states``) and the largest delay difference between them at one probe point (``spread_ps``, and ``spread_pct`` of the larger delay magnitude there, since a slow input on a light load can give a delay near or below zero), and how far the characterised state falls short of the slowest state at any probe point (``shortfall_ps``, zero where it is the slowest at every one). A unit test runs hdll o21ai_2 at tt_025C_1v80 with B1 rising into 20 fF at a 100 ps slew in a deck written apart from the NLDM template. It gives 96.5 ps with A1=0 A2=1, 107.1 ps with A1=1 A2=0 and 83.0 ps with both high, and the characterised state, A1=1 A2=0, gives 107.0 ps on the NLDM bench.
+Where several side states sensitise a group (o21ai_2's B1 by three, mux2i_1's A0 and A1 by two each), every state is run for each output edge at five probe points, the four corners and the middle of the index range. The state whose delays sum largest is characterised, and on a tie the first. The two edges may take different states. The delay and transition tables are those of the characterised state. Another state that sensitises the same input can give a longer output transition, most at slow inputs and light loads (mux2i_1's A0 and A1), so a user who takes the unconditional group as covering every state can understate the next stage's input slew. The ``.summary`` beside the Liberty gives each table's timing type (``type``: combinational, three_state_enable or three_state_disable), its state (``side``), the number of states run (``side_states``) and the largest delay difference between them at one probe point (``spread_ps``, and ``spread_pct`` of the larger delay magnitude there, since a slow input on a light load can give a delay near or below zero), and how far the characterised state falls short of the slowest state at any probe point (``shortfall_ps``, zero where it is the slowest at every one). A unit test runs hdll o21ai_2 at tt_025C_1v80 with B1 rising into 20 fF at a 100 ps slew in a deck written apart from the NLDM template. It gives 96.5 ps with A1=0 A2=1, 107.1 ps with A1=1 A2=0 and 83.0 ps with both high, and the characterised state, A1=1 A2=0, gives 107.0 ps on the NLDM bench.
 
 Three-state outputs
 -------------------
