@@ -121,7 +121,7 @@ A second reading of the plan against the specification gave four cases. Each hel
      - high
      - Pairing each cell only with itself hides its two roles. A lumped pair with Cc = Cgnd = 100 fF, a step behind 1 kOhm and a 1 kOhm holder peaks at 0.192 of VDD, and at 0.261 of VDD with a 2 kOhm holder (two ngspice runs of the pair, 2026-12-22). An hdll cell with twice its hd twin's resistance would read 0.192 in both same-cell pairs.
      - Mixed pairs are run, tabulated, gated and reported: each hdll cell as aggressor against its hd twin as holder, and the reverse, each role on its own row.
-     - ``pinch study --pairings mixed`` runs each cell beside its twin in both roles, each on its own row (column ``aggressor_library``) and in its own group of the uncertainty table; ``pinch couple --pairings same,mixed`` writes the mixed pairs' coupling tables; the hd coupled bench judges an unseen mixed point of every cell and corner in both roles under the engine rows, and mixed table points under row ``table`` (see the manual's Coupled bench). In a study run of the six cells at tt_025C_1v80 on case 1, ratio 1.82, 100 ps, distributed form, both pairings (``pinch study --pairings same,mixed``, code of the commit that added the table row), every hd holder's low-side peak rose beside the hdll aggressor (hd nand2_2 0.1244 beside itself, 0.1357 beside hdll nand2_2) and every hdll holder's fell beside the hd aggressor (hdll nand2_2 0.1412 beside itself, 0.1294 beside hd nand2_2), which the same-cell pairs alone do not show.
+     - ``pinch study --pairings mixed`` runs each cell beside its twin in both roles, each on its own row (column ``aggressor_library``) and in its own group of the uncertainty table; ``pinch couple --pairings same,mixed`` writes the mixed pairs' coupling tables; the hd coupled bench judges an unseen mixed point of every cell and corner in both roles under the engine rows, and mixed table points under row ``table`` (see the manual's Coupled bench). In a study run of the six cells at tt_025C_1v80 on case 1, ratio 1.82, 100 ps, distributed form, both pairings (``pinch study --pairings same,mixed``, code of commit 500d312, 2026-12-24, the aggressor switching in every side state in the glitch modes), every hd holder's low-side peak rose beside the hdll aggressor (hd nand2_2 0.1244 beside itself, 0.1357 beside hdll nand2_2) and every hdll holder's fell beside the hd aggressor (hdll nand2_2 0.1412 beside itself, 0.1294 beside hd nand2_2), which the same-cell pairs alone do not show.
    * - SR-2
      - high
      - Bounding the uncertainty by the sum of its two delays' bounds lets a model with 1045 ps and 945 ps against ngspice's 1100 ps and 900 ps pass with half the true 200 ps uncertainty.

@@ -1261,7 +1261,7 @@ The hd bench has a third point of every cell and corner with pairing ``mixed``: 
 
 Points of row ``table`` judge the coupling tables (row ``table`` of ``signoff/tables.limits.toml``, copied unchanged from the lock and included by both configurations). Each lies on its case's own wire (1000, 5000 or 10000 um), and the bench stops, naming the line, when its length is another. Its ratio and slew lie off the tables' named grid. At each the bench runs the cell's points in all five modes, in the pairing of the line (a mixed line in both roles), and takes the worst of each table column over the arcs, edges and states by comparison, as the tables do (``row_figures``). Each column is an item: the lookup in the table of the cell or pair and case against that worst, over the column's bound (0.02 of VDD for a peak, 5% of the ngspice value or 2 ps, the larger, for a delay and the uncertainty). The tables are read from ``models/``, with the sample's tables that ``make sample`` wrote into ``build/couple/`` laid over them by name. A table that the release leaves out (either cell out of the corner's Liberty, or its own ``pinch:couple:table`` row) is printed as left out and not judged. Table rows are read by the pending list's own reader (``drive::read_table_leave_outs``), and a ``pinch:couple`` row that is not ``pinch:couple:table:CELL/CORNER/AGGRESSOR/CASE``, or that names a cell, corner or case that is not one or an aggressor that is neither the cell nor its twin, stops both the bench and ``pinch couple --release`` before any run, naming its line (``TableRow.GarbledTableRowOfThePendingListFails``). Every library and corner has a table point of a cell in its Liberty, 26 over the six library corners: at tt_025C_1v80 one same-cell point of each of the six cells in each library, two more of o21ai_2 in each library on case 1 at 50 and 130 ps near the ratios 2.70 and 4.00, where its peak noise is largest with the aggressor's B1 switching at A1=1 A2=1, and three mixed points (clkbuf_4, buf_8, nand2_2) in the hd list, and at ss_n40C_1v44 and ff_100C_1v95 one to three points of cells in the corner's Liberty. The long wires (cases 2 and 3) are taken by cells of one arc, whose points cost the fewest runs. Only the tables that the points judge are released (see Coupling tables). ``TableRow`` unit tests hold the worst pick on unequal values in both orders, the lookup off the grid in both axes with the share just past the peak bound and just inside the delay bound, the release rule, the tables that each line judges and the overlay.
 
-At each point the bench runs the study's points of the cell in all five modes (every arc, both victim edges, every holding state of a glitch victim, and within it every side state of the switching aggressor). The six cells' local same-cell points come to 142 transistor runs, and with the global ones to 284; with the mixed and table points a library and corner takes 300 to 622 (table below). They run on signoff's netlist and model header (``$SIGNOFF_NETLIST``, ``$SIGNOFF_HEADER``). The engine evaluates the same points on the full model in ``models/``, with the sample that ``make sample`` has just written into ``build/drive/`` laid over it, its stage and holding tables in place of the model's for its cells. A cell, arc, stage or holding curve missing from the model stops the bench.
+At each point the bench runs the study's points of the cell in all five modes (every arc, both victim edges, every holding state of a glitch victim, and within it every side state of the switching aggressor). The six cells' local same-cell points come to 142 transistor runs, and with the global ones to 284; with the mixed and table points and the glitch aggressor's side states a library and corner takes 364 to 850 (table below). They run on signoff's netlist and model header (``$SIGNOFF_NETLIST``, ``$SIGNOFF_HEADER``). The engine evaluates the same points on the full model in ``models/``, with the sample that ``make sample`` has just written into ``build/drive/`` laid over it, its stage and holding tables in place of the model's for its cells. A cell, arc, stage or holding curve missing from the model stops the bench.
 
 .. list-table:: Figures of the coupled bench
    :header-rows: 1
@@ -1287,7 +1287,7 @@ At each point the bench runs the study's points of the cell in all five modes (e
 
 Each figure is the largest share over the items of the cells and arcs in the written Liberty. An item whose cell stands in ``signoff/pending`` as left out of the corner's Liberty, or whose arc's stages stand there (``pinch:stages`` rows), is measured and printed as left out with its own worst share, and is not judged. The bench prints the item that set each figure and writes every item to ``coupled.csv`` in the signoff run folder (``build/bench/coupled_LIB_CORNER.csv`` outside signoff). A figure with no judged item is not printed, so signoff fails it. The unit tests ``CoupledShares`` and ``CoupledItems`` hold the uncertainty bound just past its limit on each side, the worst and best delay by comparison with same above opposite and below it, and the worst item in both orders apart from the left-out ones.
 
-.. list-table:: Coupled bench in CI (worst share of each row, clean-clone run of commit 36a6168 on two cores)
+.. list-table:: Coupled bench in CI (worst share of each row, clean-clone run of commit 46fee2d on two cores, 2026-12-24)
    :header-rows: 1
 
    * - row
@@ -1343,25 +1343,25 @@ Each figure is the largest share over the items of the cells and arcs in the wri
      - 0.574
      - 0.239
      - 0.241
-     - 0.387
+     - 0.442
      - 0.339
      - 0.343
    * - transistor runs
-     - 622
-     - 468
-     - 432
-     - 426
-     - 304
-     - 300
+     - 850
+     - 548
+     - 512
+     - 638
+     - 368
+     - 364
    * - bench time
-     - 293.0 s
-     - 333.0 s
-     - 378.2 s
-     - 186.2 s
-     - 169.0 s
-     - 188.8 s
+     - 317.6 s
+     - 342.0 s
+     - 320.1 s
+     - 174.0 s
+     - 163.6 s
+     - 152.1 s
 
-The worst delay and uncertainty items are einvp_2 A in the opposite mode with the victim rising: hd on case 3's make at 7000 um, ratio 2.60 and 330 ps (26498.5 ps in the engine against 26727.3 ps), hdll on case 1's make at 1600 um, ratio 2.60 and 30 ps. The worst resistance item is hd buf_8's fall switching resistance at ff_100C_1v95 (330.8 ohm in the Liberty against 325.2 ohm refitted). Of the mixed points the worst items are hdll nand2_2 beside hd nand2_2 at ss_n40C_1v44 in glitch_high (0.2098 of VDD in the engine against 0.2082, 0.079 of the bound) and hd nand2_2 beside hdll nand2_2 there in the quiet mode (2915.7 ps against 2903.9 ps, 0.081). The worst table item is hd mux2i_1's uncertainty on case 1 at ratio 3.30 and 330 ps (5346.7 ps in the table against 5504.6 ps in ngspice), and the worst mixed one hd nand2_2 beside hdll nand2_2 on case 1 (0.351). Against the run of commit f4af46e, with same-cell engine points alone (284 runs a corner), the mixed and table points raised the hd bench from 406 s to 1004 s over its three corners and the hdll bench from 320 s to 544 s, on a machine that ran the build in 284.8 s against 175.3 s then (see CI time). The three corners of a library run side by side in signoff, and the bench times above overlap.
+The worst delay and uncertainty items are einvp_2 A in the opposite mode with the victim rising: hd on case 3's make at 7000 um, ratio 2.60 and 330 ps (26498.5 ps in the engine against 26727.3 ps), hdll on case 1's make at 1600 um, ratio 2.60 and 30 ps. The worst resistance item is hd buf_8's fall switching resistance at ff_100C_1v95 (330.8 ohm in the Liberty against 325.2 ohm refitted). Of the mixed points the worst items are hdll nand2_2 beside hd nand2_2 at ss_n40C_1v44 in glitch_high (0.2098 of VDD in the engine against 0.2082, 0.079 of the bound) and hd nand2_2 beside hdll nand2_2 there in the quiet mode (2915.7 ps against 2903.9 ps, 0.081). The worst table item is hd mux2i_1's uncertainty on case 1 at ratio 3.30 and 330 ps (5346.7 ps in the table against 5504.6 ps in ngspice), and the worst mixed one hd nand2_2 beside hdll nand2_2 on case 1 (0.351). The o21ai_2 table points' worst peak item is 0.272 of the bound (hd, ratio 0.40, 70 ps, peak_high, 0.15833 of VDD in the table against 0.15290), and the hdll bench's worst table item is o21ai_2's uncertainty at ratio 3.80 and 130 ps (2704.9 ps against 2766.0 ps). Against the run of commit f4af46e, with same-cell engine points alone (284 runs a corner), the mixed and table points raised the hd bench from 406 s to 1004 s over its three corners and the hdll bench from 320 s to 544 s, on a machine that ran the build in 284.8 s against 175.3 s then (see CI time). The three corners of a library run side by side in signoff, and the bench times above overlap.
 
 Coupling tables
 ---------------
@@ -1578,7 +1578,7 @@ Both configurations also list ``tests/faults/miller_directions_swapped.patch`` (
 CI time
 -------
 
-``.ci/run`` prints the wall time of every step, and after each signoff run the kit median error of every corner from signoff's report (``scripts/kit_medians``). Its run on a clean clone of commit 36a6168, with the mixed and table points and the sample's coupling tables, held to two cores with an empty HOME and nothing else running, took 4625 s: set-up 1.2 s, build 284.8 s, unit tests (482) 91.4 s, kit 9.2 s, sample 282.3 s (of which the sample's coupling tables 23.6 s and 28.5 s), study sample 466.9 s, hd signoff 2240.4 s (spec 1361 s, faults 877 s) and hdll signoff 1248.6 s (spec 655 s, faults 592 s). That machine was slower than the one below throughout: the build, which the change did not touch, took 284.8 s against 175.3 s and the study sample 466.9 s against 302.0 s, so the run does not show whether the change keeps CI within 60 minutes on the machine of the run below; a run of the unchanged commit 04f199f on the same day, beside other work, took 3692 s. A run on a clean clone of commit 8669d7e, which changed only this manual since 36a6168, on the same host on 2026-12-24 with nothing else running, took 3892 s: set-up 4.9 s, build 255.1 s, unit tests (482) 84.9 s, kit 9.6 s, sample 282.8 s, study sample 443.8 s, hd signoff 1769.2 s (spec 1063 s, faults 705 s) and hdll signoff 1040.5 s (spec 505 s, faults 533 s). A run on a clean clone of commit ca44f62, the same day and set-up, took 3509 s: set-up 0.9 s, build 223.2 s, unit tests (484) 78.8 s, kit 7.7 s, sample 231.7 s, study sample 379.5 s, hd signoff 1653.8 s (spec 967 s, faults 685 s) and hdll signoff 932.9 s (spec 465 s, faults 467 s). Three of these four runs on this host ended past the specification's 60 minutes and the fourth 91 s inside them, so CI's time stands in ``signoff/pending`` as ``pinch:ci:time``. The figures below are from its run on a clean clone of commit f4af46e, held to two cores by ``taskset`` with an empty HOME, while other work ran on the machine's other six cores. The set-up step found every package installed, so a fresh machine adds the package download to it. Each signoff run plays back the full model's stages, checks their Miller charge and runs the coupled bench at three corners, then builds its planted faults. Both runs ended OPEN on the liberty rows of ``signoff/pending`` alone, with every bench row and fault passing. The coupled bench added 310 s to the hd run and 223 s to the hdll run against the run of commit 8f374cf (992.0 s and 639.6 s), and the faults check took 528 s and 414 s; the fault copies find the original's runs in the cache (see Simulation runner), so a fault costs its build and the engine's evaluations. The kit median errors were 4.39%, 6.92% and 9.01% (hd, tt, ss and ff) and 12.03%, 20.64% and 9.77% (hdll).
+``.ci/run`` prints the wall time of every step, and after each signoff run the kit median error of every corner from signoff's report (``scripts/kit_medians``). Its run on a clean clone of commit 36a6168, with the mixed and table points and the sample's coupling tables, held to two cores with an empty HOME and nothing else running, took 4625 s: set-up 1.2 s, build 284.8 s, unit tests (482) 91.4 s, kit 9.2 s, sample 282.3 s (of which the sample's coupling tables 23.6 s and 28.5 s), study sample 466.9 s, hd signoff 2240.4 s (spec 1361 s, faults 877 s) and hdll signoff 1248.6 s (spec 655 s, faults 592 s). That machine was slower than the one below throughout: the build, which the change did not touch, took 284.8 s against 175.3 s and the study sample 466.9 s against 302.0 s, so the run does not show whether the change keeps CI within 60 minutes on the machine of the run below; a run of the unchanged commit 04f199f on the same day, beside other work, took 3692 s. A run on a clean clone of commit 8669d7e, which changed only this manual since 36a6168, on the same host on 2026-12-24 with nothing else running, took 3892 s: set-up 4.9 s, build 255.1 s, unit tests (482) 84.9 s, kit 9.6 s, sample 282.8 s, study sample 443.8 s, hd signoff 1769.2 s (spec 1063 s, faults 705 s) and hdll signoff 1040.5 s (spec 505 s, faults 533 s). A run on a clean clone of commit ca44f62, the same day and set-up, took 3509 s: set-up 0.9 s, build 223.2 s, unit tests (484) 78.8 s, kit 7.7 s, sample 231.7 s, study sample 379.5 s, hd signoff 1653.8 s (spec 967 s, faults 685 s) and hdll signoff 932.9 s (spec 465 s, faults 467 s). A run on a clean clone of commit 46fee2d, whose glitch points switch the aggressor in every side state and whose list has four more table points, the same set-up on 2026-12-24, took 4219 s: set-up 1.2 s, build 228.1 s, unit tests (486) 85.6 s, kit 9.0 s, sample 292.6 s, study sample 463.7 s, hd signoff 2043.7 s (spec 1253 s, faults 789 s) and hdll signoff 1095.0 s (spec 558 s, faults 535 s). Four of these five runs on this host ended past the specification's 60 minutes and the fifth 91 s inside them, so CI's time stands in ``signoff/pending`` as ``pinch:ci:time``. The figures below are from its run on a clean clone of commit f4af46e, held to two cores by ``taskset`` with an empty HOME, while other work ran on the machine's other six cores. The set-up step found every package installed, so a fresh machine adds the package download to it. Each signoff run plays back the full model's stages, checks their Miller charge and runs the coupled bench at three corners, then builds its planted faults. Both runs ended OPEN on the liberty rows of ``signoff/pending`` alone, with every bench row and fault passing. The coupled bench added 310 s to the hd run and 223 s to the hdll run against the run of commit 8f374cf (992.0 s and 639.6 s), and the faults check took 528 s and 414 s; the fault copies find the original's runs in the cache (see Simulation runner), so a fault costs its build and the engine's evaluations. The kit median errors were 4.39%, 6.92% and 9.01% (hd, tt, ss and ff) and 12.03%, 20.64% and 9.77% (hdll).
 
 .. list-table::
    :header-rows: 1
