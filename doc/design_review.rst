@@ -139,7 +139,7 @@ A second reading of the plan against the specification gave four cases. Each hel
      - ``tests/cases/unseen_points.csv`` holds a local and a global wire for every cell, corner and library, and the bench stops when one is missing (``UnseenPoints.EveryCellAndCornerHasALocalAndALongWire``). Points of row ``table`` lie on the cases' own wires, case 3's 10000 um among them, and ``pinch couple --release`` leaves out of ``liberty/`` every table that none of them judges (``TableRow.JudgedTablesOfSameAndMixedLines``, ``TablesRelease.CommittedReleaseHoldsTheJudgedTablesLessThePendingList``); the release holds 27 of the 288 tables of ``models/``.
    * - SR-5
      - high
-     - Peaks switched the aggressor in the summary's side state alone; hd o21ai_2's B1 at A1=1 A2=1 peaked 0.050 of VDD above the table.
+     - Peaks took the aggressor's summary state alone; hd o21ai_2's B1 at A1=1 A2=1 peaked 0.050 of VDD above the table (coupled bench on ced23a9's tables, 2026-12-24).
      - Peaks take every sensitising side state.
      - Four o21ai_2 table points; ``EngineTable.PeakTakesTheAggressorsStrongestSideState``.
 

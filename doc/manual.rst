@@ -1361,7 +1361,7 @@ Each figure is the largest share over the items of the cells and arcs in the wri
      - 163.6 s
      - 152.1 s
 
-The worst delay and uncertainty items are einvp_2 A in the opposite mode with the victim rising: hd on case 3's make at 7000 um, ratio 2.60 and 330 ps (26498.5 ps in the engine against 26727.3 ps), hdll on case 1's make at 1600 um, ratio 2.60 and 30 ps. The worst resistance item is hd buf_8's fall switching resistance at ff_100C_1v95 (330.8 ohm in the Liberty against 325.2 ohm refitted). Of the mixed points the worst items are hdll nand2_2 beside hd nand2_2 at ss_n40C_1v44 in glitch_high (0.2098 of VDD in the engine against 0.2082, 0.079 of the bound) and hd nand2_2 beside hdll nand2_2 there in the quiet mode (2915.7 ps against 2903.9 ps, 0.081). The worst table item is hd mux2i_1's uncertainty on case 1 at ratio 3.30 and 330 ps (5346.7 ps in the table against 5504.6 ps in ngspice), and the worst mixed one hd nand2_2 beside hdll nand2_2 on case 1 (0.351). The o21ai_2 table points' worst peak item is 0.272 of the bound (hd, ratio 0.40, 70 ps, peak_high, 0.15833 of VDD in the table against 0.15290), and the hdll bench's worst table item is o21ai_2's uncertainty at ratio 3.80 and 130 ps (2704.9 ps against 2766.0 ps). Against the run of commit f4af46e, with same-cell engine points alone (284 runs a corner), the mixed and table points raised the hd bench from 406 s to 1004 s over its three corners and the hdll bench from 320 s to 544 s, on a machine that ran the build in 284.8 s against 175.3 s then (see CI time). The three corners of a library run side by side in signoff, and the bench times above overlap.
+The worst delay and uncertainty items are einvp_2 A in the opposite mode with the victim rising: hd on case 3's make at 7000 um, ratio 2.60 and 330 ps (26498.5 ps in the engine against 26727.3 ps), hdll on case 1's make at 1600 um, ratio 2.60 and 30 ps. The worst resistance item is hd buf_8's fall switching resistance at ff_100C_1v95 (330.8 ohm in the Liberty against 325.2 ohm refitted). Of the mixed points the worst items are hdll nand2_2 beside hd nand2_2 at ss_n40C_1v44 in glitch_high (0.2098 of VDD in the engine against 0.2082, 0.079 of the bound) and hd nand2_2 beside hdll nand2_2 there in the quiet mode (2915.7 ps against 2903.9 ps, 0.081). The worst table item is hd mux2i_1's uncertainty on case 1 at ratio 3.30 and 330 ps (5346.7 ps in the table against 5504.6 ps in ngspice), and the worst mixed one hd nand2_2 beside hdll nand2_2 on case 1 (0.351). The o21ai_2 table points' worst peak item is 0.272 of the bound (hd, ratio 0.40, 70 ps, peak_high, 0.15833 of VDD in the table against 0.15290), and the hdll bench's worst table item is o21ai_2's uncertainty at ratio 3.80 and 130 ps (2704.9 ps against 2766.0 ps). Against the run of commit f4af46e, with same-cell engine points alone (284 runs a corner), the mixed and table points raised the hd bench from 406 s to 1004 s over its three corners and the hdll bench from 320 s to 544 s in the clean-clone run of commit 36a6168, on a machine that ran the build in 284.8 s against 175.3 s then (see CI time). The three corners of a library run side by side in signoff, and the bench times above overlap.
 
 Coupling tables
 ---------------

@@ -525,9 +525,11 @@ TEST(EngineTable, PeakTakesTheAggressorsStrongestSideState) {
                             Form::distributed, default_segments, 50e-12, 5e-15, "A1=0 A2=0 B1=1");
     std::map<std::string, double> peaks;
     for (const auto& row : rows)
-        if (row.arc == "B1->Y" && row.state.rfind("A1=0 A2=0 B1=1; aggressor switching ", 0) == 0)
-            peaks[row.state.substr(row.state.find("switching ") + 10)] =
-                engine_figures(row.point, run_engine(row.point, EngineLimits{})).noise->peak;
+        if (row.arc == "B1->Y" && row.state.rfind("A1=0 A2=0 B1=1; aggressor switching ", 0) == 0) {
+            auto noise = engine_figures(row.point, run_engine(row.point, EngineLimits{})).noise;
+            ASSERT_TRUE(noise.has_value()) << row.state;
+            peaks[row.state.substr(row.state.find("switching ") + 10)] = noise->peak;
+        }
     ASSERT_EQ(peaks.size(), 3u);
     ASSERT_EQ(peaks.count("A1=0 A2=1") + peaks.count("A1=1 A2=0") + peaks.count("A1=1 A2=1"), 3u);
     EXPECT_GT(peaks["A1=1 A2=1"] - peaks["A1=1 A2=0"], 0.02);
